@@ -1,0 +1,36 @@
+"""Stage times: at the end of every run, a table of wall time and summed test time per
+test module (one module = one CI stage), also written to build/stage_times.md."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+_STAGES: dict[str, list[float]] = {}   # module -> [first start, last stop, summed seconds, tests]
+_T0 = time.time()
+
+
+def pytest_runtest_logreport(report):
+    mod = report.nodeid.split("::", 1)[0]
+    start = getattr(report, "start", None) or time.time()
+    stop = getattr(report, "stop", None) or time.time()
+    s = _STAGES.setdefault(mod, [start, stop, 0.0, 0])
+    s[0], s[1] = min(s[0], start), max(s[1], stop)
+    s[2] += report.duration
+    if report.when == "call":
+        s[3] += 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _STAGES:
+        return
+    lines = ["| stage (test module) | tests | wall s | summed s |", "|---|---:|---:|---:|"]
+    for mod, (a, b, tot, n) in sorted(_STAGES.items(), key=lambda kv: kv[1][0]):
+        lines.append(f"| {mod} | {n} | {b - a:.0f} | {tot:.0f} |")
+    lines.append(f"| whole run | {sum(s[3] for s in _STAGES.values())} | {time.time() - _T0:.0f} | "
+                 f"{sum(s[2] for s in _STAGES.values()):.0f} |")
+    text = "\n".join(lines) + "\n"
+    terminalreporter.write_sep("=", "stage times")
+    terminalreporter.write(text)
+    out = Path(__file__).resolve().parents[1] / "build" / "stage_times.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
