@@ -142,9 +142,16 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 
 ## Damage that CI makes and must catch (so far)
 
+Each damaged copy is made by code at test time (bolide/checks/damage.py); the intact cell
+passes the same check in the same run.
+
+
 | damage | caught by |
 |---|---|
 | Metal1 shape moved below M1.b on sg13g2_dlhq_1 | kit DRC (tests/test_checks_infra.py) |
+| Metal1 polygon moved to 0.10 um of its neighbour in celem2clk_1 and hpst_latch_1 | kit DRC reports M1.b (tests/test_damage.py) |
+| the only contact of a gate removed in celem2_1 and dice_latch_1 | kit LVS mismatch (tests/test_damage.py) |
+| D and CLK labels swapped on hpst_latch_1; A and CLK on celem2clk_1 | kit LVS mismatch, and the extracted copy fails its vectors at tt (tests/test_damage.py) |
 | only gate contact of dlhq_1 removed | kit LVS (tests/test_checks_infra.py) |
 | a PCell CDL with the wrong width | kit LVS (tests/test_pcells.py) |
 | CLK and CLKF exchanged on HPST | ngspice vectors (tests/test_models.py) |
