@@ -4,6 +4,7 @@
   bolide build --out DIR          every cell, plus the library LEF
   bolide area                     reports/area.md: widths beside sg13g2_dlhq_1
   bolide list                     the cells
+  bolide seu --cell C --node N    SEU charge sweep (Qcrit per storage node); --report: reports/seu.md
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -115,6 +116,28 @@ def cmd_area(a):
     print(write(Path(a.out), widths), end="")
 
 
+def cmd_seu(a):
+    import json
+    from . import seu
+    if a.report:
+        print(seu.write_report(Path(a.out), tuple(a.corners.split(",")), a.jobs, a.qmax,
+                               log=lambda m: print(m, file=sys.stderr, flush=True)), end="")
+        return
+    if not a.cell:
+        raise BolideError("seu: --cell is required (or --report)")
+    nodes = seu.check_nodes(a.cell, a.node)
+    seu.corner_at(a.corner, a.temp)
+    if not a.qmax > 0:
+        raise BolideError(f"seu: --qmax must be positive, got {a.qmax}")
+    res = seu.run_many([(a.cell, n, a.corner) for n in nodes], a.jobs, a.qmax,
+                       log=lambda m: print(m, file=sys.stderr, flush=True), temp=a.temp)
+    if a.json:
+        for r in res:
+            print(json.dumps(r.json()))
+    else:
+        print(seu.table(res))
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -130,6 +153,18 @@ def main(argv=None):
     ar = sub.add_parser("area", help="write reports/area.md (widths beside sg13g2_dlhq_1)")
     ar.add_argument("--out", default=str(ROOT / "reports" / "area.md"))
     ar.set_defaults(fn=cmd_area)
+    s = sub.add_parser("seu", help="SEU charge sweep: Qcrit per storage node of a latch")
+    s.add_argument("--cell")
+    s.add_argument("--node", default="all", help="storage node, a pair A+B, or all")
+    s.add_argument("--corner", default="tt")
+    s.add_argument("--temp", type=float, default=None, help="override the corner's temperature (C)")
+    s.add_argument("--qmax", type=float, default=1000.0, help="largest charge swept (fC)")
+    s.add_argument("--json", action="store_true", help="one JSON object per node and stored value")
+    s.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs")
+    s.add_argument("--report", action="store_true", help="write reports/seu.md (all latches, corners)")
+    s.add_argument("--corners", default="tt,ss,ff", help="corners of --report")
+    s.add_argument("--out", default=str(ROOT / "reports" / "seu.md"))
+    s.set_defaults(fn=cmd_seu)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

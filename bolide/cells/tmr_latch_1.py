@@ -29,6 +29,6 @@ PLAN = CellPlan(
     "tmr_latch_1", ["D", "CLK", "CLKF"], ["Q"],
     p=_rev(_latch_p(1)) + _latch_p(2)[1:] + [None] + _latch_p(3) + [None] + VOTER_P,
     n=_rev(_latch_n(1)) + _latch_n(2)[1:] + [None] + _latch_n(3) + [None] + VOTER_N,
-    labels=["L1", "L2", "L3"], pitch=Row.WIDE_SLOT,
+    labels=["L1", "L2", "L3", "L1B", "L2B", "L3B"], pitch=Row.WIDE_SLOT,
     trunks={"CLK": [9], "CLKF": [1]}, metal3=True,
 )

@@ -1,0 +1,589 @@
+"""Single-event upset sweep: critical charge per storage node of an extracted latch.
+
+`bolide seu --cell CELL --node NODE|all --corner tt|ss|ff` builds the cell, extracts it with
+Magic (parasitics included) and simulates it in ngspice with the kit models
+(bench: bolide/sim/benches/seu.spice). The storage nodes are the cell's labelled internal
+nets (the plan's `labels`); the extracted netlist keeps those names, and this module makes
+them extra ports of a simulation copy so the strike source and the probes can reach them.
+
+The strike: a double-exponential current Q/(tf-tr)*(exp(-t/tf)-exp(-t/tr)), tr = 50 ps,
+tf = 200 ps (integral = Q), injected only in the latching phase (CLK=1, CLKF=0), for both
+stored values, in the polarity that pushes the node to the opposite value: charge taken out
+of a node at 1 (n-drain strike), put into a node at 0 (p-drain strike).
+
+Upset: Q on the wrong side of VDD/2 at JUDGE_AFTER_NS after the strike, or at the end of the
+latching phase (a floating Q must still hold then). D changes to the opposite value early in
+the latching phase, so nothing but the latch's own storage keeps Q. Qcrit: bisection on the
+charge up to qmax (default 1000 fC) to QRES_FC; "none" if qmax does not upset.
+"""
+from __future__ import annotations
+
+import json
+import math
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+from string import Template
+
+from bolide.corners import Corner, get_corner
+from bolide.errors import BolideError
+
+ROOT = Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "seu"
+BENCH = Path(__file__).resolve().parent / "sim" / "benches" / "seu.spice"
+LATCHES = ["hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tmr_latch_1"]
+
+# bench timing (ns)
+T_CLK = 1.0          # CLK rises here: latching phase starts
+T_DFLIP = 1.5        # D moves to the opposite value (TGs are off by now)
+T_STRIKE = 2.0       # strike start
+T_END = 8.0          # end of the latching phase (CLK would fall here)
+JUDGE_AFTER_NS = 2.0  # "settled" judgement this long after the strike start
+EDGE_PS = 50.0
+TR_PS, TF_PS = 50.0, 200.0
+CLOAD_FF = 5.0
+QMAX_FC = 1000.0
+QRES_FC = 1.0        # bisection stops when the bracket is this narrow
+QMIN_FC = 1.0        # below this a charge is not swept
+
+
+@dataclass
+class Strike:
+    """One simulation: Q before/after, and whether it is an upset."""
+    q_fc: float
+    q_settled: float      # V(Q) at strike + JUDGE_AFTER_NS
+    q_end: float          # V(Q) at the end of the latching phase
+    node_end: float       # V(node) at the end of the latching phase
+    node_ok_end: bool     # node back at its stored value at the end of the phase
+    upset: bool
+    node_flipped: bool = False   # the struck node crossed VDD/2 after the strike
+    ok: bool = True       # ngspice ran and wrote data
+    error: str = ""
+
+
+@dataclass
+class NodeResult:
+    cell: str
+    node: str
+    corner: str
+    temp: float
+    state: str            # "D=1 N1=1" : stored data and the node's value before the strike
+    qcrit_fc: float | None
+    qmax_fc: float
+    spacing_um: float | None
+    sims: int = 0
+    seconds: float = 0.0
+    recovers_at_qmax: bool | None = None   # node back at its value at the phase end (qmax)
+    flipped_at_qmax: bool | None = None    # the struck node crossed VDD/2 (qmax strike)
+    node_end_v: float | None = None        # V(node) at the end of the phase (qmax strike)
+    error: str = ""
+
+    def json(self) -> dict:
+        d = {k: getattr(self, k) for k in ("cell", "node", "corner", "temp", "state",
+                                          "qcrit_fc", "qmax_fc", "spacing_um")}
+        return d
+
+
+# ----------------------------------------------------------------- inputs
+def storage_nodes(cell: str) -> list[str]:
+    from bolide import cells
+    if cell not in LATCHES:
+        raise BolideError(f"seu: unknown latch {cell!r}; known: {', '.join(LATCHES)}")
+    return list(cells.plan(cell).labels)
+
+
+def check_nodes(cell: str, node: str) -> list[str]:
+    nodes = storage_nodes(cell)
+    if node == "all":
+        return nodes
+    low = {n.lower(): n for n in nodes}
+    parts = node.split("+")
+    bad = [p for p in parts if p.lower() not in low]
+    if bad or len(set(p.lower() for p in parts)) != len(parts):
+        raise BolideError(f"seu: {cell} has no storage node {node!r}; storage nodes: "
+                          f"{' '.join(nodes)} (or a pair A+B)")
+    return ["+".join(low[p.lower()] for p in parts)]
+
+
+def corner_at(corner: str, temp: float | None) -> Corner:
+    try:
+        c = get_corner(corner)
+    except ValueError as e:
+        raise BolideError(f"seu: {e}") from None
+    if temp is None:
+        return c
+    if not -55.0 <= temp <= 175.0:
+        raise BolideError(f"seu: temperature {temp} C is outside -55..175 C")
+    return Corner(c.name, c.mos_lib, c.vdd, float(temp))
+
+
+def prepare(cell: str, out: Path | None = None) -> tuple[Path, Path]:
+    """Build and extract the cell once; return (gds, extracted netlist)."""
+    from bolide.cli import write_cell
+    from bolide.extract import extract_magic
+    out = out or WORK / cell
+    write_cell(cell, out)
+    gds = out / f"{cell}.gds"
+    ext = out / "magic" / f"{cell}_pex.spice"
+    if not ext.exists() or ext.stat().st_mtime < gds.stat().st_mtime:
+        ext = extract_magic(gds, cell, out / "magic")
+    return gds, ext
+
+
+def expose_nodes(netlist_text: str, cell: str, nodes: list[str]) -> tuple[str, list[str]]:
+    """Simulation copy: kit devices as X calls, storage nodes added as ports of the subckt."""
+    from bolide.sim.spice import _logical_lines, subckt_ports, to_simulation_netlist
+    name, ports = subckt_ports(netlist_text, cell)
+    body = to_simulation_netlist(netlist_text)
+    low = {p.lower() for p in ports}
+    # the node must be a net of the extracted cell (Magic keeps the labels as net names)
+    words = {w.lower() for ln in _logical_lines(netlist_text) for w in ln.split()}
+    extra = []
+    for n in nodes:
+        if n.lower() in low:
+            continue
+        if n.lower() not in words:
+            raise BolideError(f"seu: storage node {n} is not a net of the extracted {cell}")
+        extra.append(n)
+    out = []
+    for ln in body.splitlines():
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == cell.lower():
+            ln = ln + " " + " ".join(extra)
+        out.append(ln)
+    return "\n".join(out) + "\n", ports + extra
+
+
+def merge_nets(netlist_text: str, keep: str, gone: str) -> str:
+    """Damage (b): net `gone` shorted to `keep` in a netlist copy (every whole-word use renamed)."""
+    import re
+    pat = re.compile(rf"(?<![\w#]){re.escape(gone)}(?![\w#])", re.IGNORECASE)
+    out = [ln if ln.lstrip().startswith("*") else pat.sub(keep, ln) for ln in netlist_text.splitlines()]
+    return "\n".join(out) + "\n"
+
+
+# ----------------------------------------------------------------- one strike
+def _sample(times, vals, t):
+    from bolide.sim.spice import sample
+    return sample(times, vals, t)
+
+
+def split_node(node: str) -> list[str]:
+    """'N1' -> ['N1']; 'X1+X3' -> ['X1', 'X3'] (a pair struck together: charge sharing)."""
+    return [n for n in node.split("+") if n]
+
+
+def strike(cell: str, sim_net: Path, ports: list[str], node: str, node_val: int | list[int],
+           d: int, q_fc: float, c: Corner, wd: Path, probes: list[str] | None = None,
+           tag: str = "") -> Strike:
+    """Simulate one strike of q_fc on `node` (stored value node_val, data d).
+    A node 'A+B' strikes both nodes with q_fc each, each pushed to its opposite value."""
+    from bolide.sim.spice import read_wrdata, run_ngspice
+    wd.mkdir(parents=True, exist_ok=True)
+    nodes = split_node(node)
+    vals = node_val if isinstance(node_val, list) else [node_val] * len(nodes)
+    tag = tag or f"{node.replace('+', '_')}_d{d}_q{q_fc:.3f}".replace(".", "p")
+    outfile = wd / f"{tag}.dat"
+    if outfile.exists():
+        outfile.unlink()
+    tr, tf = TR_PS * 1e-12, TF_PS * 1e-12
+    i_peak = q_fc * 1e-15 / (tf - tr)
+    dut = []
+    for p in ports:
+        pl = p.lower()
+        dut.append("vss" if pl in ("vpw", "sub", "gnd") else "vdd" if pl in ("vnw", "nwell") else pl)
+    ts = f"{T_STRIKE * 1e-9:.6e}"
+    src = []
+    for n, nv in zip(nodes, vals):
+        # node at 1: current out of the node to ground (n-drain strike); at 0: into the node
+        a, b = (n.lower(), "0") if nv else ("0", n.lower())
+        src.append(f"Bstrike_{n.lower()} {a} {b} I = {i_peak:.6e} * (time > {ts} ? "
+                   f"(exp(-(time-{ts})/{tf:.6e}) - exp(-(time-{ts})/{tr:.6e})) : 0)")
+    probes = probes or nodes
+    plist = ["q"] + [p.lower() for p in probes if p.lower() != "q"]
+    for n in nodes:
+        if n.lower() not in plist:
+            plist.append(n.lower())
+    direction = "; ".join(f"{n}: " + ("charge out of the node (it stores 1)" if nv
+                                      else "charge into the node (it stores 0)")
+                          for n, nv in zip(nodes, vals))
+    deck = Template(BENCH.read_text()).substitute(
+        cell=cell, node=node, dval=d, q_fc=f"{q_fc:g}", corner=c.name, lib_line=c.lib_line,
+        netlist=str(sim_net.resolve()), temp=f"{c.temp:g}", vdd=f"{c.vdd:g}",
+        vd0=f"{d * c.vdd:g}", vd1=f"{(1 - d) * c.vdd:g}",
+        t_clk_ns=f"{T_CLK:g}", t_clk_end_ns=f"{T_CLK + EDGE_PS / 1000:g}",
+        t_dflip_ns=f"{T_DFLIP:g}", t_dflip_end_ns=f"{T_DFLIP + EDGE_PS / 1000:g}",
+        t_strike_ns=f"{T_STRIKE:g}", t_end_ns=f"{T_END:g}",
+        tr_ps=f"{TR_PS:g}", tf_ps=f"{TF_PS:g}", direction=direction,
+        cload_ff=f"{CLOAD_FF:g}", dut_nodes=" ".join(dut), subckt=cell, strikes="\n".join(src),
+        tstep="5p", tstop=f"{T_END * 1e-9:.6e}", tmax="20p",
+        outfile=str(outfile.resolve()), probes=" ".join(f"v({p})" for p in plist))
+    deck_path = wd / f"{tag}.spice"
+    deck_path.write_text(deck)
+    proc = run_ngspice(deck_path, wd, timeout=300)
+    if not outfile.exists():
+        (wd / f"{tag}.log").write_text(proc.stdout + proc.stderr)
+        return Strike(q_fc, math.nan, math.nan, math.nan, False, False, False, False,
+                      f"ngspice wrote no data (rc={proc.returncode}), log {wd / (tag + '.log')}")
+    names, rows = read_wrdata(outfile)
+    col = {n.lower(): i for i, n in enumerate(names)}
+    times = [r[0] for r in rows]
+
+    def v(sig, t):
+        return _sample(times, [r[col[f"v({sig.lower()})"]] for r in rows], t)
+
+    half = c.vdd / 2
+    t_set = (T_STRIKE + JUDGE_AFTER_NS) * 1e-9
+    t_end = (T_END - 0.02) * 1e-9
+    qs, qe = v("q", t_set), v("q", t_end)
+    ends = [v(n, t_end) for n in nodes]
+    wrong = (lambda x: x < half) if d else (lambda x: x > half)
+    node_ok = all((ne > half) == bool(nv) for ne, nv in zip(ends, vals))
+    i0 = col[f"v({nodes[0].lower()})"]
+    after = [r[i0] for r in rows if r[0] > T_STRIKE * 1e-9]
+    flipped = (min(after) < half) if vals[0] else (max(after) > half)
+    return Strike(q_fc, qs, qe, ends[0], node_ok, wrong(qs) or wrong(qe), flipped)
+
+
+def stored_value(cell: str, sim_net: Path, ports: list[str], node: str, d: int, c: Corner,
+                 wd: Path) -> list[int]:
+    """Each node's value while the latch holds D=d (a strike of zero charge)."""
+    from bolide.sim.spice import read_wrdata
+    nodes = split_node(node)
+    s = strike(cell, sim_net, ports, node, [1] * len(nodes), d, 0.0, c, wd,
+               probes=nodes, tag=f"{node.replace('+', '_')}_d{d}_hold")
+    if not s.ok:
+        raise BolideError(f"seu: {cell} {node}: {s.error}")
+    names, rows = read_wrdata(wd / f"{node.replace('+', '_')}_d{d}_hold.dat")
+    col = {n.lower(): i for i, n in enumerate(names)}
+    t = (T_STRIKE - 0.05) * 1e-9
+    times = [r[0] for r in rows]
+    return [1 if _sample(times, [r[col[f"v({n.lower()})"]] for r in rows], t) > c.vdd / 2 else 0
+            for n in nodes]
+
+
+# ----------------------------------------------------------------- sweep
+def sweep_node(cell: str, sim_net: Path, ports: list[str], node: str, d: int, c: Corner,
+               qmax: float, wd: Path, log=None) -> tuple[int, float | None, int, Strike, str]:
+    """Bisection for one node and one stored D. Returns (node value, Qcrit or None,
+    simulations, strike at qmax, error)."""
+    nv = stored_value(cell, sim_net, ports, node, d, c, wd)
+    sims = 1
+    top = strike(cell, sim_net, ports, node, nv, d, qmax, c, wd)
+    sims += 1
+    if not top.ok:
+        return nv, None, sims, top, top.error
+    if not top.upset:
+        return nv, None, sims, top, ""
+    lo, hi = 0.0, qmax
+    while hi - lo > QRES_FC and hi > QMIN_FC:
+        mid = math.sqrt(max(lo, QMIN_FC) * hi) if hi / max(lo, QMIN_FC) > 4 else (lo + hi) / 2
+        s = strike(cell, sim_net, ports, node, nv, d, mid, c, wd)
+        sims += 1
+        if not s.ok:
+            return nv, None, sims, top, s.error
+        if s.upset:
+            hi = mid
+        else:
+            lo = mid
+        if log:
+            log(f"    {cell} {node} D={d} {mid:8.2f} fC -> {'upset' if s.upset else 'held'}")
+    return nv, hi, sims, top, ""
+
+
+def run_node(cell: str, node: str, corner: str = "tt", temp: float | None = None,
+             qmax: float = QMAX_FC, netlist: Path | None = None, gds: Path | None = None,
+             spacing: dict | None = None, workdir: Path | None = None, log=None,
+             nodes: list[str] | None = None) -> list[NodeResult]:
+    """Qcrit of one storage node for D=0 and D=1 (both stored values). `nodes`: the nets
+    made ports of the simulation copy (default: every storage node of the cell)."""
+    c = corner_at(corner, temp)
+    if not qmax > 0:
+        raise BolideError(f"seu: --qmax must be positive, got {qmax}")
+    if netlist is None or gds is None:
+        gds, netlist = prepare(cell)
+    wd = Path(workdir or WORK / "runs" / f"{cell}_{c.name}_{c.temp:g}") / node
+    wd.mkdir(parents=True, exist_ok=True)
+    sim_text, ports = expose_nodes(netlist.read_text(), cell, nodes or storage_nodes(cell))
+    sim_net = wd / f"{cell}_sim.spice"
+    sim_net.write_text(sim_text)
+    if spacing is None:
+        from bolide.seu_layout import node_spacing
+        spacing = node_spacing(gds, cell, storage_nodes(cell))
+    out = []
+    for d in (0, 1):
+        t0 = time.time()
+        nv, qc, sims, top, err = sweep_node(cell, sim_net, ports, node, d, c, qmax, wd, log)
+        state = f"D={d} " + " ".join(f"{n}={v}" for n, v in zip(split_node(node), nv))
+        out.append(NodeResult(cell, node, c.name, c.temp, state, qc, qmax,
+                              spacing.get(node), sims, time.time() - t0, top.node_ok_end,
+                              top.node_flipped, top.node_end, err))
+    return out
+
+
+def fmt_q(r: NodeResult) -> str:
+    if r.error:
+        return "error"
+    return f"{r.qcrit_fc:.1f}" if r.qcrit_fc is not None else f"none <= {r.qmax_fc:g}"
+
+
+def table(results: list[NodeResult]) -> str:
+    lines = [f"{'cell':<14} {'node':<5} {'corner':<6} {'state':<10} {'Qcrit fC':>13} "
+             f"{'spacing um':>10} {'sims':>4} {'s':>5}"]
+    for r in results:
+        sp = f"{r.spacing_um:.3f}" if r.spacing_um is not None else "-"
+        lines.append(f"{r.cell:<14} {r.node:<5} {r.corner:<6} {r.state:<10} {fmt_q(r):>13} "
+                     f"{sp:>10} {r.sims:>4} {r.seconds:5.1f}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------- Q against charge
+CURVE_FC = [1, 2, 5, 10, 20, 50, 100, 200, 500, 1000]
+
+
+def q_curve(cell: str, node: str, d: int, corner: str = "tt", charges=None,
+            netlist: Path | None = None, workdir: Path | None = None) -> list[tuple[float, float, float]]:
+    """(charge fC, V(Q) settled, V(Q) at the end of the latching phase) for each charge."""
+    c = corner_at(corner, None)
+    if netlist is None:
+        netlist = prepare(cell)[1]
+    wd = Path(workdir or WORK / "runs" / f"{cell}_{c.name}_curve") / node.replace("+", "_")
+    wd.mkdir(parents=True, exist_ok=True)
+    sim_text, ports = expose_nodes(netlist.read_text(), cell, storage_nodes(cell))
+    sim_net = wd / f"{cell}_sim.spice"
+    sim_net.write_text(sim_text)
+    nv = stored_value(cell, sim_net, ports, node, d, c, wd)
+    out = []
+    for q in charges or CURVE_FC:
+        s = strike(cell, sim_net, ports, node, nv, d, q, c, wd)
+        out.append((q, s.q_settled, s.q_end))
+    return out
+
+
+def plot_png(curves: dict[str, list[tuple[float, float, float]]], vdd: float, path: Path,
+             title: str) -> Path:
+    """Q (end of the latching phase) against log charge, one line per label, drawn with
+    klayout.lay (the project's only graphics library). Axis 1..1000 fC, 0..VDD."""
+    import klayout.db as db
+    import klayout.lay as lay
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("plot")
+    W, H = 100.0, 60.0                       # plot box in um (layout units)
+    X = lambda q: W * math.log10(max(q, 1.0)) / 3.0
+    Y = lambda v: H * v / vdd
+    P = lambda x, y: db.DPoint(x, y)
+    axis = ly.layer(1, 0)
+    txt = ly.layer(2, 0)
+    colors = [0xd62728, 0x1f77b4, 0x2ca02c, 0x9467bd, 0xff7f0e, 0x8c564b, 0x17becf, 0x7f7f7f]
+    top.shapes(axis).insert(db.DPath([P(0, H), P(0, 0), P(W, 0)], 0.3))
+    for k in range(4):
+        top.shapes(axis).insert(db.DPath([P(X(10 ** k), 0), P(X(10 ** k), -1.5)], 0.3))
+        top.shapes(txt).insert(db.DText(f"{10 ** k} fC", db.DTrans(X(10 ** k) - 2, -5)))
+    top.shapes(axis).insert(db.DPath([P(0, H / 2), P(W, H / 2)], 0.1))
+    for v in (0.0, vdd / 2, vdd):
+        top.shapes(txt).insert(db.DText(f"{v:.2f} V", db.DTrans(-12, Y(v) - 1)))
+    top.shapes(txt).insert(db.DText(title, db.DTrans(0, H + 10)))
+    top.shapes(txt).insert(db.DText("V(Q) at the end of the latching phase vs strike charge",
+                                    db.DTrans(0, H + 5)))
+    lids = []
+    for i, (label, pts) in enumerate(curves.items()):
+        li = ly.layer(10 + i, 0)
+        lids.append((li, colors[i % len(colors)]))
+        top.shapes(li).insert(db.DPath([P(X(q), Y(min(max(v, -0.1), vdd + 0.1)))
+                                        for q, _, v in pts], 0.6))
+        for q, _, v in pts:
+            top.shapes(li).insert(db.DBox(X(q) - 0.8, Y(v) - 0.8, X(q) + 0.8, Y(v) + 0.8))
+        top.shapes(li).insert(db.DBox(W + 5, H - 6 * i - 1, W + 9, H - 6 * i + 1))
+        top.shapes(txt).insert(db.DText(label, db.DTrans(W + 11, H - 6 * i - 1)))
+    view = lay.LayoutView()
+    for k, v in (("background-color", "#ffffff"), ("grid-visible", "false"),
+                 ("grid-show-ruler", "false"), ("text-color", "#000000"), ("default-text-size", "1.5")):
+        view.set_config(k, v)
+    view.show_layout(ly, False)
+    view.max_hier()
+    view.add_missing_layers()
+    it = view.begin_layers()
+    col = {ly.get_info(li).layer: c for li, c in lids}
+    while not it.at_end():
+        lp = it.current().dup()
+        c = col.get(lp.source_layer, 0x000000)
+        lp.fill_color = lp.frame_color = c
+        lp.dither_pattern = 0
+        view.set_layer_properties(it, lp)
+        it.next()
+    view.zoom_box(db.DBox(-18, -10, W + 45, H + 14))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(path), 900, 560)
+    return path
+
+
+# ----------------------------------------------------------------- report
+# node pairs struck together (charge sharing); DICE's known weakness is a pair of nodes
+PAIRS = {"hpst_latch_1": ["N1+N2", "N3+N4"], "ferst_latch_1": ["N1+N2", "N3+N4"],
+         "dice_latch_1": ["X1+X3", "X2+X4", "X1+X2"], "tmr_latch_1": ["L1+L2"]}
+PLOT_NODE = {"hpst_latch_1": "N1", "ferst_latch_1": "N1", "dice_latch_1": "X1", "tmr_latch_1": "L1"}
+
+
+def run_many(tasks: list[tuple[str, str, str]], jobs: int, qmax: float, log=print,
+             temp: float | None = None) -> list[NodeResult]:
+    """Sweep (cell, node, corner) tasks on `jobs` parallel ngspice runs; progress to log."""
+    cells_needed = sorted({t[0] for t in tasks})
+    prep, spacing = {}, {}
+    from bolide.seu_layout import node_spacing
+    for i, cell in enumerate(cells_needed, 1):
+        log(f"  [{i}/{len(cells_needed)}] build + extract {cell}")
+        prep[cell] = prepare(cell)
+        spacing[cell] = node_spacing(prep[cell][0], cell, storage_nodes(cell))
+    results: dict[int, list[NodeResult]] = {}
+    t0 = time.time()
+
+    def one(k):
+        cell, node, corner = tasks[k]
+        gds, net = prep[cell]
+        return k, run_node(cell, node, corner, temp, qmax, net, gds, spacing[cell])
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for n, fut in enumerate([pool.submit(one, k) for k in range(len(tasks))], 1):
+            k, res = fut.result()
+            results[k] = res
+            cell, node, corner = tasks[k]
+            log(f"  [{n}/{len(tasks)}] {cell} {node} {corner}: "
+                + ", ".join(f"{r.state}: {fmt_q(r)}" for r in res) + f"  ({time.time() - t0:.0f} s)")
+    return [r for k in sorted(results) for r in results[k]]
+
+
+def damaged_hpst(corner: str = "tt", qmax: float = QMAX_FC, workdir: Path | None = None,
+                 lvs: bool = True) -> dict:
+    """HPST damage (a): N3 cut from INV1 in a copy of the layout (kit LVS, N1 sweep);
+    damage (b): N1 and N2 merged in the extracted netlist (N1 sweep)."""
+    from bolide.extract import extract_magic
+    from bolide.seu_layout import cut_inv1_input
+    cell = "hpst_latch_1"
+    wd = Path(workdir or WORK / "damage")
+    gds, net = prepare(cell)
+    out: dict = {}
+    cut = cut_inv1_input(gds, cell, wd / "cut" / f"{cell}.gds")
+    out["cut"] = {"layer": cut["layer"], "box_um": cut["box_um"]}
+    if lvs:
+        from bolide.checks.lvs import run_lvs
+        r = run_lvs(cut["gds"], ROOT / "schematics" / f"{cell}.cdl", cell, wd / "cut" / "lvs")
+        out["cut"]["lvs_match"] = r.match
+        out["cut"]["lvs_reason"] = r.reason
+    pins = ["D", "CLK", "CLKF", "Q", "VDD", "VSS"]
+    cnet = extract_magic(cut["gds"], cell, wd / "cut" / "magic", ports=pins)
+    out["cut"]["n1"] = run_node(cell, "N1", corner, None, qmax, cnet, cut["gds"], {},
+                                wd / "cut" / "sim")
+    out["intact_n1"] = run_node(cell, "N1", corner, None, qmax, net, gds, {}, wd / "intact" / "sim")
+    mtext = merge_nets(net.read_text(), "N1", "N2")
+    mnet = wd / "merge" / f"{cell}_n1n2_pex.spice"
+    mnet.parent.mkdir(parents=True, exist_ok=True)
+    mnet.write_text(mtext)
+    out["merge"] = {"n1": run_node(cell, "N1", corner, None, qmax, mnet, gds, {},
+                                   wd / "merge" / "sim", nodes=["N1", "N3", "N4"])}
+    return out
+
+
+def _pass_marks(rows: list[NodeResult], pairs: list[NodeResult]) -> list[tuple[str, str, bool]]:
+    out = []
+    for cell in ("hpst_latch_1", "ferst_latch_1", "tmr_latch_1"):
+        r = [x for x in rows if x.cell == cell]
+        ok = bool(r) and all(x.qcrit_fc is None and not x.error for x in r)
+        out.append((cell, "no upset up to qmax on every storage node, both stored values", ok))
+    r = [x for x in rows if x.cell == "dice_latch_1"]
+    ok = any(x.qcrit_fc is not None for x in r)
+    out.append(("dice_latch_1", "finite Qcrit on at least one single node", ok))
+    p = [x for x in pairs if x.cell == "dice_latch_1"]
+    out.append(("dice_latch_1", "finite Qcrit on at least one node pair (nearest check)",
+                any(x.qcrit_fc is not None for x in p)))
+    return out
+
+
+def write_report(path: Path, corners=("tt", "ss", "ff"), jobs: int = 2, qmax: float = QMAX_FC,
+                 log=print) -> str:
+    """reports/seu.md: every latch's storage nodes and node pairs at each corner, the damaged
+    HPST cases at tt, and the Q-vs-charge plot (build/seu/q_vs_charge_<corner>.png)."""
+    t0 = time.time()
+    single = [(c, n, k) for k in corners for c in LATCHES for n in storage_nodes(c)]
+    pair = [(c, n, k) for k in corners for c in LATCHES for n in PAIRS[c]]
+    log(f"seu report: {len(single)} node sweeps + {len(pair)} pair sweeps, {jobs} jobs")
+    res = run_many(single + pair, jobs, qmax, log)
+    rows = [r for r in res if "+" not in r.node]
+    prs = [r for r in res if "+" in r.node]
+    log("  damaged HPST cases (tt)")
+    dmg = damaged_hpst("tt", qmax)
+    log("  Q-vs-charge curves (tt)")
+    pngs = []
+    for k in corners[:1]:
+        curves = {}
+        for cell in LATCHES:
+            node = PLOT_NODE[cell]
+            for d in (0, 1):
+                curves[f"{cell} {node} D={d}"] = q_curve(cell, node, d, k)
+        curves["dice_latch_1 X1+X3 D=1"] = q_curve("dice_latch_1", "X1+X3", 1, k)
+        pngs.append(plot_png(curves, corner_at(k, None).vdd,
+                             WORK / f"q_vs_charge_{k}.png", f"bolide seu, corner {k}"))
+    L = ["# SEU sweep: critical charge per storage node (`bolide seu --report`)", "",
+         "Written by `bolide seu --report` (bolide/seu.py, bench bolide/sim/benches/seu.spice). "
+         "Do not edit by hand.", "",
+         "## Method", "",
+         f"- Cell built from source, extracted with Magic (parasitic C, `cthresh 0`), simulated in "
+         f"ngspice with the kit models; corners from bolide/corners.py.",
+         f"- Transparent (CLK=0) until {T_CLK:g} ns, latching (CLK=1, CLKF=0) until {T_END:g} ns; "
+         f"D moves to the opposite value at {T_DFLIP:g} ns; Q loaded with {CLOAD_FF:g} fF.",
+         f"- Strike at {T_STRIKE:g} ns (latching phase only): I(t) = Q/(tf-tr)(exp(-t/tf)-exp(-t/tr)), "
+         f"tr = {TR_PS:g} ps, tf = {TF_PS:g} ps, into the storage node (a labelled net of the "
+         "extracted cell). Polarity: charge out of a node at 1 (n-drain strike), into a node at 0 "
+         "(p-drain strike). Both stored values (D=0, D=1).",
+         f"- Upset: V(Q) on the wrong side of VDD/2 at {JUDGE_AFTER_NS:g} ns after the strike, or at the "
+         f"end of the latching phase ({T_END - 0.02:g} ns; a floating Q must still hold). Qcrit: bisection "
+         f"up to qmax = {qmax:g} fC, stop at {QRES_FC:g} fC bracket (the value given is the upper end).",
+         "- Spacing: klayout.db LayoutToNetlist of the GDS; drain diffusion of a node = Activ outside "
+         "the gates connected through Cont/Metal1 to the node's labelled net; the value is the smallest "
+         "distance to the diffusion of any other storage node (for a pair: between the two nodes).",
+         "- 'flipped' = the struck node crossed VDD/2 at qmax (the strike did reach the node); "
+         "'recovers' = the node is back at its stored value at the end of the latching phase (qmax).",
+         ""]
+    for k in corners:
+        c = corner_at(k, None)
+        L += [f"## Corner {k} ({c.vdd:g} V, {c.temp:g} C)", "",
+              "| cell | node | state | Qcrit fC | spacing um | flipped | recovers |",
+              "|---|---|---|---:|---:|---|---|"]
+        for r in rows:
+            if r.corner == k:
+                L.append(f"| {r.cell} | {r.node} | {r.state} | {fmt_q(r)} | "
+                         f"{r.spacing_um if r.spacing_um is not None else '-'} | "
+                         f"{'yes' if r.flipped_at_qmax else 'no'} | {'yes' if r.recovers_at_qmax else 'no'} |")
+        L += ["", f"Node pairs struck together (same charge on each node), corner {k}:", "",
+              "| cell | pair | state | Qcrit fC (each node) | pair spacing um |", "|---|---|---|---:|---:|"]
+        for r in prs:
+            if r.corner == k:
+                L.append(f"| {r.cell} | {r.node} | {r.state} | {fmt_q(r)} | "
+                         f"{r.spacing_um if r.spacing_um is not None else '-'} |")
+        L += ["", "Pass marks:", "", "| cell | mark | result |", "|---|---|---|"]
+        for cell, mark, ok in _pass_marks([r for r in rows if r.corner == k],
+                                          [r for r in prs if r.corner == k]):
+            L.append(f"| {cell} | {mark} | {'met' if ok else 'NOT met'} |")
+        L.append("")
+    cut = dmg["cut"]
+
+    def dn(rs):
+        return "; ".join(f"{r.state}: Qcrit {fmt_q(r)}, V(N1) at phase end {r.node_end_v:.3f} V"
+                         for r in rs)
+    L += ["## Damaged HPST (tt)", "",
+          f"(a) CE1's output N3 cut from INV1: {cut['layer']} at {cut['box_um']} um removed from a copy "
+          f"of the GDS (found by code: the one via whose removal leaves INV1's gates on their own net). "
+          f"Kit LVS: {'match (damage NOT caught)' if cut.get('lvs_match') else 'mismatch'} "
+          f"({cut.get('lvs_reason', '')}).",
+          f"N1 sweep on the extracted damaged cell: {dn(cut['n1'])}.",
+          f"Intact, same sweep: {dn(dmg['intact_n1'])}.", "",
+          "(b) N1 and N2 merged (the extracted netlist with N2 renamed N1): "
+          f"{dn(dmg['merge']['n1'])}.", ""]
+    L += ["## Q against charge", ""]
+    L += [f"- `{p.relative_to(ROOT)}` (not committed; made by `bolide seu --report`)" for p in pngs]
+    L += ["", f"Runtime: {time.time() - t0:.0f} s with {jobs} jobs."]
+    text = "\n".join(L) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return text
