@@ -18,8 +18,10 @@ charge up to qmax (default 1000 fC) to QRES_FC; "none" if qmax does not upset.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -246,21 +248,36 @@ def strike(cell: str, sim_net: Path, ports: list[str], node: str, node_val: int 
     return Strike(q_fc, qs, qe, ends[0], node_ok, wrong(qs) or wrong(qe), flipped)
 
 
+_HOLD: dict[tuple, dict[str, int]] = {}   # (netlist text, ports, D, corner) -> node values
+_HOLD_LOCK = threading.Lock()
+
+
 def stored_value(cell: str, sim_net: Path, ports: list[str], node: str, d: int, c: Corner,
                  wd: Path) -> list[int]:
-    """Each node's value while the latch holds D=d (a strike of zero charge)."""
+    """Each node's value while the latch holds D=d, read just before the strike time from a
+    run without charge. One such run per netlist, D and corner serves every node."""
     from bolide.sim.spice import read_wrdata
     nodes = split_node(node)
-    s = strike(cell, sim_net, ports, node, [1] * len(nodes), d, 0.0, c, wd,
-               probes=nodes, tag=f"{node.replace('+', '_')}_d{d}_hold")
-    if not s.ok:
-        raise BolideError(f"seu: {cell} {node}: {s.error}")
-    names, rows = read_wrdata(wd / f"{node.replace('+', '_')}_d{d}_hold.dat")
-    col = {n.lower(): i for i, n in enumerate(names)}
-    t = (T_STRIKE - 0.05) * 1e-9
-    times = [r[0] for r in rows]
-    return [1 if _sample(times, [r[col[f"v({n.lower()})"]] for r in rows], t) > c.vdd / 2 else 0
-            for n in nodes]
+    key = (hashlib.sha1(sim_net.read_bytes()).hexdigest(), tuple(ports), d, c)
+    with _HOLD_LOCK:
+        vals = _HOLD.get(key)
+    if vals is None or any(n not in vals for n in nodes):
+        probe = [p for p in ports if p.lower() not in ("d", "clk", "clkf", "q", "vdd", "vss",
+                                                       "vpw", "vnw", "sub", "gnd", "nwell")]
+        probe = probe if all(n in probe for n in nodes) else nodes
+        s = strike(cell, sim_net, ports, probe[0], 1, d, 0.0, c, wd, probes=probe,
+                   tag=f"hold_d{d}")
+        if not s.ok:
+            raise BolideError(f"seu: {cell} {node}: {s.error}")
+        names, rows = read_wrdata(wd / f"hold_d{d}.dat")
+        col = {n.lower(): i for i, n in enumerate(names)}
+        t = (T_STRIKE - 0.05) * 1e-9
+        times = [r[0] for r in rows]
+        vals = {n: 1 if _sample(times, [r[col[f"v({n.lower()})"]] for r in rows], t) > c.vdd / 2 else 0
+                for n in probe}
+        with _HOLD_LOCK:
+            _HOLD[key] = vals
+    return [vals[n] for n in nodes]
 
 
 # ----------------------------------------------------------------- sweep
@@ -269,7 +286,7 @@ def sweep_node(cell: str, sim_net: Path, ports: list[str], node: str, d: int, c:
     """Bisection for one node and one stored D. Returns (node value, Qcrit or None,
     simulations, strike at qmax, error)."""
     nv = stored_value(cell, sim_net, ports, node, d, c, wd)
-    sims = 1
+    sims = 0   # strikes (the shared no-charge run is not counted)
     top = strike(cell, sim_net, ports, node, nv, d, qmax, c, wd)
     sims += 1
     if not top.ok:
@@ -361,61 +378,62 @@ def q_curve(cell: str, node: str, d: int, corner: str = "tt", charges=None,
     return out
 
 
-def plot_png(curves: dict[str, list[tuple[float, float, float]]], vdd: float, path: Path,
-             title: str) -> Path:
-    """Q (end of the latching phase) against log charge, one line per label, drawn with
-    klayout.lay (the project's only graphics library). Axis 1..1000 fC, 0..VDD."""
+def plot_png(panels: dict[str, dict[str, list[tuple[float, float, float]]]], vdd: float,
+             path: Path, title: str) -> Path:
+    """One panel per latch: V(Q) at the end of the latching phase against log charge
+    (1..1000 fC), one line per curve; drawn with klayout.lay (the project's only graphics
+    library, no plotting package needed)."""
     import klayout.db as db
     import klayout.lay as lay
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("plot")
-    W, H = 100.0, 60.0                       # plot box in um (layout units)
-    X = lambda q: W * math.log10(max(q, 1.0)) / 3.0
-    Y = lambda v: H * v / vdd
-    P = lambda x, y: db.DPoint(x, y)
-    axis = ly.layer(1, 0)
+    W, H = 100.0, 50.0                       # one panel, in layout um
+    colors = [0xd62728, 0x1f77b4, 0x2ca02c, 0x9467bd]
     txt = ly.layer(2, 0)
-    colors = [0xd62728, 0x1f77b4, 0x2ca02c, 0x9467bd, 0xff7f0e, 0x8c564b, 0x17becf, 0x7f7f7f]
-    top.shapes(axis).insert(db.DPath([P(0, H), P(0, 0), P(W, 0)], 0.3))
-    for k in range(4):
-        top.shapes(axis).insert(db.DPath([P(X(10 ** k), 0), P(X(10 ** k), -1.5)], 0.3))
-        top.shapes(txt).insert(db.DText(f"{10 ** k} fC", db.DTrans(X(10 ** k) - 2, -5)))
-    top.shapes(axis).insert(db.DPath([P(0, H / 2), P(W, H / 2)], 0.1))
-    for v in (0.0, vdd / 2, vdd):
-        top.shapes(txt).insert(db.DText(f"{v:.2f} V", db.DTrans(-12, Y(v) - 1)))
-    top.shapes(txt).insert(db.DText(title, db.DTrans(0, H + 10)))
-    top.shapes(txt).insert(db.DText("V(Q) at the end of the latching phase vs strike charge",
-                                    db.DTrans(0, H + 5)))
-    lids = []
-    for i, (label, pts) in enumerate(curves.items()):
-        li = ly.layer(10 + i, 0)
-        lids.append((li, colors[i % len(colors)]))
-        top.shapes(li).insert(db.DPath([P(X(q), Y(min(max(v, -0.1), vdd + 0.1)))
-                                        for q, _, v in pts], 0.6))
-        for q, _, v in pts:
-            top.shapes(li).insert(db.DBox(X(q) - 0.8, Y(v) - 0.8, X(q) + 0.8, Y(v) + 0.8))
-        top.shapes(li).insert(db.DBox(W + 5, H - 6 * i - 1, W + 9, H - 6 * i + 1))
-        top.shapes(txt).insert(db.DText(label, db.DTrans(W + 11, H - 6 * i - 1)))
+    axis = ly.layer(1, 0)
+    cl = [ly.layer(10 + i, 0) for i in range(len(colors))]
+    top.shapes(txt).insert(db.DText(title + ": V(Q) at the end of the latching phase vs strike charge",
+                                    db.DTrans(0, 2 * (H + 30) - 8)))
+    for k, (ptitle, curves) in enumerate(panels.items()):
+        ox, oy = (k % 2) * (W + 75), (1 - k // 2) * (H + 30)
+        X = lambda q: ox + W * math.log10(max(q, 1.0)) / 3.0
+        Y = lambda v: oy + H * min(max(v, -0.05), vdd + 0.05) / vdd
+        P = db.DPoint
+        top.shapes(axis).insert(db.DPath([P(ox, oy + H), P(ox, oy), P(ox + W, oy)], 0.3))
+        top.shapes(axis).insert(db.DPath([P(ox, Y(vdd / 2)), P(ox + W, Y(vdd / 2))], 0.1))
+        for e in range(4):
+            top.shapes(axis).insert(db.DPath([P(X(10 ** e), oy), P(X(10 ** e), oy - 1.5)], 0.3))
+            top.shapes(txt).insert(db.DText(f"{10 ** e} fC", db.DTrans(X(10 ** e) - 3, oy - 6)))
+        for v in (0.0, vdd):
+            top.shapes(txt).insert(db.DText(f"{v:.2f} V", db.DTrans(ox - 14, Y(v) - 1)))
+        top.shapes(txt).insert(db.DText(ptitle, db.DTrans(ox, oy + H + 4)))
+        for i, (label, pts) in enumerate(curves.items()):
+            li = cl[i % len(cl)]
+            off = 0.8 * i                    # flat curves drawn side by side, not on top
+            top.shapes(li).insert(db.DPath([P(X(q), Y(v) + off) for q, _, v in pts], 0.5))
+            for q, _, v in pts:
+                top.shapes(li).insert(db.DBox(X(q) - 0.7, Y(v) + off - 0.7, X(q) + 0.7, Y(v) + off + 0.7))
+            top.shapes(li).insert(db.DBox(ox + W + 3, oy + H - 7 * i - 1, ox + W + 7, oy + H - 7 * i + 1))
+            top.shapes(txt).insert(db.DText(label, db.DTrans(ox + W + 9, oy + H - 7 * i - 1)))
     view = lay.LayoutView()
     for k, v in (("background-color", "#ffffff"), ("grid-visible", "false"),
-                 ("grid-show-ruler", "false"), ("text-color", "#000000"), ("default-text-size", "1.5")):
+                 ("grid-show-ruler", "false"), ("text-color", "#000000")):
         view.set_config(k, v)
     view.show_layout(ly, False)
     view.max_hier()
     view.add_missing_layers()
+    col = {10 + i: c for i, c in enumerate(colors)}
     it = view.begin_layers()
-    col = {ly.get_info(li).layer: c for li, c in lids}
     while not it.at_end():
         lp = it.current().dup()
-        c = col.get(lp.source_layer, 0x000000)
-        lp.fill_color = lp.frame_color = c
+        lp.fill_color = lp.frame_color = col.get(lp.source_layer, 0x000000)
         lp.dither_pattern = 0
         view.set_layer_properties(it, lp)
         it.next()
-    view.zoom_box(db.DBox(-18, -10, W + 45, H + 14))
+    view.zoom_box(db.DBox(-18, -10, 2 * W + 75 + 50, 2 * (H + 30) - 4))
     path.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(path), 900, 560)
+    view.save_image(str(path), 1200, 640)
     return path
 
 
@@ -516,14 +534,14 @@ def write_report(path: Path, corners=("tt", "ss", "ff"), jobs: int = 2, qmax: fl
     log("  Q-vs-charge curves (tt)")
     pngs = []
     for k in corners[:1]:
-        curves = {}
+        panels = {}
         for cell in LATCHES:
-            node = PLOT_NODE[cell]
-            for d in (0, 1):
-                curves[f"{cell} {node} D={d}"] = q_curve(cell, node, d, k)
-        curves["dice_latch_1 X1+X3 D=1"] = q_curve("dice_latch_1", "X1+X3", 1, k)
-        pngs.append(plot_png(curves, corner_at(k, None).vdd,
-                             WORK / f"q_vs_charge_{k}.png", f"bolide seu, corner {k}"))
+            node, pair = PLOT_NODE[cell], PAIRS[cell][0]
+            panels[f"{cell}: node {node}, and pair {pair}"] = {
+                f"{node} D=0": q_curve(cell, node, 0, k), f"{node} D=1": q_curve(cell, node, 1, k),
+                f"{pair} D=0": q_curve(cell, pair, 0, k), f"{pair} D=1": q_curve(cell, pair, 1, k)}
+        pngs.append(plot_png(panels, corner_at(k, None).vdd, WORK / f"q_vs_charge_{k}.png",
+                             f"bolide seu, {k}"))
     L = ["# SEU sweep: critical charge per storage node (`bolide seu --report`)", "",
          "Written by `bolide seu --report` (bolide/seu.py, bench bolide/sim/benches/seu.spice). "
          "Do not edit by hand.", "",
@@ -580,6 +598,31 @@ def write_report(path: Path, corners=("tt", "ss", "ff"), jobs: int = 2, qmax: fl
           f"Intact, same sweep: {dn(dmg['intact_n1'])}.", "",
           "(b) N1 and N2 merged (the extracted netlist with N2 renamed N1): "
           f"{dn(dmg['merge']['n1'])}.", ""]
+    dice_single = any(r.qcrit_fc is not None for r in rows if r.cell == "dice_latch_1")
+    cut_wrong = [r for r in cut["n1"] if abs(r.node_end_v - int(r.state[2]) * corner_at("tt", None).vdd)
+                 > corner_at("tt", None).vdd / 2]
+    L += ["## Findings", ""]
+    if not dice_single:
+        L += ["- **DICE pass mark not met.** The request expects a finite Qcrit on at least one DICE "
+              "node. In this extracted DICE a single-node strike up to qmax moves the node past VDD/2 "
+              "but never upsets Q at any corner: the struck node drives only one transistor of each "
+              "neighbour, the other two nodes keep their values and restore it once the current "
+              "decays (the classic DICE property). The paper's DICE Qcrit (10.92 fC at 45 nm) is not "
+              "reproduced; the circuit was not changed to force it. The nearest check that holds is "
+              "the two-node strike (charge sharing): DICE upsets when X1 and X3 (or X2 and X4) are hit "
+              "together, listed in the pair tables with the measured diffusion spacing of the pair. "
+              "CI keeps the single-node mark as a strict xfail and asserts the pair."]
+    L += ["- Every latch upsets under a two-node strike of a few tens of fC on the right pair "
+          "(HPST N1+N2 or N3+N4, FERST the same, TMR two of its three latches): the single-node marks "
+          "say nothing about charge sharing, which is what the node spacing column is for."]
+    if cut_wrong and all(r.qcrit_fc is None for r in cut["n1"]):
+        L += ["- **Damage (a) does not flip Q**, as the seu issue predicted: CE2 and CE3 still mask an "
+              "N1 strike. With N3 cut from INV1, INV1's input floats and, through TG4, drives N1 to a "
+              "value that no longer follows the data: V(N1) is wrong at the end of the latching phase "
+              f"for {', '.join(r.state.split()[0] for r in cut_wrong)} (with or without a strike), where "
+              "the intact latch ends with N1 = D for every charge. Kit LVS catches the cut. The damage "
+              "that does flip Q under the N1 sweep is (b), N1 and N2 merged."]
+    L += [""]
     L += ["## Q against charge", ""]
     L += [f"- `{p.relative_to(ROOT)}` (not committed; made by `bolide seu --report`)" for p in pngs]
     L += ["", f"Runtime: {time.time() - t0:.0f} s with {jobs} jobs."]

@@ -1,0 +1,162 @@
+"""`bolide seu`: SEU pass marks at tt, damaged HPST cases, CLI errors and JSON output.
+
+Each latch is built and extracted with Magic once (build/test_seu/<cell>, file lock for
+pytest-xdist). A node sweep first strikes with qmax; only a node that upsets is bisected,
+so the pass-mark tests cost two short transients per node and stored value.
+References: the pass marks of the request (HPST/FERST/TMR no upset, DICE finite Qcrit),
+the hand CDL (device count of the layout extraction), the kit's Activ spacing rule and the
+kit LVS deck (damage a).
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import re
+import time
+from pathlib import Path
+
+import pytest
+
+from bolide import seu
+from bolide.cli import main
+from bolide.corners import get_corner
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "test_seu"
+QMAX = 1000.0
+_prep: dict[str, tuple[Path, Path]] = {}
+
+
+def prepared(cell: str) -> tuple[Path, Path]:
+    if cell not in _prep:
+        OUT.mkdir(parents=True, exist_ok=True)
+        with open(OUT / f"{cell}.lock", "w") as lk:
+            fcntl.flock(lk, fcntl.LOCK_EX)
+            _prep[cell] = seu.prepare(cell, OUT / cell)
+    return _prep[cell]
+
+
+def sweep(cell, node, tmp_path, netlist=None, gds=None, nodes=None):
+    g, n = prepared(cell)
+    return seu.run_node(cell, node, "tt", None, QMAX, netlist or n, gds or g, {},
+                        tmp_path / node.replace("+", "_"), nodes=nodes)
+
+
+# ----------------------------------------------------------------- pass marks at tt
+@pytest.mark.parametrize("cell", ["hpst_latch_1", "ferst_latch_1", "tmr_latch_1"])
+def test_no_upset_on_any_storage_node(cell, tmp_path):
+    for node in seu.storage_nodes(cell):
+        for r in sweep(cell, node, tmp_path):
+            assert not r.error, r.error
+            # the strike did reach the node, and Q still did not upset
+            assert r.flipped_at_qmax, f"{cell} {r.state}: {QMAX} fC did not move {node} past VDD/2"
+            assert r.qcrit_fc is None, f"{cell} {node} {r.state}: upset at {r.qcrit_fc:.1f} fC"
+
+
+@pytest.mark.xfail(strict=True, reason="request's DICE mark: in this extracted DICE a single-node "
+                   "strike up to 1000 fC never upsets Q (the interlock restores the node); see "
+                   "reports/seu.md. Strict: passes only when the circuit really shows it.")
+def test_dice_finite_qcrit_on_a_single_node(tmp_path):
+    cell = "dice_latch_1"
+    res = [r for n in seu.storage_nodes(cell) for r in sweep(cell, n, tmp_path)]
+    assert any(r.qcrit_fc is not None for r in res)
+
+
+def test_dice_finite_qcrit_on_a_node_pair(tmp_path):
+    """Nearest check that holds: DICE upsets when two nodes of one state pair (X1, X3)
+    are struck together (charge sharing), the weakness the node spacing is about."""
+    prepared("dice_latch_1")              # build + extraction are not part of the sweep time
+    t0 = time.time()
+    res = sweep("dice_latch_1", "X1+X3", tmp_path)
+    assert time.time() - t0 < 60, "a full sweep of one node at one corner must take < 60 s"
+    for r in res:
+        assert r.qcrit_fc is not None and r.qcrit_fc < QMAX, r
+
+
+# ----------------------------------------------------------------- layout: spacing
+def test_node_spacing_from_layout():
+    """Layout connectivity finds every device of the hand CDL; two storage nodes' drain
+    diffusions are never closer than the kit's minimum gate length (across one gate) and
+    each node's spacing is its nearest other storage node."""
+    from bolide.seu_layout import connectivity, load, node_spacing
+    from bolide.tech import rule
+    gate_l = rule("Gat_a")
+    for cell in seu.LATCHES:
+        gds, _ = prepared(cell)
+        ly, top = load(gds, cell)
+        ex = connectivity(ly, top)
+        cdl = (ROOT / "schematics" / f"{cell}.cdl").read_text()
+        n_cdl = len([ln for ln in cdl.splitlines() if re.match(r"^M\S+\s", ln)])
+        assert len(list(ex.circuit.each_device())) == n_cdl, cell
+        nodes = seu.storage_nodes(cell)
+        sp = node_spacing(gds, cell, nodes)
+        for n in nodes:
+            assert sp[n] is not None and sp[n] >= gate_l - 1e-6, (cell, n, sp[n])
+            assert sp[n] == pytest.approx(min(sp[f"{n}+{m}"] for m in nodes if m != n)), (cell, n)
+
+
+# ----------------------------------------------------------------- damaged HPST
+@pytest.mark.slow
+def test_hpst_n3_cut_from_inv1(tmp_path):
+    """(a) CE1's output N3 cut from INV1 in a copy of the layout: kit LVS fails; on the
+    extracted damaged cell an N1 strike still does not flip Q (CE2, CE3 mask it), but N1
+    no longer ends the latching phase at D, which the intact latch does."""
+    from bolide.checks.lvs import run_lvs
+    from bolide.extract import extract_magic
+    from bolide.seu_layout import cut_inv1_input
+    cell = "hpst_latch_1"
+    gds, net = prepared(cell)
+    cut = cut_inv1_input(gds, cell, tmp_path / "cut" / f"{cell}.gds")
+    lvs = run_lvs(cut["gds"], ROOT / "schematics" / f"{cell}.cdl", cell, tmp_path / "lvs")
+    assert not lvs.match, "kit LVS did not catch N3 cut from INV1"
+    dnet = extract_magic(cut["gds"], cell, tmp_path / "magic", ports=["D", "CLK", "CLKF", "Q", "VDD", "VSS"])
+    vdd = get_corner("tt").vdd
+
+    def n1_at_d(r):
+        d = int(r.state.split()[0][2])
+        return abs(r.node_end_v - d * vdd) < vdd / 2
+
+    intact = sweep(cell, "N1", tmp_path / "intact")
+    damaged = sweep(cell, "N1", tmp_path / "damaged", netlist=dnet, gds=cut["gds"])
+    assert all(n1_at_d(r) for r in intact), intact
+    assert not all(n1_at_d(r) for r in damaged), damaged
+    assert all(r.qcrit_fc is None for r in damaged), damaged   # what the circuit really shows
+
+
+def test_hpst_n1_n2_merged_flips_q(tmp_path):
+    """(b) N1 and N2 merged (dual redundancy gone): the N1 sweep flips Q for both values."""
+    cell = "hpst_latch_1"
+    gds, net = prepared(cell)
+    merged = tmp_path / f"{cell}_n1n2.spice"
+    merged.write_text(seu.merge_nets(net.read_text(), "N1", "N2"))
+    assert not re.search(r"(?<![\w#])N2(?![\w#])", merged.read_text())
+    for r in sweep(cell, "N1", tmp_path, netlist=merged, nodes=["N1", "N3", "N4"]):
+        assert r.qcrit_fc is not None and r.qcrit_fc < QMAX, r
+
+
+# ----------------------------------------------------------------- CLI
+@pytest.mark.parametrize("args,msg", [
+    (["--cell", "nope_latch"], "unknown latch"),
+    (["--cell", "hpst_latch_1", "--node", "X9"], "no storage node"),
+    (["--cell", "hpst_latch_1", "--corner", "xx"], "unknown corner"),
+    (["--cell", "hpst_latch_1", "--qmax", "0"], "--qmax"),
+    (["--cell", "hpst_latch_1", "--temp", "900"], "temperature"),
+    ([], "--cell is required"),
+])
+def test_cli_bad_input(args, msg, capsys):
+    assert main(["seu"] + args) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("bolide: error:") and msg in err[0], err
+
+
+def test_cli_json(capsys):
+    prepared("hpst_latch_1")
+    assert main(["seu", "--cell", "hpst_latch_1", "--node", "N2", "--qmax", "200", "--json"]) == 0
+    lines = [ln for ln in capsys.readouterr().out.splitlines() if ln.strip()]
+    objs = [json.loads(ln) for ln in lines]
+    assert len(objs) == 2
+    for o in objs:
+        assert set(o) == {"cell", "node", "corner", "temp", "state", "qcrit_fc", "qmax_fc", "spacing_um"}
+        assert o["cell"] == "hpst_latch_1" and o["node"] == "N2" and o["corner"] == "tt"
+        assert o["qmax_fc"] == 200 and o["qcrit_fc"] is None and o["spacing_um"] > 0
+    assert {o["state"].split()[0] for o in objs} == {"D=0", "D=1"}

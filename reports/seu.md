@@ -1,0 +1,242 @@
+# SEU sweep: critical charge per storage node (`bolide seu --report`)
+
+Written by `bolide seu --report` (bolide/seu.py, bench bolide/sim/benches/seu.spice). Do not edit by hand.
+
+## Method
+
+- Cell built from source, extracted with Magic (parasitic C, `cthresh 0`), simulated in ngspice with the kit models; corners from bolide/corners.py.
+- Transparent (CLK=0) until 1 ns, latching (CLK=1, CLKF=0) until 8 ns; D moves to the opposite value at 1.5 ns; Q loaded with 5 fF.
+- Strike at 2 ns (latching phase only): I(t) = Q/(tf-tr)(exp(-t/tf)-exp(-t/tr)), tr = 50 ps, tf = 200 ps, into the storage node (a labelled net of the extracted cell). Polarity: charge out of a node at 1 (n-drain strike), into a node at 0 (p-drain strike). Both stored values (D=0, D=1).
+- Upset: V(Q) on the wrong side of VDD/2 at 2 ns after the strike, or at the end of the latching phase (7.98 ns; a floating Q must still hold). Qcrit: bisection up to qmax = 1000 fC, stop at 1 fC bracket (the value given is the upper end).
+- Spacing: klayout.db LayoutToNetlist of the GDS; drain diffusion of a node = Activ outside the gates connected through Cont/Metal1 to the node's labelled net; the value is the smallest distance to the diffusion of any other storage node (for a pair: between the two nodes).
+- 'flipped' = the struck node crossed VDD/2 at qmax (the strike did reach the node); 'recovers' = the node is back at its stored value at the end of the latching phase (qmax).
+
+## Corner tt (1.2 V, 27 C)
+
+| cell | node | state | Qcrit fC | spacing um | flipped | recovers |
+|---|---|---|---:|---:|---|---|
+| hpst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 5.45 | yes | yes |
+| hpst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 5.45 | yes | yes |
+| hpst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 1.055 | yes | yes |
+| hpst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 1.055 | yes | yes |
+| hpst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.055 | yes | no |
+| hpst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.055 | yes | no |
+| hpst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
+| hpst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
+| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.815 | yes | no |
+| ferst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.815 | yes | no |
+| ferst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
+| ferst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
+| dice_latch_1 | X1 | D=0 X1=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X1 | D=1 X1=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X2 | D=0 X2=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X2 | D=1 X2=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X3 | D=0 X3=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X3 | D=1 X3=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X4 | D=0 X4=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X4 | D=1 X4=0 | none <= 1000 | 0.89 | yes | yes |
+| tmr_latch_1 | L1 | D=0 L1=0 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L1 | D=1 L1=1 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L2 | D=0 L2=0 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L2 | D=1 L2=1 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L3 | D=0 L3=0 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L3 | D=1 L3=1 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L1B | D=0 L1B=1 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L1B | D=1 L1B=0 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L2B | D=0 L2B=1 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L2B | D=1 L2B=0 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L3B | D=0 L3B=1 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L3B | D=1 L3B=0 | none <= 1000 | 1.65 | yes | no |
+
+Node pairs struck together (same charge on each node), corner tt:
+
+| cell | pair | state | Qcrit fC (each node) | pair spacing um |
+|---|---|---|---:|---:|
+| hpst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 42.5 | 6.97 |
+| hpst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 33.0 | 6.97 |
+| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 33.7 | 4.855 |
+| hpst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 37.7 | 4.855 |
+| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 43.1 | 0.89 |
+| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 33.7 | 0.89 |
+| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 33.7 | 7.895 |
+| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 37.7 | 7.895 |
+| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 52.0 | 0.89 |
+| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 51.3 | 0.89 |
+| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 52.6 | 1.56 |
+| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 54.0 | 1.56 |
+| dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 22.5 | 1.796 |
+| dice_latch_1 | X1+X2 | D=1 X1=1 X2=0 | none <= 1000 | 1.796 |
+| tmr_latch_1 | L1+L2 | D=0 L1=0 L2=0 | 38.4 | 0.89 |
+| tmr_latch_1 | L1+L2 | D=1 L1=1 L2=1 | 35.0 | 0.89 |
+
+Pass marks:
+
+| cell | mark | result |
+|---|---|---|
+| hpst_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| ferst_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| tmr_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| dice_latch_1 | finite Qcrit on at least one single node | NOT met |
+| dice_latch_1 | finite Qcrit on at least one node pair (nearest check) | met |
+
+## Corner ss (1.08 V, 125 C)
+
+| cell | node | state | Qcrit fC | spacing um | flipped | recovers |
+|---|---|---|---:|---:|---|---|
+| hpst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 5.45 | yes | yes |
+| hpst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 5.45 | yes | yes |
+| hpst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 1.055 | yes | yes |
+| hpst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 1.055 | yes | yes |
+| hpst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.055 | yes | no |
+| hpst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.055 | yes | no |
+| hpst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
+| hpst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
+| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.815 | yes | no |
+| ferst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.815 | yes | no |
+| ferst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
+| ferst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
+| dice_latch_1 | X1 | D=0 X1=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X1 | D=1 X1=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X2 | D=0 X2=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X2 | D=1 X2=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X3 | D=0 X3=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X3 | D=1 X3=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X4 | D=0 X4=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X4 | D=1 X4=0 | none <= 1000 | 0.89 | yes | yes |
+| tmr_latch_1 | L1 | D=0 L1=0 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L1 | D=1 L1=1 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L2 | D=0 L2=0 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L2 | D=1 L2=1 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L3 | D=0 L3=0 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L3 | D=1 L3=1 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L1B | D=0 L1B=1 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L1B | D=1 L1B=0 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L2B | D=0 L2B=1 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L2B | D=1 L2B=0 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L3B | D=0 L3B=1 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L3B | D=1 L3B=0 | none <= 1000 | 1.65 | yes | no |
+
+Node pairs struck together (same charge on each node), corner ss:
+
+| cell | pair | state | Qcrit fC (each node) | pair spacing um |
+|---|---|---|---:|---:|
+| hpst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 29.3 | 6.97 |
+| hpst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 24.8 | 6.97 |
+| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 24.2 | 4.855 |
+| hpst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 25.3 | 4.855 |
+| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 29.9 | 0.89 |
+| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 25.3 | 0.89 |
+| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 24.2 | 7.895 |
+| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 25.3 | 7.895 |
+| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 33.0 | 0.89 |
+| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 35.0 | 0.89 |
+| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 35.7 | 1.56 |
+| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 34.3 | 1.56 |
+| dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 13.9 | 1.796 |
+| dice_latch_1 | X1+X2 | D=1 X1=1 X2=0 | none <= 1000 | 1.796 |
+| tmr_latch_1 | L1+L2 | D=0 L1=0 L2=0 | 25.3 | 0.89 |
+| tmr_latch_1 | L1+L2 | D=1 L1=1 L2=1 | 24.8 | 0.89 |
+
+Pass marks:
+
+| cell | mark | result |
+|---|---|---|
+| hpst_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| ferst_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| tmr_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| dice_latch_1 | finite Qcrit on at least one single node | NOT met |
+| dice_latch_1 | finite Qcrit on at least one node pair (nearest check) | met |
+
+## Corner ff (1.32 V, -40 C)
+
+| cell | node | state | Qcrit fC | spacing um | flipped | recovers |
+|---|---|---|---:|---:|---|---|
+| hpst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 5.45 | yes | yes |
+| hpst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 5.45 | yes | yes |
+| hpst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 1.055 | yes | yes |
+| hpst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 1.055 | yes | yes |
+| hpst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.055 | yes | no |
+| hpst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.055 | yes | no |
+| hpst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
+| hpst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
+| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.815 | yes | no |
+| ferst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.815 | yes | no |
+| ferst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
+| ferst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
+| dice_latch_1 | X1 | D=0 X1=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X1 | D=1 X1=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X2 | D=0 X2=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X2 | D=1 X2=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X3 | D=0 X3=0 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X3 | D=1 X3=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X4 | D=0 X4=1 | none <= 1000 | 0.89 | yes | yes |
+| dice_latch_1 | X4 | D=1 X4=0 | none <= 1000 | 0.89 | yes | yes |
+| tmr_latch_1 | L1 | D=0 L1=0 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L1 | D=1 L1=1 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L2 | D=0 L2=0 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L2 | D=1 L2=1 | none <= 1000 | 0.89 | yes | no |
+| tmr_latch_1 | L3 | D=0 L3=0 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L3 | D=1 L3=1 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L1B | D=0 L1B=1 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L1B | D=1 L1B=0 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L2B | D=0 L2B=1 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L2B | D=1 L2B=0 | none <= 1000 | 1.055 | yes | no |
+| tmr_latch_1 | L3B | D=0 L3B=1 | none <= 1000 | 1.65 | yes | no |
+| tmr_latch_1 | L3B | D=1 L3B=0 | none <= 1000 | 1.65 | yes | no |
+
+Node pairs struck together (same charge on each node), corner ff:
+
+| cell | pair | state | Qcrit fC (each node) | pair spacing um |
+|---|---|---|---:|---:|
+| hpst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 58.0 | 6.97 |
+| hpst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 45.9 | 6.97 |
+| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 49.2 | 4.855 |
+| hpst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 51.3 | 4.855 |
+| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 58.0 | 0.89 |
+| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 45.9 | 0.89 |
+| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 49.9 | 7.895 |
+| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 51.3 | 7.895 |
+| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 77.4 | 0.89 |
+| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 79.8 | 0.89 |
+| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 80.6 | 1.56 |
+| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 79.0 | 1.56 |
+| dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 36.4 | 1.796 |
+| dice_latch_1 | X1+X2 | D=1 X1=1 X2=0 | none <= 1000 | 1.796 |
+| tmr_latch_1 | L1+L2 | D=0 L1=0 L2=0 | 54.0 | 0.89 |
+| tmr_latch_1 | L1+L2 | D=1 L1=1 L2=1 | 52.0 | 0.89 |
+
+Pass marks:
+
+| cell | mark | result |
+|---|---|---|
+| hpst_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| ferst_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| tmr_latch_1 | no upset up to qmax on every storage node, both stored values | met |
+| dice_latch_1 | finite Qcrit on at least one single node | NOT met |
+| dice_latch_1 | finite Qcrit on at least one node pair (nearest check) | met |
+
+## Damaged HPST (tt)
+
+(a) CE1's output N3 cut from INV1: Via1 at [0.545, 1.725, 0.735, 1.915] um removed from a copy of the GDS (found by code: the one via whose removal leaves INV1's gates on their own net). Kit LVS: mismatch (hpst_latch_1: 4 nets (layout/schematic $7/-, N3/N3, VDD/VDD, VSS/VSS), 2 devices, 0 pins unmatched).
+N1 sweep on the extracted damaged cell: D=0 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.068 V; D=1 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.068 V.
+Intact, same sweep: D=0 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.000 V; D=1 N1=1: Qcrit none <= 1000, V(N1) at phase end 1.200 V.
+
+(b) N1 and N2 merged (the extracted netlist with N2 renamed N1): D=0 N1=0: Qcrit 83.8, V(N1) at phase end 1.200 V; D=1 N1=1: Qcrit 64.8, V(N1) at phase end 0.000 V.
+
+## Q against charge
+
+- `build/seu/q_vs_charge_tt.png` (not committed; made by `bolide seu --report`)
+
+Runtime: 192 s with 2 jobs.
