@@ -523,6 +523,8 @@ def write_report(path: Path, corners=("tt", "ss", "ff"), jobs: int = 2, qmax: fl
     """reports/seu.md: every latch's storage nodes and node pairs at each corner, the damaged
     HPST cases at tt, and the Q-vs-charge plot (build/seu/q_vs_charge_<corner>.png)."""
     t0 = time.time()
+    for k in corners:
+        corner_at(k, None)                 # bad corner: one-line error before any run
     single = [(c, n, k) for k in corners for c in LATCHES for n in storage_nodes(c)]
     pair = [(c, n, k) for k in corners for c in LATCHES for n in PAIRS[c]]
     log(f"seu report: {len(single)} node sweeps + {len(pair)} pair sweeps, {jobs} jobs")
@@ -560,6 +562,9 @@ def write_report(path: Path, corners=("tt", "ss", "ff"), jobs: int = 2, qmax: fl
          "- Spacing: klayout.db LayoutToNetlist of the GDS; drain diffusion of a node = Activ outside "
          "the gates connected through Cont/Metal1 to the node's labelled net; the value is the smallest "
          "distance to the diffusion of any other storage node (for a pair: between the two nodes).",
+         "- Nodes: the labelled storage nodes of each cell (README table; TMR's L1B-L3B labels were "
+         "added for this). Not swept: HPST/FERST feedback nets FB1, FB2 (inverter outputs between "
+         "INV1/INV2 and TG4/TG5), C-element stack nets, and Q itself.",
          "- 'flipped' = the struck node crossed VDD/2 at qmax (the strike did reach the node); "
          "'recovers' = the node is back at its stored value at the end of the latching phase (qmax).",
          ""]

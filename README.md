@@ -61,6 +61,10 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     tests/test_views.py       committed LEF = regenerated; LEF pins vs GDS; a moved pin is caught
     tests/test_kit_xor.py     no cell equals a kit cell; a copied kit cell is caught
     tests/test_dividers_gate.py  tspc_div2r_1 chain from reset (RESET_B tied off must fail); dmp23_1 2/3
+    bolide/seu.py             `bolide seu`: strike bench, Qcrit bisection, reports/seu.md, Q-vs-charge PNG
+    bolide/seu_layout.py      klayout.db LayoutToNetlist of a cell: storage-node drain spacing; HPST N3 cut
+    bolide/sim/benches/seu.spice  the SEU bench template
+    tests/test_seu.py         SEU pass marks at tt, damaged HPST (N3 cut, N1/N2 merged), CLI errors, JSON
 
 ## Row template and sizing
 
@@ -151,6 +155,8 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | RESET_B of tspc_div2r_1 tied off | iverilog chain test (tests/test_dividers_gate.py) |
 | LEF pin rectangle moved off its shape | LEF-vs-GDS check (tests/test_views.py) |
 | a kit cell dropped in as ours | Activ/GatPoly/Metal1 XOR (tests/test_kit_xor.py) |
+| HPST: CE1's output N3 cut from INV1 (Via1 removed in a GDS copy) | kit LVS; N1 sweep: N1 no longer ends the latching phase at D (Q does not flip, see SEU) (tests/test_seu.py) |
+| HPST: N1 and N2 merged (extracted netlist) | N1 SEU sweep flips Q (tests/test_seu.py) |
 
 ## Status
 
