@@ -144,6 +144,30 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | dice_latch_1 | 21 | 1.24 | <= 1.2, missed: four access TGs + input inverter (20 T) need 10 gate columns; the router needs one spare column pair each side |
 | tmr_latch_1 | 38 | 2.24 | <= 2.6, met |
 
+## SEU (reports/seu.md, `bolide seu`)
+
+    bolide seu --cell hpst_latch_1 --node N1 --corner tt   # Qcrit table (node, state, Qcrit, spacing)
+    bolide seu --cell dice_latch_1 --node all --json       # one JSON object per node and stored value
+    bolide seu --cell dice_latch_1 --node X1+X3            # a node pair struck together
+    bolide seu --report                                    # reports/seu.md (4 latches x tt/ss/ff), 2 jobs
+
+The extracted cell (Magic, parasitic C) is simulated in ngspice; a double-exponential
+current (50 ps / 200 ps) goes into a labelled storage node during the latching phase only,
+for both stored values, pushing the node to the opposite value; Qcrit is bisected up to
+--qmax (1000 fC). Upset = Q wrong 2 ns after the strike or at the end of the latching phase.
+Spacing = smallest distance between the node's drain diffusion and any other storage
+node's, from a klayout.db LayoutToNetlist of the GDS. PNG: build/seu/q_vs_charge_tt.png.
+
+Results (reports/seu.md): HPST, FERST and TMR show no upset up to 1000 fC on any storage
+node at tt, ss and ff (every strike does drive its node past VDD/2). **DICE does not meet
+its mark**: no single-node strike up to 1000 fC upsets it at any corner (the interlock
+restores the node), so the paper's finite DICE Qcrit is not reproduced; the test for it is a
+strict xfail, and the nearest check that holds is a two-node strike (X1+X3: about 52 fC at tt).
+Every latch upsets under a two-node strike of a few tens of fC on its redundant pair.
+HPST with N3 cut from INV1 (damage (a)) does not flip Q under the N1 sweep, as the seu issue
+expected: CE2/CE3 mask it; INV1's floating input drives N1 off the data instead (N1 wrong
+at the end of the latching phase for D=1). N1 and N2 merged (damage (b)) flips Q (about 65-85 fC).
+
 ## Damage that CI makes and must catch (so far)
 
 | damage | caught by |
@@ -164,6 +188,6 @@ Built, kit-DRC clean alone and in the abutment array, LVS-matched to the hand CD
 passing their vectors after Magic extraction at tt and ss: celem2_1, celem2clk_1, maj3_1,
 clkspl_1, hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1, tspc_dff_1,
 tspc_div2_1, tspc_div2r_1, dmp23_1. Not started: Liberty/characterization, compare.md, OpenROAD block,
-structures (chain, ring), leak, seu, chip.
+structures (chain, ring), leak, chip.
 
 `make test` on this machine (8 cores, pytest -n 2): 270 tests, 8 min 55 s.

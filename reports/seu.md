@@ -9,6 +9,7 @@ Written by `bolide seu --report` (bolide/seu.py, bench bolide/sim/benches/seu.sp
 - Strike at 2 ns (latching phase only): I(t) = Q/(tf-tr)(exp(-t/tf)-exp(-t/tr)), tr = 50 ps, tf = 200 ps, into the storage node (a labelled net of the extracted cell). Polarity: charge out of a node at 1 (n-drain strike), into a node at 0 (p-drain strike). Both stored values (D=0, D=1).
 - Upset: V(Q) on the wrong side of VDD/2 at 2 ns after the strike, or at the end of the latching phase (7.98 ns; a floating Q must still hold). Qcrit: bisection up to qmax = 1000 fC, stop at 1 fC bracket (the value given is the upper end).
 - Spacing: klayout.db LayoutToNetlist of the GDS; drain diffusion of a node = Activ outside the gates connected through Cont/Metal1 to the node's labelled net; the value is the smallest distance to the diffusion of any other storage node (for a pair: between the two nodes).
+- Nodes: the labelled storage nodes of each cell (README table; TMR's L1B-L3B labels were added for this). Not swept: HPST/FERST feedback nets FB1, FB2 (inverter outputs between INV1/INV2 and TG4/TG5), C-element stack nets, and Q itself.
 - 'flipped' = the struck node crossed VDD/2 at qmax (the strike did reach the node); 'recovers' = the node is back at its stored value at the end of the latching phase (qmax).
 
 ## Corner tt (1.2 V, 27 C)
@@ -235,8 +236,14 @@ Intact, same sweep: D=0 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.000 V; D=
 
 (b) N1 and N2 merged (the extracted netlist with N2 renamed N1): D=0 N1=0: Qcrit 83.8, V(N1) at phase end 1.200 V; D=1 N1=1: Qcrit 64.8, V(N1) at phase end 0.000 V.
 
+## Findings
+
+- **DICE pass mark not met.** The request expects a finite Qcrit on at least one DICE node. In this extracted DICE a single-node strike up to qmax moves the node past VDD/2 but never upsets Q at any corner: the struck node drives only one transistor of each neighbour, the other two nodes keep their values and restore it once the current decays (the classic DICE property). The paper's DICE Qcrit (10.92 fC at 45 nm) is not reproduced; the circuit was not changed to force it. The nearest check that holds is the two-node strike (charge sharing): DICE upsets when X1 and X3 (or X2 and X4) are hit together, listed in the pair tables with the measured diffusion spacing of the pair. CI keeps the single-node mark as a strict xfail and asserts the pair.
+- Every latch upsets under a two-node strike of a few tens of fC on the right pair (HPST N1+N2 or N3+N4, FERST the same, TMR two of its three latches): the single-node marks say nothing about charge sharing, which is what the node spacing column is for.
+- **Damage (a) does not flip Q**, as the seu issue predicted: CE2 and CE3 still mask an N1 strike. With N3 cut from INV1, INV1's input floats and, through TG4, drives N1 to a value that no longer follows the data: V(N1) is wrong at the end of the latching phase for D=1 (with or without a strike), where the intact latch ends with N1 = D for every charge. Kit LVS catches the cut. The damage that does flip Q under the N1 sweep is (b), N1 and N2 merged.
+
 ## Q against charge
 
 - `build/seu/q_vs_charge_tt.png` (not committed; made by `bolide seu --report`)
 
-Runtime: 192 s with 2 jobs.
+Runtime: 587 s with 2 jobs.
