@@ -23,6 +23,8 @@ VERILOG = ROOT / "verilog"
 
 
 CACHE = ROOT / "build" / "cache"
+LAYOUT_MODULES = ("cellgen.py", "devices.py", "tech.py", "sizing.py", "kit.py", "errors.py",
+                  "views/lef.py")
 
 
 def _source_key(name: str) -> str:
@@ -31,7 +33,9 @@ def _source_key(name: str) -> str:
     import hashlib
     h = hashlib.sha256()
     pkg = Path(__file__).resolve().parent
-    for f in sorted(pkg.rglob("*.py")):
+    # only the modules that draw a cell or write its LEF: editing a bench or a report
+    # must not force every cell to be routed again
+    for f in sorted([*(pkg / m for m in LAYOUT_MODULES), *(pkg / "cells").glob("*.py")]):
         h.update(f.read_bytes())
     for f in (SCHEMATICS / f"{name}.cdl", VERILOG / f"{name}.v"):
         h.update(f.read_bytes())
