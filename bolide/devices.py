@@ -85,8 +85,9 @@ def _snap_up(x_um: float, grid: float = 0.005) -> float:
 
 
 def mos(cell: db.Cell, kind: str, w: float, l: float, nf: int = 1, x0: float = 0.0, y0: float = 0.0,
-        well: bool = True) -> dict:
-    """A stand-alone multi-finger sg13_lv MOS: Activ w high, nf gates of length l sharing
+        well: bool = True, hv: bool = False) -> dict:
+    """A stand-alone multi-finger sg13_lv MOS (hv=True: sg13_hv, ThickGateOx over it and the
+    thick-oxide enclosures TGO.a/c, pSD.i1, NW.c1; l must then be >= Gat.a3/Gat.a4): Activ w high, nf gates of length l sharing
     diffusion, a Cont column and Metal1 strap on every diffusion, and one poly contact above
     each gate.  PMOS gets pSD and (well=True) an NWell; returns the drawn x positions."""
     ly = cell.layout()
@@ -122,12 +123,17 @@ def mos(cell: db.Cell, kind: str, w: float, l: float, nf: int = 1, x0: float = 0
         cell.shapes(L(ly, "GatPoly")).insert(box(xg - l / 2, y0 - ext, xg + l / 2, yc))
         poly_contact(cell, xg, yc)
         cell.shapes(L(ly, "Metal1")).insert(cbox(xg, yc, land_w, land))
+    if hv:
+        t = max(rule("TGO_a"), rule("TGO_c"))   # over Activ and over the gate on Activ
+        cell.shapes(L(ly, "ThickGateOx")).insert(act.enlarged(nm(t), nm(t)))
     if kind == "pmos":
-        e = max(rule("pSD_c"), rule("pSD_i"))   # enclosure of P+ Activ and of the PFET gate
+        # enclosure of P+ Activ and of the PFET gate (thick oxide: pSD.i1)
+        e = max(rule("pSD_c"), rule("pSD_i1") if hv else rule("pSD_i"))
         psd = act.enlarged(nm(e), nm(e))
         cell.shapes(L(ly, "pSD")).insert(psd)
         if well:
-            cell.shapes(L(ly, "NWell")).insert(act.enlarged(nm(rule("NW_c")), nm(rule("NW_c"))))
+            nw = rule("NW_c1") if hv else rule("NW_c")
+            cell.shapes(L(ly, "NWell")).insert(act.enlarged(nm(nw), nm(nw)))
     return {"diff_x": xs_d, "gate_x": xs_g, "activ": act, "poly_contact_y": yc,
             "straps": straps, "gate_land": (land_w, land)}
 
