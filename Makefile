@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean
+.PHONY: all install build test clean chip chip-picture
 
 all: build
 
@@ -22,6 +22,14 @@ build: install
 
 test: install
 	$(BIN)/pytest -q -n $(NPROC) tests
+
+# padded test die: build, separate-supply check, kit DRC (deep) and core LVS
+chip: install
+	$(BIN)/bolide chip --out build/chip
+
+# PNG of the die (build/chip/bolide_die.png), rendered by KLayout; no DRC/LVS
+chip-picture: install
+	$(BIN)/bolide chip --out build/chip --no-checks --picture build/chip/bolide_die.png
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
   bolide build --out DIR          every cell, plus the library LEF
   bolide area                     reports/area.md: widths beside sg13g2_dlhq_1
   bolide list                     the cells
+  bolide chip [--out DIR] [--header hv]   padded test die: DRC, core LVS, separate-supply check
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -115,6 +116,64 @@ def cmd_area(a):
     print(write(Path(a.out), widths), end="")
 
 
+def cmd_chip(a):
+    import json
+    import time
+    import klayout.db as db
+    from .checks.supply import check_supplies
+    from .structures import chip
+    out = Path(a.out)
+    cells_dir = out / "cells"
+    needed = sorted({n for s in chip.STRUCTURES for n in s.cells if not n.startswith("sg13g2_")})
+    print(f"[1/5] cells: {len(needed)} into {cells_dir}", flush=True)
+    for n in needed:
+        write_cell(n, cells_dir)
+    print("[2/5] die: pad ring, seal ring, structures", flush=True)
+    die = chip.build_die(out, cells_dir, header=a.header)
+    gds = out / f"{die.top.name}.gds"
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    die.layout.write(str(gds), opt)
+    meta = {"top": die.top.name, "core": die.core.name, "header": a.header,
+            "width": die.width, "height": die.height,
+            "probes": {k: [p.x, p.y] for k, p in die.probes.items()},
+            "pads": {n: [bc.x, bc.y] for n, _, _, bc, _ in die.pads}}
+    (out / f"{die.top.name}.json").write_text(json.dumps(meta, indent=1))
+    cdl = chip.core_cdl(die, SCHEMATICS, out / f"{die.core.name}.cdl")
+    pads = Path(a.pads)
+    pads.parent.mkdir(parents=True, exist_ok=True)
+    pads.write_text(chip.pads_md(die))
+    print(f"  die {die.width:.0f} x {die.height:.0f} um, {len(die.pads)} pads -> {gds}, {pads}", flush=True)
+    if a.picture:
+        from .reports.picture import render
+        print(f"  picture -> {render(gds, a.picture)}")
+    print("[3/5] separate-supply check (metal connectivity)", flush=True)
+    t0 = time.monotonic()
+    r = check_supplies(gds, die.top.name, meta["probes"], meta["pads"], header=bool(a.header))
+    print(f"{'structure':<10}{'pad':<12}{'pads on VDD net':<20}shared with")
+    for s, pad, on, shared in r.rows:
+        print(f"{s:<10}{pad:<12}{','.join(on) or '-':<20}{','.join(shared) or '-'}")
+    print(f"  {'PASS' if r.ok else 'FAIL'} ({time.monotonic() - t0:.1f} s)", flush=True)
+    failed = [] if r.ok else ["supply: " + "; ".join(r.problems)]
+    if a.no_checks:
+        print("[4/5] [5/5] kit DRC / LVS skipped (--no-checks)")
+    else:
+        from .checks.drc import run_drc
+        from .checks.lvs import run_lvs
+        print("[4/5] kit DRC --no_density, deep mode (several minutes)", flush=True)
+        d = run_drc(gds, die.top.name, out / "drc", run_mode="deep")
+        print(f"  DRC {d.total} errors ({d.seconds:.0f} s) {d.errors or ''}", flush=True)
+        if d.total:
+            failed.append(f"DRC {d.total} errors")
+        print("[5/5] kit LVS of the core (deep) against the generated CDL", flush=True)
+        lv = run_lvs(gds, cdl, die.core.name, out / "lvs", deep=True)
+        print(f"  LVS {'match' if lv.match else 'MISMATCH ' + lv.reason} ({lv.seconds:.0f} s)", flush=True)
+        if not lv.match:
+            failed.append("LVS mismatch")
+    if failed:
+        raise BolideError("chip: " + "; ".join(failed))
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -130,6 +189,14 @@ def main(argv=None):
     ar = sub.add_parser("area", help="write reports/area.md (widths beside sg13g2_dlhq_1)")
     ar.add_argument("--out", default=str(ROOT / "reports" / "area.md"))
     ar.set_defaults(fn=cmd_area)
+    ch = sub.add_parser("chip", help="padded test die: sg13g2_io ring, seal ring, a supply pad per structure")
+    ch.add_argument("--out", default="build/chip")
+    ch.add_argument("--header", choices=["hv"], default=None,
+                    help="hv: a thick-oxide sg13_hv_pmos header between each supply pad and its structure")
+    ch.add_argument("--pads", default=str(ROOT / "reports" / "pads.md"), help="where to write the pad table")
+    ch.add_argument("--picture", default=None, help="also render the die to this PNG")
+    ch.add_argument("--no-checks", action="store_true", help="skip kit DRC and LVS (build and supply check only)")
+    ch.set_defaults(fn=cmd_chip)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -1,0 +1,138 @@
+"""The padded die (`bolide chip`) and the thick-oxide standby header.  Marked slow: the die
+DRC alone takes minutes (see README, "Test die").
+
+References: the kit DRC and LVS decks, the hand CDL schematics/header_hv.cdl, the kit's own
+pad-cell sizes (LEF) for the ring, and the die's metal connectivity for the supplies.
+Damaged copies: a header CDL with the wrong width (LVS must fail) and two structures'
+VDD shorted on Metal2 (the separate-supply check must fail).
+"""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bolide.checks.drc import run_drc
+from bolide.checks.lvs import run_lvs
+from bolide.checks.supply import check_supplies
+from bolide.kit import get_kit
+from bolide.structures import chip, header
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "test_chip"
+pytestmark = pytest.mark.slow
+
+
+def _bolide(*args):
+    return subprocess.run([sys.executable, "-m", "bolide.cli", *args], cwd=ROOT, capture_output=True,
+                          text=True, timeout=3600)
+
+
+@pytest.fixture(scope="module")
+def header_gds():
+    return header.write(OUT / "header")
+
+
+@pytest.fixture(scope="module", params=[None, "hv"], ids=["plain", "header_hv"])
+def die(request):
+    """`bolide chip --no-checks` in both variants; returns (out dir, meta)."""
+    h = request.param
+    out = OUT / f"die_{h or 'plain'}"
+    args = ["chip", "--out", str(out), "--no-checks", "--pads", str(out / "pads.md")]
+    if h:
+        args += ["--header", h]
+    r = _bolide(*args)
+    assert r.returncode == 0, r.stderr + r.stdout
+    meta = json.loads((out / "bolide_die.json").read_text())
+    return out, meta
+
+
+# ---------------------------------------------------------------- header
+def test_header_drc(header_gds):
+    r = run_drc(header_gds, header.NAME, OUT / "header" / "drc")
+    assert r.clean, r.errors
+
+
+def test_header_lvs(header_gds):
+    r = run_lvs(header_gds, ROOT / "schematics" / "header_hv.cdl", header.NAME, OUT / "header" / "lvs")
+    assert r.match, r.reason
+    ext = (OUT / "header" / "lvs" / f"{header.NAME}_extracted.cir").read_text()
+    assert "sg13_hv_pmos" in ext and "sg13_lv_" not in ext
+
+
+def test_header_wrong_width_caught(header_gds):
+    r = run_lvs(header_gds, ROOT / "tests" / "cases" / "header_hv_wrong_w.cdl", header.NAME,
+                OUT / "header" / "lvs_damaged")
+    assert not r.match
+
+
+# ---------------------------------------------------------------- die
+def test_pad_ring_closes(die):
+    """Every side is filled end to end by IO cells (sizes from the kit LEF): the merged
+    outlines of corners, pads and fillers form one ring with one hole."""
+    out, meta = die
+    ly = db.Layout()
+    ly.read(str(out / "bolide_die.gds"))
+    top = ly.cell(meta["top"])
+    lef = (get_kit().root / "libs.ref/sg13g2_io/lef/sg13g2_io_notracks.lef").read_text()
+    size = {m: (float(a), float(b)) for m, a, b in
+            re.findall(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)}
+    ring = db.Region()
+    for inst in top.each_inst():
+        n = inst.cell.name
+        if n in size:
+            w, h = size[n]
+            ring.insert(db.DBox(0, 0, w, h).transformed(inst.dcplx_trans).to_itype(ly.dbu))
+    polys = list(ring.merged().each())
+    assert len(polys) == 1 and polys[0].holes() == 1
+
+
+def test_separate_supplies(die):
+    out, meta = die
+    r = check_supplies(out / "bolide_die.gds", meta["top"], meta["probes"], meta["pads"],
+                       header=bool(meta["header"]))
+    assert r.ok, r.problems
+    assert len(r.rows) == len(chip.STRUCTURES)
+
+
+def test_metal2_short_caught(die):
+    out, meta = die
+    p = meta["probes"]
+    bad = chip.short_supplies_on_metal2(out / "bolide_die.gds", meta["top"], p["HPST"], p["FERST"],
+                                        out / "bolide_die_m2short.gds")
+    r = check_supplies(bad, meta["top"], p, meta["pads"], header=bool(meta["header"]))
+    assert not r.ok
+    assert any("shared with FERST" in x for x in r.problems)
+
+
+def test_pads_md(die):
+    out, meta = die
+    text = (out / "pads.md").read_text()
+    for pad in meta["pads"]:
+        assert f"| {pad} |" in text
+    for s in chip.STRUCTURES:     # each structure has its own supply pad
+        assert text.count(f"| VDD_{s.name} |") == 1
+
+
+def test_core_lvs(die):
+    out, meta = die
+    r = run_lvs(out / "bolide_die.gds", out / f"{meta['core']}.cdl", meta["core"], out / "lvs", deep=True)
+    assert r.match, r.reason
+
+
+def test_die_drc(die):
+    out, meta = die
+    if meta["header"]:
+        pytest.skip("die DRC runs once, on the plain die (minutes); the header is DRC-checked alone")
+    r = run_drc(out / "bolide_die.gds", meta["top"], out / "drc", run_mode="deep")
+    assert r.clean, r.errors
+
+
+def test_bad_header_option():
+    r = _bolide("chip", "--header", "lv", "--no-checks")
+    assert r.returncode == 2
