@@ -116,7 +116,7 @@ def test_pads_md(die):
     for pad in meta["pads"]:
         assert f"| {pad} |" in text
     for s in chip.STRUCTURES:     # each structure has its own supply pad
-        assert text.count(f"| VDD_{s.name} |") == 1
+        assert sum(line.startswith(f"| VDD_{s.name} |") for line in text.splitlines()) == 1
 
 
 def test_core_lvs(die):

@@ -36,8 +36,9 @@ from bolide.structures.metal import label, stack, via_array
 IO = "sg13g2_"
 PAD_W, PAD_H, CORNER = 80.0, 180.0, 180.0
 BOND = 70.0                 # bond pad edge (square)
-RING_GAP = 137.0            # die edge -> pad cells' outer edge: seal ring (36.4) + Pad.dR (25) + bond pad + neck
-NECK = 7.0                  # metal between bond pad and pad cell: the exit length of Pad.fR (7 um)
+RING_GAP = 140.5            # die edge -> pad cells' outer edge: seal ring (36.4) + Pad.dR (25) + bond pad + neck
+NECK = 10.5                 # metal between bond pad and pad cell: >= Pad.fR exit length (7 um), and the
+                            # pad opening >= Pad.d1R (11.2 um) from the pad cells' Activ (1 um outside them)
 NECK_METALS = ["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]   # the bond pad's metals
 FILLERS = [(50.0, "Filler10000"), (20.0, "Filler4000"), (10.0, "Filler2000"),
            (5.0, "Filler1000"), (2.0, "Filler400"), (1.0, "Filler200")]
@@ -83,8 +84,10 @@ def pad_plan() -> dict[str, list[tuple[str, str]]]:
     bottom = [(f"VDD_{s.name}", "IOPadAnalog") for s in STRUCTURES]
     top = [(n, "IOPadIn") for n in INPUTS]
     left = [("VSS_CORE", "IOPadAnalog")] + [(s.output, "IOPadOut4mA") for s in STRUCTURES[:5]]
-    right = [("IOVDD", "IOPadIOVdd"), ("IOVSS", "IOPadIOVss"), ("VDD_IO", "IOPadVdd"),
-             ("VSS_IO", "IOPadVss")] + [(s.output, "IOPadOut4mA") for s in STRUCTURES[5:]]
+    # IOPadIOVdd's Cont come 0.085 um from its +x edge: next to another pad (0.09 um) that is
+    # below Cnt.b (0.18), so it goes last, beside the corner
+    right = [("IOVSS", "IOPadIOVss"), ("VDD_IO", "IOPadVdd"), ("VSS_IO", "IOPadVss")] + [
+        (s.output, "IOPadOut4mA") for s in STRUCTURES[5:]] + [("IOVDD", "IOPadIOVdd")]
     return {"bottom": bottom, "top": top, "left": left, "right": right}
 
 
@@ -347,12 +350,16 @@ def _header(die, s, sx1, sx2, y0, lane, vdd_l, trunk, pos, sleep_y):
     # VDDS: the drain bus runs right to the lane, the lane up to the row's VDD landing
     top.shapes(m3).insert(box(vd[0], vd[1], lane[1], vd[3]))
     top.shapes(m3).insert(box(lane[0], vd[1], lane[1], vdd_l[3]))
-    # SLEEP: gate bar extended left past the drain bus, Metal1-Metal5 stack, Metal5 up to the bus
+    # SLEEP: from the gate bar's left end up 0.6 um (clear of the NWell tie's Metal1), left past
+    # the drain bus on Metal1, a Metal1-Metal5 stack there, Metal5 up to the SLEEP bus
     gx, gy = info["gate"][0] + hx, info["gate"][1] + hy
     x1, x2 = vd[0] - 1.4, vd[0] - 0.6
-    top.shapes(L(ly, "Metal1")).insert(box(x1, gy - 0.15, gx, gy + 0.15))
-    stack(top, x1, gy - 0.15, x2, gy + 0.15, "Metal1", "Metal5")
-    top.shapes(L(ly, "Metal5")).insert(box(x1, gy - 0.15, x2, sleep_y + 0.4))
+    y1, y2 = gy + 0.45, gy + 0.75
+    m1 = L(ly, "Metal1")
+    top.shapes(m1).insert(box(gx - 0.15, gy - 0.15, gx + 0.15, y2))
+    top.shapes(m1).insert(box(x1, y1, gx + 0.15, y2))
+    stack(top, x1, y1, x2, y2, "Metal1", "Metal5")
+    top.shapes(L(ly, "Metal5")).insert(box(x1, y1, x2, sleep_y + 0.4))
     via_array(top, "Via4", x1, sleep_y - 0.4, x2, sleep_y + 0.4)
     # the header's substrate tie joins the common VSS: landing under its left end, Metal5 down
     ty = info["vss_y"] + hy
