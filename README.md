@@ -43,6 +43,11 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/checks/drc.py      run_drc: the kit's run_drc.py, --no_density only, verdict from the .lyrdb
     bolide/checks/lvs.py      run_lvs: the kit's run_lvs.py, verdict from KLayout's log
     bolide/structures/abutment.py  build_abutment_array: 3 flipped rows, cell beside itself, its mirror, kit cells
+    bolide/structures/header.py    header_hv: thick-oxide sg13_hv_pmos standby header (schematics/header_hv.cdl)
+    bolide/structures/chip.py      the padded die: sg13g2_io ring, kit bond pads and seal ring, core, core CDL, pads.md
+    bolide/structures/metal.py     metal stacks and via arrays for structure wiring
+    bolide/checks/supply.py        separate-supply check of the die (metal connectivity)
+    bolide/reports/picture.py      PNG of a GDS through KLayout (make chip-picture)
     bolide/corners.py         tt / ss / ff corners (model section, supply, temperature)
     bolide/sim/spice.py       ngspice vector benches on a CDL with the kit models
     bolide/sim/verilog.py     iverilog testbench from the vectors
@@ -61,6 +66,7 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     tests/test_views.py       committed LEF = regenerated; LEF pins vs GDS; a moved pin is caught
     tests/test_kit_xor.py     no cell equals a kit cell; a copied kit cell is caught
     tests/test_dividers_gate.py  tspc_div2r_1 chain from reset (RESET_B tied off must fail); dmp23_1 2/3
+    tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), die: ring closes, supplies, M2 short caught, pads.md, core LVS, die DRC
 
 ## Row template and sizing
 
@@ -158,6 +164,62 @@ passes the same check in the same run.
 | RESET_B of tspc_div2r_1 tied off | iverilog chain test (tests/test_dividers_gate.py) |
 | LEF pin rectangle moved off its shape | LEF-vs-GDS check (tests/test_views.py) |
 | a kit cell dropped in as ours | Activ/GatPoly/Metal1 XOR (tests/test_kit_xor.py) |
+| two structures' VDD joined by a Metal2 bar on the die | separate-supply check (tests/test_chip.py) |
+| header_hv CDL with W 36 um instead of 40 um | kit LVS (tests/test_chip.py) |
+
+## Test die (`bolide chip`, `make chip`, `make chip-picture`)
+
+    bolide chip [--out build/chip] [--header hv] [--no-checks] [--picture PNG]
+
+builds `build/chip/bolide_die.gds` (top `bolide_die`, core `bolide_die_core`), the core CDL,
+`reports/pads.md`, then runs the separate-supply check, the kit DRC (`--no_density`, deep
+mode) of the whole die and the kit LVS (deep) of the core. `make chip-picture` renders
+`build/chip/bolide_die.png` with KLayout (not committed).
+
+- Die 1201 x 1121 um: 25 pads, 7 on bottom and top, 6 on left and right (the fewest per
+  side for 25), 180 um kit corners, 140.5 um from the die edge to the pad cells (seal ring
+  36.4 um + Pad.dR 25 um + 70 um bond pad + 10.5 um neck, see below).
+- Pad ring: sg13g2_io cells placed by reference from the kit GDS; fillers close the IO
+  supply rings on the short sides. IOPadIOVdd is put last on its side, beside the corner:
+  its contacts come 0.085 um from its edge, and beside another pad that breaks Cnt.b.
+- Bond pads: the kit's `bondpad` PCell (70 x 70 um square, made by the kit's
+  `tech/scripts/bondpad.py`), joined to each pad cell's port by a 10.5 um neck on Metal3 to
+  TopMetal2 (Pad.fR exit length 7 um; Pad.d1R 11.2 um from the pad opening to the pad
+  cells' Activ).
+- Seal ring: the kit's `sealring` PCell (the kit's `tech/scripts/sealring.py`, run with the
+  `klayout` binary), not our own generator.
+- A supply pad per structure: **sg13g2_IOPadAnalog, not sg13g2_IOPadVdd.** The pad of an
+  IOPadVdd *is* the ring's core-supply net `vdd` (kit CDL), and that ring runs through every
+  IO cell, so all IOPadVdd of a closed ring are one net. An IOPadAnalog takes its pad
+  straight to a Metal2/Metal3 port on the core edge (clamps to iovdd/iovss only), so each
+  structure's supply stays its own net. One IOPadVdd/IOPadVss pair powers the IO cells'
+  core side; the structures' common ground is the analog pad VSS_CORE.
+- Supplies enter each structure on Metal3 (pad port -> the structure's VDD landing at the
+  end of its rail); the common VSS runs on Metal5; signals on Metal4 buses with Metal3
+  taps. No Metal1/Metal2 shape joins two structures.
+- `--header hv`: `header_hv` (bolide/structures/header.py, schematics/header_hv.cdl) between
+  each supply pad (VPAD) and its structure (VDDS): one sg13_hv_pmos, 16 fingers x 2.5 um =
+  W 40 um, L 0.40 um (Gat.a4), ThickGateOx with TGO.a/TGO.c, pSD.i1, NW.c1 from the kit
+  json (`devices.mos(hv=True)`), NWell tied to VPAD, gate on the SLEEP pad (high = off).
+- Separate-supply check (`bolide/checks/supply.py`): KLayout connectivity of Metal1 to
+  TopMetal2 and their vias (no diffusion) on the whole die; each structure's VDD net must
+  reach its own bond pad only (with a header: no pad, and its VPAD net holds its pad only) and
+  no other structure. A Metal2 bar between two structures' VDD is caught.
+
+Measured here (8 shared cores): die build 6-9 s; separate-supply check 1-2 s; core LVS 3-8 s,
+match; kit DRC of the die, deep: 0 errors, 838 s without header (while another DRC ran);
+header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
+
+**Not done yet.** The structures are placeholders until `bolide chain` / `bolide ring`
+land (branch `struct`): each is one row of its cells (two latches + clkspl_1, the dlhq_1
+reference, tspc_div2_1 x 3, tspc_div2r_1 + dmp23_1) on its own supply; the signal wires
+run from the input pads to taps above each row and from taps to the output pads, but the
+taps do not reach cell pins yet, so LVS checks supplies and devices, not signals. LVS
+covers the core cell only: the kit deck cannot read the kit's sg13g2_io CDL ("Can't find a
+value for a R, C or L device", line 242, the rppd resistors) and sg13g2_IOPadIn alone does
+not match its own libs.ref/sg13g2_io/spice netlist (diodes, ptap1), so the IO cells are
+outside LVS. Density (with the kit filler) is not run. `bolide leak` does not measure the
+header yet.
 
 ## Status
 
