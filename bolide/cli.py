@@ -147,6 +147,14 @@ def cmd_chip(a):
     if a.picture:
         from .reports.picture import render
         print(f"  picture -> {render(gds, a.picture)}")
+    if a.header == "hv":
+        from .sim.header_leak import measure
+        print("  header_hv beside a thin-oxide PMOS of the same W (L 0.13 um), ngspice op:")
+        print(f"  {'corner':<8}{'T C':>6}{'Ioff hv':>11}{'Ioff lv':>11}{'Ron hv':>9}{'Ron lv':>9}")
+        for c, t in (("tt", None), ("ss", 125.0), ("ff", 125.0)):
+            m = measure(c, t, workdir=out / "sim" / f"header_{c}")
+            print(f"  {c:<8}{m['temp']:>6.0f}{m['ioff_hv'] * 1e9:>9.3f}nA{m['ioff_lv'] * 1e9:>9.3f}nA"
+                  f"{m['ron_hv']:>8.0f}R{m['ron_lv']:>8.0f}R")
     print("[3/5] separate-supply check (metal connectivity)", flush=True)
     t0 = time.monotonic()
     r = check_supplies(gds, die.top.name, meta["probes"], meta["pads"], header=bool(a.header))

@@ -71,6 +71,16 @@ def test_header_wrong_width_caught(header_gds):
     assert not r.match
 
 
+def test_header_off_current():
+    """Thick oxide leaks less than a thin-oxide switch of the same W at ss/125 C and ff/125 C,
+    and conducts: off current positive, far below the thin-oxide one; on resistance finite."""
+    from bolide.sim.header_leak import measure
+    for c in ("ss", "ff"):
+        m = measure(c, 125.0, workdir=OUT / "sim" / f"header_{c}")
+        assert 0 < m["ioff_hv"] < 0.2 * m["ioff_lv"], m
+        assert 0 < m["ron_hv"] < 10e3, m
+
+
 # ---------------------------------------------------------------- die
 def test_pad_ring_closes(die):
     """Every side is filled end to end by IO cells (sizes from the kit LEF): the merged

@@ -207,8 +207,18 @@ mode) of the whole die and the kit LVS (deep) of the core. `make chip-picture` r
   no other structure. A Metal2 bar between two structures' VDD is caught.
 
 Measured here (8 shared cores): die build 6-9 s; separate-supply check 1-2 s; core LVS 3-8 s,
-match; kit DRC of the die, deep: 0 errors, 838 s without header (while another DRC ran);
-header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
+match; kit DRC of the die, deep: 0 errors, 838 s without header (while another DRC ran),
+0 errors, 332 s with `--header hv`; header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
+
+Header (bolide/sim/header_leak.py, ngspice `op`, printed by `bolide chip --header hv`):
+off current with the whole supply across it (gate = source), beside a thin-oxide
+sg13_lv_pmos of the same W at L 0.13 um; on resistance at 50 mV.
+
+| corner | T | Ioff header_hv | Ioff lv PMOS | Ron header_hv | Ron lv PMOS |
+|---|---:|---:|---:|---:|---:|
+| tt 1.20 V | 27 C | 0.0025 nA | 1.58 nA | 359 ohm | 51 ohm |
+| ss 1.08 V | 125 C | 0.53 nA | 15.2 nA | 565 ohm | 75 ohm |
+| ff 1.32 V | 125 C | 4.9 nA | 533 nA | 286 ohm | 40 ohm |
 
 **Not done yet.** The structures are placeholders until `bolide chain` / `bolide ring`
 land (branch `struct`): each is one row of its cells (two latches + clkspl_1, the dlhq_1
