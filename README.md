@@ -237,6 +237,12 @@ Built, kit-DRC clean alone and in the abutment array, LVS-matched to the hand CD
 passing their vectors after Magic extraction at tt and ss: celem2_1, celem2clk_1, maj3_1,
 clkspl_1, hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1, tspc_dff_1,
 tspc_div2_1, tspc_div2r_1, dmp23_1. Not started: Liberty/characterization, compare.md, OpenROAD block,
-structures (chain, ring), leak, seu, chip.
+structures (chain, ring), leak, seu.
+
+Test die (branch `chip`): pad ring, bond pads, seal ring, a supply pad per structure, the
+hv header, kit DRC 0 errors with and without header, core LVS match, separate-supply
+check; structures are still placeholders (see "Test die"). tests/test_chip.py (slow):
+17 tests, 12 min here in one worker (about 3 min of it rebuilding the cells after a source
+change, 6-8 min the die DRC).
 
 `make test` on this machine (8 cores, pytest -n 2): 270 tests, 8 min 55 s.
