@@ -45,6 +45,7 @@ class CellPlan:
     margin: int = 0           # empty column pairs added at each end (router room), first try
     trunks: dict = field(default_factory=dict)   # net -> routing rows of full-width Metal3 trunks
                               # (clocks whose gates sit above and below each other)
+    m2_access: bool = True    # every non-trunk input also reaches Metal2 (block-router access)
 
 
 # ---------------------------------------------------------------- geometry helpers
@@ -343,7 +344,8 @@ class Router:
                     tree.update(starts)     # a bar or trunk is one piece of metal: all of it joins
             self._commit_path(net, path)
             tree.update(path)
-            if remaining[i]["gate"] is None and remaining[i].get("rail") is None:
+            if remaining[i]["gate"] is None and remaining[i].get("rail") is None \
+                    and not remaining[i].get("access"):
                 tree.update(n for n in remaining[i]["nodes"] if self.node_ok(net, *n))
             if remaining[i]["gate"]:
                 self._commit_pad(net, remaining[i], path[-1])
@@ -466,7 +468,7 @@ def build(spec: CellPlan, ly: db.Layout | None = None, attempts: int = 12) -> tu
             spec.name, spec.inputs, spec.outputs,
             ["", None] * margin + list(spec.p) + [None, ""] * margin,
             ["", None] * margin + list(spec.n) + [None, ""] * margin, spec.labels, spec.doc, spec.pitch,
-            spec.metal3, 0, spec.trunks)
+            spec.metal3, 0, spec.trunks, spec.m2_access)
         plan = Plan(sp)
         order = None
         fails = {}
@@ -616,6 +618,12 @@ def _try_build(spec: CellPlan, plan: Plan, order, ly_in):
         if net in terminals:
             k, yr = (0, rw / 2) if net == "VSS" else (Row.NROWS - 1, H - rw / 2)
             terminals[net].append({"nodes": [("M1", t, k) for t in range(plan.nslots)], "gate": None, "rail": yr})
+    # each signal pin also reaches Metal2, so a block router can land on it from above
+    # (a Metal1-only pin under other nets' Metal2 has no access point: DRT-0073)
+    for net in spec.inputs if spec.m2_access else ():
+        if net in terminals and net not in spec.trunks:
+            terminals[net].append({"nodes": [("M2", t, k) for t in range(1, plan.nslots - 1)
+                                             for k in range(Row.NROWS)], "gate": None, "access": True})
     nets = list(terminals)
     if order is None:
         order = sorted(nets, key=lambda n: (-len(terminals[n]), n))
@@ -684,8 +692,8 @@ def _try_build(spec: CellPlan, plan: Plan, order, ly_in):
     for net, r in m2.items():
         final2[net] = r.merged().sized(close2).sized(-close2)
     _min_area_fix(final1, rule("M1_d"), rule("M1_a"), rule("M1_b"))
-    _min_area_fix(final2, rule("Mn_d"),
-                  rule("Mn_a"), rule("Mn_b"))
+    _min_area_fix(final2, rule("Mn_d"), rule("Mn_a"), rule("Mn_b"),
+                  ylim=(Row.M2_EDGE_KEEPOUT, H - Row.M2_EDGE_KEEPOUT))
     # close again: a grown piece may leave a notch against its own net
     final1 = {n: r.sized(close1).sized(-close1) for n, r in final1.items()}
     final2 = {n: r.sized(close2).sized(-close2) for n, r in final2.items()}
@@ -750,9 +758,10 @@ def _label_point(r: db.Region) -> db.Trans:
     return db.Trans(b.center().x, b.center().y)
 
 
-def _min_area_fix(nets: dict, min_area: float, width: float, space: float):
+def _min_area_fix(nets: dict, min_area: float, width: float, space: float, ylim=None):
     """Grow any polygon below the minimum area along one axis, sliding the grown window
-    until it keeps `space` from every other net (5 nm grid)."""
+    until it keeps `space` from every other net (5 nm grid).  `ylim` (um): a window that
+    stays inside it is preferred (Metal2 kept clear of the block's power-grid vias)."""
     area_dbu = min_area / 1e-6
     g = 5
     for net, r in nets.items():
@@ -775,6 +784,8 @@ def _min_area_fix(nets: dict, min_area: float, width: float, space: float):
                 cands.append(db.Box(b.left - off, b.bottom, b.right + need_x - off, b.top))
             # prefer the most centred window
             cands.sort(key=lambda c: abs(c.center().x - b.center().x) + abs(c.center().y - b.center().y))
+            if ylim is not None:     # stable sort: inside-the-limits windows first
+                cands.sort(key=lambda c: not (c.bottom >= nm(ylim[0]) and c.top <= nm(ylim[1])))
             for cand in cands:
                 if others.interacting(db.Region(cand).sized(nm(space) - 1)).is_empty():
                     fixed.insert(cand)

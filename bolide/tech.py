@@ -133,6 +133,9 @@ class Row:
     PMOS_TOP = 3.30
     # routing grid: slots (alternating diffusion / gate columns) and rows
     SLOT = 0.26              # diffusion-to-gate pitch: Cont/2 + Cnt_f + Gat_a/2 rounded up
+    # a block's power grid drops Via1/Via2 stacks on the rails (0.22 um half width); cell
+    # Metal2 grown for minimum area stays Mn_b (0.21) clear of such a via's Metal2 pad
+    M2_EDGE_KEEPOUT = 0.355
     WIDE_SLOT = 0.38         # a Via1 landing (0.21 wide) fits M1_b away from two diffusion verticals
     X0 = 0.26                # first diffusion slot centre: Activ 0.11 from the edge (Act_b/2, pSD_c)
     Y0 = 0.52                # first routing row

@@ -14,4 +14,6 @@ PLAN = CellPlan(
        ("CLKF", TG), "D", ("CLKF", TG), "X3", ("X4", N), "VSS", ("X3", N), "X2", ("CLKF", TG), "DN"],
     labels=["X1", "X2", "X3", "X4"], pitch=Row.WIDE_SLOT,
     trunks={"CLK": [9], "CLKF": [1]}, metal3=True, margin=1,
+    m2_access=False,   # the block router reached D without it; with a forced Metal2 branch
+                       # the cell router finds no way for D at any margin
 )

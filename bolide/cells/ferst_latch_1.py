@@ -9,10 +9,10 @@ from ..tech import Row
 PLAN = CellPlan(
     "ferst_latch_1", ["D", "CLK", "CLKF"], ["Q"],
     p=["Q", ("N4", P), "ce3p", ("N3", P), "VDD", ("N1", P), "ce1p", ("N2", P), "N3", None,
-       "VDD", ("N3", P), "FB1", ("CLKF", TG), "N1", None, "N1", ("CLK", TG), "D", ("CLK", TG), "N2",
+       "VDD", ("N3", P), "FB1", ("CLKF", TG), "N1", None, "N1", ("CLK", TG), "D", None, "D", ("CLK", TG), "N2",
        ("CLKF", TG), "FB2", None, "FB2", ("N4", P), "VDD", ("N2", P), "ce2p", ("N1", P), "N4"],
     n=["Q", ("N4", N), "ce3n", ("N3", N), "VSS", ("N1", N), "ce1n", ("N2", N), "N3", None,
-       "VSS", ("N3", N), "FB1", None, "FB1", ("CLK", TG), "N1", ("CLKF", TG), "D", ("CLKF", TG), "N2",
+       "VSS", ("N3", N), "FB1", None, "FB1", ("CLK", TG), "N1", ("CLKF", TG), "D", None, "D", ("CLKF", TG), "N2",
        None, "N2", ("CLK", TG), "FB2", ("N4", N), "VSS", ("N2", N), "ce2n", ("N1", N), "N4"],
     labels=["N1", "N2", "N3", "N4"], pitch=Row.WIDE_SLOT,
     trunks={"CLK": [9], "CLKF": [1]},

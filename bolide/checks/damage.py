@@ -44,9 +44,15 @@ def cut_m1_space(lay: db.Layout, cell: db.Cell, leave_um: float = 0.10) -> None:
         if gap <= leave:
             continue
         for s in cell.shapes(li).each():
-            if any(e.contains(e1.p1) and e.contains(e1.p2) for e in s.polygon.each_edge()):
+            edges = list(s.polygon.each_edge())
+            on = lambda e0: any(e.contains(e0.p1) and e.contains(e0.p2) for e in edges)
+            if on(e1) and not on(e2):      # two polygons, not a notch of one
                 s.transform(db.Trans(step))
-                return
+                after = db.Region(cell.begin_shapes_rec(li)).merged()
+                if after.space_check(leave + 1).count():    # the cut is really there
+                    return
+                s.transform(db.Trans(-step))   # it merged into something instead: undo
+                break
     raise ValueError("no facing Metal1 pair found")
 
 

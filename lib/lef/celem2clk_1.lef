@@ -18,7 +18,7 @@ MACRO celem2clk_1
       ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.345 1.17 0.695 1.43 ;
+        RECT 0.415 1.085 0.625 1.515 ;
     END
   END A
   PIN B
@@ -28,7 +28,10 @@ MACRO celem2clk_1
       ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.96 1.02 1.12 1.585 ;
+        RECT 0.675 2.715 0.885 3.005 ;
+        RECT 0.7 2 1.12 2.21 ;
+        RECT 0.7 2.21 0.86 2.715 ;
+        RECT 0.96 1.95 1.12 2 ;
     END
   END B
   PIN CLK
@@ -38,7 +41,7 @@ MACRO celem2clk_1
       ANTENNAGATEAREA 0.0546 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.385 1.17 1.735 1.43 ;
+        RECT 1.405 1.155 1.72 1.445 ;
     END
   END CLK
   PIN CLKF
@@ -48,7 +51,7 @@ MACRO celem2clk_1
       ANTENNAGATEAREA 0.1092 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.385 1.69 1.735 1.95 ;
+        RECT 1.405 1.675 1.72 1.965 ;
     END
   END CLKF
   PIN Y
@@ -56,10 +59,9 @@ MACRO celem2clk_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.455 2.195 1.665 2.485 ;
-        RECT 1.48 2.485 1.665 2.52 ;
-        RECT 1.48 2.52 1.9 2.68 ;
-        RECT 1.74 2.68 1.9 3.18 ;
+        RECT 1.455 2.195 1.665 2.26 ;
+        RECT 1.455 2.26 1.9 2.485 ;
+        RECT 1.74 2.485 1.9 3.18 ;
     END
   END Y
   PIN VDD
@@ -86,7 +88,17 @@ MACRO celem2clk_1
       RECT 1.455 0.86 1.665 0.925 ;
       RECT 1.74 0.56 1.9 0.635 ;
     LAYER Metal2 ;
-      RECT 1.46 0.635 1.66 2.485 ;
+      RECT 0.42 0.94 0.62 1.66 ;
+      RECT 0.53 2.715 1.03 3.005 ;
+      RECT 0.94 0.68 1.66 0.88 ;
+      RECT 0.94 0.88 1.14 2.24 ;
+      RECT 0.94 2.24 1.66 2.44 ;
+      RECT 1.35 1.155 1.85 1.445 ;
+      RECT 1.35 1.675 1.85 1.965 ;
+      RECT 1.46 0.635 1.66 0.68 ;
+      RECT 1.46 0.88 1.66 0.925 ;
+      RECT 1.46 2.195 1.66 2.24 ;
+      RECT 1.46 2.44 1.66 2.485 ;
   END
 END celem2clk_1
 END LIBRARY

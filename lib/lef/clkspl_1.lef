@@ -23,7 +23,8 @@ MACRO clkspl_1
         RECT 1.74 2 2.16 2.21 ;
         RECT 2 2.21 2.16 2.26 ;
         RECT 2 2.26 2.42 2.42 ;
-        RECT 2.26 2.42 2.42 3.22 ;
+        RECT 2.235 2.975 2.445 3.265 ;
+        RECT 2.26 2.42 2.42 2.975 ;
     END
   END A
   PIN CLK
@@ -92,6 +93,7 @@ MACRO clkspl_1
       RECT 1.72 1.2 2.44 1.4 ;
       RECT 1.72 1.4 1.92 1.445 ;
       RECT 1.72 2.7 1.92 3.005 ;
+      RECT 2.13 2.975 2.63 3.265 ;
       RECT 2.24 0.68 2.96 0.88 ;
       RECT 2.24 0.88 2.44 1.2 ;
       RECT 2.76 0.635 2.96 0.68 ;

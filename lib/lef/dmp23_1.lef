@@ -18,11 +18,11 @@ MACRO dmp23_1
       ANTENNAGATEAREA 0.6552 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.935 1.155 12.145 1.22 ;
-        RECT 11.935 1.22 13.26 1.38 ;
-        RECT 11.935 1.38 12.145 1.445 ;
-        RECT 13.1 1.17 13.26 1.22 ;
-        RECT 13.1 1.38 13.26 1.43 ;
+        RECT 5.095 1.155 5.305 1.22 ;
+        RECT 5.095 1.22 6.445 1.38 ;
+        RECT 5.095 1.38 5.305 1.445 ;
+        RECT 6.235 1.155 6.445 1.22 ;
+        RECT 6.235 1.38 6.445 1.445 ;
     END
   END CLK
   PIN MC
@@ -32,7 +32,7 @@ MACRO dmp23_1
       ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.08 1.02 2.24 1.585 ;
+        RECT 2.055 1.605 2.265 2.035 ;
     END
   END MC
   PIN Q
@@ -91,24 +91,19 @@ MACRO dmp23_1
       RECT 3.6 1.17 3.76 1.22 ;
       RECT 3.6 1.22 4.52 1.38 ;
       RECT 3.6 1.38 3.76 1.43 ;
-      RECT 4.36 0.96 5.28 1.12 ;
+      RECT 4.36 0.96 4.9 1.12 ;
       RECT 4.36 1.12 4.52 1.22 ;
       RECT 4.36 1.38 4.52 2.52 ;
       RECT 4.36 2.52 4.9 2.68 ;
+      RECT 4.74 0.7 5.66 0.86 ;
+      RECT 4.74 0.86 4.9 0.96 ;
       RECT 4.74 1.95 4.9 2 ;
       RECT 4.74 2 5.28 2.16 ;
       RECT 4.74 2.16 4.9 2.21 ;
       RECT 4.74 2.68 4.9 3.18 ;
-      RECT 5.12 0.7 5.66 0.86 ;
-      RECT 5.12 0.86 5.28 0.96 ;
       RECT 5.12 2.16 5.28 2.26 ;
       RECT 5.12 2.26 6.445 2.42 ;
       RECT 5.5 0.56 5.66 0.7 ;
-      RECT 5.5 1.17 5.66 1.22 ;
-      RECT 5.5 1.22 6.445 1.38 ;
-      RECT 5.5 1.38 5.66 1.43 ;
-      RECT 6.235 1.155 6.445 1.22 ;
-      RECT 6.235 1.38 6.445 1.445 ;
       RECT 6.235 2.195 6.445 2.26 ;
       RECT 6.235 2.42 6.445 2.485 ;
       RECT 6.26 0.56 6.42 0.7 ;
@@ -148,6 +143,9 @@ MACRO dmp23_1
       RECT 11.58 2 12.12 2.16 ;
       RECT 11.58 2.16 11.74 2.21 ;
       RECT 11.58 2.68 11.74 3.18 ;
+      RECT 11.935 1.155 12.145 1.22 ;
+      RECT 11.935 1.22 13.26 1.38 ;
+      RECT 11.935 1.38 12.145 1.445 ;
       RECT 11.96 2.16 12.12 2.26 ;
       RECT 11.96 2.26 13.285 2.42 ;
       RECT 12.34 0.56 12.5 0.7 ;
@@ -155,6 +153,8 @@ MACRO dmp23_1
       RECT 13.075 2.42 13.285 2.485 ;
       RECT 13.1 0.56 13.26 0.7 ;
       RECT 13.1 0.7 13.64 0.86 ;
+      RECT 13.1 1.17 13.26 1.22 ;
+      RECT 13.1 1.38 13.26 1.43 ;
       RECT 13.1 2.485 13.26 3.18 ;
       RECT 13.48 0.86 13.64 1.22 ;
       RECT 13.48 1.22 14.78 1.38 ;
@@ -189,10 +189,12 @@ MACRO dmp23_1
       RECT 0.92 2.7 1.12 2.745 ;
       RECT 1.53 0.635 2.03 0.925 ;
       RECT 1.53 2.975 2.03 3.265 ;
+      RECT 1.91 1.675 2.41 1.965 ;
       RECT 2.44 2.455 2.64 2.5 ;
       RECT 2.44 2.7 2.64 2.745 ;
       RECT 2.82 1.155 3.02 1.2 ;
       RECT 2.82 1.4 3.02 2.18 ;
+      RECT 5.1 0.94 5.3 1.66 ;
       RECT 6.09 2.195 6.59 2.485 ;
       RECT 6.24 1.155 6.44 1.2 ;
       RECT 6.24 1.2 8.34 1.4 ;
@@ -200,7 +202,7 @@ MACRO dmp23_1
       RECT 6.62 1.675 6.82 1.72 ;
       RECT 6.62 1.72 8.72 1.92 ;
       RECT 6.62 1.92 6.82 1.965 ;
-      RECT 7.38 2.76 7.58 3.48 ;
+      RECT 7.23 2.975 7.73 3.265 ;
       RECT 7.76 0.635 7.96 0.68 ;
       RECT 7.76 0.68 9.1 0.88 ;
       RECT 7.76 0.88 7.96 0.925 ;

@@ -8,7 +8,7 @@ MACRO ferst_latch_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ferst_latch_1 0 0 ;
-  SIZE 12.00 BY 3.78 ;
+  SIZE 12.96 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
@@ -16,7 +16,17 @@ MACRO ferst_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.02 0.56 7.18 3.22 ;
+        RECT 7.02 0.56 7.18 0.7 ;
+        RECT 7.02 0.7 7.94 0.86 ;
+        RECT 7.02 2.96 7.18 3.04 ;
+        RECT 7.02 3.04 7.94 3.2 ;
+        RECT 7.02 3.2 7.18 3.22 ;
+        RECT 7.375 2.975 7.585 3.04 ;
+        RECT 7.375 3.2 7.585 3.265 ;
+        RECT 7.4 0.86 7.56 2.975 ;
+        RECT 7.78 0.56 7.94 0.7 ;
+        RECT 7.78 2.96 7.94 3.04 ;
+        RECT 7.78 3.2 7.94 3.22 ;
     END
   END D
   PIN CLK
@@ -26,8 +36,8 @@ MACRO ferst_latch_1
       ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.895 2.715 9.105 3.005 ;
-        RECT 8.92 1.95 9.08 2.715 ;
+        RECT 9.655 2.715 9.865 3.005 ;
+        RECT 9.68 1.95 9.84 2.715 ;
     END
   END CLK
   PIN CLKF
@@ -55,7 +65,7 @@ MACRO ferst_latch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 12 4 ;
+        RECT 0 3.56 12.96 4 ;
     END
   END VDD
   PIN VSS
@@ -64,7 +74,7 @@ MACRO ferst_latch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 12 0.22 ;
+        RECT 0 -0.22 12.96 0.22 ;
     END
   END VSS
   OBS
@@ -103,50 +113,50 @@ MACRO ferst_latch_1
       RECT 6.615 2.715 6.825 3.005 ;
       RECT 6.64 0.925 6.8 1.43 ;
       RECT 6.64 2.47 6.8 2.715 ;
-      RECT 7.375 0.635 7.585 0.925 ;
-      RECT 7.375 2.715 7.585 3.005 ;
-      RECT 7.4 0.925 7.56 1.43 ;
-      RECT 7.4 2.47 7.56 2.715 ;
-      RECT 7.755 1.155 7.965 1.445 ;
-      RECT 7.78 0.56 7.94 1.155 ;
-      RECT 7.78 1.445 7.94 3.22 ;
       RECT 8.135 0.635 8.345 0.925 ;
+      RECT 8.135 2.715 8.345 3.005 ;
       RECT 8.16 0.925 8.32 1.43 ;
-      RECT 8.16 1.74 8.7 1.9 ;
-      RECT 8.16 1.9 8.32 3.04 ;
-      RECT 8.16 3.04 8.7 3.2 ;
-      RECT 8.54 0.56 8.7 0.7 ;
-      RECT 8.54 0.7 9.105 0.86 ;
-      RECT 8.54 1.48 9.46 1.64 ;
-      RECT 8.54 1.64 8.7 1.74 ;
-      RECT 8.54 2.96 8.7 3.04 ;
-      RECT 8.54 3.2 8.7 3.22 ;
-      RECT 8.895 0.635 9.105 0.7 ;
-      RECT 8.895 0.86 9.105 0.925 ;
-      RECT 9.3 0.56 9.46 1.48 ;
-      RECT 9.3 1.64 9.46 3.18 ;
-      RECT 9.655 1.675 9.865 1.965 ;
-      RECT 9.68 1.965 9.865 2 ;
-      RECT 9.68 2 10.6 2.16 ;
-      RECT 9.68 2.16 9.84 2.21 ;
-      RECT 10.415 1.085 10.625 1.515 ;
-      RECT 10.44 2.16 10.6 2.26 ;
-      RECT 10.44 2.26 10.98 2.42 ;
-      RECT 10.82 2.42 10.98 2.78 ;
-      RECT 10.82 2.78 11.74 2.94 ;
-      RECT 11.175 2.195 11.385 2.485 ;
-      RECT 11.2 1.95 11.36 2.195 ;
-      RECT 11.58 0.56 11.74 2.78 ;
-      RECT 11.58 2.94 11.74 3.18 ;
+      RECT 8.16 2.47 8.32 2.715 ;
+      RECT 8.515 1.155 8.725 1.445 ;
+      RECT 8.54 0.56 8.7 1.155 ;
+      RECT 8.54 1.445 8.7 3.22 ;
+      RECT 8.895 0.635 9.105 0.925 ;
+      RECT 8.92 0.925 9.08 1.43 ;
+      RECT 8.92 1.74 9.46 1.9 ;
+      RECT 8.92 1.9 9.08 3.04 ;
+      RECT 8.92 3.04 9.46 3.2 ;
+      RECT 9.3 0.56 9.46 0.7 ;
+      RECT 9.3 0.7 9.865 0.86 ;
+      RECT 9.3 1.48 10.22 1.64 ;
+      RECT 9.3 1.64 9.46 1.74 ;
+      RECT 9.3 2.96 9.46 3.04 ;
+      RECT 9.3 3.2 9.46 3.22 ;
+      RECT 9.655 0.635 9.865 0.7 ;
+      RECT 9.655 0.86 9.865 0.925 ;
+      RECT 10.06 0.56 10.22 1.48 ;
+      RECT 10.06 1.64 10.22 3.18 ;
+      RECT 10.415 1.675 10.625 1.965 ;
+      RECT 10.44 1.965 10.625 2 ;
+      RECT 10.44 2 11.36 2.16 ;
+      RECT 10.44 2.16 10.6 2.21 ;
+      RECT 11.175 1.085 11.385 1.515 ;
+      RECT 11.2 2.16 11.36 2.26 ;
+      RECT 11.2 2.26 11.74 2.42 ;
+      RECT 11.58 2.42 11.74 2.78 ;
+      RECT 11.58 2.78 12.5 2.94 ;
+      RECT 11.935 2.195 12.145 2.485 ;
+      RECT 11.96 1.95 12.12 2.195 ;
+      RECT 12.34 0.56 12.5 2.78 ;
+      RECT 12.34 2.94 12.5 3.18 ;
     LAYER Metal2 ;
       RECT 0.54 1.675 0.74 1.72 ;
-      RECT 0.54 1.72 9.86 1.92 ;
+      RECT 0.54 1.72 10.62 1.92 ;
       RECT 0.54 1.92 0.74 1.965 ;
       RECT 2.06 2.195 2.26 2.24 ;
-      RECT 2.06 2.24 11.38 2.44 ;
+      RECT 2.06 2.24 12.14 2.44 ;
       RECT 2.06 2.44 2.26 2.485 ;
       RECT 3.2 1.155 3.4 1.2 ;
-      RECT 3.2 1.2 10.62 1.4 ;
+      RECT 3.2 1.2 11.38 1.4 ;
       RECT 3.2 1.4 3.4 1.445 ;
       RECT 4.95 0.635 5.45 0.925 ;
       RECT 5.48 2.195 5.68 2.24 ;
@@ -156,22 +166,23 @@ MACRO ferst_latch_1
       RECT 6.24 2.44 6.44 2.485 ;
       RECT 6.47 0.635 6.97 0.925 ;
       RECT 6.47 2.715 6.97 3.005 ;
-      RECT 7.23 0.635 7.73 0.925 ;
-      RECT 7.23 2.715 7.73 3.005 ;
-      RECT 7.76 1.155 7.96 1.2 ;
-      RECT 7.76 1.4 7.96 1.445 ;
+      RECT 7.23 2.975 7.73 3.265 ;
       RECT 7.99 0.635 8.49 0.925 ;
-      RECT 8.75 2.715 9.25 3.005 ;
-      RECT 8.9 0.635 9.1 1.2 ;
-      RECT 9.66 1.675 9.86 1.72 ;
-      RECT 9.66 1.92 9.86 1.965 ;
-      RECT 10.42 1.155 10.62 1.2 ;
-      RECT 10.42 1.4 10.62 1.445 ;
-      RECT 11.18 2.195 11.38 2.24 ;
-      RECT 11.18 2.44 11.38 2.485 ;
+      RECT 7.99 2.715 8.49 3.005 ;
+      RECT 8.52 1.155 8.72 1.2 ;
+      RECT 8.52 1.4 8.72 1.445 ;
+      RECT 8.75 0.635 9.25 0.925 ;
+      RECT 9.51 2.715 10.01 3.005 ;
+      RECT 9.66 0.635 9.86 1.2 ;
+      RECT 10.42 1.675 10.62 1.72 ;
+      RECT 10.42 1.92 10.62 1.965 ;
+      RECT 11.18 1.155 11.38 1.2 ;
+      RECT 11.18 1.4 11.38 1.445 ;
+      RECT 11.94 2.195 12.14 2.24 ;
+      RECT 11.94 2.44 12.14 2.485 ;
     LAYER Metal3 ;
-      RECT 0.54 0.68 11.38 0.88 ;
-      RECT 0.54 2.76 11.38 2.96 ;
+      RECT 0.54 0.68 12.14 0.88 ;
+      RECT 0.54 2.76 12.14 2.96 ;
       RECT 5.1 0.635 5.3 0.68 ;
       RECT 5.1 0.88 5.3 0.925 ;
       RECT 5.86 2.715 6.06 2.76 ;
@@ -180,14 +191,14 @@ MACRO ferst_latch_1
       RECT 6.62 0.88 6.82 0.925 ;
       RECT 6.62 2.715 6.82 2.76 ;
       RECT 6.62 2.96 6.82 3.005 ;
-      RECT 7.38 0.635 7.58 0.68 ;
-      RECT 7.38 0.88 7.58 0.925 ;
-      RECT 7.38 2.715 7.58 2.76 ;
-      RECT 7.38 2.96 7.58 3.005 ;
       RECT 8.14 0.635 8.34 0.68 ;
       RECT 8.14 0.88 8.34 0.925 ;
-      RECT 8.9 2.715 9.1 2.76 ;
-      RECT 8.9 2.96 9.1 3.005 ;
+      RECT 8.14 2.715 8.34 2.76 ;
+      RECT 8.14 2.96 8.34 3.005 ;
+      RECT 8.9 0.635 9.1 0.68 ;
+      RECT 8.9 0.88 9.1 0.925 ;
+      RECT 9.66 2.715 9.86 2.76 ;
+      RECT 9.66 2.96 9.86 3.005 ;
   END
 END ferst_latch_1
 END LIBRARY

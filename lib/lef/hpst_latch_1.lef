@@ -16,9 +16,14 @@ MACRO hpst_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.195 1.155 3.405 1.445 ;
-        RECT 3.22 0.56 3.38 1.155 ;
-        RECT 3.22 1.445 3.38 3.22 ;
+        RECT 8.895 2.195 9.105 2.485 ;
+        RECT 8.92 0.7 9.46 0.86 ;
+        RECT 8.92 0.86 9.08 2.195 ;
+        RECT 8.92 2.485 9.08 3.04 ;
+        RECT 8.92 3.04 9.46 3.2 ;
+        RECT 9.3 0.56 9.46 0.7 ;
+        RECT 9.3 2.96 9.46 3.04 ;
+        RECT 9.3 3.2 9.46 3.22 ;
     END
   END D
   PIN CLK
@@ -83,13 +88,18 @@ MACRO hpst_latch_1
       RECT 1.7 2.485 1.86 3.22 ;
       RECT 2.055 2.715 2.265 3.005 ;
       RECT 2.08 2.47 2.24 2.715 ;
+      RECT 2.435 1.155 2.645 1.445 ;
       RECT 2.435 2.195 2.645 2.485 ;
-      RECT 2.46 0.56 2.62 2.195 ;
+      RECT 2.46 0.56 2.62 1.155 ;
+      RECT 2.46 1.445 2.62 2.195 ;
       RECT 2.46 2.485 2.62 3.22 ;
       RECT 2.815 0.635 3.025 0.925 ;
       RECT 2.815 2.715 3.025 3.005 ;
       RECT 2.84 0.925 3 1.43 ;
       RECT 2.84 2.47 3 2.715 ;
+      RECT 3.195 2.195 3.405 2.485 ;
+      RECT 3.22 0.56 3.38 2.195 ;
+      RECT 3.22 2.485 3.38 3.22 ;
       RECT 3.575 0.635 3.785 0.925 ;
       RECT 3.6 0.925 3.76 1.43 ;
       RECT 4.335 0.635 4.545 0.925 ;
@@ -100,41 +110,29 @@ MACRO hpst_latch_1
       RECT 4.74 2.485 4.9 3.18 ;
       RECT 5.095 2.715 5.305 3.005 ;
       RECT 5.12 1.95 5.28 2.715 ;
-      RECT 5.475 2.195 5.685 2.485 ;
-      RECT 5.5 2.485 5.66 3.18 ;
-      RECT 5.855 1.085 6.065 1.515 ;
+      RECT 5.475 1.675 5.685 1.965 ;
+      RECT 5.5 1.965 5.66 3.18 ;
+      RECT 5.855 2.195 6.065 2.485 ;
+      RECT 5.88 1.95 6.04 2.195 ;
+      RECT 6.615 0.635 6.825 0.925 ;
       RECT 6.615 1.675 6.825 1.965 ;
-      RECT 6.64 1.17 6.8 1.22 ;
-      RECT 6.64 1.22 7.56 1.38 ;
-      RECT 6.64 1.38 6.8 1.675 ;
-      RECT 7.375 2.195 7.585 2.485 ;
-      RECT 7.4 0.96 8.7 1.12 ;
-      RECT 7.4 1.12 7.56 1.22 ;
-      RECT 7.4 1.95 7.56 2.195 ;
-      RECT 8.16 1.12 8.32 2.52 ;
+      RECT 6.64 0.925 6.8 1.675 ;
+      RECT 7.375 1.085 7.585 1.515 ;
+      RECT 8.16 0.7 8.725 0.86 ;
+      RECT 8.16 0.86 8.32 2.52 ;
       RECT 8.16 2.52 8.7 2.68 ;
-      RECT 8.54 0.56 8.7 0.96 ;
-      RECT 8.54 1.69 8.7 1.74 ;
-      RECT 8.54 1.74 10.22 1.9 ;
-      RECT 8.54 1.9 8.7 1.95 ;
+      RECT 8.515 0.635 8.725 0.7 ;
+      RECT 8.515 0.86 8.725 0.925 ;
+      RECT 8.515 1.105 8.725 1.535 ;
+      RECT 8.54 0.56 8.7 0.635 ;
       RECT 8.54 2.68 8.7 3.18 ;
-      RECT 8.895 1.155 9.105 1.445 ;
-      RECT 8.895 2.195 9.105 2.485 ;
-      RECT 8.92 0.7 9.46 0.86 ;
-      RECT 8.92 0.86 9.08 1.155 ;
-      RECT 8.92 2.485 9.08 3.04 ;
-      RECT 8.92 3.04 9.46 3.2 ;
-      RECT 9.3 0.56 9.46 0.7 ;
-      RECT 9.3 2.96 9.46 3.04 ;
-      RECT 9.3 3.2 9.46 3.22 ;
       RECT 9.655 0.635 9.865 0.925 ;
       RECT 9.655 2.715 9.865 3.005 ;
       RECT 9.68 0.925 9.84 1.43 ;
       RECT 9.68 2.47 9.84 2.715 ;
       RECT 10.035 1.155 10.245 1.445 ;
       RECT 10.06 0.56 10.22 1.155 ;
-      RECT 10.06 1.445 10.22 1.74 ;
-      RECT 10.06 1.9 10.22 3.22 ;
+      RECT 10.06 1.445 10.22 3.22 ;
       RECT 10.415 0.635 10.625 0.925 ;
       RECT 10.44 0.925 10.6 1.43 ;
       RECT 10.795 1.155 11.005 1.445 ;
@@ -152,13 +150,10 @@ MACRO hpst_latch_1
       RECT 11.96 2.16 12.12 2.21 ;
       RECT 12.695 1.085 12.905 1.515 ;
       RECT 12.72 2.16 12.88 2.26 ;
-      RECT 12.72 2.26 13.26 2.42 ;
-      RECT 13.1 2.42 13.26 2.78 ;
-      RECT 13.1 2.78 14.02 2.94 ;
-      RECT 13.455 2.195 13.665 2.485 ;
-      RECT 13.48 1.95 13.64 2.195 ;
-      RECT 13.86 0.56 14.02 2.78 ;
-      RECT 13.86 2.94 14.02 3.18 ;
+      RECT 12.72 2.26 14.02 2.42 ;
+      RECT 13.455 1.085 13.665 1.515 ;
+      RECT 13.86 0.56 14.02 2.26 ;
+      RECT 13.86 2.42 14.02 3.18 ;
     LAYER Metal2 ;
       RECT 0.39 1.675 0.89 1.965 ;
       RECT 0.92 1.155 1.12 1.2 ;
@@ -171,36 +166,44 @@ MACRO hpst_latch_1
       RECT 1.68 2.24 2.64 2.44 ;
       RECT 1.68 2.44 1.88 2.485 ;
       RECT 1.91 2.715 2.41 3.005 ;
+      RECT 2.29 1.155 2.79 1.445 ;
       RECT 2.44 2.195 2.64 2.24 ;
       RECT 2.44 2.44 2.64 2.485 ;
       RECT 2.67 0.635 3.17 0.925 ;
       RECT 2.67 2.715 3.17 3.005 ;
-      RECT 3.05 1.155 3.55 1.445 ;
+      RECT 3.05 2.195 3.55 2.485 ;
       RECT 3.43 0.635 3.93 0.925 ;
-      RECT 3.58 2.5 3.78 3.22 ;
+      RECT 3.43 2.715 3.93 3.005 ;
       RECT 3.96 1.155 4.16 1.2 ;
       RECT 3.96 1.2 4.92 1.4 ;
       RECT 3.96 1.4 4.16 1.445 ;
       RECT 4.19 0.635 4.69 0.925 ;
       RECT 4.72 1.155 4.92 1.2 ;
       RECT 4.72 1.4 4.92 1.445 ;
-      RECT 4.72 2.195 4.92 2.24 ;
-      RECT 4.72 2.24 5.68 2.44 ;
+      RECT 4.72 2.195 5.3 2.44 ;
       RECT 4.72 2.44 4.92 2.485 ;
       RECT 4.95 2.715 5.45 3.005 ;
-      RECT 5.48 2.195 5.68 2.24 ;
-      RECT 5.48 2.44 5.68 2.485 ;
-      RECT 5.86 1.155 6.06 1.2 ;
-      RECT 5.86 1.2 7.58 1.4 ;
-      RECT 5.86 1.4 6.06 1.445 ;
+      RECT 5.1 1.72 5.68 1.965 ;
+      RECT 5.1 1.965 5.3 2.195 ;
+      RECT 5.48 1.675 5.68 1.72 ;
+      RECT 5.86 2.195 6.06 2.24 ;
+      RECT 5.86 2.24 7.58 2.44 ;
+      RECT 5.86 2.44 6.06 2.485 ;
       RECT 6.47 1.675 6.97 1.965 ;
-      RECT 7.23 2.195 7.73 2.485 ;
-      RECT 7.38 1.4 7.58 1.965 ;
-      RECT 8.9 1.155 9.1 2.485 ;
+      RECT 6.62 0.635 6.82 0.68 ;
+      RECT 6.62 0.68 8.72 0.88 ;
+      RECT 6.62 0.88 6.82 0.925 ;
+      RECT 7.23 1.155 7.73 1.445 ;
+      RECT 7.38 1.675 7.58 2.24 ;
+      RECT 8.52 0.635 8.72 0.68 ;
+      RECT 8.52 0.88 8.72 0.925 ;
+      RECT 8.52 1.155 8.72 1.2 ;
+      RECT 8.52 1.2 12.9 1.4 ;
+      RECT 8.52 1.4 8.72 1.445 ;
+      RECT 8.9 1.98 9.1 2.7 ;
       RECT 9.51 0.635 10.01 0.925 ;
       RECT 9.66 2.5 9.86 3.22 ;
       RECT 10.04 1.155 10.24 1.2 ;
-      RECT 10.04 1.2 12.9 1.4 ;
       RECT 10.04 1.4 10.24 1.445 ;
       RECT 10.27 0.635 10.77 0.925 ;
       RECT 10.8 1.155 11 1.2 ;
@@ -214,7 +217,7 @@ MACRO hpst_latch_1
       RECT 11.79 1.675 12.29 1.965 ;
       RECT 12.7 1.155 12.9 1.2 ;
       RECT 12.7 1.4 12.9 1.445 ;
-      RECT 13.46 1.98 13.66 2.7 ;
+      RECT 13.46 0.94 13.66 1.66 ;
     LAYER Metal3 ;
       RECT 0.54 0.68 13.66 0.88 ;
       RECT 0.54 1.675 0.74 1.72 ;
@@ -225,16 +228,16 @@ MACRO hpst_latch_1
       RECT 1.3 0.88 1.5 0.925 ;
       RECT 2.06 2.715 2.26 2.76 ;
       RECT 2.06 2.96 2.26 3.005 ;
-      RECT 2.44 2.195 2.64 2.24 ;
-      RECT 2.44 2.24 13.66 2.44 ;
-      RECT 2.44 2.44 2.64 2.485 ;
+      RECT 2.44 1.155 2.64 1.2 ;
+      RECT 2.44 1.2 13.66 1.4 ;
+      RECT 2.44 1.4 2.64 1.445 ;
       RECT 2.82 0.635 3.02 0.68 ;
       RECT 2.82 0.88 3.02 0.925 ;
       RECT 2.82 2.715 3.02 2.76 ;
       RECT 2.82 2.96 3.02 3.005 ;
-      RECT 3.2 1.155 3.4 1.2 ;
-      RECT 3.2 1.2 9.1 1.4 ;
-      RECT 3.2 1.4 3.4 1.445 ;
+      RECT 3.2 2.195 3.4 2.24 ;
+      RECT 3.2 2.24 9.1 2.44 ;
+      RECT 3.2 2.44 3.4 2.485 ;
       RECT 3.58 0.635 3.78 0.68 ;
       RECT 3.58 0.88 3.78 0.925 ;
       RECT 3.58 2.715 3.78 2.76 ;
@@ -245,13 +248,13 @@ MACRO hpst_latch_1
       RECT 5.1 2.96 5.3 3.005 ;
       RECT 6.62 1.675 6.82 1.72 ;
       RECT 6.62 1.92 6.82 1.965 ;
+      RECT 7.38 1.155 7.58 1.2 ;
+      RECT 7.38 1.4 7.58 1.445 ;
       RECT 7.38 1.675 7.58 1.72 ;
       RECT 7.38 1.72 12.14 1.92 ;
       RECT 7.38 1.92 7.58 1.965 ;
-      RECT 7.38 2.195 7.58 2.24 ;
-      RECT 7.38 2.44 7.58 2.485 ;
-      RECT 8.9 1.155 9.1 1.2 ;
-      RECT 8.9 1.4 9.1 1.445 ;
+      RECT 8.9 2.195 9.1 2.24 ;
+      RECT 8.9 2.44 9.1 2.485 ;
       RECT 9.66 0.635 9.86 0.68 ;
       RECT 9.66 0.88 9.86 0.925 ;
       RECT 9.66 2.715 9.86 2.76 ;
@@ -262,8 +265,8 @@ MACRO hpst_latch_1
       RECT 11.18 2.96 11.38 3.005 ;
       RECT 11.94 1.675 12.14 1.72 ;
       RECT 11.94 1.92 12.14 1.965 ;
-      RECT 13.46 2.195 13.66 2.24 ;
-      RECT 13.46 2.44 13.66 2.485 ;
+      RECT 13.46 1.155 13.66 1.2 ;
+      RECT 13.46 1.4 13.66 1.445 ;
   END
 END hpst_latch_1
 END LIBRARY

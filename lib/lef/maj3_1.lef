@@ -18,7 +18,7 @@ MACRO maj3_1
       ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.885 1.155 1.2 1.445 ;
+        RECT 0.625 1.155 0.94 1.445 ;
     END
   END A
   PIN B
@@ -28,7 +28,11 @@ MACRO maj3_1
       ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.455 1.605 1.665 2.035 ;
+        RECT 1.455 1.675 1.665 1.965 ;
+        RECT 1.48 1.22 2.68 1.38 ;
+        RECT 1.48 1.38 1.64 1.675 ;
+        RECT 2.52 1.17 2.68 1.22 ;
+        RECT 2.52 1.38 2.68 1.43 ;
     END
   END B
   PIN C
@@ -38,7 +42,7 @@ MACRO maj3_1
       ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.905 1.17 2.255 1.43 ;
+        RECT 1.975 1.605 2.185 2.035 ;
     END
   END C
   PIN X
@@ -82,7 +86,6 @@ MACRO maj3_1
       RECT 2.215 0.56 2.465 0.925 ;
       RECT 2.26 2.52 2.94 2.68 ;
       RECT 2.26 2.68 2.42 3.18 ;
-      RECT 2.495 1.605 2.705 2.035 ;
       RECT 2.78 2.26 3.2 2.42 ;
       RECT 2.78 2.42 2.94 2.52 ;
       RECT 3.015 1.085 3.225 1.515 ;
@@ -94,24 +97,21 @@ MACRO maj3_1
       RECT 0.68 0.635 0.88 0.68 ;
       RECT 0.68 0.68 1.92 0.88 ;
       RECT 0.68 0.88 0.88 0.925 ;
+      RECT 0.68 1.155 0.88 1.2 ;
+      RECT 0.68 1.2 3.22 1.4 ;
+      RECT 0.68 1.4 0.88 1.445 ;
       RECT 0.68 2.455 0.88 2.5 ;
       RECT 0.68 2.5 1.92 2.7 ;
       RECT 0.68 2.7 0.88 2.745 ;
-      RECT 0.94 1.155 1.14 1.2 ;
-      RECT 0.94 1.2 3.22 1.4 ;
-      RECT 0.94 1.4 1.14 1.445 ;
-      RECT 1.46 1.675 1.66 1.72 ;
-      RECT 1.46 1.72 2.7 1.92 ;
-      RECT 1.46 1.92 1.66 1.965 ;
+      RECT 1.16 1.675 1.66 1.965 ;
       RECT 1.72 0.635 1.92 0.68 ;
       RECT 1.72 0.88 1.92 0.925 ;
       RECT 1.72 2.455 1.92 2.5 ;
       RECT 1.72 2.7 1.92 2.745 ;
+      RECT 1.87 1.675 2.37 1.965 ;
       RECT 2.24 0.635 2.44 0.68 ;
       RECT 2.24 0.68 3.74 0.88 ;
       RECT 2.24 0.88 2.44 0.925 ;
-      RECT 2.5 1.675 2.7 1.72 ;
-      RECT 2.5 1.92 2.7 1.965 ;
       RECT 3.02 1.155 3.22 1.2 ;
       RECT 3.02 1.4 3.22 1.445 ;
       RECT 3.54 0.88 3.74 1.705 ;

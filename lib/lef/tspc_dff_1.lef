@@ -18,7 +18,7 @@ MACRO tspc_dff_1
       ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.465 1.69 3.815 1.95 ;
+        RECT 3.535 1.605 3.745 2.035 ;
     END
   END D
   PIN CLK
@@ -28,12 +28,11 @@ MACRO tspc_dff_1
       ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.26 1.17 2.42 1.22 ;
-        RECT 2.26 1.22 2.94 1.38 ;
-        RECT 2.26 1.38 2.42 1.43 ;
-        RECT 2.755 1.675 2.965 1.965 ;
-        RECT 2.78 1.17 2.94 1.22 ;
-        RECT 2.78 1.38 2.94 1.675 ;
+        RECT 1.975 1.155 2.185 1.22 ;
+        RECT 1.975 1.22 2.965 1.38 ;
+        RECT 1.975 1.38 2.185 1.445 ;
+        RECT 2.755 1.155 2.965 1.22 ;
+        RECT 2.755 1.38 2.965 1.445 ;
     END
   END CLK
   PIN Q
@@ -68,16 +67,11 @@ MACRO tspc_dff_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.935 1.935 1.145 2.225 ;
-      RECT 0.96 1.43 1.12 1.48 ;
-      RECT 0.96 1.48 1.9 1.64 ;
-      RECT 0.96 1.64 1.12 1.935 ;
+      RECT 0.935 1.345 1.145 1.775 ;
       RECT 1.455 1.865 1.665 2.295 ;
       RECT 1.715 2.975 1.925 3.265 ;
-      RECT 1.74 0.7 2.42 0.86 ;
-      RECT 1.74 0.86 1.9 1.48 ;
       RECT 1.74 2.58 1.9 2.975 ;
-      RECT 2.26 0.56 2.42 0.7 ;
+      RECT 2.215 0.56 2.465 0.925 ;
       RECT 2.735 0.56 2.985 0.925 ;
       RECT 2.755 2.455 2.965 2.745 ;
       RECT 2.78 2.745 2.94 3.18 ;
@@ -95,8 +89,11 @@ MACRO tspc_dff_1
       RECT 5.095 2.455 5.305 2.745 ;
       RECT 5.12 0.86 5.28 2.455 ;
     LAYER Metal2 ;
-      RECT 0.94 1.935 1.14 2.5 ;
+      RECT 0.94 1.2 1.4 1.4 ;
+      RECT 0.94 1.4 1.14 2.5 ;
       RECT 0.94 2.5 1.4 2.7 ;
+      RECT 1.2 0.68 2.44 0.88 ;
+      RECT 1.2 0.88 1.4 1.2 ;
       RECT 1.2 2.7 1.4 3.02 ;
       RECT 1.2 3.02 1.92 3.22 ;
       RECT 1.46 1.935 1.66 1.98 ;
@@ -105,16 +102,19 @@ MACRO tspc_dff_1
       RECT 1.72 2.5 5.3 2.7 ;
       RECT 1.72 2.975 1.92 3.02 ;
       RECT 1.72 3.22 1.92 3.265 ;
+      RECT 1.83 1.155 2.33 1.445 ;
+      RECT 2.24 0.635 2.44 0.68 ;
+      RECT 2.24 0.88 2.44 0.925 ;
       RECT 2.76 0.635 2.96 0.68 ;
       RECT 2.76 0.68 4.52 0.88 ;
       RECT 2.76 0.88 2.96 0.925 ;
-      RECT 2.76 1.675 2.96 1.72 ;
-      RECT 2.76 1.72 4.26 1.92 ;
-      RECT 2.76 1.92 2.96 1.965 ;
+      RECT 2.76 1.155 2.96 1.2 ;
+      RECT 2.76 1.2 4.26 1.4 ;
+      RECT 2.76 1.4 2.96 1.445 ;
       RECT 2.76 2.455 2.96 2.5 ;
       RECT 2.76 2.7 2.96 2.745 ;
-      RECT 4.06 1.675 4.26 1.72 ;
-      RECT 4.06 1.92 4.26 1.965 ;
+      RECT 3.35 1.675 3.85 1.965 ;
+      RECT 4.06 1.4 4.26 1.965 ;
       RECT 4.32 0.635 4.52 0.68 ;
       RECT 4.32 0.88 4.52 0.925 ;
       RECT 5.1 2.455 5.3 2.5 ;

@@ -18,9 +18,7 @@ MACRO tspc_div2r_1
       ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.795 1.155 4.005 1.17 ;
-        RECT 3.795 1.17 4.24 1.43 ;
-        RECT 3.795 1.43 4.005 1.445 ;
+        RECT 2.445 1.415 2.76 1.705 ;
     END
   END CLK
   PIN RESET_B
@@ -30,7 +28,7 @@ MACRO tspc_div2r_1
       ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.455 1.605 1.665 2.035 ;
+        RECT 4.525 1.675 4.84 1.965 ;
     END
   END RESET_B
   PIN Q
@@ -66,74 +64,85 @@ MACRO tspc_div2r_1
   OBS
     LAYER Metal1 ;
       RECT 0.935 1.605 1.145 2.035 ;
+      RECT 1.455 1.605 1.665 2.035 ;
       RECT 1.715 2.715 1.925 3.005 ;
       RECT 1.74 2.58 1.9 2.715 ;
       RECT 1.74 3.005 1.9 3.18 ;
-      RECT 2 1.69 2.16 1.74 ;
-      RECT 2 1.74 3.2 1.9 ;
-      RECT 2 1.9 2.16 1.95 ;
-      RECT 2.445 1.155 2.76 1.445 ;
-      RECT 2.495 0.635 2.94 0.86 ;
-      RECT 2.495 0.86 2.705 0.925 ;
+      RECT 2 1.95 2.16 2 ;
+      RECT 2 2 3.2 2.16 ;
+      RECT 2 2.16 2.16 2.21 ;
+      RECT 2.235 0.895 2.965 0.925 ;
+      RECT 2.235 0.925 2.68 1.12 ;
+      RECT 2.235 1.12 2.445 1.185 ;
+      RECT 2.52 0.7 2.965 0.895 ;
+      RECT 2.755 0.635 2.965 0.7 ;
       RECT 2.78 0.56 2.94 0.635 ;
-      RECT 2.78 1.9 2.94 3.18 ;
+      RECT 2.78 2.52 3.2 2.68 ;
+      RECT 2.78 2.68 2.94 3.18 ;
       RECT 3.04 1.22 3.46 1.38 ;
-      RECT 3.04 1.38 3.2 1.74 ;
+      RECT 3.04 1.38 3.2 2 ;
+      RECT 3.04 2.16 3.2 2.52 ;
       RECT 3.3 0.56 3.46 1.22 ;
       RECT 3.56 1.95 3.72 2 ;
       RECT 3.56 2 4.24 2.16 ;
       RECT 3.56 2.16 3.72 2.21 ;
-      RECT 3.795 2.975 4.005 3.265 ;
-      RECT 3.82 2.58 3.98 2.975 ;
-      RECT 4.08 2.16 4.24 2.26 ;
-      RECT 4.08 2.26 4.5 2.42 ;
-      RECT 4.315 2.42 4.5 2.455 ;
-      RECT 4.315 2.455 4.525 2.745 ;
-      RECT 4.34 2.745 4.5 3.18 ;
-      RECT 4.575 1.605 4.785 2.035 ;
-      RECT 5.095 1.085 5.305 1.515 ;
-      RECT 5.355 2.975 5.565 3.265 ;
-      RECT 5.38 0.56 5.54 0.7 ;
-      RECT 5.38 0.7 5.8 0.86 ;
-      RECT 5.38 2.58 5.54 2.975 ;
-      RECT 5.615 1.935 5.825 2.225 ;
-      RECT 5.64 0.86 5.8 1.935 ;
+      RECT 3.795 2.715 4.005 3.005 ;
+      RECT 3.82 2.58 3.98 2.715 ;
+      RECT 3.82 3.005 3.98 3.18 ;
+      RECT 4.055 1.085 4.265 1.515 ;
+      RECT 4.08 2.16 4.24 2.195 ;
+      RECT 4.08 2.195 4.525 2.42 ;
+      RECT 4.315 2.42 4.525 2.485 ;
+      RECT 4.34 2.485 4.5 3.18 ;
+      RECT 5.045 1.155 5.36 1.445 ;
+      RECT 5.335 0.56 5.585 0.925 ;
+      RECT 5.355 2.715 5.565 3.005 ;
+      RECT 5.38 2.58 5.54 2.715 ;
+      RECT 5.38 3.005 5.54 3.18 ;
     LAYER Metal2 ;
-      RECT 0.68 0.42 2.7 0.62 ;
-      RECT 0.68 0.62 0.88 1.675 ;
+      RECT 0.68 0.94 2.44 1.14 ;
+      RECT 0.68 1.14 0.88 1.675 ;
       RECT 0.68 1.675 1.14 1.92 ;
       RECT 0.94 1.92 1.14 2.5 ;
       RECT 0.94 2.5 1.92 2.7 ;
-      RECT 1.46 1.675 1.66 1.72 ;
-      RECT 1.46 1.72 4.78 1.92 ;
-      RECT 1.46 1.92 1.66 1.965 ;
+      RECT 1.46 1.675 1.66 1.98 ;
+      RECT 1.46 1.98 4 2.18 ;
       RECT 1.72 2.7 1.92 3.005 ;
-      RECT 2.5 0.62 2.7 0.68 ;
-      RECT 2.5 0.68 5.04 0.88 ;
-      RECT 2.5 0.88 2.7 0.925 ;
-      RECT 2.5 1.155 2.7 1.2 ;
-      RECT 2.5 1.2 4 1.4 ;
-      RECT 2.5 1.4 2.7 1.445 ;
-      RECT 3.8 1.155 4 1.2 ;
-      RECT 3.8 1.4 4 1.445 ;
-      RECT 3.8 2.975 4 3.02 ;
-      RECT 3.8 3.02 5.56 3.22 ;
-      RECT 3.8 3.22 4 3.265 ;
-      RECT 4.32 2.455 4.52 2.5 ;
-      RECT 4.32 2.5 5.3 2.7 ;
-      RECT 4.32 2.7 4.52 2.745 ;
+      RECT 2.24 0.895 2.44 0.94 ;
+      RECT 2.24 1.14 2.44 1.185 ;
+      RECT 2.5 1.415 2.7 1.46 ;
+      RECT 2.5 1.46 3.22 1.66 ;
+      RECT 2.5 1.66 2.7 1.705 ;
+      RECT 2.76 0.635 2.96 0.68 ;
+      RECT 2.76 0.68 3.74 0.88 ;
+      RECT 2.76 0.88 2.96 0.925 ;
+      RECT 3.02 1.2 4.26 1.4 ;
+      RECT 3.02 1.4 3.22 1.46 ;
+      RECT 3.54 0.42 4.78 0.62 ;
+      RECT 3.54 0.62 3.74 0.68 ;
+      RECT 3.8 1.72 4.78 1.92 ;
+      RECT 3.8 1.92 4 1.98 ;
+      RECT 3.8 2.715 4 2.76 ;
+      RECT 3.8 2.76 5.56 2.96 ;
+      RECT 3.8 2.96 4 3.005 ;
+      RECT 4.06 1.155 4.26 1.2 ;
+      RECT 4.06 1.4 4.26 1.445 ;
+      RECT 4.32 2.195 4.52 2.24 ;
+      RECT 4.32 2.24 5.3 2.44 ;
+      RECT 4.32 2.44 4.52 2.485 ;
+      RECT 4.58 0.62 4.78 1.2 ;
+      RECT 4.58 1.2 5.3 1.4 ;
       RECT 4.58 1.675 4.78 1.72 ;
       RECT 4.58 1.92 4.78 1.965 ;
-      RECT 4.84 0.88 5.04 1.155 ;
-      RECT 4.84 1.155 5.3 1.4 ;
+      RECT 5.1 1.155 5.3 1.2 ;
       RECT 5.1 1.4 5.3 1.445 ;
-      RECT 5.1 2.24 5.56 2.44 ;
-      RECT 5.1 2.44 5.3 2.5 ;
-      RECT 5.36 1.98 5.82 2.225 ;
-      RECT 5.36 2.225 5.56 2.24 ;
-      RECT 5.36 2.975 5.56 3.02 ;
-      RECT 5.36 3.22 5.56 3.265 ;
-      RECT 5.62 1.935 5.82 1.98 ;
+      RECT 5.1 1.72 5.82 1.92 ;
+      RECT 5.1 1.92 5.3 2.24 ;
+      RECT 5.36 0.635 5.56 0.68 ;
+      RECT 5.36 0.68 5.82 0.925 ;
+      RECT 5.36 2.715 5.56 2.76 ;
+      RECT 5.36 2.96 5.56 3.005 ;
+      RECT 5.62 0.925 5.82 1.72 ;
   END
 END tspc_div2r_1
 END LIBRARY
