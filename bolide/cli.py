@@ -4,6 +4,8 @@
   bolide build --out DIR          every cell, plus the library LEF
   bolide area                     reports/area.md: widths beside sg13g2_dlhq_1
   bolide list                     the cells
+  bolide compare [--corner tt ss] [--jobs 2]   reports/compare.md beside sg13g2_dlhq_1 / dfrbp_1
+  bolide extract [--engine magic|kpex] CELL    parasitic netlist into build/extract/ENGINE/CELL
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -66,7 +68,6 @@ def write_cell(name: str, out: Path, cache: bool = True) -> dict:
     shutil.copyfile(VERILOG / f"{name}.v", out / f"{name}.v")
     info = {k: v for k, v in info.items() if k in ("width", "height", "transistors", "margin_slots", "lef_macro")}
     if cache:
-        import os
         import tempfile
         CACHE.mkdir(parents=True, exist_ok=True)
         tmp = Path(tempfile.mkdtemp(dir=CACHE))
@@ -115,6 +116,32 @@ def cmd_area(a):
     print(write(Path(a.out), widths), end="")
 
 
+def cmd_compare(a):
+    from .reports.compare import write
+    text, png = write(a.corner, a.jobs, a.engine, Path(a.out))
+    print(text, end="")
+    print(f"wrote {a.out} and {png}")
+
+
+def cmd_extract(a):
+    from .extract import extract, kpex_exe
+    from .kit import get_kit
+    from .reports.compare import extracted
+    if a.engine == "kpex":
+        kpex_exe(install=a.install_kpex)
+    if a.name.startswith("sg13g2_"):
+        net = extracted(a.name, a.engine)
+    else:
+        cells.plan(a.name)                      # unknown cell -> one-line error
+        out = ROOT / "build" / "cells"
+        if not (out / f"{a.name}.gds").exists():
+            write_cell(a.name, out)
+        net = extract(a.engine, out / f"{a.name}.gds", a.name,
+                      ROOT / "build" / "extract" / a.engine / a.name, cdl=out / f"{a.name}.cdl")
+    from .extract import parasitic_caps
+    print(f"{a.name}: {a.engine}: {parasitic_caps(net)} capacitors -> {net}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -130,6 +157,19 @@ def main(argv=None):
     ar = sub.add_parser("area", help="write reports/area.md (widths beside sg13g2_dlhq_1)")
     ar.add_argument("--out", default=str(ROOT / "reports" / "area.md"))
     ar.set_defaults(fn=cmd_area)
+    co = sub.add_parser("compare", help="reports/compare.md: latches beside sg13g2_dlhq_1, "
+                        "dividers beside a sg13g2_dfrbp_1 divide-by-2; PNG under build/compare")
+    co.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=["tt", "ss", "ff"])
+    co.add_argument("--jobs", type=int, default=2)
+    co.add_argument("--engine", default="magic", choices=["magic", "kpex"])
+    co.add_argument("--out", default=str(ROOT / "reports" / "compare.md"))
+    co.set_defaults(fn=cmd_compare)
+    ex = sub.add_parser("extract", help="parasitic extraction of one cell (own or sg13g2_ kit cell)")
+    ex.add_argument("name")
+    ex.add_argument("--engine", default="magic", choices=["magic", "kpex"])
+    ex.add_argument("--install-kpex", action="store_true",
+                    help="create build/kpex-venv and pip install klayout-pex if missing")
+    ex.set_defaults(fn=cmd_extract)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -135,3 +135,83 @@ def repaired_ports(out_dir: str | Path, cell: str) -> list[str]:
 def parasitic_caps(netlist: str | Path) -> int:
     """Number of C lines in a netlist."""
     return sum(1 for ln in Path(netlist).read_text().splitlines() if ln[:1] in "cC")
+
+
+# ----------------------------------------------------------------- klayout-pex (cross-check)
+KPEX_PYTHON = Path("/root/.pyenv/versions/3.12.1/bin/python")   # kpex needs Python >= 3.12
+KPEX_TIMEOUT_S = 300
+
+
+def kpex_venv() -> Path:
+    return Path(__file__).resolve().parents[1] / "build" / "kpex-venv"
+
+
+def kpex_exe(install: bool = False) -> Path:
+    """The kpex of build/kpex-venv; with install=True create the venv and
+    `pip install klayout-pex` there first (about 20 s)."""
+    exe = kpex_venv() / "bin" / "kpex"
+    if exe.exists():
+        return exe
+    if not install:
+        raise BolideError(f"klayout-pex not installed: {exe} missing "
+                          "(run `bolide extract --engine kpex --install-kpex CELL`)")
+    py = Path(os.environ.get("KPEX_PYTHON", KPEX_PYTHON))
+    if not py.exists():
+        raise BolideError(f"klayout-pex needs Python 3.12: {py} not found (set $KPEX_PYTHON)")
+    print(f"creating {kpex_venv()} and installing klayout-pex ...", flush=True)
+    for cmd in ([str(py), "-m", "venv", str(kpex_venv())],
+                [str(kpex_venv() / "bin" / "pip"), "install", "-q", "klayout-pex"]):
+        p = subprocess.run(cmd, capture_output=True, text=True)
+        if p.returncode != 0:
+            raise BolideError(f"klayout-pex install failed: {' '.join(cmd[:3])}: "
+                              f"{(p.stderr.strip().splitlines() or ['?'])[-1]}")
+    return exe
+
+
+def extract_kpex(gds: str | Path, cell: str, out_dir: str | Path, cdl: str | Path,
+                 install: bool = False) -> Path:
+    """Extract `cell` with klayout-pex (2.5D engine, coupling caps); return
+    out_dir/CELL_kpex_pex.spice. kpex runs its own LVS against `cdl` (the hand CDL, or the
+    kit CDL for a kit cell) and keeps that schematic's port order. Node names such as
+    `\\$4` are renamed `kn4` so that ngspice control code can address them."""
+    gds, out_dir, cdl = Path(gds).resolve(), Path(out_dir).resolve(), Path(cdl).resolve()
+    for p, what in ((gds, "GDS"), (cdl, "schematic")):
+        if not p.exists():
+            raise BolideError(f"extract_kpex: no {what} {p}")
+    exe = kpex_exe(install)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    raw = out_dir / f"{cell}_kpex_raw.spice"
+    out = out_dir / f"{cell}_kpex_pex.spice"
+    for f in (raw, out):
+        if f.exists():
+            f.unlink()
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    env.setdefault("PDK_ROOT", str(_kit().parent))
+    cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+           "--cell", cell, "--2.5D", "--mode", "CC", "--threads", "2",
+           "--out-dir", str(out_dir / "kpex_run"), "-o", str(raw)]
+    try:
+        proc = subprocess.run(cmd, cwd=out_dir, env=env, capture_output=True, text=True,
+                              timeout=KPEX_TIMEOUT_S, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise BolideError(f"extract_kpex: {cell}: kpex timed out after {KPEX_TIMEOUT_S} s") from None
+    (out_dir / f"{cell}_kpex.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not raw.exists():
+        raise BolideError(f"extract_kpex: {cell}: kpex rc={proc.returncode}, no netlist; "
+                          f"log {out_dir / (cell + '_kpex.log')}")
+    out.write_text(raw.read_text().replace("\\$", "kn"))
+    return out
+
+
+def extract(engine: str, gds: str | Path, cell: str, out_dir: str | Path,
+            cdl: str | Path | None = None, ports: list[str] | None = None) -> Path:
+    """Dispatch to extract_magic (default) or extract_kpex."""
+    if engine == "magic":
+        if ports is None and cdl is not None:
+            ports = _cdl_ports(Path(cdl), cell)
+        return extract_magic(gds, cell, out_dir, ports=ports)
+    if engine == "kpex":
+        if cdl is None:
+            cdl = Path(gds).with_suffix(".cdl")
+        return extract_kpex(gds, cell, out_dir, cdl)
+    raise BolideError(f"unknown extraction engine {engine!r}; known: magic, kpex")
