@@ -36,7 +36,7 @@ import math
 import re
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -62,6 +62,7 @@ DIVIDERS = [
     ("dmp23_1 (MC=1, /3)", "dmp23_1", 3, {"MC": "vdd"}),
     ("tspc_dff_1 toggle (inv_1 Q->D)", "tspc_dff_1", 2, {"D": "dfb"}),
 ]
+DRIVER_CELLS = ["buf_1", "buf_2", "buf_4", "buf_8", "inv_1"]
 KIT_PORTS = {KIT_LATCH: ["Q", "D", "GATE", "VDD", "VSS"],
              KIT_DIV: ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]}
 
@@ -86,7 +87,7 @@ def drivers_file() -> Path:
     WORK.mkdir(parents=True, exist_ok=True)
     p = WORK / "kit_drivers.spice"
     p.write_text("* run-time copy of kit driver cells (sg13g2_stdcell spice)\n"
-                 + kit_spice_subckt("sg13g2_buf_1") + kit_spice_subckt("sg13g2_inv_1"))
+                 + "".join(kit_spice_subckt(f"sg13g2_{n}") for n in DRIVER_CELLS))
     return p
 
 
@@ -101,7 +102,17 @@ def cell_gds(cell: str) -> Path:
 
 
 def extracted(cell: str, engine: str = "magic") -> Path:
-    """Parasitic netlist of an own or kit cell, in build/compare/pex/ENGINE/CELL/."""
+    """Parasitic netlist of an own or kit cell, in build/compare/pex/ENGINE/CELL/
+    (a file lock keeps parallel test workers from extracting the same cell at once)."""
+    import fcntl
+    lockdir = WORK / "pex"
+    lockdir.mkdir(parents=True, exist_ok=True)
+    with open(lockdir / f"{engine}-{cell}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        return _extracted(cell, engine)
+
+
+def _extracted(cell: str, engine: str) -> Path:
     from ..extract import extract
     from ..kit import get_kit
     d = WORK / "pex" / engine / cell
@@ -275,14 +286,15 @@ def _en_sources(cell: str, en_edges, en0: int, c: Corner) -> str:
     return "\n".join(s)
 
 
-def latch_delays(cell: str, netlist: Path, c: Corner, wd: Path) -> dict:
+def latch_delays(cell: str, netlist: Path, c: Corner, wd: Path,
+                 driver: str = "sg13g2_buf_1") -> dict:
     ns = 1e-9
     din = [(1.0 * ns, 1), (3.0 * ns, 0), (5.0 * ns, 1), (8.0 * ns, 0)]
     en = [(4.5 * ns, 0), (6.5 * ns, 1), (7.5 * ns, 0), (9.5 * ns, 1)]
     stim = (f"Vdin din 0 {_pwl(din, 0, c.vdd, TRF_PS * 1e-12)}\n"
-            f"Xdrv d din vdd vss sg13g2_buf_1\n" + _en_sources(cell, en, 1, c))
+            f"Xdrv d din vdd vss {driver}\n" + _en_sources(cell, en, 1, c))
     w = _tran("delays", cell, netlist, c, _latch_nodes(cell, netlist), stim, 11 * ns, 2e-12,
-              ["v(d)", "v(q)", "v(en)"], wd, f"{cell}_{c.name}_delays")
+              ["v(d)", "v(q)", "v(en)"], wd, f"{cell}_{c.name}_delays_{driver}")
     t, h = w["time"], c.vdd / 2
     d_e, q_e, en_e = (crossings(t, w[k], h) for k in ("v(d)", "v(q)", "v(en)"))
     r = {}
@@ -502,6 +514,14 @@ def _do(task: Task, engine: str) -> tuple[Task, dict, float]:
     wd = WORK / "sim" / task.corner / task.cell
     if task.kind == "delays":
         r = latch_delays(task.cell, net, c, wd)
+        if math.isnan(r["dq_rise"]) and r["d_max"] < 0.9 * c.vdd:
+            # buf_1 cannot write the cell (D pin held low by contention): report the
+            # weakest stronger kit buffer that does, as a diagnostic, not as the result
+            for drv in ("sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8"):
+                a = latch_delays(task.cell, net, c, wd, drv)
+                if not math.isnan(a["dq_rise"]):
+                    r["alt"] = (drv, a)
+                    break
     elif task.kind == "power":
         r = latch_power(task.cell, net, c, wd)
     elif task.kind == "leak":
@@ -551,7 +571,7 @@ def run(corners: list[str], jobs: int = 2, engine: str = "magic",
     res: dict = {}
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
         futs = [ex.submit(_do, t, engine) for t in ts]
-        for i, f in enumerate(futs, 1):
+        for i, f in enumerate(as_completed(futs), 1):
             task, r, dt = f.result()
             key = (task.row or task.cell, task.corner)
             d = res.setdefault(key, {"cell": task.cell})
@@ -589,6 +609,10 @@ def cell_area(cell: str) -> float:
 # ----------------------------------------------------------------- report
 def _f(x, scale, fmt="{:.0f}"):
     return "n/a" if x is None or (isinstance(x, float) and math.isnan(x)) else fmt.format(x * scale)
+
+
+def c_vdd(corner: str) -> float:
+    return get_corner(corner).vdd
 
 
 def _met(ok) -> str:
@@ -631,13 +655,15 @@ def markdown(res: dict, corners: list[str], engine: str, runtime_s: float) -> st
          "pin. Setup/hold: bisection (5 ps) on the D edge against the closing EN edge; pass = Q "
          "correct 2 ns after closing; worst of rising and falling D. Dynamic power: EN at 200 MHz, "
          "D toggles once per cycle (activity 1: Q toggles every cycle); DUT supply plus clock-pin "
-         "energy, D driver excluded; our latches need CLK and CLKF, here ideal (a clkspl_1 would "
-         "add its own power). Leakage: DC op in the holding phase with .nodeset on every internal "
+         "energy; the D driver's supply is listed apart (P D-driver: it includes the charge a "
+         "transparent TG path passes on to Q, as in HPST's TG3); our latches need CLK and CLKF, "
+         "here ideal (a clkspl_1 would add its own power). Leakage: DC op in the holding phase with .nodeset on every internal "
          "node, mean of Q=0 and Q=1.", "",
          "## Latches", "",
          "| cell | corner | D->Q rise/fall ps | CLK->Q rise/fall ps | setup ps | hold ps | "
-         "P dyn uW | leakage nA (Q=0/Q=1) | area um2 | D->Q x dlhq_1 | leak x dlhq_1 | area x dlhq_1 |",
-         "|---|---|---|---|---:|---:|---:|---|---:|---:|---:|---:|"]
+         "P dyn uW | P D-driver uW | leakage nA (Q=0/Q=1) | area um2 | D->Q x dlhq_1 | leak x dlhq_1 | area x dlhq_1 |",
+         "|---|---|---|---|---:|---:|---:|---:|---|---:|---:|---:|"]
+    notes = []
     names = [n for n in [KIT_LATCH] + LATCHES]
     for co in corners:
         k = res.get((KIT_LATCH, co))
@@ -648,16 +674,31 @@ def markdown(res: dict, corners: list[str], engine: str, runtime_s: float) -> st
             dq = max(d["dq_rise"], d["dq_fall"])
             rel = lambda a, b: "1.00" if n == KIT_LATCH else (
                 "n/a" if not k or math.isnan(a) or math.isnan(b) else f"{a / b:.2f}")
+            # power is only meaningful when Q toggled as the activity says
+            pdyn = d["p_dyn"] if d.get("q_toggles") == d.get("cycles") else math.nan
             held = "" if d.get("held0", True) and d.get("held1", True) else " (state lost)"
             L.append(
                 f"| {n} | {co} | {_f(d['dq_rise'], 1e12)}/{_f(d['dq_fall'], 1e12)} | "
                 f"{_f(d['cq_rise'], 1e12)}/{_f(d['cq_fall'], 1e12)} | {_f(d['setup'], 1e12)} | "
-                f"{_f(d['hold'], 1e12)} | {_f(d['p_dyn'], 1e6, '{:.1f}')} | "
+                f"{_f(d['hold'], 1e12)} | {_f(pdyn, 1e6, '{:.1f}')} | "
+                f"{_f(d['p_drv'] if not math.isnan(pdyn) else math.nan, 1e6, '{:.1f}')} | "
                 f"{_f(d['i_leak0'], 1e9, '{:.2f}')}/{_f(d['i_leak1'], 1e9, '{:.2f}')}{held} | "
                 f"{d['area']:.1f} | "
                 f"{rel(dq, max(k['dq_rise'], k['dq_fall']) if k else math.nan)} | "
                 f"{rel(d['i_leak'], k['i_leak'] if k else math.nan)} | "
                 f"{rel(d['area'], k['area'] if k else math.nan)} |")
+            if math.isnan(d["dq_rise"]) and d.get("d_max", c_vdd(co)) < 0.9 * c_vdd(co):
+                msg = (f"{n} at {co}: a kit sg13g2_buf_1 cannot write it: the D pin stops at "
+                       f"{d['d_max']:.2f} V (write contention with the storage loop), Q never "
+                       "follows, so D->Q, CLK->Q, setup, hold and power are n/a with this bench.")
+                if "alt" in d:
+                    drv, a = d["alt"]
+                    msg += (f" Diagnostic with {drv} as the driver: D->Q {_f(a['dq_rise'], 1e12)}/"
+                            f"{_f(a['dq_fall'], 1e12)} ps, CLK->Q {_f(a['cq_rise'], 1e12)}/"
+                            f"{_f(a['cq_fall'], 1e12)} ps.")
+                notes.append(msg)
+    if notes:
+        L += [""] + [f"- {m}" for m in notes]
     L += ["", "## Dividers", "",
           "Input clock through a kit sg13g2_buf_1 (ideal pulse before it, edges T/10 up to 20 ps), "
           "5 fF on Q. fmax: bisection on the period (1 %); correct = every Q period over the last "

@@ -105,8 +105,12 @@ while CLK=1, CLKF=0.
   declares that metal as OBS; pins are Metal1 only (the labelled Metal1 piece of the net).
 - Extraction default: Magic (on the machine, 0.3 s a cell, no extra venv). Magic reads a
   label on a non-rectangular pin as a plain label, so `bolide/extract.py` makes the CDL's
-  pins ports (`port make`) before extracting; geometry is untouched. klayout-pex is not
-  wired in yet.
+  pins ports (`port make`) before extracting; geometry is untouched. Magic stays the
+  default because it needs nothing beyond the machine, is 15x faster than kpex (0.3 s vs
+  5 s a cell) and is what the post-layout vector tests use. klayout-pex (2.5D engine, CC
+  mode) is kept runnable as the cross-check: `bolide extract --engine kpex CELL`
+  (`--install-kpex` creates `build/kpex-venv` from the pyenv Python 3.12.1 and pip-installs
+  klayout-pex there); tests/test_compare.py holds HPST's D->Q under both within 15 %.
 
 - celem2_1 holds Y with a contention-free conditional keeper of minimum devices; the
   weak inverter-pair keeper needed L >= 1 um and depended on the corner.
