@@ -33,6 +33,7 @@ rail to rail (below 20 % and above 80 % of VDD) in every cycle.
 from __future__ import annotations
 
 import math
+from collections import defaultdict
 import re
 import shutil
 import time
@@ -113,20 +114,34 @@ def extracted(cell: str, engine: str = "magic") -> Path:
 
 
 def _extracted(cell: str, engine: str) -> Path:
+    """Extract once per source: the netlist is reused while the GDS and CDL it came from
+    are unchanged (a stamp of their hash), so a simulation never sees it rewritten."""
+    import hashlib
     from ..extract import extract
     from ..kit import get_kit
     d = WORK / "pex" / engine / cell
+    d.mkdir(parents=True, exist_ok=True)
     if cell.startswith("sg13g2_"):
         kit = get_kit()
-        cdl = d / f"{cell}.cdl"
-        d.mkdir(parents=True, exist_ok=True)
         m = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", kit.stdcell_cdl.read_text(), re.S | re.M | re.I)
         if not m:
             raise BolideError(f"no kit cell {cell} in {kit.stdcell_cdl}")
-        cdl.write_text(m.group(0) + "\n")
-        return extract(engine, kit.stdcell_gds, cell, d, cdl=cdl, ports=KIT_PORTS.get(cell))
-    gds = cell_gds(cell)
-    return extract(engine, gds, cell, d, cdl=gds.with_suffix(".cdl"))
+        gds, cdl, ports = kit.stdcell_gds, d / f"{cell}.cdl", KIT_PORTS.get(cell)
+        cdl_text = m.group(0) + "\n"
+    else:
+        gds = cell_gds(cell)
+        cdl, ports = gds.with_suffix(".cdl"), None
+        cdl_text = cdl.read_text()
+    h = hashlib.sha256(gds.read_bytes() + cdl_text.encode() + engine.encode()).hexdigest()
+    stamp = d / "source.sha256"
+    net = d / (f"{cell}_pex.spice" if engine == "magic" else f"{cell}_kpex_pex.spice")
+    if net.exists() and stamp.exists() and stamp.read_text() == h:
+        return net
+    if cell.startswith("sg13g2_"):
+        cdl.write_text(cdl_text)
+    net = extract(engine, gds, cell, d, cdl=cdl, ports=ports)
+    stamp.write_text(h)
+    return net
 
 
 def _ports(netlist: Path, cell: str) -> list[str]:
@@ -507,11 +522,20 @@ class Task:
     row: str = ""
 
 
-def _do(task: Task, engine: str) -> tuple[Task, dict, float]:
+def _do(task: Task, net: Path) -> tuple[Task, dict, float]:
+    """One measurement; a failure becomes {"error": ...} so the other rows still run."""
     t0 = time.time()
+    try:
+        return task, _measure(task, net), time.time() - t0
+    except BolideError as e:
+        return task, {"error": str(e)}, time.time() - t0
+
+
+def _measure(task: Task, net: Path) -> dict:
     c = get_corner(task.corner)
-    net = extracted(task.cell, engine)
-    wd = WORK / "sim" / task.corner / task.cell
+    # one directory per task: run_ngspice rewrites .spiceinit in its work dir
+    sub = task.kind + "".join(f"_{k}{v}" for k, v in task.args.items() if k != "ties")
+    wd = WORK / "sim" / task.corner / task.cell / sub
     if task.kind == "delays":
         r = latch_delays(task.cell, net, c, wd)
         if math.isnan(r["dq_rise"]) and r["d_max"] < 0.9 * c.vdd:
@@ -533,7 +557,7 @@ def _do(task: Task, engine: str) -> tuple[Task, dict, float]:
                  f"{task.cell}_{task.corner}_r{task.args['ratio']}")
     else:
         raise BolideError(f"compare: unknown task {task.kind}")
-    return task, r, time.time() - t0
+    return r
 
 
 def tasks_for(corners: list[str], latches: list[str], dividers: list) -> list[Task]:
@@ -554,7 +578,7 @@ def tasks_for(corners: list[str], latches: list[str], dividers: list) -> list[Ta
 
 def run(corners: list[str], jobs: int = 2, engine: str = "magic",
         latches: list[str] | None = None, dividers: list | None = None,
-        progress=print) -> dict:
+        progress=lambda s: print(s, flush=True)) -> dict:
     """Run every measurement; returns {(row, corner): {name: value}}."""
     for co in corners:
         get_corner(co)
@@ -563,18 +587,24 @@ def run(corners: list[str], jobs: int = 2, engine: str = "magic",
                 + (DIVIDERS if dividers is None else dividers))
     cells = sorted(set(latches) | {d[1] for d in dividers})
     drivers_file_cached()
+    nets = {}
     for i, cell in enumerate(cells, 1):          # extraction once, serially
         t0 = time.time()
-        extracted(cell, engine)
+        nets[cell] = extracted(cell, engine)
         progress(f"  extract [{i}/{len(cells)}] {cell} ({engine}, {time.time() - t0:.1f} s)")
     ts = tasks_for(corners, latches, dividers)
     res: dict = {}
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = [ex.submit(_do, t, engine) for t in ts]
+        futs = [ex.submit(_do, t, nets[t.cell]) for t in ts]
         for i, f in enumerate(as_completed(futs), 1):
             task, r, dt = f.result()
             key = (task.row or task.cell, task.corner)
             d = res.setdefault(key, {"cell": task.cell})
+            if "error" in r:
+                d.setdefault("errors", []).append(f"{task.kind}: {r['error']}")
+                progress(f"  sim [{i}/{len(ts)}] {task.kind:<6} {task.row or task.cell:<32} "
+                         f"{task.corner}  ERROR {r['error']}")
+                continue
             if task.kind == "leak":
                 d[f"i_leak{task.args['state']}"] = r["i_leak"]
                 d[f"held{task.args['state']}"] = r["held"]
@@ -584,12 +614,14 @@ def run(corners: list[str], jobs: int = 2, engine: str = "magic",
                 d.update(r)
             progress(f"  sim [{i}/{len(ts)}] {task.kind:<6} {task.row or task.cell:<32} "
                      f"{task.corner}  {dt:5.1f} s")
+    nan = math.nan
     for d in res.values():
-        if "i_leak0" in d:
-            d["i_leak"] = 0.5 * (d["i_leak0"] + d["i_leak1"])
+        if "i_leak0" in d or "i_leak1" in d:
+            d["i_leak"] = 0.5 * (d.get("i_leak0", nan) + d.get("i_leak1", nan))
         for k in ("setup", "hold"):
-            if f"{k}_r" in d:
-                d[k] = max(d[f"{k}_r"], d[f"{k}_f"])
+            if f"{k}_r" in d or f"{k}_f" in d:
+                a, b = d.get(f"{k}_r", nan), d.get(f"{k}_f", nan)
+                d[k] = nan if math.isnan(a) or math.isnan(b) else max(a, b)
         d["area"] = cell_area(d["cell"])
     return res
 
@@ -619,7 +651,12 @@ def _met(ok) -> str:
     return "n/a" if ok is None else ("met" if ok else "missed")
 
 
+def _nanmap(d):
+    return None if d is None else defaultdict(lambda: math.nan, d)
+
+
 def targets(res: dict) -> list[tuple[str, str, str]]:
+    res = {k: _nanmap(v) for k, v in res.items()}
     out = []
     h, k = res.get(("hpst_latch_1", "tt")), res.get((KIT_LATCH, "tt"))
     if h and k:
@@ -630,7 +667,8 @@ def targets(res: dict) -> list[tuple[str, str, str]]:
     h, k = res.get(("hpst_latch_1", "ss")), res.get((KIT_LATCH, "ss"))
     if h and k:
         r = h["i_leak"] / k["i_leak"]
-        out.append(("HPST leakage at ss <= 3x dlhq_1", f"{r:.2f}x", _met(r <= T_LEAK)))
+        out.append(("HPST leakage at ss <= 3x dlhq_1", f"{r:.2f}x",
+                    _met(None if math.isnan(r) else r <= T_LEAK)))
     t, k = res.get(("tspc_div2_1", "tt")), res.get(("sg13g2_dfrbp_1 (Q_N->D)", "tt"))
     if t and k:
         r = t["fmax"] / k["fmax"]
@@ -652,8 +690,10 @@ def markdown(res: dict, corners: list[str], engine: str, runtime_s: float) -> st
          "GATE=EN for dlhq_1. CLK->Q below is EN(opening edge)->Q, i.e. CLK falling/CLKF rising "
          "for ours and GATE rising for dlhq_1.", "",
          "D->Q: latch transparent, D driven by a kit sg13g2_buf_1, 5 fF on Q, from 50 % at the D "
-         "pin. Setup/hold: bisection (5 ps) on the D edge against the closing EN edge; pass = Q "
-         "correct 2 ns after closing; worst of rising and falling D. Dynamic power: EN at 200 MHz, "
+         "pin. Setup/hold: bisection (5 ps) on the D edge against the closing EN edge, measured at "
+         "the pins, worst of rising and falling D; setup passes when Q ends at the new value "
+         "with D->Q at most 10 % above its transparent value, hold passes when Q ends at the "
+         "old value and never moves more than 10 % of VDD from it. Dynamic power: EN at 200 MHz, "
          "D toggles once per cycle (activity 1: Q toggles every cycle); DUT supply plus clock-pin "
          "energy; the D driver's supply is listed apart (P D-driver: it includes the charge a "
          "transparent TG path passes on to Q, as in HPST's TG3); our latches need CLK and CLKF, "
@@ -662,15 +702,17 @@ def markdown(res: dict, corners: list[str], engine: str, runtime_s: float) -> st
          "## Latches", "",
          "| cell | corner | D->Q rise/fall ps | CLK->Q rise/fall ps | setup ps | hold ps | "
          "P dyn uW | P D-driver uW | leakage nA (Q=0/Q=1) | area um2 | D->Q x dlhq_1 | leak x dlhq_1 | area x dlhq_1 |",
-         "|---|---|---|---|---:|---:|---:|---:|---|---:|---:|---:|"]
+         "|---|---|---|---|---:|---:|---:|---:|---|---:|---:|---:|---:|"]
     notes = []
     names = [n for n in [KIT_LATCH] + LATCHES]
     for co in corners:
-        k = res.get((KIT_LATCH, co))
+        k = _nanmap(res.get((KIT_LATCH, co)))
         for n in names:
             d = res.get((n, co))
             if not d:
                 continue
+            d = defaultdict(lambda: math.nan, d)
+            notes += [f"{n} at {co}: {e}" for e in d.get("errors", [])]
             dq = max(d["dq_rise"], d["dq_fall"])
             rel = lambda a, b: "1.00" if n == KIT_LATCH else (
                 "n/a" if not k or math.isnan(a) or math.isnan(b) else f"{a / b:.2f}")
@@ -708,11 +750,14 @@ def markdown(res: dict, corners: list[str], engine: str, runtime_s: float) -> st
           "|---|---|---:|---:|---:|---:|---|"]
     kname = "sg13g2_dfrbp_1 (Q_N->D)"
     for co in corners:
-        k = res.get((kname, co))
+        k = _nanmap(res.get((kname, co)))
         for row in [kname] + [d[0] for d in DIVIDERS]:
             d = res.get((row, co))
             if not d:
                 continue
+            d = defaultdict(lambda: math.nan, d)
+            if d.get("errors"):
+                d["note"] = "; ".join(d["errors"])
             rf = "n/a" if not k or math.isnan(d["fmax"]) or math.isnan(k["fmax"]) else f"{d['fmax'] / k['fmax']:.2f}"
             ra = f"{d['area'] / k['area']:.2f}" if k else "n/a"
             L.append(f"| {row} | {co} | {_f(d['fmax'], 1e-9, '{:.2f}')} | {rf} | {d['area']:.1f} | "
@@ -733,7 +778,7 @@ def plot(res: dict, corners: list[str], path: Path) -> Path:
             dq.setdefault(short(row), {})[co] = max(d["dq_rise"], d["dq_fall"]) * 1e12
             lk.setdefault(short(row), {})[co] = d["i_leak"] * 1e9
         if "fmax" in d:
-            fm.setdefault(short(row).split(" ")[0] + (" /3" if "/3" in row else ""), {})[co] = d["fmax"] * 1e-9
+            fm.setdefault(short(row).split(" ")[0] + (" /3" if "/3" in row else " /2" if "/2" in row else ""), {})[co] = d["fmax"] * 1e-9
     order = lambda g: dict(sorted(g.items(), key=lambda kv: (not kv[0].startswith(("dlhq", "dfrbp")), kv[0])))
     panels = [("Latch D->Q delay, worst of rise/fall, buf_1 driver, 5 fF", "ps", order(dq)),
               ("Latch leakage, mean of Q=0/1", "nA", order(lk)),
