@@ -35,9 +35,11 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/checks/kit_xor.py  XOR of Activ/GatPoly/Metal1 against every kit cell of the same size
     bolide/checks/lefcheck.py LEF pins on the Metal1 carrying their own label; SIZE = prBoundary
     bolide/reports/area.py    reports/area.md (`bolide area`): widths beside sg13g2_dlhq_1
+    bolide/reports/compare.py reports/compare.md (`bolide compare`): latches and dividers beside the kit
+    bolide/reports/barplot.py grouped bar charts as PNG on klayout.db / klayout.lay
     bolide/sizing.py          device widths from the paper's Table I ratios
     bolide/cells/NAME.py      one placement plan (CellPlan) per cell; NAMES lists the library
-    bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide list`
+    bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide compare`, `bolide extract`, `bolide list`
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
     bolide/views/lef.py       LEF macro of a generated cell (shape of the kit's stdcell LEF)
     bolide/checks/drc.py      run_drc: the kit's run_drc.py, --no_density only, verdict from the .lyrdb
@@ -61,6 +63,7 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     tests/test_views.py       committed LEF = regenerated; LEF pins vs GDS; a moved pin is caught
     tests/test_kit_xor.py     no cell equals a kit cell; a copied kit cell is caught
     tests/test_dividers_gate.py  tspc_div2r_1 chain from reset (RESET_B tied off must fail); dmp23_1 2/3
+    tests/test_compare.py     HPST beside dlhq_1 (kit Liberty as reference), divider fmax, Magic vs kpex
 
 ## Row template and sizing
 
@@ -144,6 +147,32 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | dice_latch_1 | 21 | 1.24 | <= 1.2, missed: four access TGs + input inverter (20 T) need 10 gate columns; the router needs one spare column pair each side |
 | tmr_latch_1 | 38 | 2.24 | <= 2.6, met |
 
+## Beside the kit (reports/compare.md, `bolide compare`)
+
+`bolide compare [--corner tt ss] [--jobs 2] [--engine magic|kpex]` extracts each latch,
+divider and the kit references (sg13g2_dlhq_1, sg13g2_dfrbp_1 from the kit GDS) the same way,
+runs the same ngspice benches (`bolide/reports/benches/compare_*.spice`, D driven by a kit
+sg13g2_buf_1, 5 fF load) and writes reports/compare.md plus a bar chart
+`build/compare/compare.png` (drawn with klayout.db and rendered by klayout.lay: no plotting
+package needed). Method, criteria and the phase mapping (ours transparent at CLK=0/CLKF=1,
+dlhq_1 at GATE=1) are stated in the report. 92 simulations, 643 s with 2 jobs on this
+(shared, load ~15) machine.
+
+| target | measured (Magic, after extraction) | verdict |
+|---|---|---|
+| HPST D->Q <= 0.6x dlhq_1 (tt, buf_1, 5 fF) | 70/67 ps vs 235/202 ps: 0.30x | met |
+| HPST leakage at ss <= 3x dlhq_1 | 0.95 nA vs 1.47 nA: 0.65x | met |
+| tspc_div2_1 fmax >= 2x dfrbp_1 divide-by-2 (tt) | 4.29 GHz vs 2.66 GHz: 1.61x (ss 1.60x) | missed |
+| ... at <= 0.6x its area | 21.8 vs 52.6 um2: 0.41x | met |
+
+Findings kept as evidence (circuits and benches not tuned):
+- dice_latch_1 cannot be written by a kit sg13g2_buf_1 at tt or ss: its four access TGs
+  fight the storage loop and hold the D pin at 0.80 V (tt), so Q never follows. With a
+  sg13g2_buf_2 it writes (D->Q 418/237 ps at tt). Its post-layout vector test passes only
+  because the vectors drive D from an ideal source.
+- tspc_div2_1 (QB fed back inside the cell) is slower than tspc_dff_1 toggled through a kit
+  inv_1 (4.83 GHz) and tspc_div2r_1 (4.89 GHz) at tt.
+
 ## Damage that CI makes and must catch (so far)
 
 | damage | caught by |
@@ -161,7 +190,7 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 Built, kit-DRC clean alone and in the abutment array, LVS-matched to the hand CDL, and
 passing their vectors after Magic extraction at tt and ss: celem2_1, celem2clk_1, maj3_1,
 clkspl_1, hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1, tspc_dff_1,
-tspc_div2_1, tspc_div2r_1, dmp23_1. Not started: Liberty/characterization, compare.md, OpenROAD block,
+tspc_div2_1, tspc_div2r_1, dmp23_1. Not started: Liberty/characterization, OpenROAD block,
 structures (chain, ring), leak, seu, chip.
 
 `make test` on this machine (8 cores, pytest -n 2): 270 tests, 8 min 55 s.
