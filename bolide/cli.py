@@ -6,6 +6,7 @@
   bolide list                     the cells
   bolide compare [--corner tt ss] [--jobs 2]   reports/compare.md beside sg13g2_dlhq_1 / dfrbp_1
   bolide extract [--engine magic|kpex] CELL    parasitic netlist into build/extract/ENGINE/CELL
+  bolide seu --cell C --node N    SEU charge sweep (Qcrit per storage node); --report: reports/seu.md
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -24,6 +25,8 @@ VERILOG = ROOT / "verilog"
 
 
 CACHE = ROOT / "build" / "cache"
+LAYOUT_MODULES = ("cellgen.py", "devices.py", "tech.py", "sizing.py", "kit.py", "errors.py",
+                  "views/lef.py")
 
 
 def _source_key(name: str) -> str:
@@ -32,7 +35,9 @@ def _source_key(name: str) -> str:
     import hashlib
     h = hashlib.sha256()
     pkg = Path(__file__).resolve().parent
-    for f in sorted(pkg.rglob("*.py")):
+    # only the modules that draw a cell or write its LEF: editing a bench or a report
+    # must not force every cell to be routed again
+    for f in sorted([*(pkg / m for m in LAYOUT_MODULES), *(pkg / "cells").glob("*.py")]):
         h.update(f.read_bytes())
     for f in (SCHEMATICS / f"{name}.cdl", VERILOG / f"{name}.v"):
         h.update(f.read_bytes())
@@ -134,12 +139,33 @@ def cmd_extract(a):
     else:
         cells.plan(a.name)                      # unknown cell -> one-line error
         out = ROOT / "build" / "cells"
-        if not (out / f"{a.name}.gds").exists():
-            write_cell(a.name, out)
+        write_cell(a.name, out)                 # from build/cache when the sources are unchanged
         net = extract(a.engine, out / f"{a.name}.gds", a.name,
                       ROOT / "build" / "extract" / a.engine / a.name, cdl=out / f"{a.name}.cdl")
     from .extract import parasitic_caps
     print(f"{a.name}: {a.engine}: {parasitic_caps(net)} capacitors -> {net}")
+
+
+def cmd_seu(a):
+    import json
+    from . import seu
+    if a.report:
+        print(seu.write_report(Path(a.out), tuple(a.corners.split(",")), a.jobs, a.qmax,
+                               log=lambda m: print(m, file=sys.stderr, flush=True)), end="")
+        return
+    if not a.cell:
+        raise BolideError("seu: --cell is required (or --report)")
+    nodes = seu.check_nodes(a.cell, a.node)
+    seu.corner_at(a.corner, a.temp)
+    if not a.qmax > 0:
+        raise BolideError(f"seu: --qmax must be positive, got {a.qmax}")
+    res = seu.run_many([(a.cell, n, a.corner) for n in nodes], a.jobs, a.qmax,
+                       log=lambda m: print(m, file=sys.stderr, flush=True), temp=a.temp)
+    if a.json:
+        for r in res:
+            print(json.dumps(r.json()))
+    else:
+        print(seu.table(res))
 
 
 def main(argv=None):
@@ -170,6 +196,18 @@ def main(argv=None):
     ex.add_argument("--install-kpex", action="store_true",
                     help="create build/kpex-venv and pip install klayout-pex if missing")
     ex.set_defaults(fn=cmd_extract)
+    s = sub.add_parser("seu", help="SEU charge sweep: Qcrit per storage node of a latch")
+    s.add_argument("--cell")
+    s.add_argument("--node", default="all", help="storage node, a pair A+B, or all")
+    s.add_argument("--corner", default="tt")
+    s.add_argument("--temp", type=float, default=None, help="override the corner's temperature (C)")
+    s.add_argument("--qmax", type=float, default=1000.0, help="largest charge swept (fC)")
+    s.add_argument("--json", action="store_true", help="one JSON object per node and stored value")
+    s.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs")
+    s.add_argument("--report", action="store_true", help="write reports/seu.md (all latches, corners)")
+    s.add_argument("--corners", default="tt,ss,ff", help="corners of --report")
+    s.add_argument("--out", default=str(ROOT / "reports" / "seu.md"))
+    s.set_defaults(fn=cmd_seu)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -93,12 +93,11 @@ def drivers_file() -> Path:
 
 
 def cell_gds(cell: str) -> Path:
-    """Our cell's GDS from `bolide build` (build/cells), built on demand otherwise."""
+    """Our cell's GDS in build/cells, (re)written by write_cell: from build/cache when the
+    cell's sources are unchanged, routed again otherwise (never a stale GDS)."""
+    from ..cli import write_cell
     out = ROOT / "build" / "cells"
-    if not (out / f"{cell}.gds").exists():
-        from ..cli import write_cell
-        print(f"  building {cell} (not in build/cells)", flush=True)
-        write_cell(cell, out)
+    write_cell(cell, out)
     return out / f"{cell}.gds"
 
 
