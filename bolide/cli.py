@@ -73,6 +73,7 @@ def write_cell(name: str, out: Path, cache: bool = True) -> dict:
     shutil.copyfile(VERILOG / f"{name}.v", out / f"{name}.v")
     info = {k: v for k, v in info.items() if k in ("width", "height", "transistors", "margin_slots", "lef_macro")}
     if cache:
+        import os
         import tempfile
         CACHE.mkdir(parents=True, exist_ok=True)
         tmp = Path(tempfile.mkdtemp(dir=CACHE))
