@@ -159,8 +159,8 @@ runs the same ngspice benches (`bolide/reports/benches/compare_*.spice`, D drive
 sg13g2_buf_1, 5 fF load) and writes reports/compare.md plus a bar chart
 `build/compare/compare.png` (drawn with klayout.db and rendered by klayout.lay: no plotting
 package needed). Method, criteria and the phase mapping (ours transparent at CLK=0/CLKF=1,
-dlhq_1 at GATE=1) are stated in the report. 92 simulations, 643 s with 2 jobs on this
-(shared, load ~15) machine.
+dlhq_1 at GATE=1) are stated in the report. 92 tasks, 643-1068 s with 2 jobs on this
+shared machine (load 10-20 from other jobs); numbers identical between runs.
 
 | target | measured (Magic, after extraction) | verdict |
 |---|---|---|
