@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean
+.PHONY: all install build test clean block
 
 all: build
 
@@ -22,6 +22,10 @@ build: install
 
 test: install
 	$(BIN)/pytest -q -n $(NPROC) tests
+
+# the OpenROAD block using every cell (flow/block): ORFS, kit DRC and LVS, all under build/block
+block: build
+	NUM_CORES=$(NPROC) $(BIN)/python -m bolide.block.flow --cores $(NPROC)
 
 clean:
 	rm -rf build

@@ -1,0 +1,6 @@
+# One clock; the divider outputs are not timed (placeholder Liberty has no arcs yet).
+current_design bolide_block
+set clk_period 5.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_input_delay  [expr $clk_period * 0.2] -clock clk [all_inputs -no_clocks]
+set_output_delay [expr $clk_period * 0.2] -clock clk [all_outputs]
