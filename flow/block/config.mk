@@ -1,5 +1,5 @@
 # ORFS design: the block that uses every bolide cell (run with `make block` from the repo root).
-# BOLIDE_ROOT and WORK_HOME are given by flow/block/Makefile; all output goes to build/block.
+# BOLIDE_ROOT, WORK_HOME and BOLIDE_LIB_DIR are given by bolide/block/flow.py; all output goes to build/block.
 export DESIGN_NAME     = bolide_block
 export DESIGN_NICKNAME = bolide_block
 export PLATFORM        = ihp-sg13g2
@@ -10,13 +10,14 @@ export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 
 # Our cells: GDS from `bolide build`, Liberty per corner.
 # The only switch between the placeholder and the real Liberty is BOLIDE_LIB_DIR
-# (flow/block/Makefile sets it; the default is the committed lib/liberty).
+# (bolide/block/flow.py: liberty_dir() sets it; the default is the committed lib/liberty).
 BOLIDE_CELLS   ?= $(BOLIDE_ROOT)/build/cells
 BOLIDE_LIB_DIR ?= $(BOLIDE_ROOT)/lib/liberty
 BOLIDE_NAMES   := celem2_1 celem2clk_1 maj3_1 clkspl_1 hpst_latch_1 ferst_latch_1 \
                   dice_latch_1 tmr_latch_1 tspc_dff_1 tspc_div2_1 tspc_div2r_1 dmp23_1
 # bolide.lef with each pin's connected Metal1-3 as its PORT (bolide/block/pinlef.py)
-export ADDITIONAL_LEFS      = $(BOLIDE_ROOT)/build/block/bolide_block.lef
+BOLIDE_BLOCK_LEF ?= $(BOLIDE_ROOT)/build/block/bolide_block.lef
+export ADDITIONAL_LEFS      = $(BOLIDE_BLOCK_LEF)
 export ADDITIONAL_GDS       = $(foreach c,$(BOLIDE_NAMES),$(BOLIDE_CELLS)/$(c).gds)
 export ADDITIONAL_TYP_LIBS  = $(BOLIDE_LIB_DIR)/bolide_tt_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(BOLIDE_LIB_DIR)/bolide_ss_1p08V_125C.lib

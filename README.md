@@ -37,6 +37,8 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/reports/area.py    reports/area.md (`bolide area`): widths beside sg13g2_dlhq_1
     bolide/sizing.py          device widths from the paper's Table I ratios
     bolide/cells/NAME.py      one placement plan (CellPlan) per cell; NAMES lists the library
+    bolide/block/             the OpenROAD block: flow run, block LEF, placeholder Liberty, Verilog->CDL, pin access
+    flow/block/               ORFS design of the block (config.mk, bolide_block.v, constraint.sdc)
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide list`
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
     bolide/views/lef.py       LEF macro of a generated cell (shape of the kit's stdcell LEF)
@@ -151,6 +153,38 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | RESET_B of tspc_div2r_1 tied off | iverilog chain test (tests/test_dividers_gate.py) |
 | LEF pin rectangle moved off its shape | LEF-vs-GDS check (tests/test_views.py) |
 | a kit cell dropped in as ours | Activ/GatPoly/Metal1 XOR (tests/test_kit_xor.py) |
+
+## The OpenROAD block (`make block`, flow/block)
+
+`make block` (= `python -m bolide.block.flow --cores 2`) takes flow/block/bolide_block.v, a
+small circuit that instantiates every bolide cell among sg13g2_stdcell flops, XORs and
+buffers, through OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2; 140 x 140 um die,
+100 um core for the platform's power ring), then runs the kit DRC (`--no_density`, deep,
+`--mp=2`) and the kit LVS (deep) on `6_final.gds` against the flow's netlist converted to CDL
+(`bolide/block/cdl.py`: our hand CDL + the kit's stdcell CDL; fill cells have no devices and
+are left out). Everything goes to build/block (ORFS WORK_HOME build/block/orfs).
+
+- Liberty: flow/block/config.mk reads `BOLIDE_LIB_DIR` (default lib/liberty).
+  `bolide/block/flow.py: liberty_dir()` is the one switch: until lib/liberty holds all three
+  corner files it writes a placeholder (pins and functions, no timing) to
+  build/block/placeholder_lib and points the flow there.
+- LEF: the router gets build/block/bolide_block.lef (`bolide/block/pinlef.py`), the cells'
+  LEF with each signal pin's connected Metal1-3 (traced in the cell GDS through Via1/Via2)
+  declared as its PORT instead of OBS. Pins that are only a Metal1 landing under the net's
+  own Metal2/3 trunk become reachable on Metal2/3.
+- `python -m bolide.block.pinaccess build/block/bolide_block.lef` lists the Metal1-only pins
+  on which no Via1 fits (its Metal2 landing would touch another net's Metal2).
+- Status: the flow stops at global routing with DRT-0073 (no access point) on six pins:
+  celem2_1/A, celem2clk_1/CLK, ferst_latch_1/D, maj3_1/C, tspc_dff_1/D, dmp23_1/MC. Each is a
+  Metal1-only pin lying under, or boxed in by, other nets' Metal2 inside the cell; the fix
+  belongs in the cell router (bolide/cellgen.py). Trials kept under build/ only: with the
+  four affected cell types left out the block routes, DRC 0 errors, LVS match; with a
+  cell-router change that takes every non-trunk input up to Metal2 (not on this branch) five
+  of the six pins become reachable and a block with every cell but ferst_latch_1 routes,
+  DRC 0 errors, LVS match. ferst_latch_1/D (slot 18, between the CLK/CLKF pass gates and
+  their trunk drops) stays unreachable: its plan needs room beside D.
+- tests/test_block.py: fast checks (every cell in the Verilog, converter pin order) and two
+  slow ones (flow + DRC + LVS; LVS must fail with CLK/CLKF swapped on one HPST latch).
 
 ## Status
 
