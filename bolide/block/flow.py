@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -58,6 +59,7 @@ def run_flow(cores: int) -> float:
     if not Path(flow_home, "Makefile").is_file():
         raise BolideError(f"ORFS not found at FLOW_HOME={flow_home}")
     work = OUT / "orfs"
+    shutil.rmtree(work, ignore_errors=True)   # ORFS does not track LEF/GDS/Liberty changes: start clean
     work.mkdir(parents=True, exist_ok=True)
     env = {**os.environ, "TMPDIR": "/tmp"}   # yosys-abc hangs with a long TMPDIR (kit-notes)
     cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={BLOCK / 'config.mk'}",

@@ -185,6 +185,9 @@ are left out). Everything goes to build/block (ORFS WORK_HOME build/block/orfs).
   their trunk drops) stays unreachable: its plan needs room beside D.
 - tests/test_block.py: fast checks (every cell in the Verilog, converter pin order) and two
   slow ones (flow + DRC + LVS; LVS must fail with CLK/CLKF swapped on one HPST latch).
+  Here (shared 8-core machine, NUM_CORES=2): fast part 0.1 s; today the slow part stops at
+  global routing after 30 s. The routed trial took 4.9 min flow (1 core) + 1.5 min DRC
+  (--mp=2) + 6 s LVS + 6 s LVS of the swapped netlist: about 7 min once the cells route.
 
 ## Status
 
