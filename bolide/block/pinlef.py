@@ -5,7 +5,8 @@ other metal as OBS. On many cells that piece is only a via landing under the net
 Metal2/Metal3 (a clock trunk, say), so the block router finds no access point (DRT-0073).
 Here the cell GDS is traced through Metal1-Via1-Metal2-Via2-Metal3 from that labelled
 piece: all metal connected to it is the same net and becomes part of the pin's PORT (on
-each layer); what is left stays OBS. The geometry is the GDS's own, nothing is drawn.
+each layer); what is left stays OBS, and the cell's Via1/Via2 cuts are OBS as well. The
+geometry is the GDS's own, nothing is drawn.
 """
 from __future__ import annotations
 
@@ -90,8 +91,10 @@ def macro_lef(macro: str, gds: Path) -> str:
         text = re.sub(r"    PORT\n.*?    END\n", "\n".join(port) + "\n", text, flags=re.S)
         out.append(text.rstrip("\n"))
     out.append("  OBS")
-    for m in METALS:
-        rects = _rects(metal[m] - used[m])
+    # the cell's own cuts too: a router via dropped beside (or half over) one breaks V1.a / V1.b
+    obs = [(m, metal[m] - used[m]) for m in METALS] + [(v, via[v]) for v in VIAS]
+    for m, region in obs:
+        rects = _rects(region)
         if rects:
             out.append(f"    LAYER {m} ;")
             out += [f"      RECT {_f(b.left)} {_f(b.bottom)} {_f(b.right)} {_f(b.top)} ;" for b in rects]

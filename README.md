@@ -177,12 +177,17 @@ are left out). Everything goes to build/block (ORFS WORK_HOME build/block/orfs).
 - Status: the flow stops at global routing with DRT-0073 (no access point) on six pins:
   celem2_1/A, celem2clk_1/CLK, ferst_latch_1/D, maj3_1/C, tspc_dff_1/D, dmp23_1/MC. Each is a
   Metal1-only pin lying under, or boxed in by, other nets' Metal2 inside the cell; the fix
-  belongs in the cell router (bolide/cellgen.py). Trials kept under build/ only: with the
-  four affected cell types left out the block routes, DRC 0 errors, LVS match; with a
-  cell-router change that takes every non-trunk input up to Metal2 (not on this branch) five
-  of the six pins become reachable and a block with every cell but ferst_latch_1 routes,
-  DRC 0 errors, LVS match. ferst_latch_1/D (slot 18, between the CLK/CLKF pass gates and
-  their trunk drops) stays unreachable: its plan needs room beside D.
+  belongs in the cell router (bolide/cellgen.py). Trials kept under build/ only:
+  1. with the four affected cell types left out, the block routes: DRC 0, LVS match;
+  2. with a cell-router change that takes every non-trunk input up to Metal2 (not on this
+     branch), five of the six pins become reachable (each changed cell alone: DRC 0, LVS
+     match); ferst_latch_1 then fails to route inside (FB1) until its plan gets a free column
+     pair beside D (27 sites instead of 25, DRC 0, LVS match);
+  3. with both, the block with all twelve cells routes, LVS matches, and DRC shows one
+     M2.b: the power grid's Via1-Via4 stack on a VDD rail (Metal2 landing 0.29 um tall on the
+     cell edge) sits 0.155 um from a ferst_latch_1 Metal2 pad that min-area growth pulled to
+     y = 3.48 um. pdngen does not look at cell OBS, so cells must keep their Metal2 at least
+     0.355 um from the top and bottom edges (dmp23_1 on main also reaches 3.48 um).
 - tests/test_block.py: fast checks (every cell in the Verilog, converter pin order) and two
   slow ones (flow + DRC + LVS; LVS must fail with CLK/CLKF swapped on one HPST latch).
   Here (shared 8-core machine, NUM_CORES=2): fast part 0.1 s; today the slow part stops at
