@@ -54,6 +54,30 @@ def test_cdl_converter_unknown_cell(tmp_path):
         cdlconv.to_cdl(bad, [get_kit().stdcell_cdl], tmp_path / "bad.cdl")
 
 
+def test_block_lef_keeps_every_shape(tmp_path):
+    """The block LEF moves metal between PORT and OBS but loses or adds none (GDS = reference)."""
+    import klayout.db as db
+    from bolide.block import pinlef
+    cells_dir = ROOT / "build" / "cells"
+    if not (cells_dir / "bolide.lef").is_file():
+        pytest.skip("run `bolide build --out build/cells` first")
+    lef = pinlef.write_block_lef(cells_dir, tmp_path / "b.lef").read_text()
+    for name in ("hpst_latch_1", "dmp23_1"):
+        macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}", lef, re.S | re.M).group(1)
+        ly = db.Layout()
+        ly.read(str(cells_dir / f"{name}.gds"))
+        for lname, (l, d) in (("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Via1", (19, 0))):
+            gds = db.Region(ly.cell(name).begin_shapes_rec(ly.find_layer(l, d))).merged()
+            got = db.Region()
+            for block in re.findall(rf"LAYER {lname} ;\n((?:\s+RECT .*\n)+)", macro):
+                for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+)", block):
+                    got.insert(db.Box(*[int(round(float(v) * 1000)) for v in r]))
+            assert (got.merged() ^ gds).is_empty(), (name, lname)
+    # the HPST clock pin is reachable on its Metal3 trunk
+    clk = re.search(r"PIN CLK\n(.*?)END CLK", lef.split("MACRO hpst_latch_1")[1], re.S).group(1)
+    assert "LAYER Metal3" in clk and "LAYER Metal2" in clk
+
+
 @pytest.fixture(scope="module")
 def routed():
     if not shutil.which("openroad") or not os.environ.get("FLOW_HOME", "/opt/orfs/flow"):

@@ -5,6 +5,8 @@ needs a Via1 on it: the Via1's Metal1 enclosure (0.29 x 0.21 either way, tech LE
 come within Metal1 spacing of another net's Metal1, and its Metal2 landing (0.29 x 0.20 either
 way) not within Metal2 spacing of another net's Metal2. This is a geometric reading of the
 block LEF (bolide/block/pinlef.py), used to name the pins the router reports as DRT-0073.
+It is an approximation of the router's own search (on main's cells it flags celem2clk_1/CLKF,
+which DRT reaches, and passes celem2_1/A, which DRT does not): DRT-0073 is the verdict.
 """
 from __future__ import annotations
 
