@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean chip chip-picture
+.PHONY: all install build test clean chip chip-picture block
 
 all: build
 
@@ -30,6 +30,9 @@ chip: install
 # PNG of the die (build/chip/bolide_die.png), rendered by KLayout; no DRC/LVS
 chip-picture: install
 	$(BIN)/bolide chip --out build/chip --no-checks --picture build/chip/bolide_die.png
+# the OpenROAD block using every cell (flow/block): ORFS, kit DRC and LVS, all under build/block
+block: build
+	NUM_CORES=$(NPROC) $(BIN)/python -m bolide.block.flow --cores $(NPROC)
 
 clean:
 	rm -rf build

@@ -40,6 +40,9 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/sizing.py          device widths from the paper's Table I ratios
     bolide/cells/NAME.py      one placement plan (CellPlan) per cell; NAMES lists the library
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide compare`, `bolide extract`, `bolide list`
+    bolide/block/             the OpenROAD block: flow run, block LEF, placeholder Liberty, Verilog->CDL, pin access
+    flow/block/               ORFS design of the block (config.mk, bolide_block.v, constraint.sdc)
+    bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide list`
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
     bolide/views/lef.py       LEF macro of a generated cell (shape of the kit's stdcell LEF)
     bolide/checks/drc.py      run_drc: the kit's run_drc.py, --no_density only, verdict from the .lyrdb
@@ -292,6 +295,46 @@ value for a R, C or L device", line 242, the rppd resistors) and sg13g2_IOPadIn 
 not match its own libs.ref/sg13g2_io/spice netlist (diodes, ptap1), so the IO cells are
 outside LVS. Density (with the kit filler) is not run. `bolide leak` does not measure the
 header yet.
+
+## The OpenROAD block (`make block`, flow/block)
+
+`make block` (= `python -m bolide.block.flow --cores 2`) takes flow/block/bolide_block.v, a
+small circuit that instantiates every bolide cell among sg13g2_stdcell flops, XORs and
+buffers, through OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2; 140 x 140 um die,
+100 um core for the platform's power ring), then runs the kit DRC (`--no_density`, deep,
+`--mp=2`) and the kit LVS (deep) on `6_final.gds` against the flow's netlist converted to CDL
+(`bolide/block/cdl.py`: our hand CDL + the kit's stdcell CDL; fill cells have no devices and
+are left out). Everything goes to build/block (ORFS WORK_HOME build/block/orfs).
+
+- Liberty: flow/block/config.mk reads `BOLIDE_LIB_DIR` (default lib/liberty).
+  `bolide/block/flow.py: liberty_dir()` is the one switch: until lib/liberty holds all three
+  corner files it writes a placeholder (pins and functions, no timing) to
+  build/block/placeholder_lib and points the flow there.
+- LEF: the router gets build/block/bolide_block.lef (`bolide/block/pinlef.py`), the cells'
+  LEF with each signal pin's connected Metal1-3 (traced in the cell GDS through Via1/Via2)
+  declared as its PORT instead of OBS. Pins that are only a Metal1 landing under the net's
+  own Metal2/3 trunk become reachable on Metal2/3.
+- `python -m bolide.block.pinaccess build/block/bolide_block.lef` lists the Metal1-only pins
+  on which no Via1 fits (its Metal2 landing would touch another net's Metal2).
+- Status: the flow stops at global routing with DRT-0073 (no access point) on six pins:
+  celem2_1/A, celem2clk_1/CLK, ferst_latch_1/D, maj3_1/C, tspc_dff_1/D, dmp23_1/MC. Each is a
+  Metal1-only pin lying under, or boxed in by, other nets' Metal2 inside the cell; the fix
+  belongs in the cell router (bolide/cellgen.py). Trials kept under build/ only:
+  1. with the four affected cell types left out, the block routes: DRC 0, LVS match;
+  2. with a cell-router change that takes every non-trunk input up to Metal2 (not on this
+     branch), five of the six pins become reachable (each changed cell alone: DRC 0, LVS
+     match); ferst_latch_1 then fails to route inside (FB1) until its plan gets a free column
+     pair beside D (27 sites instead of 25, DRC 0, LVS match);
+  3. with both, the block with all twelve cells routes, LVS matches, and DRC shows one
+     M2.b: the power grid's Via1-Via4 stack on a VDD rail (Metal2 landing 0.29 um tall on the
+     cell edge) sits 0.155 um from a ferst_latch_1 Metal2 pad that min-area growth pulled to
+     y = 3.48 um. pdngen does not look at cell OBS, so cells must keep their Metal2 at least
+     0.355 um from the top and bottom edges (dmp23_1 on main also reaches 3.48 um).
+- tests/test_block.py: fast checks (every cell in the Verilog, converter pin order) and two
+  slow ones (flow + DRC + LVS; LVS must fail with CLK/CLKF swapped on one HPST latch).
+  Here (shared 8-core machine, NUM_CORES=2): fast part 0.1 s; today the slow part stops at
+  global routing after 30 s. The routed trial took 4.9 min flow (1 core) + 1.5 min DRC
+  (--mp=2) + 6 s LVS + 6 s LVS of the swapped netlist: about 7 min once the cells route.
 
 ## Status
 
