@@ -4,6 +4,7 @@
   bolide build --out DIR          every cell, plus the library LEF
   bolide area                     reports/area.md: widths beside sg13g2_dlhq_1
   bolide list                     the cells
+  bolide lib [--corner C] [--cells ...] [--jobs N] [--out DIR]   Liberty (characterized after extraction)
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -130,6 +131,12 @@ def main(argv=None):
     ar = sub.add_parser("area", help="write reports/area.md (widths beside sg13g2_dlhq_1)")
     ar.add_argument("--out", default=str(ROOT / "reports" / "area.md"))
     ar.set_defaults(fn=cmd_area)
+    lb = sub.add_parser("lib", help="characterize after Magic extraction; write Liberty per corner")
+    lb.add_argument("--corner", default="all", choices=["tt", "ss", "ff", "all"])
+    lb.add_argument("--cells", nargs="*", default=None)
+    lb.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (capped at the CPU count)")
+    lb.add_argument("--out", default=str(ROOT / "lib" / "liberty"))
+    lb.set_defaults(fn=lambda a: __import__("bolide.liberty.run", fromlist=["main_args"]).main_args(a))
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -1,0 +1,1 @@
+"""Liberty characterization: benches (bench), what is measured (specs), driver (char, run), writer."""

@@ -1,0 +1,107 @@
+"""Many-copy ngspice transient decks for characterization.
+
+One deck holds N copies of the extracted cell. Each copy has its own supply source
+(so its energy can be integrated), its own input sources (its own slews and edge
+times) and its own output loads. The measurements are ngspice `.meas` lines with
+literal numbers (kit-notes: `{param}` in .meas failed), read back from stdout.
+Template: bolide/sim/benches/char_tran.spice.
+"""
+from __future__ import annotations
+
+import hashlib
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from bolide.corners import Corner
+from bolide.errors import BolideError
+from bolide.sim.spice import BENCH_DIR, run_ngspice, subckt_ports, to_simulation_netlist
+
+SLEW_LO, SLEW_HI = 0.2, 0.8  # slew thresholds (fraction of VDD), as the kit Liberty
+RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)  # a linear 0-100 % ramp is slew/0.6 long
+
+
+@dataclass
+class Copy:
+    """One DUT copy: initial input values, input events and output loads."""
+    init: dict[str, int]
+    events: list[tuple[float, str, int, float]] = field(default_factory=list)  # (t50 s, pin, value, slew s)
+    loads: dict[str, float] = field(default_factory=dict)  # output pin -> F
+
+    def pwl(self, pin: str, vdd: float) -> str:
+        v = self.init[pin] * vdd
+        pts = [(0.0, v)]
+        for t50, p, val, slew in sorted(e for e in self.events if e[1] == pin):
+            ramp = slew * RAMP_PER_SLEW
+            t0 = max(t50 - ramp / 2, pts[-1][0] + 1e-13)
+            pts.append((t0, v))
+            v = val * vdd
+            pts.append((t0 + ramp, v))
+        return " ".join(f"{t:.6e} {x:.4f}" for t, x in pts)
+
+
+def node(pin: str, k: int) -> str:
+    return f"{pin.lower()}_{k}"
+
+
+def prepared_netlist(netlist: Path, workdir: Path) -> Path:
+    """Simulation copy of the extracted netlist (M lines of kit devices as X calls)."""
+    out = workdir / f"{netlist.stem}_sim.spice"
+    out.write_text(to_simulation_netlist(netlist.read_text()))
+    return out.resolve()
+
+
+def deck_text(cell: str, netlist: Path, corner: Corner, copies: list[Copy],
+              meas: list[str], tstop: float, tstep: float = 0.2e-9, reltol: str = "1e-3") -> str:
+    _, ports = subckt_ports(netlist.read_text(), cell)
+    lines = []
+    for k, c in enumerate(copies):
+        lines.append(f"Vvdd_{k} vdd_{k} 0 {corner.vdd:g}")
+        for pin in c.init:
+            lines.append(f"V{pin.lower()}_{k} {node(pin, k)} 0 PWL({c.pwl(pin, corner.vdd)})")
+        for pin, cap in c.loads.items():
+            lines.append(f"Cl{pin.lower()}_{k} {node(pin, k)} 0 {cap:.6e}")
+        dn = []
+        for p in ports:
+            pl = p.lower()
+            if pl == "vdd":
+                dn.append(f"vdd_{k}")
+            elif pl == "vss":
+                dn.append("vss")
+            elif p in c.init or p in c.loads:
+                dn.append(node(p, k))
+            else:
+                raise BolideError(f"{cell}: port {p} is neither a bench pin nor a supply")
+        lines.append(f"X{k} {' '.join(dn)} {cell}")
+    body = "\n".join(lines) + "\n" + "\n".join(meas)
+    tpl = Template((BENCH_DIR / "char_tran.spice").read_text())
+    return tpl.substitute(cell=cell, corner=corner.name, ncopies=len(copies),
+                          lib_line=corner.lib_line, netlist=str(netlist), temp=f"{corner.temp:g}",
+                          reltol=reltol, copies=body, tstep=f"{tstep:.3e}", tstop=f"{tstop:.6e}")
+
+
+_MEAS_RE = re.compile(r"^\s*(m_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_deck(text: str, workdir: Path, name: str) -> dict[str, float]:
+    """Run one deck; return {meas name: value}; failed measurements are absent."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.spice"
+    deck.write_text(text)
+    proc = run_ngspice(deck, workdir, timeout=1800)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    res = {m.group(1).lower(): float(m.group(2)) for m in _MEAS_RE.finditer(proc.stdout)}
+    if not res:
+        tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["no output"]
+        raise BolideError(f"ngspice gave no measurements for {name} ({tail[0]}); see {workdir / name}.log")
+    return res
+
+
+def digest(*parts: str | bytes) -> str:
+    h = hashlib.sha256()
+    for p in parts:
+        h.update(p if isinstance(p, bytes) else p.encode())
+        h.update(b"\0")
+    return h.hexdigest()[:20]

@@ -1,0 +1,423 @@
+"""Characterize one extracted cell at one Liberty corner (delay, slew, power, caps,
+leakage, setup/hold, min pulse width) with many-copy ngspice decks.
+
+Conventions (kit Liberty): delay 50 % -> 50 %, slew 20 -> 80 %, an input of slew s is a
+linear ramp of s/0.6. Internal energy of an output edge = supply energy in the step
+minus C_load*VDD^2 when the output rose (the load's share, which STA adds itself),
+split evenly over the outputs that switched. Pin capacitance = charge drawn from the
+pin's source over its edge / VDD (smallest slew, smallest load). Leakage = mean supply
+current over the last LEAK_AVG of a LEAK_HOLD hold after the state was reached by a
+transient (no `op`, which can land on a metastable point).
+Setup/hold: the data edge is swept around the clock edge (bisection, many copies per
+deck); setup is the latest data edge that is still captured firmly (output past 80 % /
+below 20 % of VDD at the check time), hold the earliest one after which the old value is
+kept firmly. Min pulse width: the shortest clock pulse that still gives the right output.
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+import re
+from pathlib import Path
+
+from bolide.corners import Corner, get_corner
+from bolide.liberty.bench import (Copy, deck_text, digest, node, prepared_netlist, run_deck,
+                                  SLEW_HI, SLEW_LO, RAMP_PER_SLEW)
+from bolide.liberty.specs import CellSpec, spec
+from bolide.errors import BolideError
+
+# Liberty corners: the kit's names and temperatures (tt is 25 C here, not 27 C)
+LIB_CORNERS = {
+    "tt": ("typ_1p20V_25C", 25.0),
+    "ss": ("slow_1p08V_125C", 125.0),
+    "ff": ("fast_1p32V_m40C", -40.0),
+}
+STEP = 25e-9  # one delay-bench step: longest input ramp (4.2 ns) + slowest output
+DEF_SLEW = 0.05e-9  # slew of non-related inputs
+LEAK_STEP, LEAK_HOLD, LEAK_AVG = 5e-9, 30e-9, 10e-9
+CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
+POINTS1, ROUNDS, POINTS = 5, 4, 3  # sweep: first grid, rounds after it, points per bracket
+SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
+MPW_LO, MPW_HI = 0.0, 2.5e-9
+
+
+def lib_corner(name: str) -> Corner:
+    try:
+        return dataclasses.replace(get_corner(name), temp=LIB_CORNERS[name][1])
+    except (KeyError, ValueError):
+        raise BolideError(f"unknown corner {name!r}; known: tt, ss, ff") from None
+
+
+def kit_lib(corner: str) -> Path:
+    from bolide.sim.spice import kit_dir
+    p = kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{LIB_CORNERS[corner][0]}.lib"
+    if not p.exists():
+        raise BolideError(f"kit Liberty not found: {p}")
+    return p
+
+
+def kit_axes(corner: str = "tt") -> dict[str, list[float]]:
+    """Index axes of the kit's own templates (ns / pF)."""
+    text = kit_lib(corner).read_text()
+    ax = {}
+    for tname, key in (("TIMING_DELAY_7x7ds1", "delay"), ("CONSTRAINT_4x4", "constraint")):
+        m = re.search(r"template \(" + tname + r"\) \{(.*?)\}", text, re.S)
+        if not m:
+            raise BolideError(f"template {tname} not in {kit_lib(corner)}")
+        idx = re.findall(r'index_(\d) \("([^"]+)"\)', m.group(1))
+        for i, vals in idx:
+            ax[f"{key}_{i}"] = [float(v) for v in vals.split(",")]
+    return ax
+
+
+# ----------------------------------------------------------------- delay benches
+def _bench_copies(sp: CellSpec, b, slews, loads, vdd):
+    """Copies (slew x load) and their events for one delay bench."""
+    copies, grid = [], []
+    for i1, s in enumerate(slews):
+        for i2, c in enumerate(loads):
+            cp = Copy(dict(b.steps[0]), loads={o: c * 1e-12 for o in sp.outputs})
+            for i in range(1, len(b.steps)):
+                t = i * STEP
+                for p, v in b.steps[i].items():
+                    if v == b.steps[i - 1][p]:
+                        continue
+                    if p == b.related or p in b.pair:
+                        sl = s * 1e-9
+                        cp.events.append((t + sl * RAMP_PER_SLEW / 2, p, v, sl))
+                    else:
+                        cp.events.append((t + DEF_SLEW * RAMP_PER_SLEW / 2, p, v, DEF_SLEW))
+            copies.append(cp)
+            grid.append((i1, i2))
+    return copies, grid
+
+
+def _bench_meas(sp, b, copies, vdd):
+    m = []
+    half, lo, hi = vdd / 2, SLEW_LO * vdd, SLEW_HI * vdd
+    outs = sorted({a.output for a in b.arcs})
+    for k, cp in enumerate(copies):
+        for i in range(len(b.steps)):
+            t0, t1 = i * STEP, (i + 1) * STEP
+            for o in outs:
+                m.append(f".meas tran m_v_{k}_{i}_{o} FIND v({node(o, k)}) AT={t1 - 0.1e-9:.6e}")
+            if i == 0 or b.steps[i][b.related] == b.steps[i - 1][b.related]:
+                if k == 0:  # pin charge of the other switching pins
+                    for p in b.steps[i]:
+                        if i > 0 and b.steps[i][p] != b.steps[i - 1][p]:
+                            m.append(f".meas tran m_q_{k}_{i}_{p} INTEG i(v{p.lower()}_{k}) FROM={t0:.6e} TO={t1:.6e}")
+                continue
+            r = node(b.related, k)
+            for o in outs:
+                on = node(o, k)
+                m.append(f".meas tran m_dr_{k}_{i}_{o} TRIG v({r}) VAL={half} TD={t0:.6e} CROSS=1 "
+                         f"TARG v({on}) VAL={half} TD={t0:.6e} RISE=1")
+                m.append(f".meas tran m_df_{k}_{i}_{o} TRIG v({r}) VAL={half} TD={t0:.6e} CROSS=1 "
+                         f"TARG v({on}) VAL={half} TD={t0:.6e} FALL=1")
+                m.append(f".meas tran m_tr_{k}_{i}_{o} TRIG v({on}) VAL={lo} TD={t0:.6e} RISE=1 "
+                         f"TARG v({on}) VAL={hi} TD={t0:.6e} RISE=1")
+                m.append(f".meas tran m_tf_{k}_{i}_{o} TRIG v({on}) VAL={hi} TD={t0:.6e} FALL=1 "
+                         f"TARG v({on}) VAL={lo} TD={t0:.6e} FALL=1")
+            m.append(f".meas tran m_e_{k}_{i} INTEG i(vvdd_{k}) FROM={t0:.6e} TO={t1:.6e}")
+            if k == 0:
+                for p in b.steps[i]:
+                    if b.steps[i][p] != b.steps[i - 1][p]:
+                        m.append(f".meas tran m_q_{k}_{i}_{p} INTEG i(v{p.lower()}_{k}) FROM={t0:.6e} TO={t1:.6e}")
+    return m
+
+
+def _level(v, vdd):
+    return 1 if v > SLEW_HI * vdd else 0 if v < SLEW_LO * vdd else None
+
+
+def run_delay_bench(sp, b, net, corner, ax, wd):
+    slews, loads = ax["delay_1"], ax["delay_2"]
+    vdd = corner.vdd
+    copies, grid = _bench_copies(sp, b, slews, loads, vdd)
+    meas = _bench_meas(sp, b, copies, vdd)
+    text = deck_text(sp.name, net, corner, copies, meas, STEP * len(b.steps))
+    r = run_deck(text, wd, f"{sp.name}_{corner.name}_{b.name}")
+    n1, n2 = len(slews), len(loads)
+    tables = {}  # (output, edge) -> {"delay": 2D, "slew": 2D, "energy": 2D}
+    caps: dict[tuple[str, str], list[float]] = {}
+    outs = sorted({a.output for a in b.arcs})
+    for k, (i1, i2) in enumerate(grid):
+        for i in range(1, len(b.steps)):
+            if k == 0:
+                for p in b.steps[i]:
+                    q = r.get(f"m_q_{k}_{i}_{p}".lower())
+                    if q is not None and b.steps[i][p] != b.steps[i - 1][p]:
+                        caps.setdefault((p, "rise" if b.steps[i][p] else "fall"), []).append(abs(q) / vdd)
+            if b.steps[i][b.related] == b.steps[i - 1][b.related]:
+                continue
+            switched = []
+            for o in outs:
+                before = _level(r.get(f"m_v_{k}_{i - 1}_{o}".lower(), vdd / 2), vdd)
+                after = _level(r.get(f"m_v_{k}_{i}_{o}".lower(), vdd / 2), vdd)
+                if before is None or after is None or before == after:
+                    continue
+                switched.append((o, "rise" if after else "fall"))
+            if not switched:
+                continue
+            e = -vdd * r.get(f"m_e_{k}_{i}", 0.0)
+            for o, edge in switched:
+                if edge == "rise":
+                    e -= copies[k].loads[o] * vdd * vdd
+            for o, edge in switched:
+                d = r.get(f"m_d{edge[0]}_{k}_{i}_{o}".lower())
+                t = r.get(f"m_t{edge[0]}_{k}_{i}_{o}".lower())
+                tb = tables.setdefault((o, edge), {q: [[None] * n2 for _ in range(n1)]
+                                                   for q in ("delay", "slew", "energy")})
+                if tb["delay"][i1][i2] is not None or d is None or t is None:
+                    continue
+                tb["delay"][i1][i2] = d * 1e9
+                tb["slew"][i1][i2] = t * 1e9
+                tb["energy"][i1][i2] = e / len(switched) * 1e12
+    res = {}
+    for a in b.arcs:
+        for edge in a.only:
+            tb = tables.get((a.output, edge))
+            if tb is None or any(v is None for row in tb["delay"] for v in row):
+                raise BolideError(f"{sp.name} {corner.name}: arc {a.related}->{a.output} {edge}: "
+                                  f"no complete table (see {wd})")
+            res[f"{a.related}>{a.output}>{edge}"] = tb
+    return res, caps
+
+
+# ----------------------------------------------------------------- leakage
+def _leak_when(sp, final, outs):
+    terms = [(p if v else f"!{p}") for p, v in final.items()]
+    if sp.stateful:
+        terms += [(o if v else f"!{o}") for o, v in outs.items()]
+    return "&".join(terms)
+
+
+def run_leakage(sp, net, corner, wd):
+    copies, seqs = [], []
+    for pre in sp.leak_presets:
+        for f in sp.leak_finals:
+            seq = list(pre) + [f]
+            cp = Copy(dict(seq[0]), loads={o: CONSTR_LOAD for o in sp.outputs})
+            for i in range(1, len(seq)):
+                for p, v in seq[i].items():
+                    if v != seq[i - 1][p]:
+                        cp.events.append((i * LEAK_STEP + DEF_SLEW, p, v, DEF_SLEW))
+            copies.append(cp)
+            seqs.append(seq)
+    tend = (max(len(s) for s in seqs) - 1) * LEAK_STEP + LEAK_HOLD
+    meas = []
+    for k in range(len(copies)):
+        meas.append(f".meas tran m_l_{k} AVG i(vvdd_{k}) FROM={tend - LEAK_AVG:.6e} TO={tend:.6e}")
+        for o in sp.outputs:
+            meas.append(f".meas tran m_v_{k}_{o} FIND v({node(o, k)}) AT={tend:.6e}")
+    r = run_deck(deck_text(sp.name, net, corner, copies, meas, tend, tstep=1e-9),
+                 wd, f"{sp.name}_{corner.name}_leak")
+    states: dict[str, list[float]] = {}
+    for k, seq in enumerate(seqs):
+        outs = {o: _level(r[f"m_v_{k}_{o}".lower()], corner.vdd) for o in sp.outputs}
+        if sp.stateful and any(v is None for v in outs.values()):
+            continue  # output not at a level (floating midway): no `when` can name it
+        states.setdefault(_leak_when(sp, seq[-1], outs), []).append(-r[f"m_l_{k}"] * corner.vdd * 1e12)
+    return {w: sum(v) / len(v) for w, v in states.items()}
+
+
+# ----------------------------------------------------------------- constraints
+_T_CONSTR = 4e-9 + 2 * 2.6e-9 * RAMP_PER_SLEW  # one phase of a constraint bench
+
+
+def _constraint_copy(sp, kind, rise, x, s_d, s_c, vdd):
+    """Copy for setup/hold (kind 'latch'/'dff'): data edge at Tc + x; returns copy, t_check."""
+    a, n = (0, 1) if rise else (1, 0)  # old and new data
+    T = _T_CONSTR
+    tc = 2 * T
+    if kind == "latch":
+        cp = Copy({"D": a, "CLK": 0, "CLKF": 1}, loads={"Q": CONSTR_LOAD})
+        cp.events += [(tc, "CLK", 1, s_c), (tc, "CLKF", 0, s_c)]
+        cp.events.append((tc + x, "D", n, s_d))
+    else:  # dff: capture old at T, clock low, edge at tc
+        cp = Copy({"D": a, "CLK": 0}, loads={"Q": CONSTR_LOAD})
+        cp.events += [(T / 2, "CLK", 1, DEF_SLEW), (T, "CLK", 0, DEF_SLEW), (tc, "CLK", 1, s_c)]
+        cp.events.append((tc + x, "D", n, s_d))
+    return cp, tc + T
+
+
+def _refine(classify, n_items, lo, hi, first=POINTS1):
+    """Bracket two boundaries per item along x in [lo, hi] by rounds of many-copy decks.
+
+    classify(list of (item, x)) -> {(item, x): 'new' | 'old' | 'mid'}: 'new' for early x,
+    'old' for late x. Returns per item (x_new, x_old): the last x still 'new' and the
+    first x already 'old', each the midpoint of its final bracket. Points shared by both
+    brackets are simulated once, so a narrow window costs one bracket per round."""
+    grid = [lo + (hi - lo) * j / (first - 1) for j in range(first)]
+    pts = [(it, x) for it in range(n_items) for x in grid]
+    seen = dict(classify(pts))
+    for rnd in range(ROUNDS):
+        brs = []
+        for it in range(n_items):
+            xs = sorted((x, c) for (i, x), c in seen.items() if i == it)
+            news = [x for x, c in xs if c == "new"]
+            olds = [x for x, c in xs if c == "old"]
+            a_s = max(news) if news else lo
+            b_s = min([x for x, c in xs if x > a_s] or [hi])
+            b_h = min(olds) if olds else hi
+            a_h = max([x for x, c in xs if x < b_h] or [lo])
+            brs.append(((a_s, b_s), (a_h, b_h)))
+        if rnd == ROUNDS - 1:
+            return [((s[0] + s[1]) / 2, (h[0] + h[1]) / 2) for s, h in brs]
+        pts = []
+        for it, (s, h) in enumerate(brs):
+            xs = set()
+            for a, b in {s, h}:
+                xs.update(a + (b - a) * j / (POINTS + 1) for j in range(1, POINTS + 1))
+            pts += [(it, x) for x in sorted(xs)]
+        seen.update(classify(pts))
+
+
+def run_setup_hold(sp, net, corner, ax, wd):
+    """Setup and hold tables (ns) for both data edges, rows data slew, columns clock slew."""
+    vdd = corner.vdd
+    sl = [s * 1e-9 for s in ax["constraint_1"]]
+    items = [(rise, i1, i2) for rise in (True, False) for i1 in range(len(sl)) for i2 in range(len(sl))]
+    rnd = [0]
+
+    def classify(pts):
+        copies, tck = [], []
+        for it, x in pts:
+            rise, i1, i2 = items[it]
+            cp, tc = _constraint_copy(sp, sp.constraint, rise, x, sl[i1], sl[i2], vdd)
+            copies.append(cp)
+            tck.append(tc)
+        meas = [f".meas tran m_v_{k} FIND v({node('Q', k)}) AT={t:.6e}" for k, t in enumerate(tck)]
+        rnd[0] += 1
+        r = run_deck(deck_text(sp.name, net, corner, copies, meas, max(tck) + 1e-9, tstep=1e-9),
+                     wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}")
+        out = {}
+        for k, (it, x) in enumerate(pts):
+            lv = _level(r[f"m_v_{k}"], vdd)
+            new = 1 if items[it][0] else 0
+            out[(it, x)] = "new" if lv == new else "old" if lv == 1 - new else "mid"
+        return out
+
+    b = _refine(classify, len(items), SH_LO, SH_HI)
+    out = {}
+    for it, (rise, i1, i2) in enumerate(items):
+        e = "rise" if rise else "fall"
+        for which, v in (("setup", -b[it][0]), ("hold", b[it][1])):
+            tab = out.setdefault(f"{which}_{e}", [[0.0] * len(sl) for _ in sl])
+            tab[i1][i2] = v * 1e9
+    return out
+
+
+def _mpw_copy(sp, kind, w, s, vdd):
+    """Copy with one clock pulse of width w (50 %-50 %); returns copy, t_check, expected Q."""
+    T = _T_CONSTR
+    if sp.mpw == "latch":  # transparent (CLK low) pulse carries D=1 to Q (Q=0 before)
+        cp = Copy({"D": 0, "CLK": 0, "CLKF": 1}, loads={"Q": CONSTR_LOAD})
+        cp.events += [(T / 2, "CLK", 1, DEF_SLEW), (T / 2, "CLKF", 0, DEF_SLEW), (T, "D", 1, DEF_SLEW)]
+        t0 = 2 * T
+        cp.events += [(t0, "CLK", 0, s), (t0, "CLKF", 1, s), (t0 + w, "CLK", 1, s), (t0 + w, "CLKF", 0, s)]
+        return cp, t0 + w + T, 1
+    init = {p: 0 for p in sp.inputs}
+    if "RESET_B" in init:
+        init["RESET_B"] = 1
+    cp = Copy(init, loads={"Q": CONSTR_LOAD})
+    for j in range(3):  # settle: 3 slow clock periods
+        cp.events += [((2 * j + 0.5) * T / 2, "CLK", 1, DEF_SLEW), ((2 * j + 1.5) * T / 2, "CLK", 0, DEF_SLEW)]
+    if "D" in init:
+        cp.events.append((3.2 * T, "D", 1, DEF_SLEW))  # Q=0 now; the tested edge must load 1
+    t0 = 4 * T
+    if kind == "high":  # rising edge, high for w, then low
+        cp.events += [(t0, "CLK", 1, s), (t0 + w, "CLK", 0, s)]
+    else:  # low pulse: rise, long high, fall, low for w, rise (the tested edge)
+        cp.events += [(t0, "CLK", 1, DEF_SLEW), (t0 + T, "CLK", 0, s), (t0 + T + w, "CLK", 1, s)]
+    return cp, t0 + T + w + T, None
+
+
+def run_mpw(sp, net, corner, ax, wd):
+    """Minimum pulse width (ns) per clock slew: 'low' (and 'high' for flip-flops)."""
+    vdd = corner.vdd
+    sl = [s * 1e-9 for s in ax["constraint_1"]]
+    kinds = ["low"] if sp.mpw == "latch" else ["high", "low"]
+    items = [(kind, i) for kind in kinds for i in range(len(sl))]
+    rnd = [0]
+    t_before = 4 * _T_CONSTR - 0.2e-9
+
+    def classify(pts):
+        copies, tck, exp = [], [], []
+        for it, w in pts:
+            kind, i = items[it]
+            cp, tc, e = _mpw_copy(sp, kind, w, sl[i], vdd)
+            copies.append(cp)
+            tck.append(tc)
+            exp.append(e)
+        meas = []
+        for k, t in enumerate(tck):
+            meas.append(f".meas tran m_v_{k} FIND v({node('Q', k)}) AT={t:.6e}")
+            meas.append(f".meas tran m_b_{k} FIND v({node('Q', k)}) AT={t_before:.6e}")
+        rnd[0] += 1
+        r = run_deck(deck_text(sp.name, net, corner, copies, meas, max(tck) + 1e-9, tstep=1e-9),
+                     wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}")
+        out = {}
+        for k, p in enumerate(pts):
+            lv = _level(r[f"m_v_{k}"], vdd)
+            if exp[k] is not None or "D" in sp.inputs:
+                ok = lv == (exp[k] if exp[k] is not None else 1)
+            else:  # divider: the tested edge must toggle Q
+                b = _level(r[f"m_b_{k}"], vdd)
+                ok = b is not None and lv is not None and lv != b
+            out[p] = "old" if ok else "new"  # pass for long pulses
+        return out
+
+    b = _refine(classify, len(items), MPW_LO, MPW_HI)
+    out = {}
+    for it, (kind, i) in enumerate(items):
+        out.setdefault(kind, [0.0] * len(sl))[i] = b[it][1] * 1e9
+    return out
+
+
+# ----------------------------------------------------------------- one cell, one corner
+CHAR_VERSION = "1"
+
+
+def cache_key(net: Path, corner: Corner, ax: dict) -> str:
+    here = Path(__file__).resolve().parent
+    srcs = [(here / f).read_bytes() for f in ("char.py", "bench.py", "specs.py")]
+    tpl = (here.parent / "sim" / "benches" / "char_tran.spice").read_bytes()
+    return digest(net.read_bytes(), tpl, *srcs, repr(corner), json.dumps(ax), CHAR_VERSION)
+
+
+def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cache_dir: Path | None = None) -> dict:
+    corner = lib_corner(corner_name)
+    ax = kit_axes(corner_name)
+    sp = spec(cell)
+    netlist = Path(netlist)
+    key = cache_key(netlist, corner, ax)
+    if cache_dir is not None:
+        cf = Path(cache_dir) / f"{cell}_{corner_name}_{key}.json"
+        if cf.exists():
+            d = json.loads(cf.read_text())
+            d["cached"] = True
+            return d
+    wd = Path(workdir) / f"{cell}_{corner_name}"
+    wd.mkdir(parents=True, exist_ok=True)
+    net = prepared_netlist(netlist, wd)
+    arcs, caps = {}, {}
+    for b in spec(cell).benches:
+        res, c = run_delay_bench(sp, b, net, corner, ax, wd)
+        arcs.update(res)
+        for k, v in c.items():
+            caps.setdefault(f"{k[0]}>{k[1]}", []).extend(v)
+    d = {"cell": cell, "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, "axes": ax,
+         "arcs": arcs, "caps": {k: sum(v) / len(v) for k, v in caps.items()},
+         "leakage": run_leakage(sp, net, corner, wd)}
+    if sp.constraint:
+        d["setup_hold"] = run_setup_hold(sp, net, corner, ax, wd)
+    if sp.mpw:
+        d["mpw"] = run_mpw(sp, net, corner, ax, wd)
+    if cache_dir is not None:
+        Path(cache_dir).mkdir(parents=True, exist_ok=True)
+        tmp = cf.with_suffix(".tmp")
+        tmp.write_text(json.dumps(d))
+        tmp.replace(cf)
+    d["cached"] = False
+    return d

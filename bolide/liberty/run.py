@@ -1,0 +1,98 @@
+"""`bolide lib`: extract every cell with Magic, characterize it at each corner in a
+process pool (cache under build/char), write one Liberty file per corner."""
+from __future__ import annotations
+
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from bolide import cells
+from bolide.errors import BolideError
+from bolide.liberty.char import LIB_CORNERS, characterize
+from bolide.liberty.writer import lib_filename, library
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+CHAR_DIR = BUILD / "char"
+LEF_DIR = ROOT / "lib" / "lef"
+# rough cost order: biggest jobs first keeps the pool busy to the end
+_HEAVY = ["tmr_latch_1", "hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tspc_dff_1", "dmp23_1",
+          "tspc_div2r_1", "tspc_div2_1"]
+
+
+def cell_area(cell: str) -> float:
+    lef = LEF_DIR / f"{cell}.lef"
+    if not lef.exists():
+        raise BolideError(f"no LEF {lef} (run `bolide build --lib lib/lef`)")
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text())
+    if not m:
+        raise BolideError(f"no SIZE in {lef}")
+    return round(float(m.group(1)) * float(m.group(2)), 4)
+
+
+def extracted(cell: str, cells_dir: Path = BUILD / "cells") -> Path:
+    """Magic netlist of the built cell (built first when build/cells has no GDS)."""
+    from bolide.extract import extract_magic
+    gds = cells_dir / f"{cell}.gds"
+    if not gds.exists():
+        from bolide.cli import write_cell
+        write_cell(cell, cells_dir)
+    return extract_magic(gds, cell, CHAR_DIR / "extract" / cell)
+
+
+def _job(cell: str, net: str, corner: str) -> tuple[dict, float]:
+    os.environ["OMP_NUM_THREADS"] = "1"  # one core per job: --jobs is the core budget
+    t0 = time.time()
+    d = characterize(cell, Path(net), corner, CHAR_DIR / "work", CHAR_DIR / "cache")
+    return d, time.time() - t0
+
+
+def run(corners: list[str], names: list[str], jobs: int, out: Path, log=print) -> dict:
+    for c in corners:
+        if c not in LIB_CORNERS:
+            raise BolideError(f"unknown corner {c!r}; known: tt, ss, ff, all")
+    for n in names:
+        cells.plan(n)  # unknown cell -> BolideError
+    t0 = time.time()
+    nets = {n: extracted(n) for n in names}
+    areas = {n: cell_area(n) for n in names}
+    log(f"extracted {len(names)} cells with Magic in {time.time() - t0:.1f} s")
+    tasks = [(n, c) for c in corners for n in names]
+    tasks.sort(key=lambda t: _HEAVY.index(t[0]) if t[0] in _HEAVY else len(_HEAVY))
+    results: dict[tuple[str, str], dict] = {}
+    os.environ["OMP_NUM_THREADS"] = "1"
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(_job, n, str(nets[n]), c): (n, c) for n, c in tasks}
+        for k, f in enumerate(as_completed(futs), 1):
+            n, c = futs[f]
+            try:
+                d, dt = f.result()
+            except BolideError:
+                raise
+            except Exception as e:  # a crashed worker: one line, not a traceback
+                raise BolideError(f"characterization of {n} at {c} failed: {e}") from None
+            results[(n, c)] = d
+            log(f"  [{k:>2}/{len(tasks)}] {n:<15} {c}  {dt:6.1f} s{'  (cached)' if d['cached'] else ''}")
+    out.mkdir(parents=True, exist_ok=True)
+    written = {}
+    for c in corners:
+        p = out / lib_filename(c)
+        p.write_text(library(c, [results[(n, c)] for n in names], areas))
+        written[c] = p
+    wall = time.time() - t0
+    log(f"{'corner':<8}{'file':<32}{'cells':>6}{'kB':>8}")
+    for c, p in written.items():
+        log(f"{c:<8}{p.name:<32}{len(names):>6}{p.stat().st_size / 1024:>8.1f}")
+    log(f"wall time {wall:.1f} s with {jobs} jobs")
+    return {"files": written, "wall": wall, "results": results}
+
+
+def main_args(a) -> None:
+    corners = list(LIB_CORNERS) if a.corner == "all" else [a.corner]
+    names = a.cells or list(cells.NAMES)
+    jobs = max(1, min(a.jobs, os.cpu_count() or 1))
+    run(corners, names, jobs, Path(a.out), log=lambda s: print(s, flush=True))
+    sys.stdout.flush()

@@ -1,0 +1,173 @@
+"""Liberty views (lib/liberty/*.lib): regenerated = committed, an arc re-simulated on its
+own bench, a halved delay caught, OpenSTA reads them and times a path through each
+cell, pin lists agree across Liberty, CDL, Verilog and LEF.
+
+Tolerance for "regenerated = committed" (numbers, not text): ngspice is deterministic,
+so a rerun on this machine gives the same numbers; the tolerance covers another
+machine's floating point: delay, slew, energy, capacitance, leakage within 1 % or
+0.001 (ns / pJ / pF / pW); setup, hold and min pulse width within 0.02 ns (one step of
+the final sweep bracket, 1.25 ns / 4^3).
+"""
+from __future__ import annotations
+
+import os
+import random
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from bolide.cells import NAMES
+from bolide.liberty.check import interp, lib_arc, simulate_arc
+from bolide.liberty.parse import parse, scalars, timing_tables
+from bolide.liberty.run import extracted, run
+from bolide.liberty.specs import spec
+from bolide.liberty.writer import lib_filename
+from bolide.sim.spice import subckt_ports
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBDIR = ROOT / "lib" / "liberty"
+CORNERS = ["tt", "ss", "ff"]
+REL, ABS, CONSTR_ABS = 0.01, 1e-3, 0.02
+ARC_TOL = 0.10
+
+
+def _lib(c: str):
+    return parse((LIBDIR / lib_filename(c)).read_text())
+
+
+def _close(a: float, b: float, abs_tol: float) -> bool:
+    return abs(a - b) <= max(abs_tol, REL * max(abs(a), abs(b)))
+
+
+@pytest.mark.slow
+def test_regenerated_equals_committed(tmp_path):
+    t0 = time.time()
+    run(CORNERS, list(NAMES), 2, tmp_path, log=print)
+    print(f"regeneration took {time.time() - t0:.1f} s")
+    bad = []
+    for c in CORNERS:
+        new, old = parse((tmp_path / lib_filename(c)).read_text()), _lib(c)
+        tn, to = timing_tables(new), timing_tables(old)
+        assert set(tn) == set(to), f"{c}: arcs differ: {set(tn) ^ set(to)}"
+        for k in to:
+            tol = CONSTR_ABS if ("setup" in k[3] or "hold" in k[3] or "pulse" in k[3]) else ABS
+            for ra, rb in zip(tn[k], to[k]):
+                for a, b in zip(ra, rb):
+                    if not _close(a, b, tol):
+                        bad.append((c, k, a, b))
+        sn, so = scalars(new), scalars(old)
+        assert set(sn) == set(so), f"{c}: pins/states differ: {set(sn) ^ set(so)}"
+        for k in so:
+            if not _close(sn[k], so[k], ABS):
+                bad.append((c, k, sn[k], so[k]))
+    assert not bad, f"{len(bad)} numbers differ, first: {bad[:5]}"
+
+
+def _pick(seed: int):
+    rng = random.Random(seed)
+    cell = rng.choice(NAMES)
+    sp = spec(cell)
+    arcs = [(a, e) for b in sp.benches for a in b.arcs for e in a.only]
+    arc, edge = rng.choice(arcs)
+    corner = rng.choice(CORNERS)
+    return cell, arc, edge, corner, rng
+
+
+def _spot_check(lib, cell, arc, edge, corner, rng, workdir):
+    ax1, ax2, tab = lib_arc(lib, cell, arc.output, arc.related, f"cell_{edge}")
+    # a point between grid points (interpolated), inside the axes, not at the extremes
+    slew = rng.uniform(ax1[0], ax1[3])
+    load = rng.uniform(ax2[0], ax2[4])
+    want = interp(ax1, ax2, tab, slew, load)
+    got = simulate_arc(cell, extracted(cell), corner, arc.related, arc.output, edge, slew, load, workdir)
+    return slew, load, want, got
+
+
+def test_one_arc_resimulated(tmp_path):
+    seed = int(os.environ.get("BOLIDE_ARC_SEED", random.SystemRandom().randrange(1 << 30)))
+    cell, arc, edge, corner, rng = _pick(seed)
+    print(f"arc seed {seed}: {cell} {arc.related}->{arc.output} {edge} at {corner}")
+    slew, load, want, got = _spot_check(_lib(corner), cell, arc, edge, corner, rng, tmp_path)
+    print(f"slew {slew:.4f} ns load {load:.4f} pF: table {want:.4f} ns, direct bench {got:.4f} ns")
+    assert abs(got - want) <= ARC_TOL * got, f"seed {seed}: table {want:.4f} vs simulated {got:.4f} ns"
+
+
+def test_halved_delay_is_caught(tmp_path):
+    seed = int(os.environ.get("BOLIDE_ARC_SEED", random.SystemRandom().randrange(1 << 30)))
+    cell, arc, edge, corner, rng = _pick(seed)
+    print(f"arc seed {seed}: {cell} {arc.related}->{arc.output} {edge} at {corner}, delay halved")
+    text = (LIBDIR / lib_filename(corner)).read_text()
+    lib = parse(text)
+    c = lib.sub("cell", cell)[0]
+    for t in c.sub("pin", arc.output)[0].sub("timing"):
+        if t.one("related_pin") == arc.related:
+            tab = t.sub(f"cell_{edge}")[0]
+            tab.attrs["values"] = [[", ".join(str(v / 2) for v in row) for row in tab.numbers("values")]]
+    slew, load, want, got = _spot_check(lib, cell, arc, edge, corner, rng, tmp_path)
+    print(f"damaged table {want:.4f} ns, direct bench {got:.4f} ns")
+    assert abs(got - want) > ARC_TOL * got, "a halved delay passed the 10 % check"
+
+
+def _sta(script: str, tmp_path: Path) -> str:
+    if shutil.which("sta") is None:
+        pytest.skip("sta not on PATH")
+    f = tmp_path / "s.tcl"
+    f.write_text(script)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(f)], capture_output=True, text=True, timeout=300)
+    return p.stdout + p.stderr
+
+
+def test_sta_reads_every_liberty_without_warnings(tmp_path):
+    for c in CORNERS:
+        out = _sta(f"read_liberty {LIBDIR / lib_filename(c)}\n", tmp_path)
+        assert not re.search(r"warning|error", out, re.I), f"{c}:\n{out}"
+
+
+def test_sta_reports_a_path_through_each_cell(tmp_path):
+    from bolide.liberty.char import kit_lib
+    insts = {"celem2_1": "u_celem", "celem2clk_1": "u_celemclk", "maj3_1": "u_maj", "clkspl_1": "u_clkspl",
+             "hpst_latch_1": "u_hpst", "ferst_latch_1": "u_ferst", "dice_latch_1": "u_dice",
+             "tmr_latch_1": "u_tmr", "tspc_dff_1": "u_dff", "tspc_div2_1": "u_div2",
+             "tspc_div2r_1": "u_div2r", "dmp23_1": "u_dmp"}
+    assert set(insts) == set(NAMES)
+    s = [f"read_liberty {kit_lib('tt')}", f"read_liberty {LIBDIR / lib_filename('tt')}",
+         f"read_verilog {ROOT / 'tests' / 'cases' / 'sta_top.v'}", "link_design bolide_sta_top",
+         "create_clock -name clk -period 10 [get_ports clk]",
+         "set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]",
+         "set_output_delay 0.5 -clock clk [all_outputs]", "set_load 0.005 [all_outputs]"]
+    for cell, inst in insts.items():
+        out = spec(cell).outputs[0]
+        s.append(f'puts "@@ {cell}"')
+        s.append(f"report_checks -through [get_pins {inst}/{out}] -unconstrained -format end")
+    out = _sta("\n".join(s) + "\n", tmp_path)
+    parts = out.split("@@ ")[1:]
+    assert len(parts) == len(insts), out
+    for part in parts:
+        cell = part.split()[0]
+        assert re.search(r"\b(MET|VIOLATED)\b", part) and "No paths" not in part, f"{cell}: no path\n{part}"
+
+
+def _lef_pins(cell: str) -> set[str]:
+    t = (ROOT / "lib" / "lef" / f"{cell}.lef").read_text()
+    return set(re.findall(r"^\s*PIN\s+(\S+)", t, re.M))
+
+
+def _verilog_ports(cell: str) -> set[str]:
+    t = (ROOT / "verilog" / f"{cell}.v").read_text()
+    m = re.search(r"module\s+" + cell + r"\s*\(([^)]*)\)", t)
+    return {p.strip() for p in m.group(1).split(",")}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_lists_agree(corner):
+    lib = _lib(corner)
+    assert sorted(c.args[0] for c in lib.sub("cell")) == sorted(NAMES)
+    for cell in NAMES:
+        lpins = {p.args[0] for p in lib.sub("cell", cell)[0].sub("pin")}
+        cdl = set(subckt_ports((ROOT / "schematics" / f"{cell}.cdl").read_text(), cell)[1]) - {"VDD", "VSS"}
+        lef = _lef_pins(cell) - {"VDD", "VSS"}
+        assert lpins == cdl == _verilog_ports(cell) == lef, (cell, lpins, cdl, _verilog_ports(cell), lef)
