@@ -36,7 +36,7 @@ STEP = 25e-9  # one delay-bench step: longest input ramp (4.2 ns) + slowest outp
 DEF_SLEW = 0.05e-9  # slew of non-related inputs
 LEAK_STEP, LEAK_HOLD, LEAK_AVG = 5e-9, 30e-9, 10e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
-POINTS1, ROUNDS, POINTS = 5, 4, 3  # sweep: first grid, rounds after it, points per bracket
+POINTS1, ROUNDS, POINTS = 5, 7, 1  # sweep: first grid, rounds (grid included), points per bracket: 20 ps brackets
 SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
 MPW_LO, MPW_HI = 0.0, 2.5e-9
 
@@ -134,16 +134,19 @@ def run_delay_bench(sp, b, net, corner, ax, wd):
     slews, loads = ax["delay_1"], ax["delay_2"]
     vdd = corner.vdd
     copies, grid = _bench_copies(sp, b, slews, loads, vdd)
-    meas = _bench_meas(sp, b, copies, vdd)
-    text = deck_text(sp.name, net, corner, copies, meas, STEP * len(b.steps))
-    r = run_deck(text, wd, f"{sp.name}_{corner.name}_{b.name}")
     n1, n2 = len(slews), len(loads)
+    rows = []  # one deck per input slew: its copies share their input edge times
+    for i1 in range(n1):
+        row = copies[i1 * n2:(i1 + 1) * n2]
+        text = deck_text(sp.name, net, corner, row, _bench_meas(sp, b, row, vdd), STEP * len(b.steps))
+        rows.append(run_deck(text, wd, f"{sp.name}_{corner.name}_{b.name}_{i1}"))
     tables = {}  # (output, edge) -> {"delay": 2D, "slew": 2D, "energy": 2D}
     caps: dict[tuple[str, str], list[float]] = {}
     outs = sorted({a.output for a in b.arcs})
     for k, (i1, i2) in enumerate(grid):
+        r, k = rows[i1], i2  # measurement names use the copy's index in its row deck
         for i in range(1, len(b.steps)):
-            if k == 0:
+            if i1 == 0 and k == 0:
                 for p in b.steps[i]:
                     q = r.get(f"m_q_{k}_{i}_{p}".lower())
                     if q is not None and b.steps[i][p] != b.steps[i - 1][p]:
@@ -162,7 +165,7 @@ def run_delay_bench(sp, b, net, corner, ax, wd):
             e = -vdd * r.get(f"m_e_{k}_{i}", 0.0)
             for o, edge in switched:
                 if edge == "rise":
-                    e -= copies[k].loads[o] * vdd * vdd
+                    e -= copies[i1 * n2 + k].loads[o] * vdd * vdd
             for o, edge in switched:
                 d = r.get(f"m_d{edge[0]}_{k}_{i}_{o}".lower())
                 t = r.get(f"m_t{edge[0]}_{k}_{i}_{o}".lower())
@@ -273,6 +276,23 @@ def _refine(classify, n_items, lo, hi, first=POINTS1):
         seen.update(classify(pts))
 
 
+CHUNK = 6  # copies per constraint deck: every copy has its own edge times, and ngspice
+# steps all copies at every copy's breakpoints, so big decks cost ~N^2; small decks ~N
+
+
+def _q_at(sp, net, corner, wd, name, copies, times):
+    """Run copies in CHUNK-sized decks; return per copy [v(Q) at each of its times]."""
+    out = []
+    for j in range(0, len(copies), CHUNK):
+        cps, tms = copies[j:j + CHUNK], times[j:j + CHUNK]
+        meas = [f".meas tran m_v_{k}_{i} FIND v({node('Q', k)}) AT={t:.6e}"
+                for k, ts in enumerate(tms) for i, t in enumerate(ts)]
+        tstop = max(max(ts) for ts in tms) + 1e-9
+        r = run_deck(deck_text(sp.name, net, corner, cps, meas, tstop, tstep=1e-9), wd, f"{name}_{j // CHUNK}")
+        out += [[r[f"m_v_{k}_{i}"] for i in range(len(ts))] for k, ts in enumerate(tms)]
+    return out
+
+
 def run_setup_hold(sp, net, corner, ax, wd):
     """Setup and hold tables (ns) for both data edges, rows data slew, columns clock slew."""
     vdd = corner.vdd
@@ -286,14 +306,12 @@ def run_setup_hold(sp, net, corner, ax, wd):
             rise, i1, i2 = items[it]
             cp, tc = _constraint_copy(sp, sp.constraint, rise, x, sl[i1], sl[i2], vdd)
             copies.append(cp)
-            tck.append(tc)
-        meas = [f".meas tran m_v_{k} FIND v({node('Q', k)}) AT={t:.6e}" for k, t in enumerate(tck)]
+            tck.append([tc])
         rnd[0] += 1
-        r = run_deck(deck_text(sp.name, net, corner, copies, meas, max(tck) + 1e-9, tstep=1e-9),
-                     wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}")
+        v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}", copies, tck)
         out = {}
         for k, (it, x) in enumerate(pts):
-            lv = _level(r[f"m_v_{k}"], vdd)
+            lv = _level(v[k][0], vdd)
             new = 1 if items[it][0] else 0
             out[(it, x)] = "new" if lv == new else "old" if lv == 1 - new else "mid"
         return out
@@ -348,22 +366,17 @@ def run_mpw(sp, net, corner, ax, wd):
             kind, i = items[it]
             cp, tc, e = _mpw_copy(sp, kind, w, sl[i], vdd)
             copies.append(cp)
-            tck.append(tc)
+            tck.append([tc, t_before])
             exp.append(e)
-        meas = []
-        for k, t in enumerate(tck):
-            meas.append(f".meas tran m_v_{k} FIND v({node('Q', k)}) AT={t:.6e}")
-            meas.append(f".meas tran m_b_{k} FIND v({node('Q', k)}) AT={t_before:.6e}")
         rnd[0] += 1
-        r = run_deck(deck_text(sp.name, net, corner, copies, meas, max(tck) + 1e-9, tstep=1e-9),
-                     wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}")
+        v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}", copies, tck)
         out = {}
         for k, p in enumerate(pts):
-            lv = _level(r[f"m_v_{k}"], vdd)
+            lv = _level(v[k][0], vdd)
             if exp[k] is not None or "D" in sp.inputs:
                 ok = lv == (exp[k] if exp[k] is not None else 1)
             else:  # divider: the tested edge must toggle Q
-                b = _level(r[f"m_b_{k}"], vdd)
+                b = _level(v[k][1], vdd)
                 ok = b is not None and lv is not None and lv != b
             out[p] = "old" if ok else "new"  # pass for long pulses
         return out

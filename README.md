@@ -61,6 +61,9 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     tests/test_views.py       committed LEF = regenerated; LEF pins vs GDS; a moved pin is caught
     tests/test_kit_xor.py     no cell equals a kit cell; a copied kit cell is caught
     tests/test_dividers_gate.py  tspc_div2r_1 chain from reset (RESET_B tied off must fail); dmp23_1 2/3
+    bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty)
+    lib/liberty/*.lib         committed Liberty, one per corner
+    tests/test_liberty.py     Liberty: regenerated = committed, arc spot check, halved delay caught, sta, pin lists
 
 ## Row template and sizing
 
@@ -124,6 +127,75 @@ not available; ferst_latch_1 follows the description of FERST in the HPST paper
 (section II-B): HPST's base structure without TG3 and with an unclocked CE3. It must be
 checked against the DSN 2007 figure before tape-out.
 
+## Liberty (`bolide lib`, lib/liberty/)
+
+    bolide lib [--corner tt|ss|ff|all] [--cells ...] [--jobs N] [--out lib/liberty]
+
+Each cell of `bolide.cells.NAMES` is extracted with Magic (`build/cells/NAME.gds` ->
+`build/char/extract/`, cells are built first when missing) and characterized on the
+extracted netlist with ngspice and the kit models; one library per corner:
+
+| file | kit model section | VDD | temperature |
+|---|---|---|---|
+| lib/liberty/bolide_tt_1p20V_25C.lib | mos_tt | 1.20 V | 25 C (kit's typ name; the vector tests use 27 C) |
+| lib/liberty/bolide_ss_1p08V_125C.lib | mos_ss | 1.08 V | 125 C |
+| lib/liberty/bolide_ff_1p32V_m40C.lib | mos_ff | 1.32 V | -40 C |
+
+Shape of the kit's sg13g2_stdcell libraries: ns, pF, pW, V, uA; 50 % delay and 20/80 %
+slew thresholds; the kit's own templates and axes, read from the kit Liberty file
+(7x7 delay/transition/power: slew 0.0186-2.5074 ns x load 0.001-0.3 pF; 4x4
+constraints; 4-point min pulse width). An input of slew s is a linear ramp of s/0.6.
+
+How (bolide/liberty/: specs.py what is measured, bench.py deck writer, char.py driver,
+writer.py, parse.py reader, check.py spot check; templates
+bolide/sim/benches/char_tran.spice and arc_check.spice):
+- Delay, transition and internal energy: one deck per input slew holding 7 DUT copies
+  (one per load), each with its own supply source; the input sequence of the cell's
+  bench is applied and every output edge after a related-pin edge is measured with
+  `.meas`. Internal energy = supply energy in the step minus C_load*VDD^2 for a rising
+  output (STA adds the load's share itself).
+- Pin capacitance: charge drawn from the input's source over its edge / VDD (fastest
+  slew, smallest load), rise and fall.
+- Leakage: every reachable state (inputs and, for cells with state, the output) is
+  reached by a short transient and held 30 ns; leakage is the mean supply current of
+  the last 10 ns (no bare `op`: it can land on a metastable point, see kit-notes). Only
+  legal clock phases (CLK != CLKF) are listed.
+- Setup/hold (D of the latches and tspc_dff_1): the D edge is swept around the clock
+  edge, a grid then bisection to 20 ps brackets, many copies per deck in chunks of 6;
+  the pass mark is the output firmly (80 % / 20 % of VDD) at the new value (setup) or
+  still at the old value (hold) 12.7 ns later. With this pass/fail mark the two
+  boundaries fall in the same bracket, so hold = -setup to within 20 ps.
+- Min pulse width: the shortest pulse (50 %-50 %) that still moves Q correctly; a value
+  of 0 means even a pulse that only just reaches 50 % works at that slew.
+- Parallel: a process pool over (cell, corner), `--jobs` (default 2, capped at the CPU
+  count), OMP_NUM_THREADS=1 per job; progress line per finished cell/corner; cache in
+  build/char/cache keyed by a hash of the extracted netlist, the bench template, the
+  characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
+
+Model per cell type:
+
+| cell | Liberty model |
+|---|---|
+| celem2_1 | no `function` (Y holds when A != B; not a Boolean of the inputs); A->Y and B->Y negative_unate combinational arcs, measured with the other input already at the new value; leakage per (A, B, Y) state |
+| celem2clk_1 | `function "!A"`, `three_state "((!CLK+CLKF)+(A^B))"` = the Verilog model (Y driven only when CLK=1, CLKF=0 and A=B); A/B arcs while driven; CLK (positive_unate) and CLKF (negative_unate) `three_state_enable` arcs; disable arcs are not characterized |
+| maj3_1 | combinational, X = AB+BC+CA; each input measured with the other two differing |
+| clkspl_1 | combinational CLK = A, CLKF = !A |
+| hpst/ferst/dice/tmr_latch_1 | `latch` with enable `CLKF*!CLK`, data_in D; D->Q combinational (transparent); CLK falling_edge / CLKF rising_edge opening arcs (both switched together, as clkspl_1 drives them); setup/hold of D to CLK rising and CLKF falling (same numbers); min pulse width of the transparent phase (CLK low / CLKF high) |
+| tspc_dff_1 | `ff` clocked_on CLK, next_state D; CLK->Q rising_edge; setup/hold; min pulse width high and low |
+| tspc_div2_1, tspc_div2r_1 | `ff` next_state IQN (+ clear `!RESET_B`, RESET_B->Q clear arc); min pulse width high and low; recovery/removal of RESET_B not characterized |
+| dmp23_1 | two `ff` groups (Q1, Q2) with the Verilog model's next states, Q = Q1; CLK->Q measured with MC=0; setup/hold of MC not characterized |
+
+Tests (tests/test_liberty.py): regenerated libraries equal the committed ones (numbers
+parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.02 ns, one sweep
+bracket; marked slow: it recharacterizes everything unless build/char/cache holds the
+results); one arc of one cell at a random (slew, load) point, seed printed
+(`BOLIDE_ARC_SEED` repeats it), re-simulated on a single-DUT deck of its own
+(arc_check.spice, reltol 1e-4, 10 ps steps) must be within 10 % of the bilinearly
+interpolated table; the same check with that arc's delay halved must fail; `sta` reads
+every library without a warning and reports a path through every cell of
+tests/cases/sta_top.v (kit dfrbp_1 flops and ports around each cell); the pin lists of
+Liberty, CDL (minus VDD/VSS), Verilog and LEF are equal.
+
 ## PCells
 
 `from bolide.pcells import place; c = place(layout, "nmos", w=1.0, l=0.13, nf=2)`.
@@ -151,6 +223,7 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | RESET_B of tspc_div2r_1 tied off | iverilog chain test (tests/test_dividers_gate.py) |
 | LEF pin rectangle moved off its shape | LEF-vs-GDS check (tests/test_views.py) |
 | a kit cell dropped in as ours | Activ/GatPoly/Metal1 XOR (tests/test_kit_xor.py) |
+| a Liberty delay table halved | arc re-simulated on its own bench (tests/test_liberty.py) |
 
 ## Status
 
