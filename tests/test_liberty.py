@@ -5,8 +5,8 @@ cell, pin lists agree across Liberty, CDL, Verilog and LEF.
 Tolerance for "regenerated = committed" (numbers, not text): ngspice is deterministic,
 so a rerun on this machine gives the same numbers; the tolerance covers another
 machine's floating point: delay, slew, energy, capacitance, leakage within 1 % or
-0.001 (ns / pJ / pF / pW); setup, hold and min pulse width within 0.02 ns (one step of
-the final sweep bracket, 1.25 ns / 4^3).
+0.001 (ns / pJ / pF / pW); setup, hold and min pulse width within 0.04 ns (one step of
+the final sweep bracket, 1.25 ns / 2^5).
 """
 from __future__ import annotations
 
@@ -31,7 +31,7 @@ from bolide.sim.spice import subckt_ports
 ROOT = Path(__file__).resolve().parents[1]
 LIBDIR = ROOT / "lib" / "liberty"
 CORNERS = ["tt", "ss", "ff"]
-REL, ABS, CONSTR_ABS = 0.01, 1e-3, 0.02
+REL, ABS, CONSTR_ABS = 0.01, 1e-3, 0.04
 ARC_TOL = 0.10
 
 
@@ -137,7 +137,7 @@ def test_sta_reports_a_path_through_each_cell(tmp_path):
     s = [f"read_liberty {kit_lib('tt')}", f"read_liberty {LIBDIR / lib_filename('tt')}",
          f"read_verilog {ROOT / 'tests' / 'cases' / 'sta_top.v'}", "link_design bolide_sta_top",
          "create_clock -name clk -period 10 [get_ports clk]",
-         "set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]",
+         "set_input_delay 0.5 -clock clk [get_ports {rst_b a b c d mc}]",
          "set_output_delay 0.5 -clock clk [all_outputs]", "set_load 0.005 [all_outputs]"]
     for cell, inst in insts.items():
         out = spec(cell).outputs[0]

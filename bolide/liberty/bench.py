@@ -88,10 +88,15 @@ def run_deck(text: str, workdir: Path, name: str) -> dict[str, float]:
     """Run one deck; return {meas name: value}; failed measurements are absent."""
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.spice"
-    deck.write_text(text)
-    proc = run_ngspice(deck, workdir, timeout=1800)
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
+    # gear first; where it stops with "timestep too small" (seen on dice_latch_1 with
+    # both clocks switching), the same deck again with trapezoidal integration
+    for attempt in (text, text.replace("method=gear", "method=trap")):
+        deck.write_text(attempt)
+        proc = run_ngspice(deck, workdir, timeout=1800)
+        log = proc.stdout + proc.stderr
+        (workdir / f"{name}.log").write_text(log)
+        if "timestep too small" not in log.lower():
+            break
     res = {m.group(1).lower(): float(m.group(2)) for m in _MEAS_RE.finditer(proc.stdout)}
     if not res:
         tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["no output"]

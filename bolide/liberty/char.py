@@ -36,7 +36,8 @@ STEP = 25e-9  # one delay-bench step: longest input ramp (4.2 ns) + slowest outp
 DEF_SLEW = 0.05e-9  # slew of non-related inputs
 LEAK_STEP, LEAK_HOLD, LEAK_AVG = 5e-9, 30e-9, 10e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
-POINTS1, ROUNDS, POINTS = 5, 7, 1  # sweep: first grid, rounds (grid included), points per bracket: 20 ps brackets
+POINTS1, ROUNDS, POINTS = 5, 6, 1  # sweep: first grid, rounds (grid included), points per bracket: 39 ps brackets
+SH_IDX = (0, 2, 3)  # constraint-axis points simulated; index 1 is interpolated (run time)
 SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
 MPW_LO, MPW_HI = 0.0, 2.5e-9
 
@@ -176,14 +177,27 @@ def run_delay_bench(sp, b, net, corner, ax, wd):
                 tb["delay"][i1][i2] = d * 1e9
                 tb["slew"][i1][i2] = t * 1e9
                 tb["energy"][i1][i2] = e / len(switched) * 1e12
-    res = {}
+    res, limit = {}, None
     for a in b.arcs:
         for edge in a.only:
             tb = tables.get((a.output, edge))
-            if tb is None or any(v is None for row in tb["delay"] for v in row):
+            full = [i for i in range(n1) if tb and all(v is not None for v in tb["delay"][i])]
+            if tb is None or len(full) < 2 or full != list(range(len(full))):
                 raise BolideError(f"{sp.name} {corner.name}: arc {a.related}->{a.output} {edge}: "
                                   f"no complete table (see {wd})")
+            if len(full) < n1:
+                # the cell does not work with the slowest input edges (TSPC with a slow
+                # clock): the pin gets max_transition = last slew that works, and the rows
+                # beyond it are extrapolated linearly in slew so the table stays 7x7
+                limit = min(limit or 1e9, slews[len(full) - 1])
+                for q in ("delay", "slew", "energy"):
+                    t = tb[q]
+                    for i in range(len(full), n1):
+                        f = (slews[i] - slews[i - 2]) / (slews[i - 1] - slews[i - 2])
+                        t[i] = [t[i - 2][j] + (t[i - 1][j] - t[i - 2][j]) * f for j in range(n2)]
             res[f"{a.related}>{a.output}>{edge}"] = tb
+    if limit is not None:
+        res["max_transition"] = {p: limit for p in (b.related,) + tuple(b.pair)}
     return res, caps
 
 
@@ -213,7 +227,7 @@ def run_leakage(sp, net, corner, wd):
         meas.append(f".meas tran m_l_{k} AVG i(vvdd_{k}) FROM={tend - LEAK_AVG:.6e} TO={tend:.6e}")
         for o in sp.outputs:
             meas.append(f".meas tran m_v_{k}_{o} FIND v({node(o, k)}) AT={tend:.6e}")
-    r = run_deck(deck_text(sp.name, net, corner, copies, meas, tend, tstep=1e-9),
+    r = run_deck(deck_text(sp.name, net, corner, copies, meas, tend + 1e-9, tstep=1e-9),
                  wd, f"{sp.name}_{corner.name}_leak")
     states: dict[str, list[float]] = {}
     for k, seq in enumerate(seqs):
@@ -297,7 +311,7 @@ def run_setup_hold(sp, net, corner, ax, wd):
     """Setup and hold tables (ns) for both data edges, rows data slew, columns clock slew."""
     vdd = corner.vdd
     sl = [s * 1e-9 for s in ax["constraint_1"]]
-    items = [(rise, i1, i2) for rise in (True, False) for i1 in range(len(sl)) for i2 in range(len(sl))]
+    items = [(rise, i1, i2) for rise in (True, False) for i1 in SH_IDX for i2 in SH_IDX]
     rnd = [0]
 
     def classify(pts):
@@ -321,9 +335,29 @@ def run_setup_hold(sp, net, corner, ax, wd):
     for it, (rise, i1, i2) in enumerate(items):
         e = "rise" if rise else "fall"
         for which, v in (("setup", -b[it][0]), ("hold", b[it][1])):
-            tab = out.setdefault(f"{which}_{e}", [[0.0] * len(sl) for _ in sl])
+            tab = out.setdefault(f"{which}_{e}", [[None] * len(sl) for _ in sl])
             tab[i1][i2] = v * 1e9
+    for tab in out.values():  # fill the points not simulated: linear in slew, rows then columns
+        for row in tab:
+            _fill(row, ax["constraint_1"])
+        for j in range(len(sl)):
+            col = [tab[i][j] for i in range(len(sl))]
+            _fill(col, ax["constraint_1"])
+            for i in range(len(sl)):
+                tab[i][j] = col[i]
     return out
+
+
+def _fill(v: list, ax: list[float]) -> None:
+    """Linear interpolation of the None entries of v between known neighbours on axis ax."""
+    known = [i for i, x in enumerate(v) if x is not None]
+    if len(known) < 2:
+        return
+    for i, x in enumerate(v):
+        if x is None:
+            a = max(k for k in known if k < i)
+            b = min(k for k in known if k > i)
+            v[i] = v[a] + (v[b] - v[a]) * (ax[i] - ax[a]) / (ax[b] - ax[a])
 
 
 def _mpw_copy(sp, kind, w, s, vdd):
@@ -414,15 +448,17 @@ def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cach
     wd = Path(workdir) / f"{cell}_{corner_name}"
     wd.mkdir(parents=True, exist_ok=True)
     net = prepared_netlist(netlist, wd)
-    arcs, caps = {}, {}
+    arcs, caps, max_tr = {}, {}, {}
     for b in spec(cell).benches:
         res, c = run_delay_bench(sp, b, net, corner, ax, wd)
+        for p, v in res.pop("max_transition", {}).items():
+            max_tr[p] = min(v, max_tr.get(p, v))
         arcs.update(res)
         for k, v in c.items():
             caps.setdefault(f"{k[0]}>{k[1]}", []).extend(v)
     d = {"cell": cell, "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, "axes": ax,
          "arcs": arcs, "caps": {k: sum(v) / len(v) for k, v in caps.items()},
-         "leakage": run_leakage(sp, net, corner, wd)}
+         "leakage": run_leakage(sp, net, corner, wd), "max_transition": max_tr}
     if sp.constraint:
         d["setup_hold"] = run_setup_hold(sp, net, corner, ax, wd)
     if sp.mpw:

@@ -12,6 +12,7 @@ from pathlib import Path
 from bolide import cells
 from bolide.errors import BolideError
 from bolide.liberty.char import LIB_CORNERS, characterize
+from bolide.liberty.pincap import missing_caps
 from bolide.liberty.writer import lib_filename, library
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -47,6 +48,7 @@ def _job(cell: str, net: str, corner: str) -> tuple[dict, float]:
     os.environ["OMP_NUM_THREADS"] = "1"  # one core per job: --jobs is the core budget
     t0 = time.time()
     d = characterize(cell, Path(net), corner, CHAR_DIR / "work", CHAR_DIR / "cache")
+    d["caps"].update(missing_caps(d, Path(net), CHAR_DIR / "work"))
     return d, time.time() - t0
 
 
@@ -61,8 +63,12 @@ def run(corners: list[str], names: list[str], jobs: int, out: Path, log=print) -
     areas = {n: cell_area(n) for n in names}
     log(f"extracted {len(names)} cells with Magic in {time.time() - t0:.1f} s")
     tasks = [(n, c) for c in corners for n in names]
-    tasks.sort(key=lambda t: _HEAVY.index(t[0]) if t[0] in _HEAVY else len(_HEAVY))
+    # corner by corner (a library is written as soon as its corner is complete),
+    # heaviest cells first within a corner
+    tasks.sort(key=lambda t: (corners.index(t[1]), _HEAVY.index(t[0]) if t[0] in _HEAVY else len(_HEAVY)))
     results: dict[tuple[str, str], dict] = {}
+    written: dict[str, Path] = {}
+    failed: list[str] = []
     os.environ["OMP_NUM_THREADS"] = "1"
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(_job, n, str(nets[n]), c): (n, c) for n, c in tasks}
@@ -70,18 +76,20 @@ def run(corners: list[str], names: list[str], jobs: int, out: Path, log=print) -
             n, c = futs[f]
             try:
                 d, dt = f.result()
-            except BolideError:
-                raise
-            except Exception as e:  # a crashed worker: one line, not a traceback
-                raise BolideError(f"characterization of {n} at {c} failed: {e}") from None
+            except Exception as e:  # go on with the others; report all failures at the end
+                failed.append(f"{n} {c}: {' '.join(str(e).split())}")
+                log(f"  [{k:>2}/{len(tasks)}] {n:<15} {c}  FAILED: {failed[-1]}")
+                continue
             results[(n, c)] = d
             log(f"  [{k:>2}/{len(tasks)}] {n:<15} {c}  {dt:6.1f} s{'  (cached)' if d['cached'] else ''}")
-    out.mkdir(parents=True, exist_ok=True)
-    written = {}
-    for c in corners:
-        p = out / lib_filename(c)
-        p.write_text(library(c, [results[(n, c)] for n in names], areas))
-        written[c] = p
+            if c not in written and all((m, c) in results for m in names):
+                out.mkdir(parents=True, exist_ok=True)
+                p = out / lib_filename(c)
+                p.write_text(library(c, [results[(m, c)] for m in names], areas))
+                written[c] = p
+                log(f"  wrote {p} ({time.time() - t0:.0f} s)")
+    if failed:
+        raise BolideError(f"{len(failed)} characterizations failed: {'; '.join(failed)}")
     wall = time.time() - t0
     log(f"{'corner':<8}{'file':<32}{'cells':>6}{'kB':>8}")
     for c, p in written.items():

@@ -93,8 +93,16 @@ def header(corner: str, ax: dict, vdd: float, temp: float) -> str:
 """
 
 
+# dmp23_1's two state bits refer to each other (q1 <= !(q1 | q2&MC), q2 <= q1); OpenSTA
+# does not resolve one ff group's next_state through a later group ("references unknown
+# port Q2"), so its Liberty is timing-only: no ff groups, no function on Q (like celem2_1).
+TIMING_ONLY = {"dmp23_1"}
+
+
 def cell_text(d: dict, area: float) -> str:
     sp = spec(d["cell"])
+    if sp.name in TIMING_ONLY:
+        sp.seq_groups, sp.functions = [], {}
     ax = d["axes"]
     d1, d2, c1 = ax["delay_1"], ax["delay_2"], ax["constraint_1"]
     I = "    "
@@ -139,7 +147,7 @@ def cell_text(d: dict, area: float) -> str:
         s.append(f"{I}pin ({p}) {{\n")
         if p in sp.clocks:
             s.append(f"{I}  clock : true;\n")
-        s.append(f"{I}  direction : \"input\";\n{I}  max_transition : {_fmt(d1[-1])};\n"
+        s.append(f"{I}  direction : \"input\";\n{I}  max_transition : {_fmt(d.get('max_transition', {}).get(p, d1[-1]))};\n"
                  f"{I}  capacitance : {_fmt(sum(cs) / len(cs) * 1e12)};\n")
         if cr is not None:
             s.append(f"{I}  rise_capacitance : {_fmt(cr * 1e12)};\n")

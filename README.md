@@ -161,10 +161,21 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   the last 10 ns (no bare `op`: it can land on a metastable point, see kit-notes). Only
   legal clock phases (CLK != CLKF) are listed.
 - Setup/hold (D of the latches and tspc_dff_1): the D edge is swept around the clock
-  edge, a grid then bisection to 20 ps brackets, many copies per deck in chunks of 6;
-  the pass mark is the output firmly (80 % / 20 % of VDD) at the new value (setup) or
-  still at the old value (hold) 12.7 ns later. With this pass/fail mark the two
-  boundaries fall in the same bracket, so hold = -setup to within 20 ps.
+  edge, a 5-point grid over -3..2 ns then bisection to 39 ps brackets (value = bracket
+  midpoint), copies in decks of 6 (every copy has its own edge times and ngspice steps
+  all copies at all breakpoints, so large decks cost ~N^2); the pass mark is the output
+  firmly (80 % / 20 % of VDD) at the new value (setup) or still at the old value (hold)
+  12.7 ns later. With this pass/fail mark the two boundaries fall in the same bracket,
+  so hold = -setup to within 39 ps. Run time: the 4x4 tables are simulated at slews
+  0.0186, 1.263 and 2.5074 ns (3x3) and the 0.51636 ns row/column is interpolated
+  linearly (on hpst_latch_1 at tt the interpolated row differs from a simulated one by
+  at most 60 ps).
+- A cell that does not work with the slowest table slews (tspc_div2_1: Q does not toggle
+  with a 2.5 ns clock edge at tt, the single-phase clock overlaps itself) gets
+  `max_transition` on that pin = the last slew that works, and the table rows beyond
+  it are extrapolated linearly in slew (so STA flags such a clock instead of timing it).
+- Decks run with gear integration; a deck that stops with "timestep too small" (seen
+  once, dice_latch_1 with both clocks switching) is rerun with trapezoidal integration.
 - Min pulse width: the shortest pulse (50 %-50 %) that still moves Q correctly; a value
   of 0 means even a pulse that only just reaches 50 % works at that slew.
 - Parallel: a process pool over (cell, corner), `--jobs` (default 2, capped at the CPU
@@ -186,7 +197,7 @@ Model per cell type:
 | dmp23_1 | two `ff` groups (Q1, Q2) with the Verilog model's next states, Q = Q1; CLK->Q measured with MC=0; setup/hold of MC not characterized |
 
 Tests (tests/test_liberty.py): regenerated libraries equal the committed ones (numbers
-parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.02 ns, one sweep
+parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.04 ns, one sweep
 bracket; marked slow: it recharacterizes everything unless build/char/cache holds the
 results); one arc of one cell at a random (slew, load) point, seed printed
 (`BOLIDE_ARC_SEED` repeats it), re-simulated on a single-DUT deck of its own
