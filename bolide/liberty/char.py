@@ -430,7 +430,19 @@ def cache_key(net: Path, corner: Corner, ax: dict) -> str:
     here = Path(__file__).resolve().parent
     srcs = [(here / f).read_bytes() for f in ("char.py", "bench.py", "specs.py")]
     tpl = (here.parent / "sim" / "benches" / "char_tran.spice").read_bytes()
-    return digest(net.read_bytes(), tpl, *srcs, repr(corner), json.dumps(ax), CHAR_VERSION)
+    return digest(canonical_netlist(net.read_text()), tpl, *srcs, repr(corner), json.dumps(ax), CHAR_VERSION)
+
+
+def canonical_netlist(text: str) -> str:
+    """Magic writes the same parasitics in a different order (and numbering) each run:
+    key on the sorted element lines without their names."""
+    lines = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        lines.append(" ".join(t[1:]) if t[0][0] in "CcRrXxMm" else " ".join(t))
+    return "\n".join(sorted(lines))
 
 
 def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cache_dir: Path | None = None) -> dict:
