@@ -183,6 +183,27 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   build/char/cache keyed by a hash of the extracted netlist, the bench template, the
   characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
 
+Measured here (2026-12-16, 8 shared cores, load average 12-19 from other jobs,
+`--jobs 2`): all 12 cells x 3 corners in 47 min 57 s wall, 74.5 min CPU. **The 10-minute
+target is missed** (about 5x); the cost is the PSP model on ~36 decks of 7 copies per
+cell and corner plus the constraint sweeps. Per cell at tt: 10-150 s (clkspl_1 11 s,
+dmp23_1 146 s, tmr_latch_1 116 s). Files: 178-179 kB each.
+
+Known problems (found by the checks, not fixed yet):
+- Delay-bench numerics: the table decks use a 0.2 ns maximum time step (reltol 1e-3);
+  `.meas` interpolates the output linearly between time points, so short delays come out
+  low: tspc_div2_1 CLK->Q rise at ss, slew 0.33 ns, 1 fF: table 0.275 ns, single-DUT
+  bench (10 ps step) 0.310 ns (-11 %); hpst_latch_1 D->Q at tt: -3.6 %. The spot check
+  (`BOLIDE_ARC_SEED=6`) fails on that arc. A 0.1 ns step brings it to 1.2 % and costs
+  about 2.7x run time; not done here.
+- Leakage of states with a floating or dynamic node: celem2clk_1 with Y not driven and
+  high, and some tspc_dff_1 states, give a negative mean supply current over the 10 ns
+  window (charge of the floating node flowing back), so celem2clk_1's
+  cell_leakage_power is negative (-259 pW at tt). tspc_div2_1 and dmp23_1 at ff
+  (-40 C) show 2.3 uW / 0.55 uW "leakage": a dynamic node left mid-rail by the state
+  sequence (crowbar current), not junction leakage. These states need a DC method
+  (`op` with `.nodeset` on the dynamic nodes) instead of the transient.
+
 Model per cell type:
 
 | cell | Liberty model |
@@ -199,7 +220,7 @@ Model per cell type:
 Tests (tests/test_liberty.py): regenerated libraries equal the committed ones (numbers
 parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.04 ns, one sweep
 bracket; marked slow: it recharacterizes everything unless build/char/cache holds the
-results); one arc of one cell at a random (slew, load) point, seed printed
+results, ~48 min here: too slow for the CI budget as it stands); one arc of one cell at a random (slew, load) point, seed printed
 (`BOLIDE_ARC_SEED` repeats it), re-simulated on a single-DUT deck of its own
 (arc_check.spice, reltol 1e-4, 10 ps steps) must be within 10 % of the bilinearly
 interpolated table; the same check with that arc's delay halved must fail; `sta` reads
@@ -241,7 +262,7 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 Built, kit-DRC clean alone and in the abutment array, LVS-matched to the hand CDL, and
 passing their vectors after Magic extraction at tt and ss: celem2_1, celem2clk_1, maj3_1,
 clkspl_1, hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1, tspc_dff_1,
-tspc_div2_1, tspc_div2r_1, dmp23_1. Not started: Liberty/characterization, compare.md, OpenROAD block,
+tspc_div2_1, tspc_div2r_1, dmp23_1. Liberty at tt/ss/ff committed (lib/liberty, see Liberty for its known problems). Not started: compare.md, OpenROAD block,
 structures (chain, ring), leak, seu, chip.
 
 `make test` on this machine (8 cores, pytest -n 2): 270 tests, 8 min 55 s.
