@@ -8,6 +8,7 @@
   bolide extract [--engine magic|kpex] CELL    parasitic netlist into build/extract/ENGINE/CELL
   bolide seu --cell C --node N    SEU charge sweep (Qcrit per storage node); --report: reports/seu.md
   bolide chip [--out DIR] [--header hv]   padded test die: DRC, core LVS, separate-supply check
+  bolide lib [--corner C] [--cells ...] [--jobs N] [--out DIR]   Liberty (characterized after extraction)
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -282,6 +283,12 @@ def main(argv=None):
     ch.add_argument("--picture", default=None, help="also render the die to this PNG")
     ch.add_argument("--no-checks", action="store_true", help="skip kit DRC and LVS (build and supply check only)")
     ch.set_defaults(fn=cmd_chip)
+    lb = sub.add_parser("lib", help="characterize after Magic extraction; write Liberty per corner")
+    lb.add_argument("--corner", default="all", choices=["tt", "ss", "ff", "all"])
+    lb.add_argument("--cells", nargs="*", default=None)
+    lb.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (capped at the CPU count)")
+    lb.add_argument("--out", default=str(ROOT / "lib" / "liberty"))
+    lb.set_defaults(fn=lambda a: __import__("bolide.liberty.run", fromlist=["main_args"]).main_args(a))
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

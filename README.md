@@ -77,6 +77,9 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/sim/benches/seu.spice  the SEU bench template
     tests/test_seu.py         SEU pass marks at tt, damaged HPST (N3 cut, N1/N2 merged), CLI errors, JSON
     tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), die: ring closes, supplies, M2 short caught, pads.md, core LVS, die DRC
+    bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty)
+    lib/liberty/*.lib         committed Liberty, one per corner
+    tests/test_liberty.py     Liberty: regenerated = committed, arc spot check, halved delay caught, sta, pin lists
 
 ## Row template and sizing
 
@@ -143,6 +146,107 @@ while CLK=1, CLKF=0.
 not available; ferst_latch_1 follows the description of FERST in the HPST paper
 (section II-B): HPST's base structure without TG3 and with an unclocked CE3. It must be
 checked against the DSN 2007 figure before tape-out.
+
+## Liberty (`bolide lib`, lib/liberty/)
+
+    bolide lib [--corner tt|ss|ff|all] [--cells ...] [--jobs N] [--out lib/liberty]
+
+Each cell of `bolide.cells.NAMES` is extracted with Magic (`build/cells/NAME.gds` ->
+`build/char/extract/`, cells are built first when missing) and characterized on the
+extracted netlist with ngspice and the kit models; one library per corner:
+
+| file | kit model section | VDD | temperature |
+|---|---|---|---|
+| lib/liberty/bolide_tt_1p20V_25C.lib | mos_tt | 1.20 V | 25 C (kit's typ name; the vector tests use 27 C) |
+| lib/liberty/bolide_ss_1p08V_125C.lib | mos_ss | 1.08 V | 125 C |
+| lib/liberty/bolide_ff_1p32V_m40C.lib | mos_ff | 1.32 V | -40 C |
+
+Shape of the kit's sg13g2_stdcell libraries: ns, pF, pW, V, uA; 50 % delay and 20/80 %
+slew thresholds; the kit's own templates and axes, read from the kit Liberty file
+(7x7 delay/transition/power: slew 0.0186-2.5074 ns x load 0.001-0.3 pF; 4x4
+constraints; 4-point min pulse width). An input of slew s is a linear ramp of s/0.6.
+
+How (bolide/liberty/: specs.py what is measured, bench.py deck writer, char.py driver,
+writer.py, parse.py reader, check.py spot check; templates
+bolide/sim/benches/char_tran.spice and arc_check.spice):
+- Delay, transition and internal energy: one deck per input slew holding 7 DUT copies
+  (one per load), each with its own supply source; the input sequence of the cell's
+  bench is applied and every output edge after a related-pin edge is measured with
+  `.meas`. Internal energy = supply energy in the step minus C_load*VDD^2 for a rising
+  output (STA adds the load's share itself).
+- Pin capacitance: charge drawn from the input's source over its edge / VDD (fastest
+  slew, smallest load), rise and fall.
+- Leakage: every reachable state (inputs and, for cells with state, the output) is
+  reached by a short transient and held 30 ns; leakage is the mean supply current of
+  the last 10 ns (no bare `op`: it can land on a metastable point, see kit-notes). Only
+  legal clock phases (CLK != CLKF) are listed.
+- Setup/hold (D of the latches and tspc_dff_1): the D edge is swept around the clock
+  edge, a 5-point grid over -3..2 ns then bisection to 39 ps brackets (value = bracket
+  midpoint), copies in decks of 6 (every copy has its own edge times and ngspice steps
+  all copies at all breakpoints, so large decks cost ~N^2); the pass mark is the output
+  firmly (80 % / 20 % of VDD) at the new value (setup) or still at the old value (hold)
+  12.7 ns later. With this pass/fail mark the two boundaries fall in the same bracket,
+  so hold = -setup to within 39 ps. Run time: the 4x4 tables are simulated at slews
+  0.0186, 1.263 and 2.5074 ns (3x3) and the 0.51636 ns row/column is interpolated
+  linearly (on hpst_latch_1 at tt the interpolated row differs from a simulated one by
+  at most 60 ps).
+- A cell that does not work with the slowest table slews (tspc_div2_1: Q does not toggle
+  with a 2.5 ns clock edge at tt, the single-phase clock overlaps itself) gets
+  `max_transition` on that pin = the last slew that works, and the table rows beyond
+  it are extrapolated linearly in slew (so STA flags such a clock instead of timing it).
+- Decks run with gear integration; a deck that stops with "timestep too small" (seen
+  once, dice_latch_1 with both clocks switching) is rerun with trapezoidal integration.
+- Min pulse width: the shortest pulse (50 %-50 %) that still moves Q correctly; a value
+  of 0 means even a pulse that only just reaches 50 % works at that slew.
+- Parallel: a process pool over (cell, corner), `--jobs` (default 2, capped at the CPU
+  count), OMP_NUM_THREADS=1 per job; progress line per finished cell/corner; cache in
+  build/char/cache keyed by a hash of the extracted netlist, the bench template, the
+  characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
+
+Measured here (2026-12-16, 8 shared cores, load average 12-19 from other jobs,
+`--jobs 2`): all 12 cells x 3 corners in 47 min 57 s wall, 74.5 min CPU. **The 10-minute
+target is missed** (about 5x); the cost is the PSP model on ~36 decks of 7 copies per
+cell and corner plus the constraint sweeps. Per cell at tt: 10-150 s (clkspl_1 11 s,
+dmp23_1 146 s, tmr_latch_1 116 s). Files: 178-179 kB each.
+
+Known problems (found by the checks, not fixed yet):
+- Delay-bench numerics: the table decks use a 0.2 ns maximum time step (reltol 1e-3);
+  `.meas` interpolates the output linearly between time points, so short delays come out
+  low: tspc_div2_1 CLK->Q rise at ss, slew 0.33 ns, 1 fF: table 0.275 ns, single-DUT
+  bench (10 ps step) 0.310 ns (-11 %); hpst_latch_1 D->Q at tt: -3.6 %. The spot check
+  (`BOLIDE_ARC_SEED=6`) fails on that arc. A 0.1 ns step brings it to 1.2 % and costs
+  about 2.7x run time; not done here.
+- Leakage of states with a floating or dynamic node: celem2clk_1 with Y not driven and
+  high, and some tspc_dff_1 states, give a negative mean supply current over the 10 ns
+  window (charge of the floating node flowing back), so celem2clk_1's
+  cell_leakage_power is negative (-259 pW at tt). tspc_div2_1 and dmp23_1 at ff
+  (-40 C) show 2.3 uW / 0.55 uW "leakage": a dynamic node left mid-rail by the state
+  sequence (crowbar current), not junction leakage. These states need a DC method
+  (`op` with `.nodeset` on the dynamic nodes) instead of the transient.
+
+Model per cell type:
+
+| cell | Liberty model |
+|---|---|
+| celem2_1 | no `function` (Y holds when A != B; not a Boolean of the inputs); A->Y and B->Y negative_unate combinational arcs, measured with the other input already at the new value; leakage per (A, B, Y) state |
+| celem2clk_1 | `function "!A"`, `three_state "((!CLK+CLKF)+(A^B))"` = the Verilog model (Y driven only when CLK=1, CLKF=0 and A=B); A/B arcs while driven; CLK (positive_unate) and CLKF (negative_unate) `three_state_enable` arcs; disable arcs are not characterized |
+| maj3_1 | combinational, X = AB+BC+CA; each input measured with the other two differing |
+| clkspl_1 | combinational CLK = A, CLKF = !A |
+| hpst/ferst/dice/tmr_latch_1 | `latch` with enable `CLKF*!CLK`, data_in D; D->Q combinational (transparent); CLK falling_edge / CLKF rising_edge opening arcs (both switched together, as clkspl_1 drives them); setup/hold of D to CLK rising and CLKF falling (same numbers); min pulse width of the transparent phase (CLK low / CLKF high) |
+| tspc_dff_1 | `ff` clocked_on CLK, next_state D; CLK->Q rising_edge; setup/hold; min pulse width high and low |
+| tspc_div2_1, tspc_div2r_1 | `ff` next_state IQN (+ clear `!RESET_B`, RESET_B->Q clear arc); min pulse width high and low; recovery/removal of RESET_B not characterized |
+| dmp23_1 | two `ff` groups (Q1, Q2) with the Verilog model's next states, Q = Q1; CLK->Q measured with MC=0; setup/hold of MC not characterized |
+
+Tests (tests/test_liberty.py): regenerated libraries equal the committed ones (numbers
+parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.04 ns, one sweep
+bracket; marked slow: it recharacterizes everything unless build/char/cache holds the
+results, ~48 min here: too slow for the CI budget as it stands); one arc of one cell at a random (slew, load) point, seed printed
+(`BOLIDE_ARC_SEED` repeats it), re-simulated on a single-DUT deck of its own
+(arc_check.spice, reltol 1e-4, 10 ps steps) must be within 10 % of the bilinearly
+interpolated table; the same check with that arc's delay halved must fail; `sta` reads
+every library without a warning and reports a path through every cell of
+tests/cases/sta_top.v (kit dfrbp_1 flops and ports around each cell); the pin lists of
+Liberty, CDL (minus VDD/VSS), Verilog and LEF are equal.
 
 ## PCells
 
@@ -335,6 +439,7 @@ are left out). Everything goes to build/block (ORFS WORK_HOME build/block/orfs).
   Here (shared 8-core machine, NUM_CORES=2): fast part 0.1 s; today the slow part stops at
   global routing after 30 s. The routed trial took 4.9 min flow (1 core) + 1.5 min DRC
   (--mp=2) + 6 s LVS + 6 s LVS of the swapped netlist: about 7 min once the cells route.
+| a Liberty delay table halved | arc re-simulated on its own bench (tests/test_liberty.py) |
 
 ## Status
 
@@ -350,5 +455,7 @@ hv header, kit DRC 0 errors with and without header, core LVS match, separate-su
 check; structures are still placeholders (see "Test die"). tests/test_chip.py (slow):
 17 tests, 12 min here in one worker (about 3 min of it rebuilding the cells after a source
 change, 6-8 min the die DRC).
+tspc_div2_1, tspc_div2r_1, dmp23_1. Liberty at tt/ss/ff committed (lib/liberty, see Liberty for its known problems). Not started: compare.md, OpenROAD block,
+structures (chain, ring), leak, seu, chip.
 
 `make test` on this machine (8 cores, pytest -n 2): 270 tests, 8 min 55 s.
