@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean chip chip-picture block
+.PHONY: all install build test clean chip chip-picture block lib-check
 
 all: build
 
@@ -36,3 +36,7 @@ block: build
 
 clean:
 	rm -rf build
+
+# every cell's Liberty regenerated and compared with lib/liberty (longer than CI's budget)
+lib-check: build
+	BOLIDE_LIB_REGEN=all $(BIN)/pytest -q tests/test_liberty.py -k regenerated

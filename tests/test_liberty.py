@@ -43,15 +43,35 @@ def _close(a: float, b: float, abs_tol: float) -> bool:
     return abs(a - b) <= max(abs_tol, REL * max(abs(a), abs(b)))
 
 
+def _regen_cells() -> list[str]:
+    """The whole library takes longer than CI's budget on 2 cores (README, Liberty): CI
+    regenerates REGEN_CELLS cells drawn afresh each run (seed printed); BOLIDE_LIB_REGEN=all
+    (`make lib-check`) regenerates every cell."""
+    if os.environ.get("BOLIDE_LIB_REGEN") == "all":
+        return list(NAMES)
+    seed = int(os.environ.get("BOLIDE_LIB_SEED", random.SystemRandom().randrange(1 << 30)))
+    picked = random.Random(seed).sample(list(NAMES), REGEN_CELLS)
+    print(f"liberty regeneration seed {seed}: {picked}")
+    return picked
+
+
+REGEN_CELLS = 2
+
+
+def _only(tables: dict, cells: list[str]) -> dict:
+    return {k: v for k, v in tables.items() if k[0] in cells}
+
+
 @pytest.mark.slow
 def test_regenerated_equals_committed(tmp_path):
+    cells = _regen_cells()
     t0 = time.time()
-    run(CORNERS, list(NAMES), 2, tmp_path, log=print)
-    print(f"regeneration took {time.time() - t0:.1f} s")
+    run(CORNERS, cells, 2, tmp_path, log=print)
+    print(f"regeneration of {cells} took {time.time() - t0:.1f} s")
     bad = []
     for c in CORNERS:
         new, old = parse((tmp_path / lib_filename(c)).read_text()), _lib(c)
-        tn, to = timing_tables(new), timing_tables(old)
+        tn, to = _only(timing_tables(new), cells), _only(timing_tables(old), cells)
         assert set(tn) == set(to), f"{c}: arcs differ: {set(tn) ^ set(to)}"
         for k in to:
             tol = CONSTR_ABS if ("setup" in k[3] or "hold" in k[3] or "pulse" in k[3]) else ABS
@@ -59,7 +79,7 @@ def test_regenerated_equals_committed(tmp_path):
                 for a, b in zip(ra, rb):
                     if not _close(a, b, tol):
                         bad.append((c, k, a, b))
-        sn, so = scalars(new), scalars(old)
+        sn, so = _only(scalars(new), cells), _only(scalars(old), cells)
         assert set(sn) == set(so), f"{c}: pins/states differ: {set(sn) ^ set(so)}"
         for k in so:
             if not _close(sn[k], so[k], ABS):
