@@ -218,7 +218,7 @@ def build(st: Structure, out_dir: Path, cell_dir: Path = CELL_DIR, progress=prin
     # which nets leave their rows (columns), and on which side
     nets_rows = {n: sorted({p[0] for p in pts}) for n, pts in pin_pts.items()}
     ports = set(st.ports)
-    col_nets = [n for n in pin_pts if len(nets_rows[n]) > 1 or n in ports or n in st.labels]
+    col_nets = [n for n in pin_pts if len(nets_rows[n]) > 1 or n in ports]
     side = {n: st.sides.get(n, "L") for n in col_nets}
     # column x: interval colouring over the rows each column spans, per side
     col_x: dict[str, int] = {}
@@ -248,6 +248,8 @@ def build(st: Structure, out_dir: Path, cell_dir: Path = CELL_DIR, progress=prin
             track_of[(n, r)] = t
             ty = track_y(r, t)
             sh.box(M5, db.Box(lo, ty - HW, hi, ty + HW))
+            if n in st.labels and r == nets_rows[n][0]:
+                sh.text(M5_TEXT, n, (lo + hi) // 10 * 5, ty)     # probe name for extraction
             for rr, px, py in pin_pts[n]:
                 if rr != r:
                     continue
@@ -273,7 +275,7 @@ def build(st: Structure, out_dir: Path, cell_dir: Path = CELL_DIR, progress=prin
         if hi - lo < 760:
             hi = lo + 760
         sh.box(M4, db.Box(cx - HW, lo, cx + HW, hi))
-        if n in ports or n in st.labels:
+        if n in ports:
             sh.box(M4_PIN, db.Box(cx - HW, lo, cx + HW, hi))
             sh.text(M4_TEXT, n, cx, (lo + hi) // 2)
 
