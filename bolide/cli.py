@@ -4,6 +4,8 @@
   bolide build --out DIR          every cell, plus the library LEF
   bolide area                     reports/area.md: widths beside sg13g2_dlhq_1
   bolide list                     the cells
+  bolide chain --cell C --stages N   shift-register chain in rows (GDS, CDL, Verilog, bench)
+  bolide ring --stages N --divide K  ring oscillator + TSPC dividers + output buffer
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -115,6 +117,45 @@ def cmd_area(a):
     print(write(Path(a.out), widths), end="")
 
 
+def _ensure_cells(st, cell_dir: Path):
+    """Build the bolide cells a structure uses when build/cells lacks them."""
+    for n in sorted({i.cell for i in st.instances() if not i.cell.startswith("sg13g2_")}):
+        if not (cell_dir / f"{n}.gds").exists():
+            print(f"  building {n} -> {cell_dir}", flush=True)
+            write_cell(n, cell_dir)
+
+
+def _build_structure(st, out: Path, cell_dir: Path) -> dict:
+    from .structures import rows
+    _ensure_cells(st, cell_dir)
+    info = rows.build(st, out, cell_dir)
+    print(f"{'structure':<12}{'rows':>5}{'cells':>7}{'width um':>10}{'height um':>11}")
+    print(f"{st.name:<12}{info['rows']:>5}{info['instances']:>7}{info['width_um']:>10.2f}{info['height_um']:>11.2f}")
+    return info
+
+
+def cmd_chain(a):
+    from .structures import bench, chain
+    st = chain.describe(a.cell, a.stages, a.row_stages)
+    out = Path(a.out or f"build/structures/{st.name}_{a.stages}")
+    info = _build_structure(st, out, Path(a.cells))
+    deck = bench.run_chain(info["cdl"], st.name, a.stages, "tt", out / "bench", write_only=True)
+    for k in ("gds", "cdl", "v"):
+        print(f"  {k:<4}{info[k]}")
+    print(f"  bench {deck} (on the CDL; tests run it on the Magic extraction)")
+
+
+def cmd_ring(a):
+    from .structures import bench, ring
+    st = ring.describe(a.stages, a.divide)
+    out = Path(a.out or f"build/structures/{st.name}_{a.stages}_{a.divide}")
+    info = _build_structure(st, out, Path(a.cells))
+    deck = bench.run_ring(info["cdl"], st.name, a.divide, "tt", out / "bench", write_only=True)
+    for k in ("gds", "cdl", "v"):
+        print(f"  {k:<4}{info[k]}")
+    print(f"  bench {deck} (on the CDL; tests run it on the Magic extraction)")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -130,6 +171,19 @@ def main(argv=None):
     ar = sub.add_parser("area", help="write reports/area.md (widths beside sg13g2_dlhq_1)")
     ar.add_argument("--out", default=str(ROOT / "reports" / "area.md"))
     ar.set_defaults(fn=cmd_area)
+    ch = sub.add_parser("chain", help="master-slave shift register of one latch in rows")
+    ch.add_argument("--cell", required=True, help="hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1 or sg13g2_dlhq_1")
+    ch.add_argument("--stages", type=int, required=True)
+    ch.add_argument("--row-stages", type=int, default=8, help="stages per row (default 8)")
+    ch.add_argument("--out", default=None, help="default build/structures/chain_NAME_N")
+    ch.add_argument("--cells", default="build/cells", help="where the bolide cells are (built if missing)")
+    ch.set_defaults(fn=cmd_chain)
+    rg = sub.add_parser("ring", help="ring oscillator with enable, K tspc_div2_1, output buffer")
+    rg.add_argument("--stages", type=int, required=True, help="odd number of inverting stages")
+    rg.add_argument("--divide", type=int, required=True, help="number of tspc_div2_1 in series")
+    rg.add_argument("--out", default=None, help="default build/structures/ring_div_N_K")
+    rg.add_argument("--cells", default="build/cells")
+    rg.set_defaults(fn=cmd_ring)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -1,0 +1,22 @@
+* bolide ring bench: ${name}, corner ${corner}
+* Generated from bolide/sim/benches/ring.spice by bolide.structures.bench.
+* EN rises at ${ten_ns} ns (ring held stopped before); OUT loaded with ${cload_ff} fF.
+${lib_line}
+.include ${netlist}
+.temp ${temp}
+.options method=gear reltol=1e-3
+Vvdd vdd 0 ${vdd}
+Vvss vss 0 0
+Ven en 0 PWL(0 0 ${ten_s} 0 ${ten_end_s} ${vdd})
+Cout out 0 ${cload_ff}f
+Xdut ${dut_nodes} ${subckt}
+.tran ${tstep} ${tstop}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata ${outfile} ${probes}
+quit
+.endc
+.end

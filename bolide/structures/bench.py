@@ -1,0 +1,253 @@
+"""Post-layout benches of the structures: Magic extraction + ngspice, and iverilog.
+
+Chain: a pseudo-random pattern of 2N bits (fixed LFSR seed, so it has 0->1, 1->0, runs
+and isolated bits) is shifted in at D, one bit per CK period; bit j is applied before
+rising edge j and must appear at Q after rising edge j+N-1, i.e. it is read just before
+edge j+N. Every one of the 2N bits is checked (Q > 0.8 VDD or < 0.2 VDD).
+
+Ring: EN rises after a stopped start; the ring period is the mean spacing of RING's
+rising 50 % crossings after the first SETTLE ones, the divided period that of DIVK (and OUT);
+the check is |T_div / (T_ring * 2^K) - 1| <= RATIO_TOL.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from bolide.corners import get_corner
+from bolide.errors import BolideError
+from bolide.sim.spice import (BENCH_DIR, read_wrdata, run_ngspice, subckt_ports, to_simulation_netlist)
+
+HI_FRAC, LO_FRAC = 0.8, 0.2
+TRF_PS = 50.0
+CLOAD_FF = 5.0
+CHAIN_PERIOD_NS = 2.0
+CHAIN_T0_NS = 1.0
+RATIO_TOL = 0.01      # divided period vs ring period x 2^K (cycle averaging; see docstring)
+SETTLE = 3            # ring periods skipped after enable
+ROOT = Path(__file__).resolve().parents[2]
+VERILOG = ROOT / "verilog"
+
+
+def pattern(nbits: int, seed: int = 0b1011011) -> list[int]:
+    """Bits of a 7-bit maximal LFSR (x^7 + x^6 + 1), fixed seed."""
+    s, out = seed, []
+    for _ in range(nbits):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        out.append(s & 1)
+        s = ((s << 1) | b) & 0x7F
+    return out
+
+
+def _dut_nodes(ports: list[str], known: set[str]) -> str:
+    nodes = []
+    for p in ports:
+        pl = p.lower()
+        if pl in known or pl in ("vdd", "vss"):
+            nodes.append(pl)
+        else:
+            raise BolideError(f"extracted port {p} is neither a structure pin nor a supply")
+    return " ".join(nodes)
+
+
+@dataclass
+class ChainResult:
+    name: str
+    corner: str
+    stages: int
+    passed: bool
+    bits: int = 0
+    errors: list[tuple[int, int, float]] = field(default_factory=list)   # (bit, expected, volts)
+    seconds: float = 0.0
+    deck: Path | None = None
+
+    def line(self) -> str:
+        return (f"{self.name} {self.stages} stages @ {self.corner}: {self.bits} bits, "
+                f"{len(self.errors)} wrong -> {'PASS' if self.passed else 'FAIL'} ({self.seconds:.0f} s)")
+
+
+def run_chain(netlist: Path, subckt: str, stages: int, corner: str, workdir: Path,
+              period_ns: float = CHAIN_PERIOD_NS, nbits: int | None = None,
+              write_only: bool = False) -> ChainResult | Path:
+    """Shift 2N bits through the chain at a corner; `write_only` writes the deck and returns its path."""
+    c = get_corner(corner)
+    nbits = nbits or 2 * stages
+    bits = pattern(nbits)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = Path(netlist).read_text()
+    name, ports = subckt_ports(text, subckt)
+    sim = workdir / f"{subckt}_sim.spice"
+    sim.write_text(to_simulation_netlist(text))
+    T, t0, trf = period_ns * 1e-9, CHAIN_T0_NS * 1e-9, TRF_PS * 1e-12
+    # bit j is set at the falling edge before rising edge j (rising edge j at t0 + j*T)
+    pts = [(0.0, bits[0] * c.vdd)]
+    for j in range(1, nbits):
+        tf = t0 + (j - 1) * T + T / 2
+        pts += [(tf, bits[j - 1] * c.vdd), (tf + trf, bits[j] * c.vdd)]
+    edges = nbits + stages
+    tstop = t0 + edges * T
+    out = workdir / "chain.dat"
+    out.unlink(missing_ok=True)
+    deck = Template((BENCH_DIR / "chain.spice").read_text()).substitute(
+        name=subckt, corner=c.name, period_ns=f"{period_ns:g}", trf_ps=f"{TRF_PS:g}",
+        t0_ns=f"{CHAIN_T0_NS:g}", cload_ff=f"{CLOAD_FF:g}", lib_line=c.lib_line, netlist=sim.resolve(),
+        temp=f"{c.temp:g}", vdd=f"{c.vdd:g}", t0_s=f"{t0:.6e}", trf_s=f"{trf:.6e}",
+        high_s=f"{T / 2 - trf:.6e}", period_s=f"{T:.6e}",
+        d_pwl=" ".join(f"{t:.6e} {v:.4f}" for t, v in pts),
+        dut_nodes=_dut_nodes(ports, {"d", "ck", "q"}), subckt=name, tstep="10p",
+        tstop=f"{tstop:.6e}", outfile=out.resolve())
+    dp = workdir / "chain_tb.spice"
+    dp.write_text(deck)
+    if write_only:
+        return dp
+    t = time.time()
+    proc = run_ngspice(dp, workdir, timeout=7200)
+    res = ChainResult(subckt, c.name, stages, False, nbits, deck=dp, seconds=time.time() - t)
+    (workdir / "ngspice.log").write_text(proc.stdout + proc.stderr)
+    if not out.exists():
+        raise BolideError(f"ngspice gave no data for {subckt} at {c.name}; see {workdir / 'ngspice.log'}")
+    names, rows = read_wrdata(out)
+    iq = [n.lower() for n in names].index("v(q)")
+    times = [r[0] for r in rows]
+    import bisect
+    for j, b in enumerate(bits):
+        ts = t0 + (j + stages) * T - 0.05 * T         # just before rising edge j+N
+        k = min(bisect.bisect_left(times, ts), len(rows) - 1)
+        v = rows[k][iq]
+        got = 1 if v > HI_FRAC * c.vdd else 0 if v < LO_FRAC * c.vdd else None
+        if got != b:
+            res.errors.append((j, b, v))
+    res.passed = not res.errors
+    return res
+
+
+@dataclass
+class RingResult:
+    corner: str
+    divide: int
+    ring_period_ns: float
+    div_period_ns: float
+    out_period_ns: float
+    ratio: float                 # div_period / (ring_period * 2^K)
+    passed: bool
+    seconds: float = 0.0
+
+    def line(self) -> str:
+        return (f"ring @ {self.corner}: ring {1e3 / self.ring_period_ns:.1f} MHz "
+                f"({self.ring_period_ns * 1e3:.1f} ps), /2^{self.divide} {1e3 / self.div_period_ns:.3f} MHz, "
+                f"OUT {1e3 / self.out_period_ns:.3f} MHz, ratio {self.ratio:.4f} "
+                f"-> {'PASS' if self.passed else 'FAIL'} ({self.seconds:.0f} s)")
+
+
+def _rises(times, vals, level):
+    out = []
+    for i in range(1, len(vals)):
+        if vals[i - 1] < level <= vals[i]:
+            t = times[i - 1] + (level - vals[i - 1]) * (times[i] - times[i - 1]) / (vals[i] - vals[i - 1])
+            out.append(t)
+    return out
+
+
+def _period(edges: list[float], skip: int) -> float:
+    e = edges[skip:]
+    if len(e) < 2:
+        raise BolideError(f"too few edges ({len(edges)}) to measure a period")
+    return (e[-1] - e[0]) / (len(e) - 1)
+
+
+def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path,
+             est_ring_ps: float = 1500.0, div_periods: int = 3,
+             write_only: bool = False) -> RingResult | Path:
+    """Enable the ring and measure RING and DIVK periods; `write_only` writes the deck only."""
+    c = get_corner(corner)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = Path(netlist).read_text()
+    name, ports = subckt_ports(text, subckt)
+    sim = workdir / f"{subckt}_sim.spice"
+    sim.write_text(to_simulation_netlist(text))
+    ten = 1e-9
+    # long enough for SETTLE + div_periods + 1 periods of DIVK at a pessimistic ring period
+    tstop = ten + (SETTLE + 1 + (div_periods + 2) * 2 ** divide) * est_ring_ps * 1e-12
+    out = workdir / "ring.dat"
+    out.unlink(missing_ok=True)
+    probes = ["v(en)", "v(ring)"] + [f"v(div{k})" for k in range(1, divide + 1)] + ["v(out)"]
+    deck = Template((BENCH_DIR / "ring.spice").read_text()).substitute(
+        name=subckt, corner=c.name, ten_ns="1", ten_s=f"{ten:.6e}", ten_end_s=f"{ten + 50e-12:.6e}",
+        cload_ff=f"{CLOAD_FF:g}", lib_line=c.lib_line, netlist=sim.resolve(), temp=f"{c.temp:g}",
+        vdd=f"{c.vdd:g}", dut_nodes=_dut_nodes(ports, {"en", "out"}), subckt=name, tstep="5p",
+        tstop=f"{tstop:.6e}", outfile=out.resolve(), probes=" ".join(probes))
+    dp = workdir / "ring_tb.spice"
+    dp.write_text(deck)
+    if write_only:
+        return dp
+    t = time.time()
+    proc = run_ngspice(dp, workdir, timeout=7200)
+    secs = time.time() - t
+    (workdir / "ngspice.log").write_text(proc.stdout + proc.stderr)
+    if not out.exists():
+        raise BolideError(f"ngspice gave no data for {subckt} at {c.name}; see {workdir / 'ngspice.log'}")
+    names, rows = read_wrdata(out)
+    col = {n.lower(): i for i, n in enumerate(names)}
+    times = [r[0] for r in rows]
+    level = c.vdd / 2
+    ring_edges = _rises(times, [r[col["v(ring)"]] for r in rows], level)
+    tr = _period(ring_edges, SETTLE)
+    last = f"v(div{divide})" if divide else "v(ring)"
+    div_edges = _rises(times, [r[col[last]] for r in rows], level)
+    out_edges = _rises(times, [r[col["v(out)"]] for r in rows], level)
+    td = _period(div_edges, 1 if divide else SETTLE)
+    to = _period(out_edges, 1 if divide else SETTLE)
+    ratio = td / (tr * 2 ** divide)
+    ok = abs(ratio - 1) <= RATIO_TOL and abs(to / td - 1) <= RATIO_TOL
+    return RingResult(c.name, divide, tr * 1e9, td * 1e9, to * 1e9, ratio, ok, secs)
+
+
+# ----------------------------------------------------------------- iverilog
+def kit_verilog() -> list[Path]:
+    from bolide.kit import get_kit
+    d = get_kit().stdcell_dir / "verilog"
+    return [d / "sg13g2_stdcell.v"]
+
+
+def run_chain_verilog(struct_v: Path, top: str, cells: list[str], stages: int, workdir: Path,
+                      nbits: int | None = None) -> tuple[bool, list[int], list[int]]:
+    """Shift the same pattern through the structural netlist with iverilog; (ok, expected, got)."""
+    nbits = nbits or 2 * stages
+    bits = pattern(nbits)
+    workdir.mkdir(parents=True, exist_ok=True)
+    tb = ["`timescale 1ns/10ps", "module tb;", "reg D, CK; wire Q; integer j;",
+          f"{top} dut (.D(D), .CK(CK), .Q(Q));",
+          f"reg [{nbits - 1}:0] pat;", "initial begin",
+          f"  pat = {nbits}'b{''.join(str(b) for b in reversed(bits))};",
+          "  CK = 0; D = pat[0]; #5;"]
+    tb += [f"  for (j = 0; j < {nbits + stages}; j = j + 1) begin",
+           f"    if (j >= {stages}) $display(\"BIT %0d %b\", j - {stages}, Q);",
+           "    CK = 1; #5; CK = 0;",
+           f"    D = (j + 1 < {nbits}) ? pat[j + 1] : 1'b0; #5;",
+           "  end", "  $finish;", "end", "endmodule"]
+    tbf = workdir / "tb.v"
+    tbf.write_text("\n".join(tb) + "\n")
+    srcs = [str(tbf), str(struct_v)]
+    srcs += [str(VERILOG / f"{c}.v") for c in cells if not c.startswith("sg13g2_")]
+    kit = any(c.startswith("sg13g2_") for c in cells)
+    if kit:
+        srcs += [str(p) for p in kit_verilog()]
+    exe = workdir / "tb.vvp"
+    if shutil.which("iverilog") is None:
+        raise BolideError("iverilog is not on PATH")
+    p = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-o", str(exe)] + srcs,
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise BolideError(f"iverilog: {p.stderr.strip().splitlines()[0] if p.stderr.strip() else p.returncode}")
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=600)
+    got = {}
+    for ln in r.stdout.splitlines():
+        if ln.startswith("BIT"):
+            _, j, v = ln.split()
+            got[int(j)] = int(v) if v in "01" else -1
+    seq = [got.get(j, -1) for j in range(nbits)]
+    return seq == bits, bits, seq
