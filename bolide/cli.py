@@ -136,7 +136,9 @@ def _build_structure(st, out: Path, cell_dir: Path) -> dict:
 
 def cmd_chain(a):
     from .structures import bench, chain
-    st = chain.describe(a.cell, a.stages, a.row_stages)
+    if a.buffer and a.buffer not in chain.BUFFERS:
+        raise BolideError(f"--buffer must be one of {', '.join(chain.BUFFERS)}")
+    st = chain.describe(a.cell, a.stages, a.row_stages, a.buffer)
     out = Path(a.out or f"build/structures/{st.name}_{a.stages}")
     info = _build_structure(st, out, Path(a.cells))
     deck = bench.run_chain(info["cdl"], st.name, a.stages, "tt", out / "bench", write_only=True)
@@ -175,6 +177,8 @@ def main(argv=None):
     ch.add_argument("--cell", required=True, help="hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1 or sg13g2_dlhq_1")
     ch.add_argument("--stages", type=int, required=True)
     ch.add_argument("--row-stages", type=int, default=8, help="stages per row (default 8)")
+    ch.add_argument("--buffer", default=None, help="kit buffer after every latch (sg13g2_buf_1); "
+                    "dice_latch_1 needs it to shift (see bolide/structures/chain.py)")
     ch.add_argument("--out", default=None, help="default build/structures/chain_NAME_N")
     ch.add_argument("--cells", default="build/cells", help="where the bolide cells are (built if missing)")
     ch.set_defaults(fn=cmd_chain)

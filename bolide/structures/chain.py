@@ -1,9 +1,11 @@
 """`bolide chain`: a master-slave shift register of one latch cell in abutting rows.
 
-Stage i = master latch M<i> + slave latch S<i>. Each row starts with a clkspl_1 whose A
-is the chain clock CK; its CLK (= CK) and CLKF (= !CK) drive only that row's latches, so a
-row's clock load is bounded (ROW_STAGES stages = 2 x ROW_STAGES latches) and every row sees
-the same splitter delay. Our latches are transparent while CLK=0, CLKF=1 (docs/cells.md):
+Stage i = clkspl_1 SPL<i> + master latch M<i> + slave latch S<i>. Every stage has its own
+splitter (A = the chain clock CK; CLK = CK and CLKF = !CK go to that stage's two latches
+only): a clkspl_1 (minimum inverters) driving a whole row of 16 latches plus the row's
+wires gave CLK/CLKF edges of ~1 ns that never reached the rails at a 2 ns clock period
+(post-layout, tt), while one stage's load keeps its edges short and every stage sees the
+same splitter delay (low skew between master and slave and from stage to stage). Our latches are transparent while CLK=0, CLKF=1 (docs/cells.md):
   master: CLK=ck, CLKF=ckf  -> transparent while CK=0
   slave:  CLK=ckf, CLKF=ck  -> transparent while CK=1
 so Q takes D at each rising edge of CK. The kit reference sg13g2_dlhq_1 is transparent
@@ -21,6 +23,13 @@ from bolide.structures.rows import Inst, Structure
 LATCHES = {"hpst_latch_1": "hpst", "ferst_latch_1": "ferst", "dice_latch_1": "dice",
            "tmr_latch_1": "tmr", "sg13g2_dlhq_1": "dlhq"}
 ROW_STAGES = 8
+BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2")
+# Why a buffer option exists: dice_latch_1 takes Q straight from storage node X2. In a
+# chain its Q drives the next DICE's access gates into that latch's core, and the core
+# wins: pre-layout at tt, writing 0 into a slave holding 1 pulls the master's Q up to
+# 0.43 V and the slave keeps 1 (tests/test_structures.py keeps this as an expected
+# failure). A buffer after each latch is the nearest chain that does shift.
+BUFFER_WHY = "dice_latch_1 Q is an unbuffered storage node"
 MAX_STAGES = 4096
 
 
@@ -36,7 +45,9 @@ def _latch(name, cell, d, q, ck, ckf, master):
     return Inst(name, cell, {"D": d, "Q": q, "CLK": ckf, "CLKF": ck})
 
 
-def describe(cell: str, stages: int, row_stages: int = ROW_STAGES) -> Structure:
+def describe(cell: str, stages: int, row_stages: int = ROW_STAGES, buffer: str | None = None) -> Structure:
+    """Chain of `stages` master-slave stages of `cell`; `buffer` (a kit buffer such as
+    sg13g2_buf_1) is put after every latch when given (see BUFFER_WHY)."""
     if cell not in LATCHES:
         raise BolideError(f"unknown latch {cell!r}; choose one of {', '.join(LATCHES)}")
     if not 1 <= stages <= MAX_STAGES:
@@ -46,13 +57,20 @@ def describe(cell: str, stages: int, row_stages: int = ROW_STAGES) -> Structure:
     rows = []
     data = ["D"] + [f"d{i}" for i in range(1, stages)] + ["Q"]
     for r0 in range(0, stages, row_stages):
-        r = r0 // row_stages
-        ck, ckf = f"ck{r}", f"ckf{r}"
-        row = [Inst(f"SPL{r}", "clkspl_1", {"A": "CK", "CLK": ck, "CLKF": ckf})]
+        row = []
         for i in range(r0, min(stages, r0 + row_stages)):
-            row.append(_latch(f"M{i}", cell, data[i], f"m{i}", ck, ckf, True))
-            row.append(_latch(f"S{i}", cell, f"m{i}", data[i + 1], ck, ckf, False))
+            ck, ckf = f"ck{i}", f"ckf{i}"
+            row.append(Inst(f"SPL{i}", "clkspl_1", {"A": "CK", "CLK": ck, "CLKF": ckf}))
+            if buffer:
+                row.append(_latch(f"M{i}", cell, data[i], f"mq{i}", ck, ckf, True))
+                row.append(Inst(f"BM{i}", buffer, {"A": f"mq{i}", "X": f"m{i}"}))
+                row.append(_latch(f"S{i}", cell, f"m{i}", f"sq{i}", ck, ckf, False))
+                row.append(Inst(f"BS{i}", buffer, {"A": f"sq{i}", "X": data[i + 1]}))
+            else:
+                row.append(_latch(f"M{i}", cell, data[i], f"m{i}", ck, ckf, True))
+                row.append(_latch(f"S{i}", cell, f"m{i}", data[i + 1], ck, ckf, False))
         rows.append(row)
     sides = {"D": "L", "CK": "L", "Q": "R"}
     sides.update({d: "R" for d in data[1:-1]})
-    return Structure(structure_name(cell), rows, ["D", "CK", "Q"], ["D", "CK"], ["Q"], sides)
+    name = structure_name(cell) + ("_buf" if buffer else "")
+    return Structure(name, rows, ["D", "CK", "Q"], ["D", "CK"], ["Q"], sides)

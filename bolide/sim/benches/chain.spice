@@ -6,7 +6,7 @@
 ${lib_line}
 .include ${netlist}
 .temp ${temp}
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 Vck ck 0 PULSE(0 ${vdd} ${t0_s} ${trf_s} ${trf_s} ${high_s} ${period_s})

@@ -4,7 +4,7 @@
 ${lib_line}
 .include ${netlist}
 .temp ${temp}
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 Ven en 0 PWL(0 0 ${ten_s} 0 ${ten_end_s} ${vdd})
