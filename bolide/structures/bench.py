@@ -159,10 +159,23 @@ def _period(edges: list[float], skip: int) -> float:
     return (e[-1] - e[0]) / (len(e) - 1)
 
 
+def ring_period(netlist: Path, subckt: str, corner: str, workdir: Path, periods: int = 12) -> float:
+    """Ring period (ns) from a short run (`periods` at a pessimistic 3 ns guess), no dividers checked."""
+    r = run_ring(netlist, subckt, 0, corner, workdir, est_ring_ps=3000.0 * periods / 8, div_periods=1,
+                 probes_k=0)
+    return r.ring_period_ns
+
+
 def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path,
-             est_ring_ps: float = 1500.0, div_periods: int = 3,
-             write_only: bool = False) -> RingResult | Path:
-    """Enable the ring and measure RING and DIVK periods; `write_only` writes the deck only."""
+             est_ring_ps: float | None = None, div_periods: int = 2,
+             write_only: bool = False, probes_k: int | None = None) -> RingResult | Path:
+    """Enable the ring and measure RING and DIVK periods; `write_only` writes the deck only.
+
+    Without `est_ring_ps` a short first run measures the ring period, so the long run
+    lasts just SETTLE + (div_periods + 1.5) * 2^K ring periods."""
+    if est_ring_ps is None and not write_only:
+        est_ring_ps = 1.05e3 * ring_period(netlist, subckt, corner, Path(workdir) / "pre")
+    est_ring_ps = est_ring_ps or 1500.0
     c = get_corner(corner)
     workdir.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
@@ -171,10 +184,11 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
     sim.write_text(to_simulation_netlist(text))
     ten = 1e-9
     # long enough for SETTLE + div_periods + 1 periods of DIVK at a pessimistic ring period
-    tstop = ten + (SETTLE + 1 + (div_periods + 2) * 2 ** divide) * est_ring_ps * 1e-12
+    tstop = ten + (SETTLE + 1 + (div_periods + 1.5) * 2 ** divide) * est_ring_ps * 1e-12
     out = workdir / "ring.dat"
     out.unlink(missing_ok=True)
-    probes = ["v(en)", "v(ring)"] + [f"v(div{k})" for k in range(1, divide + 1)] + ["v(out)"]
+    pk = divide if probes_k is None else probes_k
+    probes = ["v(en)", "v(xdut.ring)"] + [f"v(xdut.div{k})" for k in range(1, pk + 1)] + ["v(out)"]
     deck = Template((BENCH_DIR / "ring.spice").read_text()).substitute(
         name=subckt, corner=c.name, ten_ns="1", ten_s=f"{ten:.6e}", ten_end_s=f"{ten + 50e-12:.6e}",
         cload_ff=f"{CLOAD_FF:g}", lib_line=c.lib_line, netlist=sim.resolve(), temp=f"{c.temp:g}",
@@ -194,9 +208,11 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
     col = {n.lower(): i for i, n in enumerate(names)}
     times = [r[0] for r in rows]
     level = c.vdd / 2
-    ring_edges = _rises(times, [r[col["v(ring)"]] for r in rows], level)
+    ring_edges = _rises(times, [r[col["v(xdut.ring)"]] for r in rows], level)
     tr = _period(ring_edges, SETTLE)
-    last = f"v(div{divide})" if divide else "v(ring)"
+    if probes_k == 0:          # period-only run
+        return RingResult(c.name, 0, tr * 1e9, tr * 1e9, tr * 1e9, 1.0, True, secs)
+    last = f"v(xdut.div{divide})" if divide else "v(xdut.ring)"
     div_edges = _rises(times, [r[col[last]] for r in rows], level)
     out_edges = _rises(times, [r[col["v(out)"]] for r in rows], level)
     td = _period(div_edges, 1 if divide else SETTLE)

@@ -23,7 +23,7 @@ from bolide.structures.rows import Inst, Structure
 LATCHES = {"hpst_latch_1": "hpst", "ferst_latch_1": "ferst", "dice_latch_1": "dice",
            "tmr_latch_1": "tmr", "sg13g2_dlhq_1": "dlhq"}
 ROW_STAGES = 8
-BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2")
+BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8")
 # Why a buffer option exists: dice_latch_1 takes Q straight from storage node X2. In a
 # chain its Q drives the next DICE's access gates into that latch's core, and the core
 # wins: pre-layout at tt, writing 0 into a slave holding 1 pulls the master's Q up to
