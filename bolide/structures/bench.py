@@ -226,7 +226,7 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
 def kit_verilog() -> list[Path]:
     from bolide.kit import get_kit
     d = get_kit().stdcell_dir / "verilog"
-    return [d / "sg13g2_stdcell.v"]
+    return [d / "sg13g2_stdcell.v", d / "sg13g2_udp.v"]
 
 
 def run_chain_verilog(struct_v: Path, top: str, cells: list[str], stages: int, workdir: Path,
@@ -255,7 +255,7 @@ def run_chain_verilog(struct_v: Path, top: str, cells: list[str], stages: int, w
     exe = workdir / "tb.vvp"
     if shutil.which("iverilog") is None:
         raise BolideError("iverilog is not on PATH")
-    p = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-o", str(exe)] + srcs,
+    p = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(exe)] + srcs,
                        capture_output=True, text=True)
     if p.returncode:
         raise BolideError(f"iverilog: {p.stderr.strip().splitlines()[0] if p.stderr.strip() else p.returncode}")

@@ -1,0 +1,206 @@
+"""Structures in rows: `bolide chain` and `bolide ring` (issue 6).
+
+CI instances: the 64-stage dice_latch_1 chain, the 31-stage ring with 6 dividers, and a
+4-stage chain of every latch (and of the kit reference sg13g2_dlhq_1).
+- kit DRC (--no_density, deep) zero errors and kit LVS (deep) matches the generated CDL;
+- Magic extraction + ngspice: the 4-stage chains shift 2N = 8 bits at tt and ss, the ring
+  oscillates and DIV6 has the ring period x 2^6 (1 %) at tt and ss;
+- iverilog on the structural Verilog shifts the same pattern (4 and 64 stages).
+Known failures are kept as strict expected failures with the evidence in their reason:
+dice_latch_1 cannot drive another dice_latch_1 (Q is a storage node, see
+bolide/structures/chain.py), ferst_latch_1's D pin cannot be reached from above.
+The 64-stage post-layout shift (hours of ngspice) runs only with BOLIDE_NIGHTLY=1.
+Each structure is built once per worker under build/test_struct (file lock for xdist).
+"""
+from __future__ import annotations
+
+import fcntl
+import os
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+
+from bolide.checks.drc import run_drc
+from bolide.checks.lvs import run_lvs
+from bolide.cli import write_cell
+from bolide.errors import BolideError
+from bolide.extract import extract_magic
+from bolide.structures import bench, chain, ring, rows
+
+ROOT = Path(__file__).resolve().parents[1]
+BASE = ROOT / "build" / "test_struct"
+CELLS = BASE / "cells"
+
+SMALL = {  # id -> (cell, stages, buffer)
+    "hpst4": ("hpst_latch_1", 4, None),
+    "tmr4": ("tmr_latch_1", 4, None),
+    "dice4": ("dice_latch_1", 4, None),
+    "dice4buf": ("dice_latch_1", 4, "sg13g2_buf_4"),
+    "dlhq4": ("sg13g2_dlhq_1", 4, None),
+}
+BIG = {"dice64": ("dice_latch_1", 64, None)}
+CHAINS = {**SMALL, **BIG}
+DICE_CONTENTION = ("dice_latch_1 Q (storage node X2) cannot write the next dice_latch_1: "
+                   "its core wins through the access TGs (pre-layout tt: master Q pulled to 0.43 V)")
+_built: dict[str, tuple] = {}
+
+
+def _log(line: str):
+    BASE.mkdir(parents=True, exist_ok=True)
+    with open(BASE / "summary.tsv", "a") as f:
+        f.write(line + "\n")
+
+
+def _structure(key: str):
+    if key == "ring":
+        return ring.describe(31, 6)
+    cell, n, buf = CHAINS[key]
+    return chain.describe(cell, n, buffer=buf)
+
+
+def built(key: str):
+    """(Structure, out dir, gds, cdl, v) of a test structure, built once (locked)."""
+    if key in _built:
+        return _built[key]
+    BASE.mkdir(parents=True, exist_ok=True)
+    st = _structure(key)
+    out = BASE / key
+    with open(BASE / f"{key}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        with open(BASE / "cells.lock", "w") as lc:
+            fcntl.flock(lc, fcntl.LOCK_EX)
+            for c in sorted({i.cell for i in st.instances() if not rows.is_kit(i.cell)}):
+                if not (CELLS / f"{c}.gds").exists():
+                    write_cell(c, CELLS)
+        t = time.time()
+        info = rows.build(st, out, CELLS, progress=lambda *a: None)
+        _log(f"{key}\tbuild\t{time.time() - t:.1f}s")
+    _built[key] = (st, out, info["gds"], info["cdl"], info["v"])
+    return _built[key]
+
+
+def extracted(key: str) -> Path:
+    st, out, gds, _, _ = built(key)
+    with open(BASE / f"{key}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        net = out / "pex" / f"{st.name}_pex.spice"
+        if not net.exists():
+            extract_magic(gds, st.name, out / "pex")
+    return net
+
+
+# ----------------------------------------------------------------- DRC / LVS
+@pytest.mark.slow
+@pytest.mark.parametrize("key", list(CHAINS) + ["ring"])
+def test_drc(key, tmp_path):
+    st, out, gds, _, _ = built(key)
+    r = run_drc(gds, st.name, tmp_path / "drc", run_mode="deep")
+    _log(f"{key}\tdrc\t{r.seconds:.1f}s\t{r.total} errors")
+    assert r.clean, f"{key}: {r.total} DRC errors {r.errors} (report {r.report})"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("key", list(CHAINS) + ["ring"])
+def test_lvs(key, tmp_path):
+    st, out, gds, cdl, _ = built(key)
+    r = run_lvs(gds, cdl, st.name, tmp_path / "lvs", deep=True)
+    _log(f"{key}\tlvs\t{r.seconds:.1f}s\t{'match' if r.match else 'MISMATCH'}")
+    assert r.match, f"{key}: LVS mismatch: {r.reason} (log {r.log})"
+
+
+def test_ferst_chain_refused_with_reason():
+    """ferst_latch_1's D is a 0.16 um Metal1 strip between Metal2 wires 0.32 um apart and
+    under the Metal3 trunks: no legal Via1/Via2 stack exists, so the chain is refused in
+    one line instead of being routed illegally (the cell needs a reachable D pin)."""
+    with pytest.raises(BolideError, match="ferst_latch_1: pin D has no legal access point"):
+        rows.access_points("ferst_latch_1", ("CLK", "CLKF", "D", "Q"), _cells_with("ferst_latch_1"))
+
+
+def _cells_with(cell: str) -> Path:
+    BASE.mkdir(parents=True, exist_ok=True)
+    with open(BASE / "cells.lock", "w") as lc:
+        fcntl.flock(lc, fcntl.LOCK_EX)
+        if not (CELLS / f"{cell}.gds").exists():
+            write_cell(cell, CELLS)
+    return CELLS
+
+
+def test_bad_arguments():
+    with pytest.raises(BolideError):
+        chain.describe("no_such_latch", 4)
+    with pytest.raises(BolideError):
+        ring.describe(30, 6)
+    with pytest.raises(BolideError):
+        chain.describe("dice_latch_1", 0)
+
+
+# ----------------------------------------------------------------- ngspice after extraction
+def _chain_sim(key, corner, tmp_path):
+    st, _, _, _, _ = built(key)
+    net = extracted(key)
+    local = tmp_path / net.name
+    shutil.copyfile(net, local)
+    r = bench.run_chain(local, st.name, CHAINS[key][1], corner, tmp_path / "sim")
+    _log(f"{key}\tngspice_{corner}\t{r.seconds:.1f}s\t{len(r.errors)} wrong of {r.bits}")
+    return r
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("key", [k for k in SMALL if k != "dice4"])
+def test_chain_shifts_postlayout(key, corner, tmp_path):
+    r = _chain_sim(key, corner, tmp_path)
+    assert r.passed, r.line() + f" first wrong bits (index, expected, volts): {r.errors[:5]}"
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason=DICE_CONTENTION)
+def test_dice_chain_unbuffered_shifts_postlayout(tmp_path):
+    r = _chain_sim("dice4", "tt", tmp_path)
+    assert r.passed, r.line()
+
+
+@pytest.mark.slow
+@pytest.mark.skipif(os.environ.get("BOLIDE_NIGHTLY") != "1",
+                    reason="64-stage post-layout shift takes hours of ngspice: BOLIDE_NIGHTLY=1")
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_chain64_shifts_postlayout(corner, tmp_path):
+    r = _chain_sim("dice64", corner, tmp_path)
+    assert r.passed, r.line()
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_ring_divides_postlayout(corner, tmp_path):
+    st, _, _, _, _ = built("ring")
+    net = extracted("ring")
+    local = tmp_path / net.name
+    shutil.copyfile(net, local)
+    r = bench.run_ring(local, st.name, 6, corner, tmp_path / "sim")
+    _log(f"ring\tngspice_{corner}\t{r.seconds:.1f}s\t{r.line()}")
+    # physics bounds: a 31-stage ring of kit inverters is far from DC and from 10 GHz
+    assert 0.2 < r.ring_period_ns < 20, r.line()
+    assert r.passed, r.line() + f" (tolerance {bench.RATIO_TOL:.0%})"
+
+
+# ----------------------------------------------------------------- iverilog
+@pytest.mark.parametrize("key", ["hpst4", "tmr4", "dice4", "dice4buf", "dlhq4", "dice64"])
+def test_chain_verilog_shifts(key, tmp_path):
+    st, _, _, _, v = built(key)
+    ok, exp, got = bench.run_chain_verilog(v, st.name, sorted({i.cell for i in st.instances()}),
+                                           CHAINS[key][1], tmp_path)
+    assert ok, f"{key}: expected {exp} got {got}"
+
+
+def test_verilog_tie_off_is_caught(tmp_path):
+    """Damage: the slave of stage 1 reads the master's D instead of its Q -> the pattern
+    must come out wrong (the iverilog check is not vacuous)."""
+    st, _, _, _, v = built("hpst4")
+    bad = tmp_path / "bad.v"
+    text = v.read_text()
+    assert "S1 (.CLK(ckf1), .CLKF(ck1), .D(m1)" in text
+    bad.write_text(text.replace("S1 (.CLK(ckf1), .CLKF(ck1), .D(m1)", "S1 (.CLK(ckf1), .CLKF(ck1), .D(d1)"))
+    ok, _, _ = bench.run_chain_verilog(bad, st.name, sorted({i.cell for i in st.instances()}), 4, tmp_path)
+    assert not ok
