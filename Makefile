@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean
+.PHONY: all install build test clean pictures
 
 all: build
 
@@ -22,6 +22,16 @@ build: install
 
 test: install
 	$(BIN)/pytest -q -n $(NPROC) tests
+
+# PNGs of one chain and the ring (issue 6), rendered by KLayout from the GDS
+LYP     ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+pictures: install
+	$(BIN)/bolide chain --cell hpst_latch_1 --stages 8 --row-stages 2 --out build/pictures/chain_hpst_8
+	$(BIN)/bolide ring --stages 31 --divide 6 --out build/pictures/ring_div_31_6
+	klayout -zz -r bolide/structures/render_png.py -rd gds=build/pictures/chain_hpst_8/chain_hpst.gds \
+	  -rd png=build/pictures/chain_hpst_8.png -rd lyp=$(LYP)
+	klayout -zz -r bolide/structures/render_png.py -rd gds=build/pictures/ring_div_31_6/ring_div.gds \
+	  -rd png=build/pictures/ring_div_31_6.png -rd lyp=$(LYP)
 
 clean:
 	rm -rf build
