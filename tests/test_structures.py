@@ -41,7 +41,9 @@ SMALL = {  # id -> (cell, stages, buffer)
     "dlhq4": ("sg13g2_dlhq_1", 4, None),
 }
 BIG = {"dice64": ("dice_latch_1", 64, None)}
+NIGHTLY = {"dice64buf": ("dice_latch_1", 64, "sg13g2_buf_4")}
 CHAINS = {**SMALL, **BIG}
+ALL = {**CHAINS, **NIGHTLY}
 DICE_CONTENTION = ("dice_latch_1 Q (storage node X2) cannot write the next dice_latch_1: "
                    "its core wins through the access TGs (pre-layout tt: master Q pulled to 0.43 V)")
 _built: dict[str, tuple] = {}
@@ -56,7 +58,7 @@ def _log(line: str):
 def _structure(key: str):
     if key == "ring":
         return ring.describe(31, 6)
-    cell, n, buf = CHAINS[key]
+    cell, n, buf = ALL[key]
     return chain.describe(cell, n, buffer=buf)
 
 
@@ -142,7 +144,7 @@ def _chain_sim(key, corner, tmp_path):
     net = extracted(key)
     local = tmp_path / net.name
     shutil.copyfile(net, local)
-    r = bench.run_chain(local, st.name, CHAINS[key][1], corner, tmp_path / "sim")
+    r = bench.run_chain(local, st.name, ALL[key][1], corner, tmp_path / "sim")
     _log(f"{key}\tngspice_{corner}\t{r.seconds:.1f}s\t{len(r.errors)} wrong of {r.bits}")
     return r
 
@@ -167,7 +169,9 @@ def test_dice_chain_unbuffered_shifts_postlayout(tmp_path):
                     reason="64-stage post-layout shift takes hours of ngspice: BOLIDE_NIGHTLY=1")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_chain64_shifts_postlayout(corner, tmp_path):
-    r = _chain_sim("dice64", corner, tmp_path)
+    """The 64-stage DICE chain with a kit buffer after each latch (the plain one cannot
+    shift, see DICE_CONTENTION): 128 bits, 192 clock periods."""
+    r = _chain_sim("dice64buf", corner, tmp_path)
     assert r.passed, r.line()
 
 

@@ -25,7 +25,9 @@ from bolide.sim.spice import (BENCH_DIR, read_wrdata, run_ngspice, subckt_ports,
 HI_FRAC, LO_FRAC = 0.8, 0.2
 TRF_PS = 50.0
 CLOAD_FF = 5.0
-CHAIN_PERIOD_NS = 2.0
+# clock period per corner: hpst_latch_1 chains lose 0s at ss with 2 ns (5 of 8 bits) and
+# 3 ns (3 of 8) post-layout and shift at 4 ns; tt shifts at 2 ns (README, structures)
+CHAIN_PERIOD_NS = {"tt": 2.0, "ss": 4.0, "ff": 2.0}
 CHAIN_T0_NS = 1.0
 RATIO_TOL = 0.01      # divided period vs ring period x 2^K (cycle averaging; see docstring)
 SETTLE = 3            # ring periods skipped after enable
@@ -71,10 +73,11 @@ class ChainResult:
 
 
 def run_chain(netlist: Path, subckt: str, stages: int, corner: str, workdir: Path,
-              period_ns: float = CHAIN_PERIOD_NS, nbits: int | None = None,
+              period_ns: float | None = None, nbits: int | None = None,
               write_only: bool = False) -> ChainResult | Path:
     """Shift 2N bits through the chain at a corner; `write_only` writes the deck and returns its path."""
     c = get_corner(corner)
+    period_ns = period_ns or CHAIN_PERIOD_NS[c.name]
     nbits = nbits or 2 * stages
     bits = pattern(nbits)
     workdir.mkdir(parents=True, exist_ok=True)

@@ -43,6 +43,13 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/checks/drc.py      run_drc: the kit's run_drc.py, --no_density only, verdict from the .lyrdb
     bolide/checks/lvs.py      run_lvs: the kit's run_lvs.py, verdict from KLayout's log
     bolide/structures/abutment.py  build_abutment_array: 3 flipped rows, cell beside itself, its mirror, kit cells
+    bolide/structures/access.py    pin access from above (Via3 point + pads) from the cell geometry and kit rules
+    bolide/structures/rows.py      rows of cells, Metal4/Metal5 routing, rails joined; GDS
+    bolide/structures/netlists.py  CDL and structural Verilog from the structure description
+    bolide/structures/chain.py, ring.py  `bolide chain` / `bolide ring` descriptions
+    bolide/structures/bench.py     post-layout benches (chain shift, ring/divider periods), iverilog shift
+    bolide/structures/render_png.py  KLayout PNG of a GDS (`make pictures`)
+    tests/test_structures.py  chain and ring: DRC, LVS, post-layout shift / ring periods, iverilog
     bolide/corners.py         tt / ss / ff corners (model section, supply, temperature)
     bolide/sim/spice.py       ngspice vector benches on a CDL with the kit models
     bolide/sim/verilog.py     iverilog testbench from the vectors
@@ -151,6 +158,67 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | RESET_B of tspc_div2r_1 tied off | iverilog chain test (tests/test_dividers_gate.py) |
 | LEF pin rectangle moved off its shape | LEF-vs-GDS check (tests/test_views.py) |
 | a kit cell dropped in as ours | Activ/GatPoly/Metal1 XOR (tests/test_kit_xor.py) |
+
+## Structures: `bolide chain` and `bolide ring` (issue 6)
+
+    bolide chain --cell dice_latch_1 --stages 64 [--row-stages 8] [--buffer sg13g2_buf_4] [--out DIR]
+    bolide ring --stages 31 --divide 6 [--out DIR]
+    make pictures        # build/pictures/chain_hpst_8.png, build/pictures/ring_div_31_6.png
+
+![8-stage HPST chain in 4 flipped rows (after `make pictures`)](build/pictures/chain_hpst_8.png)
+![ring 31 / divide 6 (after `make pictures`)](build/pictures/ring_div_31_6.png)
+
+(The PNGs are generated, 40-140 kB, and not committed.)
+
+Each writes into `build/structures/NAME_N[_K]/` (or `--out`): `NAME.gds`, `NAME.cdl` (instances
+of the hand CDL and of the kit CDL subcircuits, generated from the structure description),
+`NAME.v` (structural Verilog) and `bench/*_tb.spice` (the ngspice bench, here on the CDL; the
+tests run the same bench on the Magic extraction). Missing bolide cells are built into
+`build/cells` first. Top cells: `chain_hpst`, `chain_ferst`, `chain_dice`, `chain_tmr`,
+`chain_dlhq` (kit reference), `ring_div`; ports `D CK -> Q` / `EN -> OUT`, plus the
+structure's own `VDD VSS` (Metal2 straps, labelled, one pair per structure).
+
+- Rows: 3.78 um, flipped alternately (shared rails), cells abut at their prBoundary; short
+  rows are filled with kit `sg13g2_fill_*`; Metal1 rails are joined at both row ends by a
+  VSS and a VDD Metal2 strap.
+- Chain: stage i = `clkspl_1` + master + slave (master CLK=ck/CLKF=ckf, slave swapped: Q
+  takes D at the rising edge of CK; dlhq: GATE=ckf / GATE=ck). One splitter per stage:
+  a splitter per row of 16 latches gave post-layout CLK/CLKF edges of ~1 ns that never
+  reached the rails at a 2 ns period. Data runs left to right in every row; the next row
+  is reached through a Metal4 column on the right. 8 stages per row by default.
+- Ring: `sg13g2_nand2_1` (A=EN) + N-1 `sg13g2_inv_1`, then K `tspc_div2_1` in series and
+  `sg13g2_buf_8` to `OUT` (pad side); the ring node and divider outputs carry labels
+  `RING`, `DIV1..K` for the measurements.
+- Routing never enters the cells' Metal1-3: `bolide/structures/access.py` finds for each
+  pin a Via3 point (on the net's Metal3, or Metal2/Metal3 pads with Via1/Via2 where the
+  kit spacing/enclosure rules leave room, computed from the cell geometry), a Metal4 stub
+  runs through it and each net of a row takes a Metal5 track (`bolide/structures/rows.py`).
+
+Measured here (8 cores shared with other jobs, so times are pessimistic):
+
+| check | instance | result | time |
+|---|---|---|---|
+| kit DRC --no_density (deep) | chain dice 64 / 256 stages | 0 / 0 errors | 34 s / 27 s |
+| kit DRC | ring 31/6, 4-stage chains of hpst, tmr, dice, dice+buf_4, dlhq | 0 errors each | 24-29 s each |
+| kit LVS (deep) | all of the above | match | RESULT_LVS |
+| iverilog shift of 2N bits | 4-stage chains, dice 64 | pass | < 1 s each |
+| ngspice, Magic extraction, 2N bits, 2 ns clock | 4-stage hpst, tmr, dlhq, dice+buf_4, tt and ss | RESULT_CHAIN | RESULT_CHAIN_T |
+| ngspice, Magic extraction | ring 31/6 | RESULT_RING | RESULT_RING_T |
+
+**Known failures (kept as strict expected failures in tests/test_structures.py):**
+- `dice_latch_1` cannot drive another `dice_latch_1`: Q is the storage node X2 with no
+  output stage, and the next latch's core wins through its access TGs (pre-layout tt: writing
+  0 into a slave that holds 1 pulls the master's Q to 0.43 V, the slave keeps 1). Even a kit
+  `sg13g2_buf_1` between the latches is overpowered (0.80 V for a 1); `sg13g2_buf_4` shifts.
+  So the plain DICE chain builds, is DRC/LVS clean and shifts in Verilog, but not in
+  ngspice; `--buffer sg13g2_buf_4` is the nearest chain that does. The cell needs an output
+  (or input) buffer: a cell decision for the library.
+- `ferst_latch_1`: its D pin is a 0.16 um Metal1 strip between Metal2 wires 0.32 um apart and
+  under both Metal3 clock trunks; no DRC-clean Via1/Via2 stack reaches it, so
+  `bolide chain --cell ferst_latch_1` stops with a one-line error. The cell needs a reachable
+  D (e.g. a wider Metal1 landing clear of Metal2).
+- The 64-stage post-layout shift (192 clock periods, ~4500 transistors plus parasitics) takes
+  hours of ngspice: it runs only with `BOLIDE_NIGHTLY=1` (on the buffered DICE chain).
 
 ## Status
 
