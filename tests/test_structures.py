@@ -77,7 +77,7 @@ def built(key: str):
                 if not (CELLS / f"{c}.gds").exists():
                     write_cell(c, CELLS)
         t = time.time()
-        info = rows.build(st, out, CELLS, progress=lambda *a: None)
+        info = rows.build(st, out, CELLS)
         _log(f"{key}\tbuild\t{time.time() - t:.1f}s")
     _built[key] = (st, out, info["gds"], info["cdl"], info["v"])
     return _built[key]

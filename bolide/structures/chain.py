@@ -15,7 +15,6 @@ the right. Ports: D CK -> Q, supplies VDD VSS (the chain's own supply).
 """
 from __future__ import annotations
 
-from pathlib import Path
 
 from bolide.errors import BolideError
 from bolide.structures.rows import Inst, Structure

@@ -143,7 +143,7 @@ def _intervals_to_tracks(items: list[tuple[str, int, int]], ntracks: int, gap: i
 
 
 # ----------------------------------------------------------------- build
-def build(st: Structure, out_dir: Path, cell_dir: Path = CELL_DIR, progress=print) -> dict:
+def build(st: Structure, out_dir: Path, cell_dir: Path = CELL_DIR) -> dict:
     """Write OUT/NAME.gds (+ .cdl, .v) for structure `st`; return a summary dict."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
