@@ -9,7 +9,8 @@ CI instances: the 64-stage dice_latch_1 chain, the 31-stage ring with 6 dividers
 Known failures are kept as strict expected failures with the evidence in their reason:
 dice_latch_1 cannot drive another dice_latch_1 (Q is a storage node, see
 bolide/structures/chain.py), ferst_latch_1's D pin cannot be reached from above.
-The 64-stage post-layout shift (hours of ngspice) runs only with BOLIDE_NIGHTLY=1.
+The 64-stage post-layout shift (hours of ngspice) and the ring at ss (15 min) run only with
+BOLIDE_NIGHTLY=1; the ring at tt (11 min here) runs in CI.
 Each structure is built once per worker under build/test_struct (file lock for xdist).
 """
 from __future__ import annotations
@@ -176,7 +177,8 @@ def test_chain64_shifts_postlayout(corner, tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=pytest.mark.skipif(
+    os.environ.get("BOLIDE_NIGHTLY") != "1", reason="ring at ss: 15 min of ngspice; BOLIDE_NIGHTLY=1"))])
 def test_ring_divides_postlayout(corner, tmp_path):
     st, _, _, _, _ = built("ring")
     net = extracted("ring")
