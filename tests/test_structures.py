@@ -210,3 +210,15 @@ def test_verilog_tie_off_is_caught(tmp_path):
     bad.write_text(text.replace("S1 (.CLK(ckf1), .CLKF(ck1), .D(m1)", "S1 (.CLK(ckf1), .CLKF(ck1), .D(d1)"))
     ok, _, _ = bench.run_chain_verilog(bad, st.name, sorted({i.cell for i in st.instances()}), 4, tmp_path)
     assert not ok
+
+
+def test_ring_verilog_compiles(tmp_path):
+    """The ring's structural Verilog elaborates with the cell models (a zero-delay ring
+    cannot be simulated meaningfully; its function is checked in ngspice)."""
+    import subprocess
+    st, _, _, _, v = built("ring")
+    srcs = [str(v)] + [str(bench.VERILOG / f"{c}.v") for c in {i.cell for i in st.instances()}
+                       if not rows.is_kit(c)] + [str(p) for p in bench.kit_verilog()]
+    p = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-s", st.name, "-o", str(tmp_path / "r.vvp")] + srcs,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr

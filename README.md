@@ -198,12 +198,26 @@ Measured here (8 cores shared with other jobs, so times are pessimistic):
 
 | check | instance | result | time |
 |---|---|---|---|
-| kit DRC --no_density (deep) | chain dice 64 / 256 stages | 0 / 0 errors | 34 s / 27 s |
-| kit DRC | ring 31/6, 4-stage chains of hpst, tmr, dice, dice+buf_4, dlhq | 0 errors each | 24-29 s each |
-| kit LVS (deep) | all of the above | match | RESULT_LVS |
-| iverilog shift of 2N bits | 4-stage chains, dice 64 | pass | < 1 s each |
-| ngspice, Magic extraction, 2N bits, 2 ns clock | 4-stage hpst, tmr, dlhq, dice+buf_4, tt and ss | RESULT_CHAIN | RESULT_CHAIN_T |
-| ngspice, Magic extraction | ring 31/6 | RESULT_RING | RESULT_RING_T |
+| kit DRC --no_density (deep) | chain dice 64 | 0 errors | 34 s |
+| kit DRC | ring 31/6; 4-stage chains of hpst, tmr, dice, dice+buf_4, dlhq | 0 errors each | 24-29 s each |
+| kit DRC / LVS | chain tmr 256 stages (32 rows, 768 cells, 353 x 121 um) | 0 errors / match | 64 s / 11 s |
+| kit LVS (deep) | dice 64, ring, the 4-stage chains | match | 3-6 s each |
+| iverilog, 2N bits | 4-stage chains, dice 64 | shifts | < 1 s each |
+| ngspice on Magic extraction, 8 bits | 4-stage hpst, tmr, dlhq, dice+buf_4 at tt (2 ns clock) and ss (4 ns clock) | all bits right | 10-57 s tt, 12-130 s ss |
+| ngspice on Magic extraction | ring 31/6 at tt | ring 405.7 MHz (2.465 ns), DIV6/OUT 6.339 MHz, ratio 1.0000 | 11 min |
+| ngspice on Magic extraction | ring 31/6 at ss (nightly) | ring 254.3 MHz (3.932 ns), DIV6/OUT 3.974 MHz, ratio 1.0000 | 15 min |
+| ngspice on Magic extraction | dice+buf_4 64 stages, 128 bits (nightly) | RESULT64 | ~22 s per 2 ns clock period here: ~70 min tt, ~2.5 h ss |
+
+Ring check: the divided period (mean of DIV6 rising edges after the first) over ring period
+(mean of RING rising edges after 3) x 2^6 must be within 1 % of 1 (OUT likewise); the ring
+period must lie in 0.2-20 ns. Chain check: bit j of a 7-bit LFSR pattern is set half a
+period before rising edge j and read just before edge j+N (> 0.8 VDD or < 0.2 VDD).
+Clock period: hpst_latch_1 chains lose 0s at ss with a 2 ns (5 of 8 bits wrong) and a 3 ns
+clock (3 of 8) and shift at 4 ns, so the bench clocks ss at 4 ns; tt shifts at 2 ns.
+
+CI cost of tests/test_structures.py here (one worker): everything except the ring 7 min,
+the ring at tt 11 min (the nightly items excluded). `BOLIDE_NIGHTLY=1` adds the ring at ss
+and the 64-stage shift at tt and ss.
 
 **Known failures (kept as strict expected failures in tests/test_structures.py):**
 - `dice_latch_1` cannot drive another `dice_latch_1`: Q is the storage node X2 with no
