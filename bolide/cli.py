@@ -6,6 +6,7 @@
   bolide list                     the cells
   bolide chain --cell C --stages N   shift-register chain in rows (GDS, CDL, Verilog, bench)
   bolide ring --stages N --divide K  ring oscillator + TSPC dividers + output buffer
+  bolide seu --cell C --node N    SEU charge sweep (Qcrit per storage node); --report: reports/seu.md
 Errors are one line on stderr and a non-zero exit; nothing already built is removed.
 """
 from __future__ import annotations
@@ -24,6 +25,8 @@ VERILOG = ROOT / "verilog"
 
 
 CACHE = ROOT / "build" / "cache"
+LAYOUT_MODULES = ("cellgen.py", "devices.py", "tech.py", "sizing.py", "kit.py", "errors.py",
+                  "views/lef.py")
 
 
 def _source_key(name: str) -> str:
@@ -32,7 +35,9 @@ def _source_key(name: str) -> str:
     import hashlib
     h = hashlib.sha256()
     pkg = Path(__file__).resolve().parent
-    for f in sorted(pkg.rglob("*.py")):
+    # only the modules that draw a cell or write its LEF: editing a bench or a report
+    # must not force every cell to be routed again
+    for f in sorted([*(pkg / m for m in LAYOUT_MODULES), *(pkg / "cells").glob("*.py")]):
         h.update(f.read_bytes())
     for f in (SCHEMATICS / f"{name}.cdl", VERILOG / f"{name}.v"):
         h.update(f.read_bytes())
@@ -158,6 +163,28 @@ def cmd_ring(a):
     print(f"  bench {deck} (on the CDL; tests run it on the Magic extraction)")
 
 
+def cmd_seu(a):
+    import json
+    from . import seu
+    if a.report:
+        print(seu.write_report(Path(a.out), tuple(a.corners.split(",")), a.jobs, a.qmax,
+                               log=lambda m: print(m, file=sys.stderr, flush=True)), end="")
+        return
+    if not a.cell:
+        raise BolideError("seu: --cell is required (or --report)")
+    nodes = seu.check_nodes(a.cell, a.node)
+    seu.corner_at(a.corner, a.temp)
+    if not a.qmax > 0:
+        raise BolideError(f"seu: --qmax must be positive, got {a.qmax}")
+    res = seu.run_many([(a.cell, n, a.corner) for n in nodes], a.jobs, a.qmax,
+                       log=lambda m: print(m, file=sys.stderr, flush=True), temp=a.temp)
+    if a.json:
+        for r in res:
+            print(json.dumps(r.json()))
+    else:
+        print(seu.table(res))
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -188,6 +215,18 @@ def main(argv=None):
     rg.add_argument("--out", default=None, help="default build/structures/ring_div_N_K")
     rg.add_argument("--cells", default="build/cells")
     rg.set_defaults(fn=cmd_ring)
+    s = sub.add_parser("seu", help="SEU charge sweep: Qcrit per storage node of a latch")
+    s.add_argument("--cell")
+    s.add_argument("--node", default="all", help="storage node, a pair A+B, or all")
+    s.add_argument("--corner", default="tt")
+    s.add_argument("--temp", type=float, default=None, help="override the corner's temperature (C)")
+    s.add_argument("--qmax", type=float, default=1000.0, help="largest charge swept (fC)")
+    s.add_argument("--json", action="store_true", help="one JSON object per node and stored value")
+    s.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs")
+    s.add_argument("--report", action="store_true", help="write reports/seu.md (all latches, corners)")
+    s.add_argument("--corners", default="tt,ss,ff", help="corners of --report")
+    s.add_argument("--out", default=str(ROOT / "reports" / "seu.md"))
+    s.set_defaults(fn=cmd_seu)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -68,6 +68,10 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     tests/test_views.py       committed LEF = regenerated; LEF pins vs GDS; a moved pin is caught
     tests/test_kit_xor.py     no cell equals a kit cell; a copied kit cell is caught
     tests/test_dividers_gate.py  tspc_div2r_1 chain from reset (RESET_B tied off must fail); dmp23_1 2/3
+    bolide/seu.py             `bolide seu`: strike bench, Qcrit bisection, reports/seu.md, Q-vs-charge PNG
+    bolide/seu_layout.py      klayout.db LayoutToNetlist of a cell: storage-node drain spacing; HPST N3 cut
+    bolide/sim/benches/seu.spice  the SEU bench template
+    tests/test_seu.py         SEU pass marks at tt, damaged HPST (N3 cut, N1/N2 merged), CLI errors, JSON
 
 ## Row template and sizing
 
@@ -147,17 +151,50 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | dice_latch_1 | 21 | 1.24 | <= 1.2, missed: four access TGs + input inverter (20 T) need 10 gate columns; the router needs one spare column pair each side |
 | tmr_latch_1 | 38 | 2.24 | <= 2.6, met |
 
+## SEU (reports/seu.md, `bolide seu`)
+
+    bolide seu --cell hpst_latch_1 --node N1 --corner tt   # Qcrit table (node, state, Qcrit, spacing)
+    bolide seu --cell dice_latch_1 --node all --json       # one JSON object per node and stored value
+    bolide seu --cell dice_latch_1 --node X1+X3            # a node pair struck together
+    bolide seu --report                                    # reports/seu.md (4 latches x tt/ss/ff), 2 jobs
+
+The extracted cell (Magic, parasitic C) is simulated in ngspice; a double-exponential
+current (50 ps / 200 ps) goes into a labelled storage node during the latching phase only,
+for both stored values, pushing the node to the opposite value; Qcrit is bisected up to
+--qmax (1000 fC). Upset = Q wrong 2 ns after the strike or at the end of the latching phase.
+Spacing = smallest distance between the node's drain diffusion and any other storage
+node's, from a klayout.db LayoutToNetlist of the GDS. PNG: build/seu/q_vs_charge_tt.png.
+
+Results (reports/seu.md): HPST, FERST and TMR show no upset up to 1000 fC on any storage
+node at tt, ss and ff (every strike does drive its node past VDD/2). **DICE does not meet
+its mark**: no single-node strike up to 1000 fC upsets it at any corner (the interlock
+restores the node), so the paper's finite DICE Qcrit is not reproduced; the test for it is a
+strict xfail, and the nearest check that holds is a two-node strike (X1+X3: about 52 fC at tt).
+Every latch upsets under a two-node strike of a few tens of fC on its redundant pair.
+HPST with N3 cut from INV1 (damage (a)) does not flip Q under the N1 sweep, as the seu issue
+expected: CE2/CE3 mask it; INV1's floating input drives N1 off the data instead (N1 wrong
+at the end of the latching phase for D=1). N1 and N2 merged (damage (b)) flips Q (about 65-85 fC).
+
 ## Damage that CI makes and must catch (so far)
+
+Each damaged copy is made by code at test time (bolide/checks/damage.py); the intact cell
+passes the same check in the same run.
+
 
 | damage | caught by |
 |---|---|
 | Metal1 shape moved below M1.b on sg13g2_dlhq_1 | kit DRC (tests/test_checks_infra.py) |
+| Metal1 polygon moved to 0.10 um of its neighbour in celem2clk_1 and hpst_latch_1 | kit DRC reports M1.b (tests/test_damage.py) |
+| the only contact of a gate removed in celem2_1 and dice_latch_1 | kit LVS mismatch (tests/test_damage.py) |
+| D and CLK labels swapped on hpst_latch_1; A and CLK on celem2clk_1 | kit LVS mismatch, and the extracted copy fails its vectors at tt (tests/test_damage.py) |
 | only gate contact of dlhq_1 removed | kit LVS (tests/test_checks_infra.py) |
 | a PCell CDL with the wrong width | kit LVS (tests/test_pcells.py) |
 | CLK and CLKF exchanged on HPST | ngspice vectors (tests/test_models.py) |
 | RESET_B of tspc_div2r_1 tied off | iverilog chain test (tests/test_dividers_gate.py) |
 | LEF pin rectangle moved off its shape | LEF-vs-GDS check (tests/test_views.py) |
 | a kit cell dropped in as ours | Activ/GatPoly/Metal1 XOR (tests/test_kit_xor.py) |
+| HPST: CE1's output N3 cut from INV1 (Via1 removed in a GDS copy) | kit LVS; N1 sweep: N1 no longer ends the latching phase at D (Q does not flip, see SEU) (tests/test_seu.py) |
+| HPST: N1 and N2 merged (extracted netlist) | N1 SEU sweep flips Q (tests/test_seu.py) |
 
 ## Structures: `bolide chain` and `bolide ring` (issue 6)
 
@@ -240,6 +277,6 @@ Built, kit-DRC clean alone and in the abutment array, LVS-matched to the hand CD
 passing their vectors after Magic extraction at tt and ss: celem2_1, celem2clk_1, maj3_1,
 clkspl_1, hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1, tspc_dff_1,
 tspc_div2_1, tspc_div2r_1, dmp23_1. Not started: Liberty/characterization, compare.md, OpenROAD block,
-structures (chain, ring), leak, seu, chip.
+structures (chain, ring), leak, chip.
 
 `make test` on this machine (8 cores, pytest -n 2): 270 tests, 8 min 55 s.
