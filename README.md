@@ -252,9 +252,10 @@ period before rising edge j and read just before edge j+N (> 0.8 VDD or < 0.2 VD
 Clock period: hpst_latch_1 chains lose 0s at ss with a 2 ns (5 of 8 bits wrong) and a 3 ns
 clock (3 of 8) and shift at 4 ns, so the bench clocks ss at 4 ns; tt shifts at 2 ns.
 
-CI cost of tests/test_structures.py here (one worker): everything except the ring 7 min,
-the ring at tt 11 min (the nightly items excluded). `BOLIDE_NIGHTLY=1` adds the ring at ss
-and the 64-stage shift at tt and ss.
+CI cost of tests/test_structures.py, measured here with one worker on the shared machine:
+33 passed, 3 skipped (nightly), 1 expected failure in 26 min 51 s; the ring at tt alone is
+14 min (837 s), the 14 DRC/LVS runs 6 min, the 8 small-chain simulations 8 min, iverilog
+< 1 s. `BOLIDE_NIGHTLY=1` adds the ring at ss (15 min) and the 64-stage shift at tt and ss.
 
 **Known failures (kept as strict expected failures in tests/test_structures.py):**
 - `dice_latch_1` cannot drive another `dice_latch_1`: Q is the storage node X2 with no
