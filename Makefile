@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean chip chip-picture block lib-check
+.PHONY: all install build test clean chip chip-picture block lib-check pictures
 
 all: build
 
@@ -33,6 +33,15 @@ chip-picture: install
 # the OpenROAD block using every cell (flow/block): ORFS, kit DRC and LVS, all under build/block
 block: build
 	NUM_CORES=$(NPROC) $(BIN)/python -m bolide.block.flow --cores $(NPROC)
+# PNGs of one chain and the ring (issue 6), rendered by KLayout from the GDS
+LYP     ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+pictures: install
+	$(BIN)/bolide chain --cell hpst_latch_1 --stages 8 --row-stages 2 --out build/pictures/chain_hpst_8
+	$(BIN)/bolide ring --stages 31 --divide 6 --out build/pictures/ring_div_31_6
+	klayout -zz -r bolide/structures/render_png.py -rd gds=build/pictures/chain_hpst_8/chain_hpst.gds \
+	  -rd png=build/pictures/chain_hpst_8.png -rd lyp=$(LYP)
+	klayout -zz -r bolide/structures/render_png.py -rd gds=build/pictures/ring_div_31_6/ring_div.gds \
+	  -rd png=build/pictures/ring_div_31_6.png -rd lyp=$(LYP)
 
 clean:
 	rm -rf build
