@@ -158,6 +158,36 @@ def cmd_ring(a):
     print(f"  bench {deck} (on the CDL; tests run it on the Magic extraction)")
 
 
+def cmd_leak(a):
+    import json
+    from . import leak
+    if a.structure is None:
+        out = leak.run_all(Path(a.out), progress=lambda m: print(m, flush=True))
+        print(f"wrote {out}")
+        return
+    c = leak.corner(a.corner, a.temp)
+    rows = leak.standby(a.structure, a.corner, temps=(c.temp,))
+    res = {"standby": rows}
+    if a.structure == "chain_hpst":
+        res["hpst_hold"] = leak.hpst_hold(a.corner, c.temp)
+    if a.structure == "ring_div":
+        res["tspc_min"] = [leak.tspc_min(n, a.corner, c.temp) for n in leak.TSPC_CELLS]
+        res["dfrbp_static"] = leak.dfrbp_static(a.corner, c.temp)
+    if a.json:
+        print(json.dumps(res, indent=1))
+        return
+    print(f"{'structure':<12}{'corner':>7}{'T C':>6}{'pattern':>9}{'I(VDD)':>12}{'state lost':>12}")
+    for r in rows:
+        print(f"{r['structure']:<12}{r['corner']:>7}{r['temp']:>6g}{r['pattern']:>9}"
+              f"{leak._fmt_a(r['current_a']):>12}{r['state_lost']:>9}/{r['latches']}")
+    for r in res.get("hpst_hold", []):
+        print(f"hold {r['bench']:<28}{r['case']:<14}{leak._fmt_t(r['hold_s']):>10}")
+    for r in res.get("tspc_min", []):
+        print(f"tspc {r['cell']:<14} longest period {leak._fmt_t(r['t_max_s']):>10}  {r['note']}")
+    if "dfrbp_static" in res:
+        print(f"sg13g2_dfrbp_1 with a 1 ms stopped clock: {'counts' if res['dfrbp_static']['counts'] else 'FAILS'}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -188,6 +218,14 @@ def main(argv=None):
     rg.add_argument("--out", default=None, help="default build/structures/ring_div_N_K")
     rg.add_argument("--cells", default="build/cells")
     rg.set_defaults(fn=cmd_ring)
+    lk = sub.add_parser("leak", help="standby current, HPST hold, TSPC lowest clock (issue 7)")
+    lk.add_argument("--structure", default=None, help="chain_hpst, chain_ferst, chain_dice, chain_tmr, "
+                    "chain_dlhq or ring_div; none: all, writes reports/leak.md")
+    lk.add_argument("--corner", default="tt")
+    lk.add_argument("--temp", type=float, default=None, help="deg C (default: the corner's)")
+    lk.add_argument("--json", action="store_true")
+    lk.add_argument("--out", default=str(ROOT / "reports" / "leak.md"))
+    lk.set_defaults(fn=cmd_leak)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -366,8 +366,13 @@ def hpst_hold(corner_name: str, temp: float | None = None) -> list[dict]:
     from bolide.kit import get_kit
     kcdl = wd / "kit_sim.spice"
     kcdl.write_text(to_simulation_netlist(_kit_cdl_text(get_kit())))
-    (wd / "hpst_sim.spice").write_text(_clean(ctext))
+    # N3 and N4 are internal nets of the standalone extraction: make them ports of the copy
     name, cp = subckt_ports(ctext, "hpst_latch_1")
+    extra = [n for n in ("N3", "N4") if n not in cp]
+    sim = re.sub(r"^(\.subckt\s+hpst_latch_1\b[^\n]*)", lambda m: m.group(1) + " " + " ".join(extra),
+                 _clean(ctext), count=1, flags=re.M | re.I)
+    (wd / "hpst_sim.spice").write_text(sim)
+    cp = cp + extra
 
     def hp(inst, conn):
         return f"X{inst} " + " ".join(conn.get(p.upper(), f"{inst}_{_nn(p)}") for p in cp) + f" {name}"
@@ -396,7 +401,8 @@ def _hold_run(c, wd, tag, dut, load, cwire, q0, extra, ref) -> dict:
     deck = _tpl("leak_hold.spice", lib_line=c.lib_line, hpst=(wd / "hpst_sim.spice").resolve(),
                 kit=(wd / "kit_sim.spice").resolve(), temp=f"{c.temp:g}", vdd=f"{c.vdd:g}",
                 dut=dut, load=load, cwire=f"{cwire:.4e}", extra=extra, q0=f"{q0 * c.vdd:g}",
-                tstop=f"{HOLD_TSTOP_S:.3e}", outfile=(wd / f"{tag}.dat").resolve())
+                tstop=f"{HOLD_TSTOP_S:.3e}", tprint=f"{HOLD_TSTOP_S / 1e4:.3e}",
+                tmax=f"{HOLD_TSTOP_S / 200:.3e}", outfile=(wd / f"{tag}.dat").resolve())
     t0 = time.time()
     _ngspice(deck, wd, tag)
     f = wd / f"{tag}.dat"

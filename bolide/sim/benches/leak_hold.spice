@@ -10,7 +10,7 @@ ${dut}
 ${load}
 Cwire q 0 ${cwire}
 .ic v(q)=${q0}
-.tran 1n ${tstop}
+.tran ${tprint} ${tstop} 0 ${tmax}
 .control
 set wr_singlescale
 set wr_vecnames
