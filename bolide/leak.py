@@ -421,7 +421,10 @@ def _hold_run(c, wd, tag, dut, load, cwire, q0, extra, ref) -> dict:
 
 
 # ----------------------------------------------------------------- 3. TSPC lowest clock
-def _tspc_deck(cell: str, c, wd: Path, clock: str, tstop: float, tstep: float, ref: bool = False) -> Path:
+def _tspc_deck(cell: str, c, wd: Path, clock: str, tstop: float, tstep: float, ref: bool = False,
+               tmax: float | None = None) -> Path:
+    """Write and run the divider bench; ngspice's default largest step is tstep, so a stopped
+    clock gets its own `tmax` (the PWL/PULSE corners are breakpoints either way)."""
     from bolide.kit import get_kit
     (wd / "kit_sim.spice").write_text(to_simulation_netlist(_kit_cdl_text(get_kit())))
     out = wd / "tspc.dat"
@@ -439,8 +442,8 @@ def _tspc_deck(cell: str, c, wd: Path, clock: str, tstop: float, tstep: float, r
             dut += "\nXinv d q vdd 0 sg13g2_inv_1"
         inc = f".include {(wd / 'cell_sim.spice').resolve()}"
     deck = _tpl("leak_tspc.spice", lib_line=c.lib_line, inc=inc, kit=(wd / "kit_sim.spice").resolve(),
-                temp=f"{c.temp:g}", vdd=f"{c.vdd:g}", clock=clock, dut=dut, tstep=f"{tstep:.4e}",
-                tstop=f"{tstop:.4e}", outfile=out.resolve())
+                temp=f"{c.temp:g}", vdd=f"{c.vdd:g}", clock=clock, dut=dut, tstep=f"{tstep:.4e}", 
+                tstop=f"{tstop:.12e}", tmax=f"{tmax or tstep:.4e}", outfile=out.resolve())
     _ngspice(deck, wd, "tspc")
     return out
 
@@ -466,7 +469,7 @@ def tspc_counts(cell: str, c, period_s: float, wd: Path) -> bool:
     t0 = 0.5 * period_s
     clock = f"PULSE(0 {c.vdd:g} {t0:.4e} {TRF_S:.3e} {TRF_S:.3e} {period_s / 2 - TRF_S:.4e} {period_s:.4e})"
     tstop = t0 + TSPC_CYCLES * period_s
-    out = _tspc_deck(cell, c, wd, clock, tstop, period_s / 400)
+    out = _tspc_deck(cell, c, wd, clock, tstop, period_s / 400, tmax=period_s / 40)
     edges = [t0 + k * period_s - 1e-12 for k in range(1, TSPC_CYCLES + 1)]
     return _counts(out, c, edges)
 
@@ -509,8 +512,8 @@ def dfrbp_static(corner_name: str, temp: float | None = 125.0, pause_s: float = 
         pts += [(t, 0.0), (t + TRF_S, c.vdd), (t + T / 2, c.vdd), (t + T / 2 + TRF_S, 0.0)]
         edges.append(t - 1e-12)
         t += T
-    clock = "PWL(" + " ".join(f"{a:.6e} {b:g}" for a, b in pts) + ")"
-    out = _tspc_deck("sg13g2_dfrbp_1", c, wd, clock, t + T, T / 400, ref=True)
+    clock = "PWL(" + " ".join(f"{a:.12e} {b:g}" for a, b in pts) + ")"
+    out = _tspc_deck("sg13g2_dfrbp_1", c, wd, clock, t + T, T / 400, ref=True, tmax=pause_s / 100)
     ok = _counts(out, c, edges + [t - 1e-12])
     return dict(cell="sg13g2_dfrbp_1", corner=c.name, vdd=c.vdd, temp=c.temp, pause_s=pause_s, counts=ok)
 

@@ -8,7 +8,7 @@ Vvdd vdd 0 ${vdd}
 Vclk clk 0 ${clock}
 ${dut}
 Cq q 0 5f
-.tran ${tstep} ${tstop}
+.tran ${tstep} ${tstop} 0 ${tmax}
 .control
 set wr_singlescale
 set wr_vecnames
