@@ -22,6 +22,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import os
 import re
 import time
 from pathlib import Path
@@ -32,7 +33,7 @@ from bolide.errors import BolideError
 from bolide.sim.spice import BENCH_DIR, read_wrdata, run_ngspice, subckt_ports, to_simulation_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = ROOT / "build" / "leak"
+WORK = Path(os.environ.get("BOLIDE_LEAK_WORK", ROOT / "build" / "leak"))   # work dir (runs, structures)
 CELLS = ROOT / "build" / "cells"
 STRUCTURES = {"chain_hpst": "hpst_latch_1", "chain_ferst": "ferst_latch_1", "chain_dice": "dice_latch_1",
               "chain_tmr": "tmr_latch_1", "chain_dlhq": "sg13g2_dlhq_1", "ring_div": None}
@@ -317,12 +318,18 @@ def ceiling(key: str, c) -> float:
                     wn += w * mult.get(cur, 0)
                 else:
                     wp += w * mult.get(cur, 0)
+    ioffn, ioffp = ioff_per_um(c)
+    return wn * ioffn + wp * ioffp
+
+
+def ioff_per_um(c) -> tuple[float, float]:
+    """Off current (A per um of W) of the kit NMOS and PMOS, Vgs = 0, |Vds| = VDD."""
     wd = WORK / "run" / "ioff"
     deck = _tpl("leak_ioff.spice", lib_line=c.lib_line, temp=f"{c.temp:g}", vdd=f"{c.vdd:g}")
     v = _prints(_ngspice(deck, wd, f"ioff_{c.name}_{c.temp:g}"))
     if "ioffn" not in v:
         raise BolideError(f"off-current deck failed; see {wd}")
-    return wn * v["ioffn"][0] + wp * v["ioffp"][0]
+    return v["ioffn"][0], v["ioffp"][0]
 
 
 def _mult(text: str, top: str) -> dict[str, int]:

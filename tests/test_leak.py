@@ -1,0 +1,56 @@
+"""`bolide leak` at ss / 125 C, checked against bounds from physics (issue 7).
+
+- standby current of an 8-stage chain_hpst (Magic extraction): > 0 and below the ceiling of
+  every device leaking as an off device with VDD across it (kit model off current per um x
+  the extracted widths); every latch keeps its intended rail after the op.
+- HPST Q hold with N3/N4 split: finite (Q moves VDD/2 within the run) and not faster than
+  the wire capacitance discharged by 10 um of off devices at the kit model's off current.
+- tspc_div2_1 lowest clock: counts at 2 ns, a longest counting period exists below 1 ms.
+- kit sg13g2_dfrbp_1 toggle counts across a 1 ms stopped clock (static reference).
+"""
+from __future__ import annotations
+
+import pytest
+
+from bolide import leak
+from bolide.cli import main
+
+
+@pytest.fixture(scope="module")
+def ss125():
+    return leak.corner("ss", 125.0)
+
+
+def test_standby_hpst_chain_bounds(ss125):
+    rows = leak.standby("chain_hpst", "ss", temps=(125.0,))
+    ceil = leak.ceiling("chain_hpst", ss125)
+    assert {r["pattern"] for r in rows} == set(leak.PATTERNS)
+    for r in rows:
+        assert 0 < r["current_a"] < ceil, (r, ceil)
+        assert r["state_lost"] == 0, r
+
+
+def test_hpst_hold_finite(ss125):
+    rows = [r for r in leak.hpst_hold("ss", 125.0) if r["bench"].startswith("hpst")]
+    times = [r["hold_s"] for r in rows if r["hold_s"] is not None]
+    assert times, rows                       # at least one split lets Q move VDD/2
+    ioffn, ioffp = leak.ioff_per_um(ss125)
+    t_min = rows[0]["cwire_f"] * ss125.vdd / 2 / (10.0 * (ioffn + ioffp))
+    assert all(t_min < t < leak.HOLD_TSTOP_S for t in times), (times, t_min)
+
+
+def test_tspc_div2_lowest_rate():
+    r = leak.tspc_min("tspc_div2_1", "ss", 125.0)
+    assert r["t_max_s"] is not None and r["f_min_hz"] > 0
+    assert leak.TSPC_T_GOOD_NS * 1e-9 <= r["t_max_s"] < leak.TSPC_T_MAX_NS * 1e-9, r
+
+
+def test_dfrbp_static_reference():
+    assert leak.dfrbp_static("ss", 125.0)["counts"]
+
+
+def test_bad_input(capsys):
+    assert main(["leak", "--structure", "chain_nope", "--corner", "ss"]) == 2
+    assert main(["leak", "--structure", "chain_hpst", "--corner", "xx"]) == 2
+    err = capsys.readouterr().err
+    assert err.count("bolide: error:") == 2 and "Traceback" not in err
