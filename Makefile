@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean pictures
+.PHONY: all install build test clean pictures leak
 
 all: build
 
@@ -32,6 +32,9 @@ pictures: install
 	  -rd png=build/pictures/chain_hpst_8.png -rd lyp=$(LYP)
 	klayout -zz -r bolide/structures/render_png.py -rd gds=build/pictures/ring_div_31_6/ring_div.gds \
 	  -rd png=build/pictures/ring_div_31_6.png -rd lyp=$(LYP)
+
+leak: install
+	$(BIN)/bolide leak          # reports/leak.md, build/leak/standby_*.png
 
 clean:
 	rm -rf build

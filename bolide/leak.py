@@ -474,7 +474,8 @@ def _counts(out: Path, c, edges: list[float], skip: int = 2) -> bool:
 def tspc_counts(cell: str, c, period_s: float, wd: Path) -> bool:
     wd.mkdir(parents=True, exist_ok=True)
     t0 = 0.5 * period_s
-    clock = f"PULSE(0 {c.vdd:g} {t0:.4e} {TRF_S:.3e} {TRF_S:.3e} {period_s / 2 - TRF_S:.4e} {period_s:.4e})"
+    # full precision: a rounded period moves later edges past the sampling points
+    clock = f"PULSE(0 {c.vdd:g} {t0:.12e} {TRF_S:.3e} {TRF_S:.3e} {period_s / 2 - TRF_S:.12e} {period_s:.12e})"
     tstop = t0 + TSPC_CYCLES * period_s
     out = _tspc_deck(cell, c, wd, clock, tstop, period_s / 400, tmax=period_s / 40)
     edges = [t0 + k * period_s - 1e-12 for k in range(1, TSPC_CYCLES + 1)]
