@@ -220,6 +220,33 @@ Measured here (8 cores shared with other jobs, so times are pessimistic):
 - The 64-stage post-layout shift (192 clock periods, ~4500 transistors plus parasitics) takes
   hours of ngspice: it runs only with `BOLIDE_NIGHTLY=1` (on the buffered DICE chain).
 
+## Leakage: `bolide leak` (issue 7)
+
+    bolide leak --structure chain_hpst --corner ss --temp 125 [--json]   # one structure
+    bolide leak                     # all: reports/leak.md, build/leak/standby_*.png (make leak)
+
+`bolide/leak.py`, benches `bolide/sim/benches/leak_*.spice`, plots with matplotlib (`bolide/plot.py`,
+a dependency in pyproject). Work goes to `build/leak/` (`BOLIDE_LEAK_WORK` moves it).
+
+1. Standby current of the structure's own VDD (8-stage chains, ring 31/6; Magic extraction): clock
+   stopped low, data all-0 / all-1 / alternating, one DC `op` per temperature with a `.nodeset` on
+   every node of every latch; the node values come from a transient of the same extracted latch
+   (written, held, held with D flipped). After the op every latch output is checked against its
+   intended rail (`state lost`). Ceiling: every device an off device with VDD across it (kit model,
+   per um, x extracted widths). ss 125 C, all-0: hpst 25.7 nA, dice 25.5 nA, tmr 31.6 nA, dlhq
+   (kit reference) 29.9 nA, all latches in their state. chain_ferst cannot be built (D pin).
+   ring_div draws 7-126 uA: the DC op puts each tspc_div2_1's dynamic S2 mid-rail (see report).
+2. HPST Q hold with N3/N4 held apart by sources (clock stopped), load = extracted wire (5.7 fF) + next
+   master: Q at 0 rises VDD/2 in 25.7 us at ss 125 C (one split; the other settles at 0.43 V) and
+   1.73 us at ff 125 C; kit sg13g2_ebufn_2 disabled with the same load: > 10 ms (ends 0.38 V) and
+   1.13 us. A stored 1 stays above VDD/2 for the 10 ms run in every case.
+3. Lowest clock of the TSPC dividers by bisection (Q sampled before each edge must alternate): ss
+   125 C: tspc_div2_1 26.4 us period (37.8 kHz), tspc_div2r_1 13.6 us, dmp23_1 6.93 us, tspc_dff_1
+   5.98 us; ff 125 C: 745 / 456 / 185 / 153 ns. Kit sg13g2_dfrbp_1 counts across a 1 ms stopped clock.
+
+tests/test_leak.py (ss 125 C, physics bounds, bad input): 5 tests, 30 s here on cached cells.
+Full `bolide leak`: about 5 min.
+
 ## Status
 
 Built, kit-DRC clean alone and in the abutment array, LVS-matched to the hand CDL, and
