@@ -342,6 +342,8 @@ passes the same check in the same run.
 | HPST: N1 and N2 merged (extracted netlist) | N1 SEU sweep flips Q (tests/test_seu.py) |
 | two structures' VDD joined by a Metal2 bar on the die | separate-supply check (tests/test_chip.py) |
 | header_hv CDL with W 36 um instead of 40 um | kit LVS (tests/test_chip.py) |
+| a Liberty delay table halved | arc re-simulated on its own bench (tests/test_liberty.py) |
+| CLK and CLKF swapped on one HPST latch in the block netlist | kit LVS of the routed block (tests/test_block.py) |
 
 ## Test die (`bolide chip`, `make chip`, `make chip-picture`)
 
@@ -427,26 +429,17 @@ are left out). Everything goes to build/block (ORFS WORK_HOME build/block/orfs).
   own Metal2/3 trunk become reachable on Metal2/3.
 - `python -m bolide.block.pinaccess build/block/bolide_block.lef` lists the Metal1-only pins
   on which no Via1 fits (its Metal2 landing would touch another net's Metal2).
-- Status: the flow stops at global routing with DRT-0073 (no access point) on six pins:
-  celem2_1/A, celem2clk_1/CLK, ferst_latch_1/D, maj3_1/C, tspc_dff_1/D, dmp23_1/MC. Each is a
-  Metal1-only pin lying under, or boxed in by, other nets' Metal2 inside the cell; the fix
-  belongs in the cell router (bolide/cellgen.py). Trials kept under build/ only:
-  1. with the four affected cell types left out, the block routes: DRC 0, LVS match;
-  2. with a cell-router change that takes every non-trunk input up to Metal2 (not on this
-     branch), five of the six pins become reachable (each changed cell alone: DRC 0, LVS
-     match); ferst_latch_1 then fails to route inside (FB1) until its plan gets a free column
-     pair beside D (27 sites instead of 25, DRC 0, LVS match);
-  3. with both, the block with all twelve cells routes, LVS matches, and DRC shows one
-     M2.b: the power grid's Via1-Via4 stack on a VDD rail (Metal2 landing 0.29 um tall on the
-     cell edge) sits 0.155 um from a ferst_latch_1 Metal2 pad that min-area growth pulled to
-     y = 3.48 um. pdngen does not look at cell OBS, so cells must keep their Metal2 at least
-     0.355 um from the top and bottom edges (dmp23_1 on main also reaches 3.48 um).
+- Status (main, 2026-12-16): with every non-trunk input also taken to Metal2 by the cell
+  router, FERST given a free column pair beside D, and cell Metal2 min-area growth kept
+  0.355 um (`Row.M2_EDGE_KEEPOUT`) from the rails where the power grid drops its via
+  stacks, the block with all twelve cells routes: flow 284 s, kit DRC 0 errors (155 s,
+  deep, --mp=2), kit LVS match (10 s), NUM_CORES=2 on a shared machine. Before, six
+  Metal1-only pins (celem2_1/A, celem2clk_1/CLK, ferst_latch_1/D, maj3_1/C, tspc_dff_1/D,
+  dmp23_1/MC) had no access point (DRT-0073).
 - tests/test_block.py: fast checks (every cell in the Verilog, converter pin order) and two
   slow ones (flow + DRC + LVS; LVS must fail with CLK/CLKF swapped on one HPST latch).
-  Here (shared 8-core machine, NUM_CORES=2): fast part 0.1 s; today the slow part stops at
-  global routing after 30 s. The routed trial took 4.9 min flow (1 core) + 1.5 min DRC
-  (--mp=2) + 6 s LVS + 6 s LVS of the swapped netlist: about 7 min once the cells route.
-| a Liberty delay table halved | arc re-simulated on its own bench (tests/test_liberty.py) |
+  Here (shared 8-core machine, NUM_CORES=2): fast part 0.1 s; the slow part about 7.5 min
+  (flow 284 s, DRC 155 s, LVS 10 s, LVS of the swapped netlist).
 
 ## Structures: `bolide chain` and `bolide ring` (issue 6)
 
@@ -553,19 +546,15 @@ Full `bolide leak`: about 5 min.
 
 ## Status
 
-Built, kit-DRC clean alone and in the abutment array, LVS-matched to the hand CDL, and
-passing their vectors after Magic extraction at tt and ss: celem2_1, celem2clk_1, maj3_1,
-clkspl_1, hpst_latch_1, ferst_latch_1, dice_latch_1, tmr_latch_1, tspc_dff_1,
-tspc_div2_1, tspc_div2r_1, dmp23_1. Not started: Liberty/characterization, OpenROAD block,
-structures (chain, ring), leak, chip.
-structures (chain, ring), leak, seu.
+All twelve cells: kit DRC clean alone and in the abutment array, LVS-matched to the hand
+CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss/ff
+(lib/liberty; known problems in "Liberty"), placed and routed in the OpenROAD block (DRC 0,
+LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
+`bolide lib`, `bolide chip` work; their open points are in their sections.
 
-Test die (branch `chip`): pad ring, bond pads, seal ring, a supply pad per structure, the
-hv header, kit DRC 0 errors with and without header, core LVS match, separate-supply
-check; structures are still placeholders (see "Test die"). tests/test_chip.py (slow):
-17 tests, 12 min here in one worker (about 3 min of it rebuilding the cells after a source
-change, 6-8 min the die DRC).
-tspc_div2_1, tspc_div2r_1, dmp23_1. Liberty at tt/ss/ff committed (lib/liberty, see Liberty for its known problems). Not started: compare.md, OpenROAD block,
-structures (chain, ring), leak, seu, chip.
+Known cell problem: dice_latch_1 cannot be written through D by a kit sg13g2_buf_1 (nor
+by another dice_latch_1): D stops at about 0.8 V against the storage loop through the
+access TGs (reports/compare.md, tests/test_structures.py keeps it as a strict expected
+failure; a chain with `--buffer sg13g2_buf_4` shifts). The cell needs an input buffer.
 
-`make test` on this machine (8 cores, pytest -n 2): 270 tests, 8 min 55 s.
+
