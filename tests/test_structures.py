@@ -7,8 +7,9 @@ CI instances: the 64-stage dice_latch_1 chain, the 31-stage ring with 6 dividers
   oscillates and DIV6 has the ring period x 2^6 (1 %) at tt and ss;
 - iverilog on the structural Verilog shifts the same pattern (4 and 64 stages).
 Known failures are kept as strict expected failures with the evidence in their reason:
-dice_latch_1 cannot drive another dice_latch_1 (Q is a storage node, see
-bolide/structures/chain.py), ferst_latch_1's D pin cannot be reached from above.
+dice_latch_1 cannot drive another dice_latch_1 (see bolide/structures/chain.py).
+(ferst_latch_1's D, once unreachable from above, has had room beside it since the cell's
+plan got a free column pair: its 4-stage chain is checked like the others.)
 The 64-stage post-layout shift (hours of ngspice) and the ring at ss (15 min) run only with
 BOLIDE_NIGHTLY=1; the ring at tt (11 min here) runs in CI.
 Each structure is built once per worker under build/test_struct (file lock for xdist).
@@ -37,6 +38,7 @@ CELLS = BASE / "cells"
 SMALL = {  # id -> (cell, stages, buffer)
     "hpst4": ("hpst_latch_1", 4, None),
     "tmr4": ("tmr_latch_1", 4, None),
+    "ferst4": ("ferst_latch_1", 4, None),
     "dice4": ("dice_latch_1", 4, None),
     "dice4buf": ("dice_latch_1", 4, "sg13g2_buf_4"),
     "dlhq4": ("sg13g2_dlhq_1", 4, None),
@@ -111,23 +113,6 @@ def test_lvs(key, tmp_path):
     r = run_lvs(gds, cdl, st.name, tmp_path / "lvs", deep=True)
     _log(f"{key}\tlvs\t{r.seconds:.1f}s\t{'match' if r.match else 'MISMATCH'}")
     assert r.match, f"{key}: LVS mismatch: {r.reason} (log {r.log})"
-
-
-def test_ferst_chain_refused_with_reason():
-    """ferst_latch_1's D is a 0.16 um Metal1 strip between Metal2 wires 0.32 um apart and
-    under the Metal3 trunks: no legal Via1/Via2 stack exists, so the chain is refused in
-    one line instead of being routed illegally (the cell needs a reachable D pin)."""
-    with pytest.raises(BolideError, match="ferst_latch_1: pin D has no legal access point"):
-        rows.access_points("ferst_latch_1", ("CLK", "CLKF", "D", "Q"), _cells_with("ferst_latch_1"))
-
-
-def _cells_with(cell: str) -> Path:
-    BASE.mkdir(parents=True, exist_ok=True)
-    with open(BASE / "cells.lock", "w") as lc:
-        fcntl.flock(lc, fcntl.LOCK_EX)
-        if not (CELLS / f"{cell}.gds").exists():
-            write_cell(cell, CELLS)
-    return CELLS
 
 
 def test_bad_arguments():
