@@ -46,6 +46,7 @@ class CellPlan:
     trunks: dict = field(default_factory=dict)   # net -> routing rows of full-width Metal3 trunks
                               # (clocks whose gates sit above and below each other)
     m2_access: bool = True    # every non-trunk input also reaches Metal2 (block-router access)
+    m2_outputs: bool = False  # ... and the outputs (where inputs' Metal2 would box them in)
 
 
 # ---------------------------------------------------------------- geometry helpers
@@ -468,7 +469,7 @@ def build(spec: CellPlan, ly: db.Layout | None = None, attempts: int = 12) -> tu
             spec.name, spec.inputs, spec.outputs,
             ["", None] * margin + list(spec.p) + [None, ""] * margin,
             ["", None] * margin + list(spec.n) + [None, ""] * margin, spec.labels, spec.doc, spec.pitch,
-            spec.metal3, 0, spec.trunks, spec.m2_access)
+            spec.metal3, 0, spec.trunks, spec.m2_access, spec.m2_outputs)
         plan = Plan(sp)
         order = None
         fails = {}
@@ -620,7 +621,7 @@ def _try_build(spec: CellPlan, plan: Plan, order, ly_in):
             terminals[net].append({"nodes": [("M1", t, k) for t in range(plan.nslots)], "gate": None, "rail": yr})
     # each signal pin also reaches Metal2, so a block router can land on it from above
     # (a Metal1-only pin under other nets' Metal2 has no access point: DRT-0073)
-    for net in spec.inputs if spec.m2_access else ():
+    for net in (spec.inputs if spec.m2_access else []) + (spec.outputs if spec.m2_outputs else []):
         if net in terminals and net not in spec.trunks:
             terminals[net].append({"nodes": [("M2", t, k) for t in range(1, plan.nslots - 1)
                                              for k in range(Row.NROWS)], "gate": None, "access": True})

@@ -24,4 +24,5 @@ PLAN = CellPlan(
        "D", ("CLKF", TG), "N2", None, "N2", ("CLK", TG), "FB2", ("N4", N), "VSS", ("N2", N), "ce2n", ("N1", N), "N4"],
     labels=["N1", "N2", "N3", "N4"], pitch=Row.WIDE_SLOT,
     trunks={"CLK": [9], "CLKF": [1]}, metal3=True,
+    m2_outputs=True,   # Q, boxed in by the inputs' Metal2, gets its own way up for structures
 )

@@ -55,7 +55,11 @@ MACRO hpst_latch_1
       LAYER Metal1 ;
         RECT 3.955 1.155 4.165 1.445 ;
         RECT 3.98 0.56 4.14 1.155 ;
-        RECT 3.98 1.445 4.14 3.22 ;
+        RECT 3.98 1.445 4.14 3.04 ;
+        RECT 3.98 3.04 4.545 3.2 ;
+        RECT 3.98 3.2 4.14 3.22 ;
+        RECT 4.335 2.975 4.545 3.04 ;
+        RECT 4.335 3.2 4.545 3.265 ;
     END
   END Q
   PIN VDD
@@ -178,6 +182,7 @@ MACRO hpst_latch_1
       RECT 3.96 1.2 4.92 1.4 ;
       RECT 3.96 1.4 4.16 1.445 ;
       RECT 4.19 0.635 4.69 0.925 ;
+      RECT 4.19 2.975 4.69 3.265 ;
       RECT 4.72 1.155 4.92 1.2 ;
       RECT 4.72 1.4 4.92 1.445 ;
       RECT 4.72 2.195 5.3 2.44 ;
