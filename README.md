@@ -243,7 +243,7 @@ Measured here (8 cores shared with other jobs, so times are pessimistic):
 | ngspice on Magic extraction, 8 bits | 4-stage hpst, tmr, dlhq, dice+buf_4 at tt (2 ns clock) and ss (4 ns clock) | all bits right | 10-57 s tt, 12-130 s ss |
 | ngspice on Magic extraction | ring 31/6 at tt | ring 405.7 MHz (2.465 ns), DIV6/OUT 6.339 MHz, ratio 1.0000 | 11 min |
 | ngspice on Magic extraction | ring 31/6 at ss (nightly) | ring 254.3 MHz (3.932 ns), DIV6/OUT 3.974 MHz, ratio 1.0000 | 15 min |
-| ngspice on Magic extraction | dice+buf_4 64 stages, 128 bits (nightly) | RESULT64 | ~22 s per 2 ns clock period here: ~70 min tt, ~2.5 h ss |
+| ngspice on Magic extraction | dice+buf_4 64 stages, 128 bits (nightly) | not finished: stopped after 78 min at tt (the 11 ns sample ran 22 s per 2 ns clock) | > 78 min tt here, ss about twice that |
 
 Ring check: the divided period (mean of DIV6 rising edges after the first) over ring period
 (mean of RING rising edges after 3) x 2^6 must be within 1 % of 1 (OUT likewise); the ring
