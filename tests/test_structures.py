@@ -77,8 +77,7 @@ def built(key: str):
         with open(BASE / "cells.lock", "w") as lc:
             fcntl.flock(lc, fcntl.LOCK_EX)
             for c in sorted({i.cell for i in st.instances() if not rows.is_kit(i.cell)}):
-                if not (CELLS / f"{c}.gds").exists():
-                    write_cell(c, CELLS)
+                write_cell(c, CELLS)      # cached by source hash: never a stale cell
         t = time.time()
         info = rows.build(st, out, CELLS)
         _log(f"{key}\tbuild\t{time.time() - t:.1f}s")
@@ -91,7 +90,7 @@ def extracted(key: str) -> Path:
     with open(BASE / f"{key}.lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
         net = out / "pex" / f"{st.name}_pex.spice"
-        if not net.exists():
+        if not net.exists() or net.stat().st_mtime < Path(gds).stat().st_mtime:
             extract_magic(gds, st.name, out / "pex")
     return net
 

@@ -4,12 +4,12 @@ Reference: sg13g2_dlhq_1, 8.16 um (17 sites), from the kit LEF. Regenerate with 
 
 | cell | width um | sites | transistors | x dlhq_1 | target | met |
 |---|---:|---:|---:|---:|---:|---|
-| celem2_1 | 3.84 | 8 | 12 | 0.47 |  |  |
+| celem2_1 | 4.80 | 10 | 12 | 0.59 |  |  |
 | celem2clk_1 | 2.40 | 5 | 6 | 0.29 |  |  |
 | maj3_1 | 4.80 | 10 | 12 | 0.59 |  |  |
 | clkspl_1 | 5.28 | 11 | 8 | 0.65 |  |  |
 | hpst_latch_1 | 14.40 | 30 | 28 | 1.76 | 1.8 | yes |
-| ferst_latch_1 | 12.00 | 25 | 24 | 1.47 | 1.8 | yes |
+| ferst_latch_1 | 12.96 | 27 | 24 | 1.59 | 1.8 | yes |
 | dice_latch_1 | 10.08 | 21 | 20 | 1.24 | 1.2 | no |
 | tmr_latch_1 | 18.24 | 38 | 36 | 2.24 | 2.6 | yes |
 | tspc_dff_1 | 5.76 | 12 | 11 | 0.71 |  |  |
