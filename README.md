@@ -267,7 +267,7 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 | cell | sites | x dlhq_1 | target |
 |---|---:|---:|---|
 | hpst_latch_1 | 30 | 1.76 | <= 1.8, met |
-| ferst_latch_1 | 25 | 1.47 | <= 1.8, met |
+| ferst_latch_1 | 27 | 1.59 | <= 1.8, met (25 before a free column pair beside D gave the block router access) |
 | dice_latch_1 | 21 | 1.24 | <= 1.2, missed: four access TGs + input inverter (20 T) need 10 gate columns; the router needs one spare column pair each side |
 | tmr_latch_1 | 38 | 2.24 | <= 2.6, met |
 
@@ -510,10 +510,9 @@ CI cost of tests/test_structures.py, measured here with one worker on the shared
   So the plain DICE chain builds, is DRC/LVS clean and shifts in Verilog, but not in
   ngspice; `--buffer sg13g2_buf_4` is the nearest chain that does. The cell needs an output
   (or input) buffer: a cell decision for the library.
-- `ferst_latch_1`: its D pin is a 0.16 um Metal1 strip between Metal2 wires 0.32 um apart and
-  under both Metal3 clock trunks; no DRC-clean Via1/Via2 stack reaches it, so
-  `bolide chain --cell ferst_latch_1` stops with a one-line error. The cell needs a reachable
-  D (e.g. a wider Metal1 landing clear of Metal2).
+- `ferst_latch_1`'s D was a 0.16 um Metal1 strip boxed in by Metal2 and the clock trunks, so
+  no chain could reach it; since its plan got a free column pair beside D (27 sites) the
+  4-stage FERST chain builds, is DRC/LVS clean and shifts like the others (tests).
 - The 64-stage post-layout shift (192 clock periods, ~4500 transistors plus parasitics) takes
   hours of ngspice: it runs only with `BOLIDE_NIGHTLY=1` (on the buffered DICE chain).
 
