@@ -543,6 +543,40 @@ a dependency in pyproject). Work goes to `build/leak/` (`BOLIDE_LEAK_WORK` moves
 tests/test_leak.py (ss 125 C, physics bounds, bad input): 5 tests, 30 s here on cached cells.
 Full `bolide leak`: about 5 min.
 
+## CI stage times
+
+`make test` prints this table at the end of every run (tests/conftest.py; also
+build/stage_times.md): one stage per test module, wall time from its first to its last
+test (stages overlap on the 2 workers) and the summed test time. Last full run, main,
+2026-12-16, pytest -n 2 on an 8-core machine after `rm -rf build/test_*` (Liberty
+characterization results were cached in build/char: on a fresh clone test_liberty also
+re-characterizes two random cells at three corners, about 5-10 more minutes):
+
+| stage (test module) | tests | wall s | summed s |
+|---|---:|---:|---:|
+| tests/test_block.py | 6 | 246 | 246 |
+| tests/test_cells.py | 73 | 467 | 224 |
+| tests/test_checks_infra.py | 13 | 42 | 42 |
+| tests/test_chip.py | 17 | 367 | 367 |
+| tests/test_compare.py | 8 | 51 | 51 |
+| tests/test_damage.py | 7 | 60 | 60 |
+| tests/test_models.py | 64 | 75 | 32 |
+| tests/test_pcells.py | 54 | 16 | 16 |
+| tests/test_postlayout.py | 24 | 33 | 33 |
+| tests/test_dividers_gate.py | 4 | 6 | 6 |
+| tests/test_kit_xor.py | 13 | 0 | 0 |
+| tests/test_leak.py | 5 | 10 | 10 |
+| tests/test_liberty.py | 8 | 5 | 5 |
+| tests/test_seu.py | 15 | 28 | 23 |
+| tests/test_structures.py | 37 | 290 | 361 |
+| tests/test_views.py | 25 | 237 | 233 |
+| whole run | 373 | 879 | 1708 |
+
+370 passed, 4 skipped (nightly: 64-stage extracted shift tt/ss, ring at ss; the die DRC
+with header), 2 xfailed (DICE single-node Qcrit; DICE driving DICE), 14 min 40 s. Session
+1's CI took 685 s for a run that took 535 s here, so a 2-core CI run is estimated at 25-35
+minutes, under the 60-minute budget.
+
 ## Status
 
 All twelve cells: kit DRC clean alone and in the abutment array, LVS-matched to the hand
