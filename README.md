@@ -550,7 +550,8 @@ build/stage_times.md): one stage per test module, wall time from its first to it
 test (stages overlap on the 2 workers) and the summed test time. Last full run, main,
 2026-12-16, pytest -n 2 on an 8-core machine after `rm -rf build/test_*` (Liberty
 characterization results were cached in build/char: on a fresh clone test_liberty also
-re-characterizes two random cells at three corners, about 5-10 more minutes):
+re-characterizes two random cells at three corners: ferst_latch_1 + dmp23_1 from a fresh
+clone took 3 min 5 s and matched the committed files):
 
 | stage (test module) | tests | wall s | summed s |
 |---|---:|---:|---:|
