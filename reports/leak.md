@@ -32,7 +32,24 @@ VDD across it (kit model, same corner/temperature), summed over widths.
 | chain_hpst | ff 1.32 V | 125 | all1 | 392 nA | 0/16 | 3.41 uA |
 | chain_hpst | ff 1.32 V | 27 | alt | 34.9 nA | 0/16 | 108 nA |
 | chain_hpst | ff 1.32 V | 125 | alt | 741 nA | 0/16 | 3.41 uA |
-| chain_ferst | tt | | | not measured: ferst_latch_1: pin D has no legal access point | | |
+| chain_ferst | tt 1.2 V | 27 | all0 | 4.06 nA | 0/16 | 9.67 nA |
+| chain_ferst | tt 1.2 V | 125 | all0 | 125 nA | 0/16 | 555 nA |
+| chain_ferst | tt 1.2 V | 27 | all1 | 3.03 nA | 0/16 | 9.67 nA |
+| chain_ferst | tt 1.2 V | 125 | all1 | 74.7 nA | 0/16 | 555 nA |
+| chain_ferst | tt 1.2 V | 27 | alt | 4 nA | 0/16 | 9.67 nA |
+| chain_ferst | tt 1.2 V | 125 | alt | 126 nA | 0/16 | 555 nA |
+| chain_ferst | ss 1.08 V | 27 | all0 | 454 pA | 0/16 | 528 pA |
+| chain_ferst | ss 1.08 V | 125 | all0 | 23.5 nA | 0/16 | 77.2 nA |
+| chain_ferst | ss 1.08 V | 27 | all1 | 397 pA | 0/16 | 528 pA |
+| chain_ferst | ss 1.08 V | 125 | all1 | 12 nA | 0/16 | 77.2 nA |
+| chain_ferst | ss 1.08 V | 27 | alt | 443 pA | 0/16 | 528 pA |
+| chain_ferst | ss 1.08 V | 125 | alt | 20.4 nA | 0/16 | 77.2 nA |
+| chain_ferst | ff 1.32 V | 27 | all0 | 33.2 nA | 0/16 | 95.4 nA |
+| chain_ferst | ff 1.32 V | 125 | all0 | 680 nA | 0/16 | 3.01 uA |
+| chain_ferst | ff 1.32 V | 27 | all1 | 21.3 nA | 0/16 | 95.4 nA |
+| chain_ferst | ff 1.32 V | 125 | all1 | 394 nA | 0/16 | 3.01 uA |
+| chain_ferst | ff 1.32 V | 27 | alt | 32.5 nA | 0/16 | 95.4 nA |
+| chain_ferst | ff 1.32 V | 125 | alt | 697 nA | 0/16 | 3.01 uA |
 | chain_dice | tt 1.2 V | 27 | all0 | 4.46 nA | 0/16 | 8.07 nA |
 | chain_dice | tt 1.2 V | 125 | all0 | 166 nA | 0/16 | 463 nA |
 | chain_dice | tt 1.2 V | 27 | all1 | 4.42 nA | 0/16 | 8.07 nA |
@@ -101,7 +118,7 @@ says for a divider whose clock has stopped long enough for its dynamic nodes to 
 balance point; it was not checked with a long transient. chain_ferst cannot be built (its D pin
 is not reachable, README 'Known failures'), so it has no rows.
 
-Plots (tt 1.2 V, -40 C, 0 C, 27 C, 85 C, 125 C): `build/leak/standby_chain_hpst.png`, `build/leak/standby_chain_dice.png`, `build/leak/standby_chain_tmr.png`, `build/leak/standby_chain_dlhq.png`, `build/leak/standby_ring_div.png`
+Plots (tt 1.2 V, -40 C, 0 C, 27 C, 85 C, 125 C): `build/leak/standby_chain_hpst.png`, `build/leak/standby_chain_ferst.png`, `build/leak/standby_chain_dice.png`, `build/leak/standby_chain_tmr.png`, `build/leak/standby_chain_dlhq.png`, `build/leak/standby_ring_div.png`
 
 ## 2. HPST Q hold with N3 and N4 split (clock stopped)
 
@@ -113,42 +130,42 @@ run). Reference: kit sg13g2_ebufn_2 (kit CDL), TE_B = VDD, A at the opposite val
 
 | bench | case | corner | T C | C wire | hold | V(Q) at end |
 |---|---|---|---:|---:|---:|---:|
-| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.055 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.054 V |
-| sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.049 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 125 | 5.70 fF | 25.7 us (run 10 ms) | 1.072 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 125 | 5.70 fF | n/a (run 10 ms) | 0.426 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 125 | 5.70 fF | n/a (run 10 ms) | 0.378 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 27 | 5.70 fF | n/a (run 10 ms) | 0.739 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 27 | 5.70 fF | n/a (run 10 ms) | 0.777 V |
-| sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 27 | 5.70 fF | n/a (run 10 ms) | 0.795 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 27 | 5.70 fF | 4.15 ms (run 10 ms) | 0.743 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 27 | 5.70 fF | 3.97 ms (run 10 ms) | 0.777 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 27 | 5.70 fF | 2.94 ms (run 10 ms) | 0.780 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.286 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.286 V |
-| sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.288 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 125 | 5.70 fF | 1.73 us (run 10 ms) | 1.312 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 125 | 5.70 fF | 1.73 us (run 10 ms) | 1.312 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 125 | 5.70 fF | 1.13 us (run 10 ms) | 1.314 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 27 | 5.70 fF | n/a (run 10 ms) | 1.222 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 27 | 5.70 fF | n/a (run 10 ms) | 1.237 V |
-| sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 27 | 5.70 fF | n/a (run 10 ms) | 1.235 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 27 | 5.70 fF | 41.9 us (run 10 ms) | 1.269 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 27 | 5.70 fF | 41 us (run 10 ms) | 1.278 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 27 | 5.70 fF | 31 us (run 10 ms) | 1.277 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.165 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.166 V |
-| sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 125 | 5.70 fF | n/a (run 10 ms) | 1.157 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 125 | 5.70 fF | 9.17 us (run 10 ms) | 0.623 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 125 | 5.70 fF | 9.26 us (run 10 ms) | 1.191 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 125 | 5.70 fF | 5.01 us (run 10 ms) | 1.193 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 27 | 5.70 fF | n/a (run 10 ms) | 0.995 V |
-| hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 27 | 5.70 fF | n/a (run 10 ms) | 1.027 V |
-| sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 27 | 5.70 fF | n/a (run 10 ms) | 0.996 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 27 | 5.70 fF | 440 us (run 10 ms) | 0.618 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 27 | 5.70 fF | 425 us (run 10 ms) | 1.091 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 27 | 5.70 fF | 280 us (run 10 ms) | 1.081 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.055 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.054 V |
+| sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.049 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 125 | 5.55 fF | 25.9 us (run 10 ms) | 1.072 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 125 | 5.55 fF | 30.4 us (run 10 ms) | 1.072 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 125 | 5.55 fF | 17.9 us (run 10 ms) | 1.073 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.739 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.777 V |
+| sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.795 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 27 | 5.55 fF | 4.19 ms (run 10 ms) | 0.742 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 27 | 5.55 fF | 4 ms (run 10 ms) | 0.554 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 27 | 5.55 fF | 2.95 ms (run 10 ms) | 0.555 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.286 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.286 V |
+| sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.288 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 125 | 5.55 fF | 1.74 us (run 10 ms) | 1.312 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 125 | 5.55 fF | 1.74 us (run 10 ms) | 1.312 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 125 | 5.55 fF | 1.13 us (run 10 ms) | 1.314 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.222 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.237 V |
+| sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.235 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 27 | 5.55 fF | 42.7 us (run 10 ms) | 1.269 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 27 | 5.55 fF | 41.4 us (run 10 ms) | 0.674 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.621 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.165 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.166 V |
+| sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.157 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 125 | 5.55 fF | 9.24 us (run 10 ms) | 1.191 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 125 | 5.55 fF | 9.55 us (run 10 ms) | 1.191 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 125 | 5.55 fF | 5.02 us (run 10 ms) | 1.193 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.995 V |
+| hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.027 V |
+| sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.996 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 27 | 5.55 fF | 446 us (run 10 ms) | 0.612 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 27 | 5.55 fF | 427 us (run 10 ms) | 0.616 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 27 | 5.55 fF | 280 us (run 10 ms) | 1.081 V |
 
 ## 3. Lowest clock rate of the TSPC dividers
 
@@ -159,33 +176,33 @@ tspc_dff_1 toggles through kit sg13g2_inv_1 (Q -> D). Bisection on log T from 2 
 
 | cell | corner | T C | longest period that counts | lowest rate | note |
 |---|---|---:|---:|---:|---|
-| tspc_div2_1 | ss 1.08 V | 125 | 26.4 us | 37.8 kHz | counts at T = 2.64e-05 s, fails at 2.65e-05 s |
-| tspc_div2r_1 | ss 1.08 V | 125 | 13.6 us | 73.4 kHz | counts at T = 1.36e-05 s, fails at 1.37e-05 s |
-| dmp23_1 | ss 1.08 V | 125 | 6.93 us | 144 kHz | counts at T = 6.93e-06 s, fails at 6.95e-06 s |
-| tspc_dff_1 | ss 1.08 V | 125 | 5.98 us | 167 kHz | counts at T = 5.98e-06 s, fails at 6e-06 s |
+| tspc_div2_1 | ss 1.08 V | 125 | 26 us | 38.4 kHz | counts at T = 2.6e-05 s, fails at 2.61e-05 s |
+| tspc_div2r_1 | ss 1.08 V | 125 | 13.6 us | 73.7 kHz | counts at T = 1.36e-05 s, fails at 1.36e-05 s |
+| dmp23_1 | ss 1.08 V | 125 | 6.77 us | 148 kHz | counts at T = 6.77e-06 s, fails at 6.8e-06 s |
+| tspc_dff_1 | ss 1.08 V | 125 | 5.94 us | 168 kHz | counts at T = 5.94e-06 s, fails at 5.96e-06 s |
 | sg13g2_dfrbp_1 (reference) | ss 1.08 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | ss 1.08 V | 27 | 1 ms | 1 kHz | counts at the longest period tried (0.001 s) |
 | tspc_div2r_1 | ss 1.08 V | 27 | 1 ms | 1 kHz | counts at the longest period tried (0.001 s) |
-| dmp23_1 | ss 1.08 V | 27 | 649 us | 1.54 kHz | counts at T = 0.000649 s, fails at 0.000651 s |
+| dmp23_1 | ss 1.08 V | 27 | 863 us | 1.16 kHz | counts at T = 0.000863 s, fails at 0.000866 s |
 | tspc_dff_1 | ss 1.08 V | 27 | 728 us | 1.37 kHz | counts at T = 0.000728 s, fails at 0.000731 s |
 | sg13g2_dfrbp_1 (reference) | ss 1.08 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
-| tspc_div2_1 | ff 1.32 V | 125 | 745 ns | 1.34e+03 kHz | counts at T = 7.45e-07 s, fails at 7.48e-07 s |
-| tspc_div2r_1 | ff 1.32 V | 125 | 456 ns | 2.19e+03 kHz | counts at T = 4.56e-07 s, fails at 4.58e-07 s |
+| tspc_div2_1 | ff 1.32 V | 125 | 736 ns | 1.36e+03 kHz | counts at T = 7.36e-07 s, fails at 7.38e-07 s |
+| tspc_div2r_1 | ff 1.32 V | 125 | 452 ns | 2.21e+03 kHz | counts at T = 4.52e-07 s, fails at 4.54e-07 s |
 | dmp23_1 | ff 1.32 V | 125 | 185 ns | 5.41e+03 kHz | counts at T = 1.85e-07 s, fails at 1.86e-07 s |
-| tspc_dff_1 | ff 1.32 V | 125 | 153 ns | 6.53e+03 kHz | counts at T = 1.53e-07 s, fails at 1.54e-07 s |
+| tspc_dff_1 | ff 1.32 V | 125 | 152 ns | 6.57e+03 kHz | counts at T = 1.52e-07 s, fails at 1.53e-07 s |
 | sg13g2_dfrbp_1 (reference) | ff 1.32 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
-| tspc_div2_1 | ff 1.32 V | 27 | 22.7 us | 44.1 kHz | counts at T = 2.27e-05 s, fails at 2.27e-05 s |
+| tspc_div2_1 | ff 1.32 V | 27 | 22.5 us | 44.4 kHz | counts at T = 2.25e-05 s, fails at 2.26e-05 s |
 | tspc_div2r_1 | ff 1.32 V | 27 | 14.2 us | 70.2 kHz | counts at T = 1.42e-05 s, fails at 1.43e-05 s |
-| dmp23_1 | ff 1.32 V | 27 | 4.98 us | 201 kHz | counts at T = 4.98e-06 s, fails at 5e-06 s |
+| dmp23_1 | ff 1.32 V | 27 | 4.89 us | 205 kHz | counts at T = 4.89e-06 s, fails at 4.9e-06 s |
 | tspc_dff_1 | ff 1.32 V | 27 | 4.15 us | 241 kHz | counts at T = 4.15e-06 s, fails at 4.16e-06 s |
 | sg13g2_dfrbp_1 (reference) | ff 1.32 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
-| tspc_div2_1 | tt 1.2 V | 125 | 4.37 us | 229 kHz | counts at T = 4.37e-06 s, fails at 4.38e-06 s |
-| tspc_div2r_1 | tt 1.2 V | 125 | 2.32 us | 432 kHz | counts at T = 2.32e-06 s, fails at 2.32e-06 s |
+| tspc_div2_1 | tt 1.2 V | 125 | 4.3 us | 233 kHz | counts at T = 4.3e-06 s, fails at 4.31e-06 s |
+| tspc_div2r_1 | tt 1.2 V | 125 | 2.31 us | 433 kHz | counts at T = 2.31e-06 s, fails at 2.32e-06 s |
 | dmp23_1 | tt 1.2 V | 125 | 1.03 us | 974 kHz | counts at T = 1.03e-06 s, fails at 1.03e-06 s |
 | tspc_dff_1 | tt 1.2 V | 125 | 782 ns | 1.28e+03 kHz | counts at T = 7.82e-07 s, fails at 7.84e-07 s |
 | sg13g2_dfrbp_1 (reference) | tt 1.2 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
-| tspc_div2_1 | tt 1.2 V | 27 | 228 us | 4.39 kHz | counts at T = 0.000228 s, fails at 0.000228 s |
-| tspc_div2r_1 | tt 1.2 V | 27 | 131 us | 7.65 kHz | counts at T = 0.000131 s, fails at 0.000131 s |
-| dmp23_1 | tt 1.2 V | 27 | 51.5 us | 19.4 kHz | counts at T = 5.15e-05 s, fails at 5.16e-05 s |
+| tspc_div2_1 | tt 1.2 V | 27 | 228 us | 4.38 kHz | counts at T = 0.000228 s, fails at 0.000229 s |
+| tspc_div2r_1 | tt 1.2 V | 27 | 37.5 us | 26.7 kHz | counts at T = 3.75e-05 s, fails at 3.76e-05 s |
+| dmp23_1 | tt 1.2 V | 27 | 95.8 us | 10.4 kHz | counts at T = 9.58e-05 s, fails at 9.61e-05 s |
 | tspc_dff_1 | tt 1.2 V | 27 | 41 us | 24.4 kHz | counts at T = 4.1e-05 s, fails at 4.11e-05 s |
 | sg13g2_dfrbp_1 (reference) | tt 1.2 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
