@@ -576,8 +576,7 @@ def run_all(out_md: Path, progress=print) -> Path:
               "(EN = 0, the ring stopped with RING = 1) the dynamic node S2 of every tspc_div2_1 settles at an",
               "intermediate voltage (0.68 V at tt) and its gates conduct through. This is what the DC solution",
               "says for a divider whose clock has stopped long enough for its dynamic nodes to leak to their",
-              "balance point; it was not checked with a long transient. chain_ferst cannot be built (its D pin",
-              "is not reachable, README 'Known failures'), so it has no rows."]
+              "balance point; it was not checked with a long transient."]
     # temperature sweep at tt for the plot
     for key in STRUCTURES:
         try:

@@ -115,8 +115,7 @@ ring_div is above its ceiling: the ceiling assumes every device fully off, but i
 (EN = 0, the ring stopped with RING = 1) the dynamic node S2 of every tspc_div2_1 settles at an
 intermediate voltage (0.68 V at tt) and its gates conduct through. This is what the DC solution
 says for a divider whose clock has stopped long enough for its dynamic nodes to leak to their
-balance point; it was not checked with a long transient. chain_ferst cannot be built (its D pin
-is not reachable, README 'Known failures'), so it has no rows.
+balance point; it was not checked with a long transient.
 
 Plots (tt 1.2 V, -40 C, 0 C, 27 C, 85 C, 125 C): `build/leak/standby_chain_hpst.png`, `build/leak/standby_chain_ferst.png`, `build/leak/standby_chain_dice.png`, `build/leak/standby_chain_tmr.png`, `build/leak/standby_chain_dlhq.png`, `build/leak/standby_ring_div.png`
 
