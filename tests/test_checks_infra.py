@@ -12,6 +12,7 @@ import klayout.db as db
 import klayout.rdb as rdbmod
 import pytest
 
+from bolide.checks import damage
 from bolide.checks.drc import DrcResult, parse_lyrdb, run_drc
 from bolide.checks.lvs import LvsResult, run_lvs
 from bolide.errors import BolideError
@@ -22,10 +23,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "checks_infra"
 CELL = "sg13g2_dlhq_1"
 M1 = (8, 0)
-CONT = (6, 0)
-GATPOLY = (5, 0)
-ACTIV = (1, 0)
-M1_B_MIN_DBU = 180  # M1.b minimum Metal1 space, 0.18 um
 
 
 @pytest.fixture(scope="module")
@@ -66,40 +63,6 @@ def _edit(src: Path, out: Path, fn) -> Path:
     fn(lay, lay.top_cell())
     lay.write(str(out))
     return out
-
-
-def _remove_single_gate_contact(lay: db.Layout, cell: db.Cell) -> None:
-    """Erase the only Cont on a poly gate: that gate is then left floating."""
-    cont_li, poly_li, act_li = (lay.layer(*l) for l in (CONT, GATPOLY, ACTIV))
-    act = db.Region(cell.begin_shapes_rec(act_li))
-    polys = db.Region(cell.begin_shapes_rec(poly_li)).merged()
-    for poly in polys.each():
-        pr = db.Region(poly)
-        hits = [s for s in cell.shapes(cont_li).each()
-                if db.Region(s.polygon).interacting(pr).not_interacting(act).count() == 1]
-        if len(hits) == 1:
-            cell.shapes(cont_li).erase(hits[0])
-            return
-    raise AssertionError("no gate with a single contact found")
-
-
-def _cut_m1_space(lay: db.Layout, cell: db.Cell) -> None:
-    """Move one Metal1 shape toward a neighbour that sits at the minimum space, leaving 0.10 um."""
-    li = lay.layer(*M1)
-    merged = db.Region(cell.begin_shapes_rec(li)).merged()
-    for ep in merged.space_check(M1_B_MIN_DBU + 1).each():
-        e1, e2 = ep.first, ep.second
-        if e1.dx() == 0 and e2.dx() == 0:
-            step = db.Vector((1 if e2.p1.x > e1.p1.x else -1) * (abs(e2.p1.x - e1.p1.x) - 100), 0)
-        elif e1.dy() == 0 and e2.dy() == 0:
-            step = db.Vector(0, (1 if e2.p1.y > e1.p1.y else -1) * (abs(e2.p1.y - e1.p1.y) - 100))
-        else:
-            continue
-        for s in cell.shapes(li).each():
-            if any(e.contains(e1.p1) and e.contains(e1.p2) for e in s.polygon.each_edge()):
-                s.transform(db.Trans(step))
-                return
-    raise AssertionError("no Metal1 pair at minimum space found")
 
 
 # ---------------------------------------------------------------- fast tests
@@ -208,7 +171,7 @@ def test_drc_clean_kit_cell(kit):
 def test_drc_catches_m1_space(kit):
     d = _workdir("drc_m1b")
     gds = _extract_gds(kit, CELL, d / f"{CELL}.gds")
-    bad = _edit(gds, d / f"{CELL}_m1b.gds", _cut_m1_space)
+    bad = _edit(gds, d / f"{CELL}_m1b.gds", damage.cut_m1_space)
     res = run_drc(bad, CELL, d / "run", kit=kit)
     assert res.total > 0
     assert res.errors.get("M1.b", 0) > 0, res.errors
@@ -231,7 +194,7 @@ def test_lvs_catches_missing_gate_contact(kit):
     d = _workdir("lvs_nocont")
     gds = _extract_gds(kit, CELL, d / f"{CELL}.gds")
     cdl = _extract_cdl(kit, CELL, d / f"{CELL}.cdl")
-    bad = _edit(gds, d / f"{CELL}_nocont.gds", _remove_single_gate_contact)
+    bad = _edit(gds, d / f"{CELL}_nocont.gds", damage.remove_single_gate_contact)
     res = run_lvs(bad, cdl, CELL, d / "run", kit=kit)
     assert not res.match
     assert res.reason
