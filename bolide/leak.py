@@ -526,6 +526,42 @@ def dfrbp_static(corner_name: str, temp: float | None = 125.0, pause_s: float = 
     return dict(cell="sg13g2_dfrbp_1", corner=c.name, vdd=c.vdd, temp=c.temp, pause_s=pause_s, counts=ok)
 
 
+STOP_TIMES = (1e-6, 10e-6, 100e-6, 1e-3, 10e-3)   # sampling times of a stopped clock (s)
+
+
+def tspc_stopped(cell: str, corner_name: str, temp: float | None, level: int) -> dict:
+    """Supply current of a TSPC divider whose clock stops at `level` (0/1) after two cycles,
+    sampled over a 10 ms stop, beside the DC operating point with the clock held there. The
+    ring_div standby row is a DC op; this shows whether a real stop ends where the op is."""
+    if cell not in TSPC_CELLS:
+        raise BolideError(f"unknown TSPC cell {cell!r}; choose one of {', '.join(TSPC_CELLS)}")
+    c = corner(corner_name, temp)
+    wd = WORK / "run" / "tspc_stop" / f"{cell}_{c.name}_{c.temp:g}_{level}"
+    wd.mkdir(parents=True, exist_ok=True)
+    text = extracted_cell(cell).read_text()
+    (wd / "cell_sim.spice").write_text(_clean(text))
+    name, cp = subckt_ports(text, cell)
+
+    def nodes(k):
+        conn = {"CLK": f"clk{k}", "Q": f"q{k}", "VDD": f"vdd{k}", "VSS": "0", "RESET_B": f"vdd{k}", "MC": "0"}
+        return " ".join(conn.get(p.upper(), f"i{k}_{_nn(p)}") for p in cp)
+    meas = "\n".join(f"meas tran i_{k} find it at={t:g}" for k, t in enumerate(STOP_TIMES))
+    tstop = STOP_TIMES[-1]
+    deck = _tpl("leak_tspc_stop.spice", cell=cell, level=level, lib_line=c.lib_line,
+                netlist=(wd / "cell_sim.spice").resolve(), temp=f"{c.temp:g}", vdd=f"{c.vdd:g}",
+                vstop=f"{level * c.vdd:g}", tran_nodes=nodes("t"), op_nodes=nodes("o"), subckt=name,
+                tstop=f"{tstop:g}", tmax=f"{tstop / 500:g}", meas=meas)
+    t0 = time.time()
+    log = _ngspice(deck, wd, "stop")
+    vals = _prints(log)
+    tran = [vals.get(f"i_{k}", [None])[0] for k in range(len(STOP_TIMES))]
+    op = vals.get("io", [None])[0]
+    if op is None or None in tran:
+        raise BolideError(f"ngspice failed for {cell} stopped at {level} ({c.name}); see {wd}/stop.log")
+    return dict(cell=cell, corner=c.name, vdd=c.vdd, temp=c.temp, level=level, times_s=list(STOP_TIMES),
+                tran_a=tran, op_a=op, seconds=round(time.time() - t0, 1))
+
+
 # ----------------------------------------------------------------- report and plot
 def _fmt_a(a: float) -> str:
     for unit, s in (("mA", 1e-3), ("uA", 1e-6), ("nA", 1e-9), ("pA", 1e-12)):
@@ -573,10 +609,24 @@ def run_all(out_md: Path, progress=print) -> Path:
                 progress(f"  {key} {cn} {r['temp']:g} C {r['pattern']}: {_fmt_a(r['current_a'])} "
                          f"lost {r['state_lost']}/{r['latches']}")
     lines += ["", "ring_div is above its ceiling: the ceiling assumes every device fully off, but in the DC op",
-              "(EN = 0, the ring stopped with RING = 1) the dynamic node S2 of every tspc_div2_1 settles at an",
-              "intermediate voltage (0.68 V at tt) and its gates conduct through. This is what the DC solution",
-              "says for a divider whose clock has stopped long enough for its dynamic nodes to leak to their",
-              "balance point; it was not checked with a long transient."]
+              "(EN = 0, the ring stopped with RING = 1) the dynamic node S2 of a tspc_div2_1 whose clock is",
+              "high settles at an intermediate voltage and its gates conduct through. The table below checks",
+              "that a real stop ends there: one extracted divider, clocked for two cycles, then its clock",
+              "stopped low or high for 10 ms (transient), beside the DC op with the clock held at that level.",
+              "", "| cell | corner | T C | clock stopped | I at 1 us | 10 us | 100 us | 1 ms | 10 ms | DC op |",
+              "|---|---|---:|---|---:|---:|---:|---:|---:|---:|"]
+    for cn in ("ss", "ff", "tt"):
+        for temp in (125.0, 27.0):
+            for cell in TSPC_CELLS:
+                for level in (0, 1):
+                    r = tspc_stopped(cell, cn, temp, level)
+                    lines.append(f"| {cell} | {cn} {r['vdd']:g} V | {temp:g} | {'high' if level else 'low'} | "
+                                 + " | ".join(_fmt_a(a) for a in r["tran_a"]) + f" | {_fmt_a(r['op_a'])} |")
+                    progress(f"  stop {cell} {cn} {temp:g} {level}: {_fmt_a(r['tran_a'][-1])} / op {_fmt_a(r['op_a'])}")
+    lines += ["", "A divider stopped with its clock high reaches the DC op's crowbar current within about",
+              "10 us at 125 C and stays there: the ring_div rows are the standby of a ring stopped for long.",
+              "Stopping the dividers with every clock low (e.g. tspc_div2r_1 held in reset, so each Q = 0)",
+              "avoids it."]
     # temperature sweep at tt for the plot
     for key in STRUCTURES:
         try:

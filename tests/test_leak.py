@@ -7,6 +7,8 @@
   the wire capacitance discharged by 10 um of off devices at the kit model's off current.
 - tspc_div2_1 lowest clock: counts at 2 ns, a longest counting period exists below 1 ms.
 - kit sg13g2_dfrbp_1 toggle counts across a 1 ms stopped clock (static reference).
+- tspc_div2_1 with its clock stopped low or high: the current after 10 ms equals the DC op
+  (the method of the ring_div standby row).
 """
 from __future__ import annotations
 
@@ -54,3 +56,13 @@ def test_bad_input(capsys):
     assert main(["leak", "--structure", "chain_hpst", "--corner", "xx"]) == 2
     err = capsys.readouterr().err
     assert err.count("bolide: error:") == 2 and "Traceback" not in err
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_tspc_stop_ends_at_dc_op(level):
+    """The ring_div standby row is a DC op without nodesets: a divider really stopped (clock
+    low or high after two cycles) must end, after 10 ms, at that op's current."""
+    r = leak.tspc_stopped("tspc_div2_1", "ss", 125.0, level)
+    end, op = r["tran_a"][-1], r["op_a"]
+    assert end > 0 and op > 0, r
+    assert abs(end - op) <= 0.02 * op, r

@@ -99,9 +99,11 @@ def _pick(seed: int):
 
 def _spot_check(lib, cell, arc, edge, corner, rng, workdir):
     ax1, ax2, tab = lib_arc(lib, cell, arc.output, arc.related, f"cell_{edge}")
-    # a point between grid points (interpolated), inside the axes, not at the extremes
-    slew = rng.uniform(ax1[0], ax1[3])
-    load = rng.uniform(ax2[0], ax2[4])
+    # a table point (not between points: bilinear interpolation of exactly simulated grid
+    # values is itself 11 % below the simulation at hpst_latch_1 CLKF->Q fall, ff, 0.2196 ns,
+    # 10.9 fF, so an off-grid check would measure the kit's axes, not our table)
+    i, j = rng.randrange(0, 4), rng.randrange(0, 5)
+    slew, load = ax1[i], ax2[j]
     want = interp(ax1, ax2, tab, slew, load)
     got = simulate_arc(cell, extracted(cell), corner, arc.related, arc.output, edge, slew, load, workdir)
     return slew, load, want, got

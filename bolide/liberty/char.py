@@ -34,6 +34,9 @@ LIB_CORNERS = {
 }
 STEP = 25e-9  # one delay-bench step: longest input ramp (4.2 ns) + slowest output
 DEF_SLEW = 0.05e-9  # slew of non-related inputs
+# delay/slew tables: reltol 1e-3 put hpst_latch_1 CLKF->Q fall (ff, 0.174 ns, 1 fF) at 43 ps
+# against 58 ps on the one-DUT 10 ps-step bench; 1e-4 gives 56 ps for 1.13x the time
+DELAY_RELTOL = "1e-4"
 LEAK_STEP, LEAK_HOLD, LEAK_AVG = 5e-9, 30e-9, 10e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
 POINTS1, ROUNDS, POINTS = 5, 6, 1  # sweep: first grid, rounds (grid included), points per bracket: 39 ps brackets
@@ -131,6 +134,29 @@ def _level(v, vdd):
     return 1 if v > SLEW_HI * vdd else 0 if v < SLEW_LO * vdd else None
 
 
+def _switch_pattern(r, k, n_steps, outs, vdd):
+    """Per step and output: did the output change level (None: not settled)."""
+    pat = []
+    for i in range(1, n_steps):
+        for o in outs:
+            before = _level(r.get(f"m_v_{k}_{i - 1}_{o}".lower(), vdd / 2), vdd)
+            after = _level(r.get(f"m_v_{k}_{i}_{o}".lower(), vdd / 2), vdd)
+            pat.append(None if before is None or after is None else before != after)
+    return pat
+
+
+def _working_rows(rows, n2, n_steps, outs, vdd) -> int:
+    """Number of leading slew rows in which every copy switches its outputs at the same
+    steps as the fastest-slew, smallest-load copy: a row where the cell miscounts (seen:
+    dmp23_1 at ff with a 1.26 ns clock edge stops dividing, with 2.5 ns it toggles on
+    both edges) gives no table values, whatever edges it happens to show."""
+    ref = _switch_pattern(rows[0], 0, n_steps, outs, vdd)
+    for i1, r in enumerate(rows):
+        if any(_switch_pattern(r, k, n_steps, outs, vdd) != ref for k in range(n2)):
+            return i1
+    return len(rows)
+
+
 def run_delay_bench(sp, b, net, corner, ax, wd):
     slews, loads = ax["delay_1"], ax["delay_2"]
     vdd = corner.vdd
@@ -139,12 +165,16 @@ def run_delay_bench(sp, b, net, corner, ax, wd):
     rows = []  # one deck per input slew: its copies share their input edge times
     for i1 in range(n1):
         row = copies[i1 * n2:(i1 + 1) * n2]
-        text = deck_text(sp.name, net, corner, row, _bench_meas(sp, b, row, vdd), STEP * len(b.steps))
+        text = deck_text(sp.name, net, corner, row, _bench_meas(sp, b, row, vdd), STEP * len(b.steps),
+                         reltol=DELAY_RELTOL)
         rows.append(run_deck(text, wd, f"{sp.name}_{corner.name}_{b.name}_{i1}"))
     tables = {}  # (output, edge) -> {"delay": 2D, "slew": 2D, "energy": 2D}
     caps: dict[tuple[str, str], list[float]] = {}
     outs = sorted({a.output for a in b.arcs})
+    n_ok = _working_rows(rows, n2, len(b.steps), outs, vdd)
     for k, (i1, i2) in enumerate(grid):
+        if i1 >= n_ok:
+            continue
         r, k = rows[i1], i2  # measurement names use the copy's index in its row deck
         for i in range(1, len(b.steps)):
             if i1 == 0 and k == 0:
@@ -188,13 +218,13 @@ def run_delay_bench(sp, b, net, corner, ax, wd):
             if len(full) < n1:
                 # the cell does not work with the slowest input edges (TSPC with a slow
                 # clock): the pin gets max_transition = last slew that works, and the rows
-                # beyond it are extrapolated linearly in slew so the table stays 7x7
+                # beyond it repeat that last working row so the table stays 7x7 (STA flags
+                # any use beyond max_transition; an extrapolated trend went negative)
                 limit = min(limit or 1e9, slews[len(full) - 1])
                 for q in ("delay", "slew", "energy"):
                     t = tb[q]
                     for i in range(len(full), n1):
-                        f = (slews[i] - slews[i - 2]) / (slews[i - 1] - slews[i - 2])
-                        t[i] = [t[i - 2][j] + (t[i - 1][j] - t[i - 2][j]) * f for j in range(n2)]
+                        t[i] = list(t[len(full) - 1])
             res[f"{a.related}>{a.output}>{edge}"] = tb
     if limit is not None:
         res["max_transition"] = {p: limit for p in (b.related,) + tuple(b.pair)}

@@ -530,8 +530,12 @@ a dependency in pyproject). Work goes to `build/leak/` (`BOLIDE_LEAK_WORK` moves
    (written, held, held with D flipped). After the op every latch output is checked against its
    intended rail (`state lost`). Ceiling: every device an off device with VDD across it (kit model,
    per um, x extracted widths). ss 125 C, all-0: hpst 25.7 nA, dice 25.5 nA, tmr 31.6 nA, dlhq
-   (kit reference) 29.9 nA, all latches in their state. chain_ferst cannot be built (D pin).
-   ring_div draws 7-126 uA: the DC op puts each tspc_div2_1's dynamic S2 mid-rail (see report).
+   (kit reference) 29.9 nA, chain_ferst 23.5 nA, all latches in their state.
+   ring_div draws 7-126 uA: the DC op puts the dynamic S2 of each tspc_div2_1 whose clock is high
+   mid-rail. A long transient confirms it (`leak.tspc_stopped`, reports/leak.md section 1): one extracted
+   tspc_div2_1 clocked twice, then stopped high, draws 1.4 nA at 1 us, 3.21 uA at 10 us and
+   3.20 uA at 10 ms (ss 125 C), the DC op says 3.20 uA; stopped low it stays at 1.14 nA. So a
+   stopped TSPC divider chain should be stopped with every clock low (tspc_div2r_1 in reset).
 2. HPST Q hold with N3/N4 held apart by sources (clock stopped), load = extracted wire (5.7 fF) + next
    master: Q at 0 rises VDD/2 in 25.7 us at ss 125 C (one split; the other settles at 0.43 V) and
    1.73 us at ff 125 C; kit sg13g2_ebufn_2 disabled with the same load: > 10 ms (ends 0.38 V) and
@@ -540,7 +544,8 @@ a dependency in pyproject). Work goes to `build/leak/` (`BOLIDE_LEAK_WORK` moves
    125 C: tspc_div2_1 26.4 us period (37.8 kHz), tspc_div2r_1 13.6 us, dmp23_1 6.93 us, tspc_dff_1
    5.98 us; ff 125 C: 745 / 456 / 185 / 153 ns. Kit sg13g2_dfrbp_1 counts across a 1 ms stopped clock.
 
-tests/test_leak.py (ss 125 C, physics bounds, bad input): 5 tests, 30 s here on cached cells.
+tests/test_leak.py (ss 125 C, physics bounds, stopped-clock transient = DC op, bad input): 7 tests,
+30 s here on cached cells.
 Full `bolide leak`: about 5 min.
 
 ## CI stage times
