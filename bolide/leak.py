@@ -553,13 +553,24 @@ def tspc_stopped(cell: str, corner_name: str, temp: float | None, level: int) ->
                 tstop=f"{tstop:g}", tmax=f"{tstop / 500:g}", meas=meas)
     t0 = time.time()
     log = _ngspice(deck, wd, "stop")
+    if "timestep too small" in log.lower():   # seen: dmp23_1 stopped high at ss (node S11)
+        log = _ngspice(deck.replace("method=gear", "method=trap"), wd, "stop")
     vals = _prints(log)
     tran = [vals.get(f"i_{k}", [None])[0] for k in range(len(STOP_TIMES))]
     op = vals.get("io", [None])[0]
-    if op is None or None in tran:
+    if op is None:
         raise BolideError(f"ngspice failed for {cell} stopped at {level} ({c.name}); see {wd}/stop.log")
+    m = re.search(r"timestep too small; time = ([-+0-9.eE]+)", log, re.I)
+    if m is None and None in tran:
+        m = re.search(r"(\S.*aborted.*)", log)
+    note = ""
+    if m:
+        try:
+            note = f"transient stopped at {float(m.group(1)):.3g} s (timestep too small)"
+        except ValueError:
+            note = f"transient stopped ({m.group(1).strip()})"
     return dict(cell=cell, corner=c.name, vdd=c.vdd, temp=c.temp, level=level, times_s=list(STOP_TIMES),
-                tran_a=tran, op_a=op, seconds=round(time.time() - t0, 1))
+                tran_a=tran, op_a=op, note=note, seconds=round(time.time() - t0, 1))
 
 
 # ----------------------------------------------------------------- report and plot
@@ -613,18 +624,21 @@ def run_all(out_md: Path, progress=print) -> Path:
               "high settles at an intermediate voltage and its gates conduct through. The table below checks",
               "that a real stop ends there: one extracted divider, clocked for two cycles, then its clock",
               "stopped low or high for 10 ms (transient), beside the DC op with the clock held at that level.",
-              "", "| cell | corner | T C | clock stopped | I at 1 us | 10 us | 100 us | 1 ms | 10 ms | DC op |",
-              "|---|---|---:|---|---:|---:|---:|---:|---:|---:|"]
+              "", "| cell | corner | T C | clock stopped | I at 1 us | 10 us | 100 us | 1 ms | 10 ms | DC op | note |",
+              "|---|---|---:|---|---:|---:|---:|---:|---:|---:|---|"]
     for cn in ("ss", "ff", "tt"):
-        for temp in (125.0, 27.0):
+        for temp in (125.0,):
             for cell in TSPC_CELLS:
                 for level in (0, 1):
                     r = tspc_stopped(cell, cn, temp, level)
                     lines.append(f"| {cell} | {cn} {r['vdd']:g} V | {temp:g} | {'high' if level else 'low'} | "
-                                 + " | ".join(_fmt_a(a) for a in r["tran_a"]) + f" | {_fmt_a(r['op_a'])} |")
-                    progress(f"  stop {cell} {cn} {temp:g} {level}: {_fmt_a(r['tran_a'][-1])} / op {_fmt_a(r['op_a'])}")
-    lines += ["", "A divider stopped with its clock high reaches the DC op's crowbar current within about",
-              "10 us at 125 C and stays there: the ring_div rows are the standby of a ring stopped for long.",
+                                 + " | ".join(_fmt_a(a) if a is not None else "n/a" for a in r["tran_a"])
+                                 + f" | {_fmt_a(r['op_a'])} | {r['note']} |")
+                    progress(f"  stop {cell} {cn} {temp:g} {level}: op {_fmt_a(r['op_a'])} {r['note']}")
+    lines += ["", "Where the transient runs to 10 ms, a stopped divider ends at the DC op's current (tests assert",
+              "it for tspc_div2_1 at ss 125 C); with the clock high that is a crowbar current reached within",
+              "about 10 us at 125 C, so the ring_div rows are the standby of a ring stopped for long. Where",
+              "ngspice stopped (note column) the 10 ms value is n/a and the DC op stands alone.",
               "Stopping the dividers with every clock low (e.g. tspc_div2r_1 held in reset, so each Q = 0)",
               "avoids it."]
     # temperature sweep at tt for the plot

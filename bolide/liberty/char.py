@@ -5,9 +5,9 @@ Conventions (kit Liberty): delay 50 % -> 50 %, slew 20 -> 80 %, an input of slew
 linear ramp of s/0.6. Internal energy of an output edge = supply energy in the step
 minus C_load*VDD^2 when the output rose (the load's share, which STA adds itself),
 split evenly over the outputs that switched. Pin capacitance = charge drawn from the
-pin's source over its edge / VDD (smallest slew, smallest load). Leakage = mean supply
-current over the last LEAK_AVG of a LEAK_HOLD hold after the state was reached by a
-transient (no `op`, which can land on a metastable point).
+pin's source over its edge / VDD (smallest slew, smallest load). Leakage = VDD x supply
+current at a DC op of each state, the outputs and named internal nodes held at the voltages
+a transient that reached the state left them at (run_leakage).
 Setup/hold: the data edge is swept around the clock edge (bisection, many copies per
 deck); setup is the latest data edge that is still captured firmly (output past 80 % /
 below 20 % of VDD at the check time), hold the earliest one after which the old value is
@@ -19,12 +19,14 @@ import dataclasses
 import json
 import re
 from pathlib import Path
+from string import Template
 
 from bolide.corners import Corner, get_corner
 from bolide.liberty.bench import (Copy, deck_text, digest, node, prepared_netlist, run_deck,
                                   SLEW_HI, SLEW_LO, RAMP_PER_SLEW)
 from bolide.liberty.specs import CellSpec, spec
 from bolide.errors import BolideError
+from bolide.sim.spice import BENCH_DIR, run_ngspice, subckt_ports
 
 # Liberty corners: the kit's names and temperatures (tt is 25 C here, not 27 C)
 LIB_CORNERS = {
@@ -37,7 +39,7 @@ DEF_SLEW = 0.05e-9  # slew of non-related inputs
 # delay/slew tables: reltol 1e-3 put hpst_latch_1 CLKF->Q fall (ff, 0.174 ns, 1 fF) at 43 ps
 # against 58 ps on the one-DUT 10 ps-step bench; 1e-4 gives 56 ps for 1.13x the time
 DELAY_RELTOL = "1e-4"
-LEAK_STEP, LEAK_HOLD, LEAK_AVG = 5e-9, 30e-9, 10e-9
+LEAK_STEP, LEAK_HOLD = 5e-9, 30e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
 POINTS1, ROUNDS, POINTS = 5, 6, 1  # sweep: first grid, rounds (grid included), points per bracket: 39 ps brackets
 SH_IDX = (0, 2, 3)  # constraint-axis points simulated; index 1 is interpolated (run time)
@@ -239,7 +241,59 @@ def _leak_when(sp, final, outs):
     return "&".join(terms)
 
 
+def _named_nodes(text: str, cell: str) -> list[str]:
+    """Internal nets of the extracted cell that carry a layout label (Magic names the
+    others a_X_Y#): storage and output nodes."""
+    _, ports = subckt_ports(text, cell)
+    nets, inside = set(), False
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt":
+            inside = t[1].lower() == cell.lower()
+        elif t[0].lower() == ".ends":
+            inside = False
+        elif inside and t[0][0] in "XxMm":
+            nets.update(t[1:5])
+        elif inside and t[0][0] in "CcRr":
+            nets.update(t[1:3])
+    return sorted(n for n in nets if "#" not in n and n not in ports and n != "0")
+
+
+def _hold_netlist(net: Path, cell: str, held: list[str], wd: Path) -> tuple[Path, str]:
+    """Copy of the simulation netlist whose cell has `held` as extra ports."""
+    text = net.read_text()
+    name, ports = subckt_ports(text, cell)
+    out, inside = [], False
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and t[1].lower() == cell.lower():
+            ln = f".subckt {name}_hold {' '.join(ports + held)}"
+        out.append(ln)
+    f = wd / f"{cell}_hold.spice"
+    f.write_text("\n".join(out) + "\n")
+    return f.resolve(), f"{name}_hold"
+
+
+HOLD_R = 10e6  # ohm: holds a floating node (100 pA of leakage moves it 1 mV) and barely
+# loads a driven one (on-resistance ~10 kohm: 0.1 % of its voltage)
+
+
+def _hold(tag: str, n: str, v: float, vdd: float) -> list[str]:
+    """A node held through HOLD_R at v clamped to the rails (a floating node pushed past a
+    rail by a coupled edge is not a static state)."""
+    v = min(max(v, 0.0), vdd)
+    return [f"Vh{tag} hs{tag} 0 {v:.6g}", f"Rh{tag} hs{tag} {n} {HOLD_R:g}"]
+
+
 def run_leakage(sp, net, corner, wd):
+    """Leakage per state. A short transient brings each copy into its state (as the cell
+    would get there); then a DC op of the same state with the outputs and the named internal
+    nodes held (through HOLD_R) at the transient's end voltages gives the supply current. Averaging the
+    transient itself gave negative values where a node floats (celem2clk_1 with Y not driven:
+    its charge flows back during the window) and crowbar current where a dynamic node sat
+    mid-rail only because the window was short."""
     copies, seqs = [], []
     for pre in sp.leak_presets:
         for f in sp.leak_finals:
@@ -252,19 +306,56 @@ def run_leakage(sp, net, corner, wd):
             copies.append(cp)
             seqs.append(seq)
     tend = (max(len(s) for s in seqs) - 1) * LEAK_STEP + LEAK_HOLD
+    named = _named_nodes(net.read_text(), sp.name)
     meas = []
     for k in range(len(copies)):
-        meas.append(f".meas tran m_l_{k} AVG i(vvdd_{k}) FROM={tend - LEAK_AVG:.6e} TO={tend:.6e}")
         for o in sp.outputs:
             meas.append(f".meas tran m_v_{k}_{o} FIND v({node(o, k)}) AT={tend:.6e}")
+        for n in named:
+            meas.append(f".meas tran m_n_{k}_{n} FIND v(x{k}.{n}) AT={tend:.6e}")
     r = run_deck(deck_text(sp.name, net, corner, copies, meas, tend + 1e-9, tstep=1e-9),
                  wd, f"{sp.name}_{corner.name}_leak")
-    states: dict[str, list[float]] = {}
+    hnet, hname = _hold_netlist(net, sp.name, named, wd)
+    _, ports = subckt_ports(net.read_text(), sp.name)
+    lines, prints, keep = [], [], []
     for k, seq in enumerate(seqs):
         outs = {o: _level(r[f"m_v_{k}_{o}".lower()], corner.vdd) for o in sp.outputs}
         if sp.stateful and any(v is None for v in outs.values()):
             continue  # output not at a level (floating midway): no `when` can name it
-        states.setdefault(_leak_when(sp, seq[-1], outs), []).append(-r[f"m_l_{k}"] * corner.vdd * 1e12)
+        keep.append((k, _leak_when(sp, seq[-1], outs)))
+        lines.append(f"Vvdd_{k} vdd_{k} 0 {corner.vdd:g}")
+        conn = []
+        for p in ports:
+            if p.lower() == "vdd":
+                conn.append(f"vdd_{k}")
+            elif p.lower() == "vss":
+                conn.append("vss")
+            elif p in seq[-1]:
+                lines.append(f"V{p.lower()}_{k} {node(p, k)} 0 {seq[-1][p] * corner.vdd:g}")
+                conn.append(node(p, k))
+            else:  # an output: held like the named nodes
+                lines += _hold(f"{p.lower()}_{k}", node(p, k), r[f"m_v_{k}_{p}".lower()], corner.vdd)
+                conn.append(node(p, k))
+        for n in named:
+            lines += _hold(f"{k}_{n}", f"h{k}_{n}", r[f"m_n_{k}_{n}".lower()], corner.vdd)
+            conn.append(f"h{k}_{n}")
+        lines.append(f"X{k} {' '.join(conn)} {hname}")
+        prints.append(f"print i(vvdd_{k})")
+    text = Template((BENCH_DIR / "char_leak_op.spice").read_text()).substitute(
+        cell=sp.name, corner=corner.name, ncopies=len(keep), lib_line=corner.lib_line,
+        netlist=str(hnet), temp=f"{corner.temp:g}", copies="\n".join(lines), prints="\n".join(prints))
+    deck = wd / f"{sp.name}_{corner.name}_leakop.spice"
+    deck.write_text(text)
+    proc = run_ngspice(deck, wd, timeout=600)
+    log = proc.stdout + proc.stderr
+    (wd / f"{sp.name}_{corner.name}_leakop.log").write_text(log)
+    cur = {int(m.group(1)): float(m.group(2))
+           for m in re.finditer(r"^i\(vvdd_(\d+)\)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    if len(cur) != len(keep):
+        raise BolideError(f"{sp.name} {corner.name}: leakage op gave {len(cur)} of {len(keep)} currents; see {deck}")
+    states: dict[str, list[float]] = {}
+    for k, when in keep:
+        states.setdefault(when, []).append(-cur[k] * corner.vdd * 1e12)
     return {w: sum(v) / len(v) for w, v in states.items()}
 
 
@@ -272,11 +363,52 @@ def run_leakage(sp, net, corner, wd):
 _T_CONSTR = 4e-9 + 2 * 2.6e-9 * RAMP_PER_SLEW  # one phase of a constraint bench
 
 
-def _constraint_copy(sp, kind, rise, x, s_d, s_c, vdd):
-    """Copy for setup/hold (kind 'latch'/'dff'): data edge at Tc + x; returns copy, t_check."""
+def _dmp_clock(k: int):
+    """dmp23_1 constraint bench clock: rising edges at (j + 0.5) T for j < k (DEF_SLEW),
+    falling half a period later; the tested edge is edge k, at (k + 0.5) T."""
+    T = _T_CONSTR
+    ev = []
+    for j in range(k):
+        ev += [((j + 0.5) * T, "CLK", 1, DEF_SLEW), ((j + 1) * T, "CLK", 0, DEF_SLEW)]
+    return ev, (k + 0.5) * T
+
+
+DMP_EDGES = 8  # clock edges of the dmp23_1 phase finder
+
+
+def _dmp_edge(sp, net, corner, wd, mc_old: int) -> int:
+    """dmp23_1 has no reset and starts where the DC op puts it: run the clock with MC held at
+    its old value and return the first edge k >= 2 whose state before it is Q1=0, Q2=1 (Q was
+    1 before edge k-1 and is 0 before edge k; Q2 takes Q1 at every edge): the edge where MC
+    decides the next Q1."""
+    ev, _ = _dmp_clock(DMP_EDGES)
+    cp = Copy({"CLK": 0, "MC": mc_old}, events=ev, loads={"Q": CONSTR_LOAD})
+    before = [(j + 0.5) * _T_CONSTR - 0.5e-9 for j in range(DMP_EDGES)]
+    v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_dmpphase{mc_old}", [cp], [before])[0]
+    lv = [_level(x, corner.vdd) for x in v]
+    for k in range(2, DMP_EDGES):
+        if lv[k - 1] == 1 and lv[k] == 0:
+            return k
+    raise BolideError(f"{sp.name} {corner.name}: no Q1=0/Q2=1 state with MC={mc_old} (Q before edges {lv}); see {wd}")
+
+
+def _new_level(sp, rise: bool) -> int:
+    """Output level when the new value of the constraint pin is captured."""
+    if sp.constraint == "dmp_mc":  # MC rising captured keeps Q1 = 0; MC falling gives Q1 = 1
+        return 0 if rise else 1
+    return 1 if rise else 0
+
+
+def _constraint_copy(sp, kind, rise, x, s_d, s_c, vdd, k_edge: int = 0):
+    """Copy for setup/hold (kind 'latch'/'dff'/'dmp_mc'): data edge at Tc + x; returns copy, t_check."""
     a, n = (0, 1) if rise else (1, 0)  # old and new data
     T = _T_CONSTR
     tc = 2 * T
+    if kind == "dmp_mc":
+        ev, tc = _dmp_clock(k_edge)
+        cp = Copy({"CLK": 0, "MC": a}, events=ev, loads={"Q": CONSTR_LOAD})
+        cp.events += [(tc, "CLK", 1, s_c), (tc + x, "MC", n, s_d)]
+        return cp, tc + T / 2 - 0.5e-9   # before the falling edge (TSPC output stable)
     if kind == "latch":
         cp = Copy({"D": a, "CLK": 0, "CLKF": 1}, loads={"Q": CONSTR_LOAD})
         cp.events += [(tc, "CLK", 1, s_c), (tc, "CLKF", 0, s_c)]
@@ -337,18 +469,26 @@ def _q_at(sp, net, corner, wd, name, copies, times):
     return out
 
 
-def run_setup_hold(sp, net, corner, ax, wd):
-    """Setup and hold tables (ns) for both data edges, rows data slew, columns clock slew."""
+def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
+    """Setup and hold tables (ns) for both data edges, rows data slew, columns clock slew.
+    Clock slews beyond the clock pin's max_transition (`clk_limit`, ns: the cell does not
+    count there) are not simulated: their columns repeat the last working one, as the
+    delay tables do (dmp23_1 at ff gave sweep-range ends, -3 / 2 ns, with a 2.5 ns clock)."""
     vdd = corner.vdd
     sl = [s * 1e-9 for s in ax["constraint_1"]]
-    items = [(rise, i1, i2) for rise in (True, False) for i1 in SH_IDX for i2 in SH_IDX]
+    ok = [i for i, x in enumerate(ax["constraint_1"]) if clk_limit is None or x <= clk_limit + 1e-9]
+    clk_idx = sorted({i for i in SH_IDX if i in ok} | {ok[-1]})
+    items = [(rise, i1, i2) for rise in (True, False) for i1 in SH_IDX for i2 in clk_idx]
     rnd = [0]
+    k_edge = {}
+    if sp.constraint == "dmp_mc":
+        k_edge = {True: _dmp_edge(sp, net, corner, wd, 0), False: _dmp_edge(sp, net, corner, wd, 1)}
 
     def classify(pts):
         copies, tck = [], []
         for it, x in pts:
             rise, i1, i2 = items[it]
-            cp, tc = _constraint_copy(sp, sp.constraint, rise, x, sl[i1], sl[i2], vdd)
+            cp, tc = _constraint_copy(sp, sp.constraint, rise, x, sl[i1], sl[i2], vdd, k_edge.get(rise, 0))
             copies.append(cp)
             tck.append([tc])
         rnd[0] += 1
@@ -356,7 +496,7 @@ def run_setup_hold(sp, net, corner, ax, wd):
         out = {}
         for k, (it, x) in enumerate(pts):
             lv = _level(v[k][0], vdd)
-            new = 1 if items[it][0] else 0
+            new = _new_level(sp, items[it][0])
             out[(it, x)] = "new" if lv == new else "old" if lv == 1 - new else "mid"
         return out
 
@@ -370,6 +510,8 @@ def run_setup_hold(sp, net, corner, ax, wd):
     for tab in out.values():  # fill the points not simulated: linear in slew, rows then columns
         for row in tab:
             _fill(row, ax["constraint_1"])
+            for j in range(ok[-1] + 1, len(sl)):
+                row[j] = row[ok[-1]]
         for j in range(len(sl)):
             col = [tab[i][j] for i in range(len(sl))]
             _fill(col, ax["constraint_1"])
@@ -384,7 +526,7 @@ def _fill(v: list, ax: list[float]) -> None:
     if len(known) < 2:
         return
     for i, x in enumerate(v):
-        if x is None:
+        if x is None and known[0] < i < known[-1]:
             a = max(k for k in known if k < i)
             b = min(k for k in known if k > i)
             v[i] = v[a] + (v[b] - v[a]) * (ax[i] - ax[a]) / (ax[b] - ax[a])
@@ -459,8 +601,8 @@ CHAR_VERSION = "1"
 def cache_key(net: Path, corner: Corner, ax: dict) -> str:
     here = Path(__file__).resolve().parent
     srcs = [(here / f).read_bytes() for f in ("char.py", "bench.py", "specs.py")]
-    tpl = (here.parent / "sim" / "benches" / "char_tran.spice").read_bytes()
-    return digest(canonical_netlist(net.read_text()), tpl, *srcs, repr(corner), json.dumps(ax), CHAR_VERSION)
+    tpls = [(here.parent / "sim" / "benches" / f).read_bytes() for f in ("char_tran.spice", "char_leak_op.spice")]
+    return digest(canonical_netlist(net.read_text()), *tpls, *srcs, repr(corner), json.dumps(ax), CHAR_VERSION)
 
 
 def canonical_netlist(text: str) -> str:
@@ -502,7 +644,8 @@ def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cach
          "arcs": arcs, "caps": {k: sum(v) / len(v) for k, v in caps.items()},
          "leakage": run_leakage(sp, net, corner, wd), "max_transition": max_tr}
     if sp.constraint:
-        d["setup_hold"] = run_setup_hold(sp, net, corner, ax, wd)
+        clk_lim = [v for p, v in max_tr.items() if p in sp.clocks]
+        d["setup_hold"] = run_setup_hold(sp, net, corner, ax, wd, min(clk_lim) if clk_lim else None)
     if sp.mpw:
         d["mpw"] = run_mpw(sp, net, corner, ax, wd)
     if cache_dir is not None:

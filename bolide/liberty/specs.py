@@ -23,7 +23,8 @@ Model choices (README, Liberty):
   tspc_div2_1   ff next_state IQN; tspc_div2r_1 plus clear "!RESET_B" (RESET_B->Q clear
                 arc; recovery/removal not characterized).
   dmp23_1       two ff groups (Q1, Q2) with the model's next states; Q = Q1; MC->Q has
-                no arc (MC is sampled), setup/hold of MC not characterized yet.
+                no arc (MC is sampled); setup/hold of MC against the rising CLK edge where
+                MC decides Q1 (state Q1=0, Q2=1: MC=1 keeps Q1=0, MC=0 sets Q1=1).
 """
 from __future__ import annotations
 
@@ -69,7 +70,8 @@ class CellSpec:
     three_state: dict[str, str] = field(default_factory=dict)
     seq_groups: list[str] = field(default_factory=list)  # latch/ff groups, Liberty text
     clocks: list[str] = field(default_factory=list)
-    constraint: str = ""  # "" | latch | dff : setup/hold of D
+    constraint: str = ""  # "" | latch | dff | dmp_mc : setup/hold of constraint_pin
+    constraint_pin: str = "D"
     mpw: str = ""  # "" | latch | ff
 
 
@@ -162,7 +164,9 @@ def spec(name: str) -> CellSpec:
         return _ff(name)
     if name == "tspc_div2_1":
         clk = DelayBench("clk", "CLK", _toggle_steps(), [Arc("Q", "CLK", "rising_edge", "non_unate")])
-        return CellSpec(name, "ff", ["CLK"], ["Q"], [clk], [_toggle_steps(n=1)[:1], _toggle_steps(n=1)],
+        # leakage presets: two and three clock edges (Q differs), so every state is reached by
+        # the cell counting, not left at the power-up DC point (which put QB mid-rail at ff)
+        return CellSpec(name, "ff", ["CLK"], ["Q"], [clk], [_toggle_steps(n=2), _toggle_steps(n=3)],
                         combos(["CLK"]), stateful=True, functions={"Q": "IQ"},
                         seq_groups=['ff (IQ,IQN) {\n      clocked_on : "CLK";\n      next_state : "IQN";\n    }'],
                         clocks=["CLK"], mpw="ff")
@@ -182,10 +186,10 @@ def spec(name: str) -> CellSpec:
                         clocks=["CLK"], mpw="ff")
     if name == "dmp23_1":
         clk = DelayBench("clk", "CLK", _toggle_steps("MC=0", 5), [Arc("Q", "CLK", "rising_edge", "non_unate")])
-        pre = [_toggle_steps("MC=0", 2)[:1], _toggle_steps("MC=0", 2)[:3]]
+        pre = [_toggle_steps("MC=0", 2), _toggle_steps("MC=0", 3)]  # as tspc_div2_1
         return CellSpec(name, "ff", ["CLK", "MC"], ["Q"], [clk], pre, combos(["CLK", "MC"]), stateful=True,
                         functions={"Q": "Q1"},
                         seq_groups=['ff (Q1,Q1N) {\n      clocked_on : "CLK";\n      next_state : "!(Q1+(Q2*MC))";\n    }',
                                     'ff (Q2,Q2N) {\n      clocked_on : "CLK";\n      next_state : "Q1";\n    }'],
-                        clocks=["CLK"], mpw="ff")
+                        clocks=["CLK"], mpw="ff", constraint="dmp_mc", constraint_pin="MC")
     raise BolideError(f"no characterization spec for cell {name!r}")

@@ -153,7 +153,7 @@ def cell_text(d: dict, area: float) -> str:
             s.append(f"{I}  rise_capacitance : {_fmt(cr * 1e12)};\n")
         if cf is not None:
             s.append(f"{I}  fall_capacitance : {_fmt(cf * 1e12)};\n")
-        if p == "D" and "setup_hold" in d:
+        if p == sp.constraint_pin and "setup_hold" in d:
             sh = d["setup_hold"]
             refs = [("CLK", "rising")] + ([("CLKF", "falling")] if "CLKF" in sp.inputs else [])
             for clk, edge in refs:

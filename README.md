@@ -184,10 +184,13 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
 - Pin capacitance: charge drawn from the input's source over its edge / VDD (fastest
   slew, smallest load), rise and fall.
 - Leakage: every reachable state (inputs and, for cells with state, the output) is
-  reached by a short transient and held 30 ns; leakage is the mean supply current of
-  the last 10 ns (no bare `op`: it can land on a metastable point, see kit-notes). Only
-  legal clock phases (CLK != CLKF) are listed.
-- Setup/hold (D of the latches and tspc_dff_1): the D edge is swept around the clock
+  reached by a short transient (30 ns hold); then a DC op of that state, with the outputs
+  and the cell's labelled internal nodes held through 10 Mohm at the voltages the
+  transient left (clamped to the rails), gives the supply current. The hold keeps a
+  floating node (celem2clk_1's Y when not driven, TSPC dynamic nodes) in its state while
+  hardly loading a driven one; the current a floating node leaks away is its own
+  discharge, not the supply's. Only legal clock phases (CLK != CLKF) are listed.
+- Setup/hold (D of the latches and tspc_dff_1; MC of dmp23_1): the D edge is swept around the clock
   edge, a 5-point grid over -3..2 ns then bisection to 39 ps brackets (value = bracket
   midpoint), copies in decks of 6 (every copy has its own edge times and ngspice steps
   all copies at all breakpoints, so large decks cost ~N^2); the pass mark is the output
@@ -196,11 +199,17 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   so hold = -setup to within 39 ps. Run time: the 4x4 tables are simulated at slews
   0.0186, 1.263 and 2.5074 ns (3x3) and the 0.51636 ns row/column is interpolated
   linearly (on hpst_latch_1 at tt the interpolated row differs from a simulated one by
-  at most 60 ps).
-- A cell that does not work with the slowest table slews (tspc_div2_1: Q does not toggle
-  with a 2.5 ns clock edge at tt, the single-phase clock overlaps itself) gets
-  `max_transition` on that pin = the last slew that works, and the table rows beyond
-  it are extrapolated linearly in slew (so STA flags such a clock instead of timing it).
+  at most 60 ps). dmp23_1 has no reset: a phase-finding run (MC held at its old value,
+  8 clock edges) finds the first edge whose state is Q1=0, Q2=1, the edge where MC decides
+  the next Q1 (MC=1 keeps Q1=0, MC=0 sets it); MC switches around that edge.
+- A cell that does not work with the slowest table slews gets `max_transition` on that
+  pin = the last slew that works. "Works" is checked per slew row: every copy must switch
+  its outputs at the same steps of the bench as the fastest-slew, smallest-load copy
+  (tspc_div2_1 at tt does not toggle with a 2.5 ns clock edge; dmp23_1 at ff stops
+  dividing with a 1.26 ns edge and toggles on both edges with 2.5 ns, which earlier
+  versions measured as delays). The rows beyond the limit repeat the last working row so
+  the table stays 7x7 (STA flags such a clock instead of timing it); a linear
+  extrapolation used before gave negative delays.
 - Decks run with gear integration; a deck that stops with "timestep too small" (seen
   once, dice_latch_1 with both clocks switching) is rerun with trapezoidal integration.
 - Min pulse width: the shortest pulse (50 %-50 %) that still moves Q correctly; a value
@@ -217,19 +226,21 @@ cell and corner plus the constraint sweeps. Per cell at tt: 10-150 s (clkspl_1 1
 dmp23_1 146 s, tmr_latch_1 116 s). Files: 178-179 kB each.
 
 Known problems (found by the checks, not fixed yet):
-- Delay-bench numerics: the table decks use a 0.2 ns maximum time step (reltol 1e-3);
-  `.meas` interpolates the output linearly between time points, so short delays come out
-  low: tspc_div2_1 CLK->Q rise at ss, slew 0.33 ns, 1 fF: table 0.275 ns, single-DUT
-  bench (10 ps step) 0.310 ns (-11 %); hpst_latch_1 D->Q at tt: -3.6 %. The spot check
-  (`BOLIDE_ARC_SEED=6`) fails on that arc. A 0.1 ns step brings it to 1.2 % and costs
-  about 2.7x run time; not done here.
-- Leakage of states with a floating or dynamic node: celem2clk_1 with Y not driven and
-  high, and some tspc_dff_1 states, give a negative mean supply current over the 10 ns
-  window (charge of the floating node flowing back), so celem2clk_1's
-  cell_leakage_power is negative (-259 pW at tt). tspc_div2_1 and dmp23_1 at ff
-  (-40 C) show 2.3 uW / 0.55 uW "leakage": a dynamic node left mid-rail by the state
-  sequence (crowbar current), not junction leakage. These states need a DC method
-  (`op` with `.nodeset` on the dynamic nodes) instead of the transient.
+- Delay-bench numerics (fixed): with reltol 1e-3 short delays came out low
+  (hpst_latch_1 CLKF->Q fall, ff, 0.174 ns, 1 fF: 43 ps against 58 ps on the one-DUT
+  10 ps-step bench; CI's spot check failed on it). The table decks now run at reltol
+  1e-4 (56 ps there; 1.13x the run time). The spot check re-simulates a table point
+  (random arc, corner, slew index 0-3, load index 0-4), not a point between them:
+  bilinear interpolation between exactly simulated grid values is itself 11 % below the
+  simulation at (0.2196 ns, 10.9 fF) on that arc, so an off-grid point measures the
+  kit's axes, not our table. 24 seeds here: largest difference 3.6 %.
+- Leakage of states with a floating or dynamic node (fixed): averaging the transient
+  gave celem2clk_1 a negative cell_leakage_power (-259 pW at tt; -3.65 nA in the state
+  A=B=1, Y floating high) and hpst_latch_1 2.2 nA in a holding state where nodes had not
+  settled. With the held DC op every state is positive (celem2clk_1 0.01-74 pW at tt,
+  hpst_latch_1 104-281 pW, beside 160-190 pA from reports/compare.md's own DC bench).
+  tspc_div2_1 with CLK low and Q = 0 keeps 7.2 nA at tt: the transient leaves its dynamic
+  QB at 1.02 V, so the output and S1 inverters conduct a little; that is the state.
 
 Model per cell type:
 

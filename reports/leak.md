@@ -112,10 +112,44 @@ VDD across it (kit model, same corner/temperature), summed over widths.
 | ring_div | ff 1.32 V | 125 | stopped | 126 uA | 0/0 | 1.44 uA |
 
 ring_div is above its ceiling: the ceiling assumes every device fully off, but in the DC op
-(EN = 0, the ring stopped with RING = 1) the dynamic node S2 of every tspc_div2_1 settles at an
-intermediate voltage (0.68 V at tt) and its gates conduct through. This is what the DC solution
-says for a divider whose clock has stopped long enough for its dynamic nodes to leak to their
-balance point; it was not checked with a long transient.
+(EN = 0, the ring stopped with RING = 1) the dynamic node S2 of a tspc_div2_1 whose clock is
+high settles at an intermediate voltage and its gates conduct through. The table below checks
+that a real stop ends there: one extracted divider, clocked for two cycles, then its clock
+stopped low or high for 10 ms (transient), beside the DC op with the clock held at that level.
+
+| cell | corner | T C | clock stopped | I at 1 us | 10 us | 100 us | 1 ms | 10 ms | DC op | note |
+|---|---|---:|---|---:|---:|---:|---:|---:|---:|---|
+| tspc_div2_1 | ss 1.08 V | 125 | low | 565 pA | 1.21 nA | 1.14 nA | 1.14 nA | 1.14 nA | 1.14 nA |  |
+| tspc_div2_1 | ss 1.08 V | 125 | high | 1.43 nA | 3.21 uA | 3.2 uA | 3.2 uA | 3.2 uA | 3.2 uA |  |
+| tspc_div2r_1 | ss 1.08 V | 125 | low | 1.02 nA | 1.29 nA | 1.28 nA | 1.28 nA | 1.28 nA | 1.28 nA |  |
+| tspc_div2r_1 | ss 1.08 V | 125 | high | 3.57 nA | 3.1 uA | 3.09 uA | 3.09 uA | 3.09 uA | 3.09 uA |  |
+| dmp23_1 | ss 1.08 V | 125 | low | 1.57 nA | 2.93 uA | 2.12 nA | 2.12 nA | 2.12 nA | 2.12 nA |  |
+| dmp23_1 | ss 1.08 V | 125 | high | 2.64 nA | 2.32 uA | n/a | n/a | n/a | 13.6 uA | transient stopped at 3.76e-05 s (timestep too small) |
+| tspc_dff_1 | ss 1.08 V | 125 | low | 3.61 uA | 6.17 uA | 3.57 uA | 3.08 uA | 829 nA | 817 nA |  |
+| tspc_dff_1 | ss 1.08 V | 125 | high | 659 pA | 978 pA | 924 pA | 924 pA | 924 pA | 924 pA |  |
+| tspc_div2_1 | ff 1.32 V | 125 | low | 48.4 nA | 48.1 nA | 48.1 nA | 48.1 nA | 48.1 nA | 48.1 nA |  |
+| tspc_div2_1 | ff 1.32 V | 125 | high | 21 uA | 20.9 uA | 20.9 uA | 20.9 uA | 20.9 uA | 20.9 uA |  |
+| tspc_div2r_1 | ff 1.32 V | 125 | low | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA |  |
+| tspc_div2r_1 | ff 1.32 V | 125 | high | 19.2 uA | 19.1 uA | 19.1 uA | 19.1 uA | 19.1 uA | 19.1 uA |  |
+| dmp23_1 | ff 1.32 V | 125 | low | 331 nA | 89.9 nA | 89.9 nA | 89.9 nA | 89.9 nA | 89.9 nA |  |
+| dmp23_1 | ff 1.32 V | 125 | high | n/a | n/a | n/a | n/a | n/a | 113 uA | transient stopped at 6.26e-07 s (timestep too small) |
+| tspc_dff_1 | ff 1.32 V | 125 | low | 31.3 uA | 30.6 uA | 25.2 uA | 19.7 uA | 19.7 uA | 19.7 uA |  |
+| tspc_dff_1 | ff 1.32 V | 125 | high | 41.8 nA | 41.9 nA | 41.9 nA | 41.9 nA | 41.9 nA | 41.9 nA |  |
+| tspc_div2_1 | tt 1.2 V | 125 | low | 8.83 nA | 9.17 nA | 9.21 nA | 9.21 nA | 9.21 nA | 9.21 nA |  |
+| tspc_div2_1 | tt 1.2 V | 125 | high | 17.9 uA | 10.4 uA | 10.4 uA | 10.4 uA | 10.4 uA | 10.4 uA |  |
+| tspc_div2r_1 | tt 1.2 V | 125 | low | 8.93 nA | 8.64 nA | 8.64 nA | 8.64 nA | 8.64 nA | 8.64 nA |  |
+| tspc_div2r_1 | tt 1.2 V | 125 | high | 11.2 uA | 9.86 uA | 9.86 uA | 9.86 uA | 9.86 uA | 9.86 uA |  |
+| dmp23_1 | tt 1.2 V | 125 | low | 2.41 uA | 15.9 nA | 16.8 nA | 16.8 nA | 16.8 nA | 16.8 nA |  |
+| dmp23_1 | tt 1.2 V | 125 | high | 11.9 uA | n/a | n/a | n/a | n/a | 48.7 uA | transient stopped at 2.32e-06 s (timestep too small) |
+| tspc_dff_1 | tt 1.2 V | 125 | low | 14.4 uA | 12.9 uA | 12.5 uA | 6.71 uA | 6.04 uA | 6.04 uA |  |
+| tspc_dff_1 | tt 1.2 V | 125 | high | 8.2 nA | 7.7 nA | 7.71 nA | 7.71 nA | 7.71 nA | 7.71 nA |  |
+
+Where the transient runs to 10 ms, a stopped divider ends at the DC op's current (tests assert
+it for tspc_div2_1 at ss 125 C); with the clock high that is a crowbar current reached within
+about 10 us at 125 C, so the ring_div rows are the standby of a ring stopped for long. Where
+ngspice stopped (note column) the 10 ms value is n/a and the DC op stands alone.
+Stopping the dividers with every clock low (e.g. tspc_div2r_1 held in reset, so each Q = 0)
+avoids it.
 
 Plots (tt 1.2 V, -40 C, 0 C, 27 C, 85 C, 125 C): `build/leak/standby_chain_hpst.png`, `build/leak/standby_chain_ferst.png`, `build/leak/standby_chain_dice.png`, `build/leak/standby_chain_tmr.png`, `build/leak/standby_chain_dlhq.png`, `build/leak/standby_ring_div.png`
 
@@ -132,38 +166,38 @@ run). Reference: kit sg13g2_ebufn_2 (kit CDL), TE_B = VDD, A at the opposite val
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.055 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.054 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.049 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 125 | 5.55 fF | 25.9 us (run 10 ms) | 1.072 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 125 | 5.55 fF | 30.4 us (run 10 ms) | 1.072 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 125 | 5.55 fF | 17.9 us (run 10 ms) | 1.073 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 0.473 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 125 | 5.55 fF | 29.7 us (run 10 ms) | 0.551 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 125 | 5.55 fF | 17.7 us (run 10 ms) | 1.073 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.739 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.777 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.795 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 27 | 5.55 fF | 4.19 ms (run 10 ms) | 0.742 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 27 | 5.55 fF | 4 ms (run 10 ms) | 0.554 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 27 | 5.55 fF | 2.95 ms (run 10 ms) | 0.555 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 27 | 5.55 fF | 2.95 ms (run 10 ms) | 0.554 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.286 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.286 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.288 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 125 | 5.55 fF | 1.74 us (run 10 ms) | 1.312 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 125 | 5.55 fF | 1.74 us (run 10 ms) | 1.312 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 125 | 5.55 fF | 1.13 us (run 10 ms) | 1.314 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 125 | 5.55 fF | 1.08 us (run 10 ms) | 1.314 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.222 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.237 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.235 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 27 | 5.55 fF | 42.7 us (run 10 ms) | 1.269 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 27 | 5.55 fF | 41.4 us (run 10 ms) | 0.674 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.621 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 27 | 5.55 fF | 42.3 us (run 10 ms) | 1.269 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 27 | 5.55 fF | 41.3 us (run 10 ms) | 1.278 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.513 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.165 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.166 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.157 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 125 | 5.55 fF | 9.24 us (run 10 ms) | 1.191 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 125 | 5.55 fF | 9.25 us (run 10 ms) | 1.191 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 125 | 5.55 fF | 9.55 us (run 10 ms) | 1.191 V |
 | sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 125 | 5.55 fF | 5.02 us (run 10 ms) | 1.193 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.995 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.027 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.996 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 27 | 5.55 fF | 446 us (run 10 ms) | 0.612 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 27 | 5.55 fF | 427 us (run 10 ms) | 0.616 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 27 | 5.55 fF | 446 us (run 10 ms) | 0.619 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 27 | 5.55 fF | 427 us (run 10 ms) | 0.619 V |
 | sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 27 | 5.55 fF | 280 us (run 10 ms) | 1.081 V |
 
 ## 3. Lowest clock rate of the TSPC dividers
@@ -182,7 +216,7 @@ tspc_dff_1 toggles through kit sg13g2_inv_1 (Q -> D). Bisection on log T from 2 
 | sg13g2_dfrbp_1 (reference) | ss 1.08 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | ss 1.08 V | 27 | 1 ms | 1 kHz | counts at the longest period tried (0.001 s) |
 | tspc_div2r_1 | ss 1.08 V | 27 | 1 ms | 1 kHz | counts at the longest period tried (0.001 s) |
-| dmp23_1 | ss 1.08 V | 27 | 863 us | 1.16 kHz | counts at T = 0.000863 s, fails at 0.000866 s |
+| dmp23_1 | ss 1.08 V | 27 | 439 us | 2.28 kHz | counts at T = 0.000439 s, fails at 0.00044 s |
 | tspc_dff_1 | ss 1.08 V | 27 | 728 us | 1.37 kHz | counts at T = 0.000728 s, fails at 0.000731 s |
 | sg13g2_dfrbp_1 (reference) | ss 1.08 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | ff 1.32 V | 125 | 736 ns | 1.36e+03 kHz | counts at T = 7.36e-07 s, fails at 7.38e-07 s |
@@ -192,7 +226,7 @@ tspc_dff_1 toggles through kit sg13g2_inv_1 (Q -> D). Bisection on log T from 2 
 | sg13g2_dfrbp_1 (reference) | ff 1.32 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | ff 1.32 V | 27 | 22.5 us | 44.4 kHz | counts at T = 2.25e-05 s, fails at 2.26e-05 s |
 | tspc_div2r_1 | ff 1.32 V | 27 | 14.2 us | 70.2 kHz | counts at T = 1.42e-05 s, fails at 1.43e-05 s |
-| dmp23_1 | ff 1.32 V | 27 | 4.89 us | 205 kHz | counts at T = 4.89e-06 s, fails at 4.9e-06 s |
+| dmp23_1 | ff 1.32 V | 27 | 8.87 us | 113 kHz | counts at T = 8.87e-06 s, fails at 8.9e-06 s |
 | tspc_dff_1 | ff 1.32 V | 27 | 4.15 us | 241 kHz | counts at T = 4.15e-06 s, fails at 4.16e-06 s |
 | sg13g2_dfrbp_1 (reference) | ff 1.32 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | tt 1.2 V | 125 | 4.3 us | 233 kHz | counts at T = 4.3e-06 s, fails at 4.31e-06 s |
@@ -201,7 +235,7 @@ tspc_dff_1 toggles through kit sg13g2_inv_1 (Q -> D). Bisection on log T from 2 
 | tspc_dff_1 | tt 1.2 V | 125 | 782 ns | 1.28e+03 kHz | counts at T = 7.82e-07 s, fails at 7.84e-07 s |
 | sg13g2_dfrbp_1 (reference) | tt 1.2 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | tt 1.2 V | 27 | 228 us | 4.38 kHz | counts at T = 0.000228 s, fails at 0.000229 s |
-| tspc_div2r_1 | tt 1.2 V | 27 | 37.5 us | 26.7 kHz | counts at T = 3.75e-05 s, fails at 3.76e-05 s |
-| dmp23_1 | tt 1.2 V | 27 | 95.8 us | 10.4 kHz | counts at T = 9.58e-05 s, fails at 9.61e-05 s |
-| tspc_dff_1 | tt 1.2 V | 27 | 41 us | 24.4 kHz | counts at T = 4.1e-05 s, fails at 4.11e-05 s |
+| tspc_div2r_1 | tt 1.2 V | 27 | 133 us | 7.53 kHz | counts at T = 0.000133 s, fails at 0.000133 s |
+| dmp23_1 | tt 1.2 V | 27 | 92.2 us | 10.8 kHz | counts at T = 9.22e-05 s, fails at 9.25e-05 s |
+| tspc_dff_1 | tt 1.2 V | 27 | 39.5 us | 25.3 kHz | counts at T = 3.95e-05 s, fails at 3.96e-05 s |
 | sg13g2_dfrbp_1 (reference) | tt 1.2 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
