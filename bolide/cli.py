@@ -218,12 +218,12 @@ def cmd_chip(a):
     from .structures import chip
     out = Path(a.out)
     cells_dir = out / "cells"
-    needed = sorted({n for s in chip.STRUCTURES for n in s.cells if not n.startswith("sg13g2_")})
+    needed = chip.needed_cells(a.stages)
     print(f"[1/5] cells: {len(needed)} into {cells_dir}", flush=True)
     for n in needed:
         write_cell(n, cells_dir)
     print("[2/5] die: pad ring, seal ring, structures", flush=True)
-    die = chip.build_die(out, cells_dir, header=a.header)
+    die = chip.build_die(out, cells_dir, header=a.header, stages=a.stages)
     gds = out / f"{die.top.name}.gds"
     opt = db.SaveLayoutOptions()
     opt.write_context_info = False
@@ -366,6 +366,8 @@ def main(argv=None):
     ch.add_argument("--pads", default=str(ROOT / "reports" / "pads.md"), help="where to write the pad table")
     ch.add_argument("--picture", default=None, help="also render the die to this PNG")
     ch.add_argument("--no-checks", action="store_true", help="skip kit DRC and LVS (build and supply check only)")
+    ch.add_argument("--stages", type=int, default=None,
+                    help=f"chain length (default {64}, the issue's); a smaller die for quick checks only")
     ch.set_defaults(fn=cmd_chip)
     lb = sub.add_parser("lib", help="characterize after Magic extraction; write Liberty per corner")
     lb.add_argument("--corner", default="all", choices=["tt", "ss", "ff", "all"])
