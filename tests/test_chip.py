@@ -43,7 +43,7 @@ def die(request):
     """`bolide chip --no-checks` in both variants; returns (out dir, meta)."""
     h = request.param
     out = OUT / f"die_{h or 'plain'}"
-    args = ["chip", "--out", str(out), "--no-checks", "--pads", str(out / "pads.md")]
+    args = ["chip", "--out", str(out), "--no-checks", "--pads", str(out / "pads.md")]   # the full die: 64-stage chains
     if h:
         args += ["--header", h]
     r = _bolide(*args)
@@ -129,10 +129,45 @@ def test_pads_md(die):
         assert sum(line.startswith(f"| VDD_{s.name} |") for line in text.splitlines()) == 1
 
 
+def test_core_cdl_holds_the_structures(die):
+    """The core CDL instantiates every structure, each its full 64-stage chain (or the ring /
+    dividers), on its own supply, with its ports on the pad nets."""
+    out, meta = die
+    text = (out / f"{meta['core']}.cdl").read_text()
+    core = text[text.index(f".SUBCKT {meta['core']} "):]
+    for s in chip.STRUCTURES:
+        st = s.describe()
+        vdd = f"VDDS_{s.name}" if meta["header"] else f"VDD_{s.name}"
+        line = next(x for x in core.splitlines() if x.startswith(f"X{s.name} "))
+        assert line.split()[-1] == st.name and vdd in line.split() and s.output[1] in line.split()
+        body = text[text.index(f".SUBCKT {st.name} "):]
+        body = body[:body.index(".ENDS")]
+        assert sum(x.startswith("X") for x in body.splitlines()) == sum(len(r) for r in st.rows)
+    assert text.count("XSPL") >= 5 * chip.CHAIN_STAGES
+    assert "sg13g2_buf_4" in text        # the DICE chain is the buffered one that shifts
+
+
 def test_core_lvs(die):
+    """Kit LVS (deep) of the core: structures, their supplies and their pad wiring."""
     out, meta = die
     r = run_lvs(out / "bolide_die.gds", out / f"{meta['core']}.cdl", meta["core"], out / "lvs", deep=True)
     assert r.match, r.reason
+
+
+def test_core_lvs_swapped_inputs_caught(die):
+    """Damaged schematic: D and CLK exchanged at the HPST chain: LVS must fail."""
+    out, meta = die
+    text = (out / f"{meta['core']}.cdl").read_text()
+    lines = text.splitlines()
+    k = next(i for i, x in enumerate(lines) if x.startswith("XHPST "))
+    t = lines[k].split()
+    i, j = t.index("D"), t.index("CLK")
+    t[i], t[j] = t[j], t[i]
+    lines[k] = " ".join(t)
+    bad = out / f"{meta['core']}_swapped.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    r = run_lvs(out / "bolide_die.gds", bad, meta["core"], out / "lvs_swapped", deep=True)
+    assert not r.match
 
 
 def test_die_drc(die):
@@ -146,3 +181,9 @@ def test_die_drc(die):
 def test_bad_header_option():
     r = _bolide("chip", "--header", "lv", "--no-checks")
     assert r.returncode == 2
+
+
+def test_bad_stages_option():
+    r = _bolide("chip", "--stages", "0", "--no-checks", "--out", str(OUT / "bad"), "--pads", str(OUT / "bad" / "pads.md"))
+    assert r.returncode == 2 and "Traceback" not in r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1
