@@ -162,6 +162,7 @@ class Die:
     instances: list = field(default_factory=list)   # (structure, cell name) in placement order
     header_info: dict | None = None
     placed: list = field(default_factory=list)      # Placed structures
+    stages: int | None = None                       # chain length override (None: 64)
 
 
 def _trans(side: str, pos: float, w: float, h: float, cw: float = PAD_W) -> db.DCplxTrans:
@@ -217,7 +218,7 @@ def build_die(out_dir: Path, cell_dir: Path, header: str | None = None, name: st
     bond = ly.create_cell("bolide_bondpad_70x70")
     bond.copy_tree(bond_ly.top_cells()[0])
 
-    die = Die(ly, top, w, h, header=header)
+    die = Die(ly, top, w, h, header=header, stages=stages)
 
     # --- pad ring -----------------------------------------------------------------------
     corners = {"bottom": (0, RING_GAP, RING_GAP), "right": (90, w - RING_GAP, RING_GAP),
@@ -636,18 +637,42 @@ def pads_md(die: Die) -> str:
         else:
             purpose = PURPOSE.get(name, "")
         rows.append(f"| {name} | {side} | {cell} ({kinds.get(k, k)}) | {name} | {purpose} |")
+    if die.placed:
+        rows += ["", "## Structures", "",
+                 "Built by the code of `bolide chain` / `bolide ring` (bolide/structures/rows.py); each on its "
+                 "own supply pad (Metal3 from the pad to the structure's VDD strap landing), common ground "
+                 "VSS_CORE (Metal5 trunk), inputs from the input pads' Metal4 buses, output to its own pad.", "",
+                 "| structure | top cell | what | rows | size um | inputs (port <- pad) | output (port -> pad) |",
+                 "|---|---|---|---:|---|---|---|"]
+        for p in die.placed:
+            s, st = p.s, p.desc
+            if s.kind == "chain":
+                what = f"{p.s.params.get('stages') if die.stages is None else die.stages}-stage chain of {s.params['cell']}"
+                if s.params.get("buffer"):
+                    what += f", {s.params['buffer']} after every latch (dice_latch_1 cannot drive dice_latch_1)"
+            elif s.kind == "ring":
+                what = f"ring oscillator {s.params['stages']} stages, {s.params['divide']} tspc_div2_1, sg13g2_buf_8"
+            else:
+                what = "tspc_div2r_1 -> dmp23_1 (MC: /2 or /3) -> sg13g2_buf_8"
+            ins = ", ".join(f"{q} <- {n}" for q, n in s.inputs.items())
+            rows.append(f"| {s.name} | {st.name} | {what} | {len(st.rows)} | {p.bbox.width():.1f} x {p.bbox.height():.1f} "
+                        f"| {ins} | {s.output[0]} -> {s.output[1]} |")
     return "\n".join(rows) + "\n"
 
 
 def short_supplies_on_metal2(gds: Path, top: str, a_probe, b_probe, out: Path) -> Path:
-    """Damaged copy: a Metal2 bar joins two structures' VDD landings (their Metal1-Metal3 stacks),
-    1 um above the rows, as a shared Metal2 rail would."""
+    """Damaged copy: Metal2 joins two structures' VDD landings (Metal2/Metal3 under each
+    structure's VDD strap), as a shared Metal2 rail would: a stub down from each landing and a
+    bar between the stubs, 3 um below the landings (clear of every other net)."""
     ly = db.Layout()
     ly.read(str(gds))
     c = ly.cell(top)
     (xa, ya), (xb, yb) = a_probe, b_probe
-    y = max(ya, yb) + 1.0
-    c.shapes(L(ly, "Metal2")).insert(box(min(xa, xb) - 0.5, y, max(xa, xb) + 0.5, y + 0.4))
+    y = min(ya, yb) - 3.0
+    m2 = L(ly, "Metal2")
+    c.shapes(m2).insert(box(min(xa, xb) - 0.5, y, max(xa, xb) + 0.5, y + 0.4))
+    for x, yp in ((xa, ya), (xb, yb)):
+        c.shapes(m2).insert(box(x - 0.25, y, x + 0.25, yp))
     opt = db.SaveLayoutOptions()
     opt.write_context_info = False
     ly.write(str(out), opt)
