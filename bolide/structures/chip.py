@@ -312,6 +312,7 @@ class Placed:
 
 
 IN_LANE0, IN_PITCH, IN_W = 1.0, 0.6, 0.3      # input lanes left of a structure (Metal3)
+TAP_H = 0.1                                   # half height of a tap's Metal3 run (Via3 side enclosure 0.005)
 OUT_LANE, OUT_W = 2.5, 0.3                    # output lane right of a structure (Metal3)
 GAP = 3.0                                     # between two structures' extents
 LAND = (4.0, 1.0)                             # supply landings: from y_s - 4 to y_s - 1
@@ -476,8 +477,9 @@ def _core(die: Die, cell_dir: Path, kit, pad_at, header, out_dir: Path, stages: 
             cx, ty = cx + dx, chi + dy - 0.145                      # the column's end via position
             lx = bb.left - IN_LANE0 - IN_PITCH * i
             yb = input_bus[s.inputs[port]]
-            top.shapes(m3).insert(box(lx - IN_W / 2, ty - 0.15, cx + 0.155, ty + 0.15))
-            top.shapes(m3).insert(box(lx - IN_W / 2, ty - 0.15, lx + IN_W / 2, yb + 0.4))
+            # 0.2 um high (two inputs may sit on neighbouring 0.42 um tracks: M3.b 0.21)
+            top.shapes(m3).insert(box(lx - IN_W / 2, ty - TAP_H, cx + 0.155, ty + TAP_H))
+            top.shapes(m3).insert(box(lx - IN_W / 2, ty - TAP_H, lx + IN_W / 2, yb + 0.4))
             via_array(top, "Via3", cx - 0.1, ty - 0.145, cx + 0.1, ty + 0.145, ex=0.005)
             via_array(top, "Via3", lx - IN_W / 2, yb - 0.4, lx + IN_W / 2, yb + 0.4, ex=0.005)
     # jogs of the supply lanes (Metal3, one band) must not overlap
@@ -493,8 +495,8 @@ def _core(die: Die, cell_dir: Path, kit, pad_at, header, out_dir: Path, stages: 
         cx, ty = cx + p.dx, chi + p.dy - 0.145
         ox = p.bbox.right + p.dx + OUT_LANE
         yc = top_max + 4.0 + 2.0 * k
-        top.shapes(m3).insert(box(cx - 0.155, ty - 0.15, ox + OUT_W / 2, ty + 0.15))
-        top.shapes(m3).insert(box(ox - OUT_W / 2, ty - 0.15, ox + OUT_W / 2, yc + 0.4))
+        top.shapes(m3).insert(box(cx - 0.155, ty - TAP_H, ox + OUT_W / 2, ty + TAP_H))
+        top.shapes(m3).insert(box(ox - OUT_W / 2, ty - TAP_H, ox + OUT_W / 2, yc + 0.4))
         via_array(top, "Via3", cx - 0.1, ty - 0.145, cx + 0.1, ty + 0.145, ex=0.005)
         via_array(top, "Via3", ox - OUT_W / 2, yc - 0.4, ox + OUT_W / 2, yc + 0.4, ex=0.005)
         sx = side_lane[pad]
