@@ -83,7 +83,7 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/seu_layout.py      klayout.db LayoutToNetlist of a cell: storage-node drain spacing; HPST N3 cut
     bolide/sim/benches/seu.spice  the SEU bench template
     tests/test_seu.py         SEU pass marks at tt, damaged HPST (N3 cut, N1/N2 merged), CLI errors, JSON
-    tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), die: ring closes, supplies, M2 short caught, pads.md, core LVS, die DRC
+    tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), full die: ring closes, supplies, M2 short caught, pads.md, core CDL holds the structures, core LVS (D/CLK swap caught), die DRC
     bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty)
     lib/liberty/*.lib         committed Liberty, one per corner
     tests/test_liberty.py     Liberty: regenerated = committed, arc spot check, halved delay caught, sta, pin lists
@@ -341,18 +341,54 @@ passes the same check in the same run.
 | HPST: CE1's output N3 cut from INV1 (Via1 removed in a GDS copy) | kit LVS; N1 sweep: N1 no longer ends the latching phase at D (Q does not flip, see SEU) (tests/test_seu.py) |
 | HPST: N1 and N2 merged (extracted netlist) | N1 SEU sweep flips Q (tests/test_seu.py) |
 | two structures' VDD joined by a Metal2 bar on the die | separate-supply check (tests/test_chip.py) |
+| D and CLK exchanged at the HPST chain in the die's core CDL | kit LVS of the die's core (tests/test_chip.py) |
 | header_hv CDL with W 36 um instead of 40 um | kit LVS (tests/test_chip.py) |
 | a Liberty delay table halved | arc re-simulated on its own bench (tests/test_liberty.py) |
 | CLK and CLKF swapped on one HPST latch in the block netlist | kit LVS of the routed block (tests/test_block.py) |
 
 ## Test die (`bolide chip`, `make chip`, `make chip-picture`)
 
-    bolide chip [--out build/chip] [--header hv] [--no-checks] [--picture PNG]
+    bolide chip [--out build/chip] [--header hv] [--no-checks] [--picture PNG] [--stages N]
 
 builds `build/chip/bolide_die.gds` (top `bolide_die`, core `bolide_die_core`), the core CDL,
 `reports/pads.md`, then runs the separate-supply check, the kit DRC (`--no_density`, deep
 mode) of the whole die and the kit LVS (deep) of the core. `make chip-picture` renders
-`build/chip/bolide_die.png` with KLayout (not committed).
+`build/chip/bolide_die.png` with KLayout (not committed). `--stages N` builds shorter chains
+(quick looks only; the die, `make chip` and CI use the issue's 64).
+
+Structures in the core (`STRUCTURES` in bolide/structures/chip.py; table in reports/pads.md),
+each built by the same code as `bolide chain` / `bolide ring` (bolide/structures/rows.py,
+written to build/chip/structures/NAME/) and placed once as its own cell:
+
+| supply pad | structure (top cell) | rows | size um | ports |
+|---|---|---:|---|---|
+| VDD_HPST | 64-stage chain of hpst_latch_1 (chain_hpst) | 64 | 66.8 x 242.4 | D, CK=CLK -> Q_HPST |
+| VDD_FERST | 64-stage chain of ferst_latch_1 (chain_ferst) | 64 | 63.9 x 242.4 | D, CK=CLK -> Q_FERST |
+| VDD_DICE | 64-stage chain of dice_latch_1 **with sg13g2_buf_4 after every latch** (chain_dice_buf) | 64 | 65.8 x 242.4 | D, CK=CLK -> Q_DICE |
+| VDD_TMR | 64-stage chain of tmr_latch_1 (chain_tmr) | 64 | 74.5 x 242.4 | D, CK=CLK -> Q_TMR |
+| VDD_DLHQ | 64-stage chain of the kit's sg13g2_dlhq_1 (chain_dlhq) | 64 | 54.3 x 242.4 | D, CK=CLK -> Q_DLHQ |
+| VDD_RING | ring 31 stages / 6 tspc_div2_1 / sg13g2_buf_8 (ring_div, 12 cells per row) | 4 | 46.4 x 15.6 | EN -> RING_OUT |
+| VDD_DIV | tspc_div2r_1 -> dmp23_1 -> sg13g2_buf_8 (dividers) | 1 | 38.4 x 4.4 | CLK, RESET_B, MC -> DIV_OUT |
+
+- Chains: one stage per row (`--row-stages 1`): a stage with the row's port columns and
+  supply straps is 54-75 um wide, so every chain fits over its own 80 um pad column; two
+  stages per row would be 62-103 um wide and 121 um high. The DICE chain is the buffered one
+  (`bolide chain --cell dice_latch_1 --buffer sg13g2_buf_4`), the DICE chain that shifts in
+  ngspice (see "Known failures" under Structures: dice_latch_1 cannot drive dice_latch_1).
+- Dividers: tspc_div2r_1 (CLK, RESET_B) halves CLK, dmp23_1 divides that by 2 (MC = 0) or 3
+  (MC = 1), a kit sg13g2_buf_8 drives DIV_OUT (as the ring's OUT).
+- Placement: each structure centred over its supply pad, pushed apart to 3 um where the
+  columns are too narrow (TMR), rows start 40 um above the VSS trunk (room for the headers).
+- Supply of each structure: its right VDD strap (Metal2, inside the structure) continues 1 um
+  below the rows onto a Metal2/Metal3 landing; a Metal3 lane from its IOPadAnalog port
+  (with `--header hv`: from the header's drain bus) runs up to it. VSS: its right VSS strap
+  continues to a Metal2-Metal5 landing, Metal5 down to the common Metal5 trunk (VSS_CORE).
+- Inputs: each port column (Metal4) gets a Via3 at its end, a 0.2 um Metal3 run out left of
+  the structure and a Metal3 lane up to the input pad's Metal4 bus. Output: the same to the
+  right, up to its own Metal4 channel above all structures, across to a Metal3 lane on the
+  core's left (chains) or right (ring, dividers) edge, and a Metal4/Metal3 stub onto the
+  output pad's c2p strip. The routing never enters the structures; the header's SLEEP gate
+  goes up on TopMetal1 over its structure.
 
 - Die 1201 x 1121 um: 25 pads, 7 on bottom and top, 6 on left and right (the fewest per
   side for 25), 180 um kit corners, 140.5 um from the die edge to the pad cells (seal ring
@@ -372,9 +408,9 @@ mode) of the whole die and the kit LVS (deep) of the core. `make chip-picture` r
   straight to a Metal2/Metal3 port on the core edge (clamps to iovdd/iovss only), so each
   structure's supply stays its own net. One IOPadVdd/IOPadVss pair powers the IO cells'
   core side; the structures' common ground is the analog pad VSS_CORE.
-- Supplies enter each structure on Metal3 (pad port -> the structure's VDD landing at the
-  end of its rail); the common VSS runs on Metal5; signals on Metal4 buses with Metal3
-  taps. No Metal1/Metal2 shape joins two structures.
+- Supplies enter each structure on Metal3 (pad port -> the structure's VDD landing under
+  its VDD strap); the common VSS runs on Metal5; signals on Metal4 buses and channels with
+  Metal3 lanes. No Metal1/Metal2 shape joins two structures.
 - `--header hv`: `header_hv` (bolide/structures/header.py, schematics/header_hv.cdl) between
   each supply pad (VPAD) and its structure (VDDS): one sg13_hv_pmos, 16 fingers x 2.5 um =
   W 40 um, L 0.40 um (Gat.a4), ThickGateOx with TGO.a/TGO.c, pSD.i1, NW.c1 from the kit
@@ -382,7 +418,7 @@ mode) of the whole die and the kit LVS (deep) of the core. `make chip-picture` r
 - Separate-supply check (`bolide/checks/supply.py`): KLayout connectivity of Metal1 to
   TopMetal2 and their vias (no diffusion) on the whole die; each structure's VDD net must
   reach its own bond pad only (with a header: no pad, and its VPAD net holds its pad only) and
-  no other structure. A Metal2 bar between two structures' VDD is caught.
+  no other structure. Two structures' VDD landings joined on Metal2 (tests) are caught.
 
 Measured here (8 shared cores): die build 6-9 s; separate-supply check 1-2 s; core LVS 3-8 s,
 match; kit DRC of the die, deep: 0 errors, 838 s without header (while another DRC ran),
