@@ -434,16 +434,13 @@ sg13_lv_pmos of the same W at L 0.13 um; on resistance at 50 mV.
 | ss 1.08 V | 125 C | 0.53 nA | 15.2 nA | 565 ohm | 75 ohm |
 | ff 1.32 V | 125 C | 4.9 nA | 533 nA | 286 ohm | 40 ohm |
 
-**Not done yet.** The structures are placeholders until `bolide chain` / `bolide ring`
-land (branch `struct`): each is one row of its cells (two latches + clkspl_1, the dlhq_1
-reference, tspc_div2_1 x 3, tspc_div2r_1 + dmp23_1) on its own supply; the signal wires
-run from the input pads to taps above each row and from taps to the output pads, but the
-taps do not reach cell pins yet, so LVS checks supplies and devices, not signals. LVS
-covers the core cell only: the kit deck cannot read the kit's sg13g2_io CDL ("Can't find a
-value for a R, C or L device", line 242, the rppd resistors) and sg13g2_IOPadIn alone does
-not match its own libs.ref/sg13g2_io/spice netlist (diodes, ptap1), so the IO cells are
-outside LVS. Density (with the kit filler) is not run. `bolide leak` does not measure the
-header yet.
+**Not done yet.** LVS covers the core cell (structures, headers, their supplies and all
+signal wiring up to the pad ports) only: the kit deck cannot read the kit's sg13g2_io CDL
+("Can't find a value for a R, C or L device", line 242, the rppd resistors) and
+sg13g2_IOPadIn alone does not match its own libs.ref/sg13g2_io/spice netlist (diodes, ptap1),
+so the IO cells are outside LVS. Density (with the kit filler) is not run. `bolide leak` does
+not measure the header yet. No post-layout simulation of the die (the 64-stage chains alone
+take hours, see Structures).
 
 ## The OpenROAD block (`make block`, flow/block)
 
