@@ -508,7 +508,8 @@ def _core(die: Die, cell_dir: Path, kit, pad_at, header, out_dir: Path, stages: 
             oy, edge = opos + (C2P_X[0] + C2P_X[1]) / 2, core_hi_x
         if abs(oy - yc) < 3.5 or oy > input_bus[INPUTS[-1]] - 3.0:
             raise BolideError(f"output {pad}: pad row y {oy:.1f} too close to a channel or input bus")
-        top.shapes(m3).insert(box(sx - 0.25, min(yc, oy) - 0.4, sx + 0.25, max(yc, oy) + 0.4))
+        # the side lane covers both via arrays: the channel's (yc +- 0.4) and the pad stub's (oy +- 1.5)
+        top.shapes(m3).insert(box(sx - 0.25, min(yc - 0.4, oy - 1.5), sx + 0.25, max(yc + 0.4, oy + 1.5)))
         via_array(top, "Via3", sx - 0.25, yc - 0.4, sx + 0.25, yc + 0.4, ex=0.005)
         # the output's own Metal4 stub from the side lane to the core edge, a Metal3 stub onto the
         # pad's c2p port strip (which starts PIN_Y from the pad side, 0.29 um outside the core edge)
