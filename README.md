@@ -420,9 +420,22 @@ written to build/chip/structures/NAME/) and placed once as its own cell:
   reach its own bond pad only (with a header: no pad, and its VPAD net holds its pad only) and
   no other structure. Two structures' VDD landings joined on Metal2 (tests) are caught.
 
-Measured here (8 shared cores): die build 6-9 s; separate-supply check 1-2 s; core LVS 3-8 s,
-match; kit DRC of the die, deep: 0 errors, 838 s without header (while another DRC ran),
-0 errors, 332 s with `--header hv`; header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
+Measured here (8 shared cores, 2026-12-16, full die with the 64-stage chains): die build
+14 s; separate-supply check 1.3-2.8 s, PASS (each VDD net holds its own pad only; with
+`--header hv` each VDDS net holds no pad and each pad net only its own pad); core LVS (deep)
+9-11 s plain, 11-13 s with header, match; LVS against a CDL with D/CLK swapped at HPST: no
+match (test). Kit DRC of the die, deep, `--no_density`: main deck 0 errors (plain and
+header, about 7 min each at 1 thread); the maximal deck found 14 V3.c1 (Via3 at the output
+side lanes' pad stubs not covered by the lane's Metal3), fixed in the last commit (a
+KLayout check of every Via3's Metal3/Metal4 enclosure and endcap on the fixed die: 0); the
+whole deck took 1084-1100 s per die with `--density_thr=1`, two dice at once. The rerun of
+the fixed plain die was still running when this was written: see the final report / the
+next commit. header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
+
+CI: tests/test_chip.py checks the full die (no smaller instance): 20 tests other than the
+die DRC took 137 s on one worker here; the die DRC adds about 18 min at one thread (kit
+default: all cores), so test_chip is about 20 min of the suite; the whole suite, 14 min 40 s
+here before, is estimated at 35-45 min on 2 cores (not measured on CI).
 
 Header (bolide/sim/header_leak.py, ngspice `op`, printed by `bolide chip --header hv`):
 off current with the whole supply across it (gate = source), beside a thin-oxide
