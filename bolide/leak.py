@@ -543,7 +543,7 @@ def tspc_stopped(cell: str, corner_name: str, temp: float | None, level: int) ->
     name, cp = subckt_ports(text, cell)
 
     def nodes(k):
-        conn = {"CLK": f"clk{k}", "Q": f"q{k}", "VDD": f"vdd{k}", "VSS": "0", "RESET_B": f"vdd{k}", "MC": "0"}
+        conn = {"CLK": f"clk{k}", "Q": f"q{k}", "VDD": f"vdd{k}", "VSS": "0", "RESET_B": f"vdd{k}", "MC": "0", "D": "0"}  # D of tspc_dff_1 tied low
         return " ".join(conn.get(p.upper(), f"i{k}_{_nn(p)}") for p in cp)
     meas = "\n".join(f"meas tran i_{k} find it at={t:g}" for k, t in enumerate(STOP_TIMES))
     tstop = STOP_TIMES[-1]

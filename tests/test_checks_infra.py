@@ -13,6 +13,7 @@ import klayout.rdb as rdbmod
 import pytest
 
 from bolide.checks import damage
+from bolide.checks import drc as drc_mod
 from bolide.checks.drc import DrcResult, parse_lyrdb, run_drc
 from bolide.checks.lvs import LvsResult, run_lvs
 from bolide.errors import BolideError
@@ -207,3 +208,22 @@ def test_abutment_array_drc_clean(kit):
     res = run_drc(d / "arr.gds", top, d / "run", kit=kit)
     assert res.total == 0, res.errors
     print(f"DRC array: {res.seconds:.1f} s")
+
+
+def _tables(tmp_path, maximal_done: bool, items: int):
+    rdb = ('<?xml version="1.0" encoding="utf-8"?><report-database><items>'
+           + "<item><category>'M1.b'</category></item>" * items + "</items></report-database>")
+    for table, done in drc_mod.TABLES.items():
+        (tmp_path / f"x_top_{table}.lyrdb").write_text(rdb)
+        ok = table == "main" or maximal_done
+        (tmp_path / f"x_top_{table}.log").write_text("rules...\n" + (done + " in 1 s\n" if ok else ""))
+
+
+def test_verdict_from_completed_tables(tmp_path):
+    """run_drc.py may stop after its tables completed (KLayout crash at exit): the per-table
+    reports give the verdict only when every table logged its completion."""
+    _tables(tmp_path, True, 2)
+    rep, err = drc_mod._completed_tables(tmp_path, Path("x.gds"), "top")
+    assert err == {"M1.b": 4}
+    _tables(tmp_path, False, 0)
+    assert drc_mod._completed_tables(tmp_path, Path("x.gds"), "top") is None

@@ -100,7 +100,7 @@ def extracted(key: str) -> Path:
 @pytest.mark.parametrize("key", list(CHAINS) + ["ring"])
 def test_drc(key, tmp_path):
     st, out, gds, _, _ = built(key)
-    r = run_drc(gds, st.name, tmp_path / "drc", run_mode="deep")
+    r = run_drc(gds, st.name, tmp_path / "drc", run_mode="deep", timeout=600)   # 20-70 s here
     _log(f"{key}\tdrc\t{r.seconds:.1f}s\t{r.total} errors")
     assert r.clean, f"{key}: {r.total} DRC errors {r.errors} (report {r.report})"
 

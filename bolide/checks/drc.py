@@ -6,6 +6,8 @@ cell or a small array).
 """
 from __future__ import annotations
 
+import os
+import signal
 import subprocess
 import time
 import xml.etree.ElementTree as ET
@@ -69,6 +71,27 @@ def _find_report(run_dir: Path, gds: Path, topcell: str) -> Path:
     raise BolideError(f"DRC produced no single report in {run_dir} (found {len(reports)} .lyrdb files)")
 
 
+TABLES = {"main": "KLayout DRC run for tables 'main' completed",
+          "sg13g2_maximal": "KLayout DRC run for maximum ruleSet completed"}
+
+
+def _completed_tables(run_dir: Path, gds: Path, topcell: str) -> tuple[Path, dict[str, int]] | None:
+    """Verdict from the per-table reports when run_drc.py stopped before merging them.
+    Seen here: KLayout 0.30.8 segfaults while freeing its deep shape store *after* the
+    maximal table has completed and written its report (exit 11), and run_drc.py then
+    raises without writing the _full report. Every table the kit runs must have logged its
+    completion and written its report; otherwise there is no verdict."""
+    errors: dict[str, int] = {}
+    for table, done in TABLES.items():
+        rdb = run_dir / f"{gds.stem}_{topcell}_{table}.lyrdb"
+        lg = run_dir / f"{gds.stem}_{topcell}_{table}.log"
+        if not (rdb.is_file() and lg.is_file() and done in lg.read_text(errors="replace")):
+            return None
+        for k, v in parse_lyrdb(rdb).items():
+            errors[k] = errors.get(k, 0) + v
+    return run_dir / f"{gds.stem}_{topcell}_main.lyrdb", errors
+
+
 def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
             extra_args: Sequence[str] = (), *, run_mode: str | None = None,
             kit: Kit | None = None, timeout: float | None = 3600) -> DrcResult:
@@ -98,20 +121,37 @@ def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
 
     log = run_dir / "bolide_drc.log"
     t0 = time.monotonic()
-    try:
+    # A hung KLayout was seen once here: a 4-stage chain whose DRC takes 22 s spun 35 min in
+    # the maximal table. On a timeout the whole process group is killed and the same run is
+    # made once more (same deck, same options); a second timeout is an error.
+    for attempt in (1, 2):
+        for stale in run_dir.glob("*.lyrdb"):
+            stale.unlink()
         with open(log, "w") as fh:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BolideError(f"DRC timed out after {timeout} s (log: {log})") from None
+            proc = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
+                                    start_new_session=True)
+            try:
+                proc.wait(timeout=timeout)
+                break
+            except subprocess.TimeoutExpired:
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
+        if attempt == 2:
+            raise BolideError(f"DRC timed out twice after {timeout} s (log: {log})")
     seconds = time.monotonic() - t0
 
+    from_tables = False
     try:
         report = _find_report(run_dir, gds, topcell)
+        errors = parse_lyrdb(report)
     except BolideError:
-        raise BolideError(f"DRC run failed (exit {proc.returncode}), no report; see {log}") from None
-    errors = parse_lyrdb(report)
+        tables = _completed_tables(run_dir, gds, topcell)
+        if tables is None:
+            raise BolideError(f"DRC run failed (exit {proc.returncode}), no report; see {log}") from None
+        report, errors = tables
+        from_tables = True
     total = sum(errors.values())
-    if total == 0 and proc.returncode != 0:
+    if total == 0 and proc.returncode != 0 and not from_tables:
         raise BolideError(f"DRC run exited {proc.returncode} with an empty report; see {log}")
     return DrcResult(errors=errors, total=total, seconds=seconds, report=report, log=log,
                      returncode=proc.returncode)

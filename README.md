@@ -242,6 +242,15 @@ Known problems (found by the checks, not fixed yet):
   tspc_div2_1 with CLK low and Q = 0 keeps 7.2 nA at tt: the transient leaves its dynamic
   QB at 1.02 V, so the output and S1 inverters conduct a little; that is the state.
 
+- Min pulse width of the dividers is not trustworthy: tspc_div2_1, tspc_div2r_1 and
+  dmp23_1 show 2.49 ns (the end of the 0-2.5 ns sweep: no width passed) at some clock
+  slews and 0 at others (tt: low pulse 0 / 2.49 / 2.49 / 0.40 ns for tspc_div2_1), which
+  no TSPC circuit does. The divider pass mark of the mpw bench (the tested edge must toggle
+  Q after a 12.7 ns high phase) needs checking before these numbers are used.
+- Characterization time: the whole library at three corners took 30.5 min wall with 5
+  jobs on this shared machine (118 CPU-min, load 5-12 from other jobs); the 10-minute
+  target on 2 cores is missed by about 6x.
+
 Model per cell type:
 
 | cell | Liberty model |
@@ -253,7 +262,7 @@ Model per cell type:
 | hpst/ferst/dice/tmr_latch_1 | `latch` with enable `CLKF*!CLK`, data_in D; D->Q combinational (transparent); CLK falling_edge / CLKF rising_edge opening arcs (both switched together, as clkspl_1 drives them); setup/hold of D to CLK rising and CLKF falling (same numbers); min pulse width of the transparent phase (CLK low / CLKF high) |
 | tspc_dff_1 | `ff` clocked_on CLK, next_state D; CLK->Q rising_edge; setup/hold; min pulse width high and low |
 | tspc_div2_1, tspc_div2r_1 | `ff` next_state IQN (+ clear `!RESET_B`, RESET_B->Q clear arc); min pulse width high and low; recovery/removal of RESET_B not characterized |
-| dmp23_1 | two `ff` groups (Q1, Q2) with the Verilog model's next states, Q = Q1; CLK->Q measured with MC=0; setup/hold of MC not characterized |
+| dmp23_1 | two `ff` groups (Q1, Q2) with the Verilog model's next states, Q = Q1; CLK->Q measured with MC=0; setup/hold of MC on the edge where MC decides Q1 (state Q1=0, Q2=1) |
 
 Tests (tests/test_liberty.py): regenerated libraries equal the committed ones (numbers
 parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.04 ns, one sweep

@@ -125,24 +125,24 @@ stopped low or high for 10 ms (transient), beside the DC op with the clock held 
 | tspc_div2r_1 | ss 1.08 V | 125 | high | 3.57 nA | 3.1 uA | 3.09 uA | 3.09 uA | 3.09 uA | 3.09 uA |  |
 | dmp23_1 | ss 1.08 V | 125 | low | 1.57 nA | 2.93 uA | 2.12 nA | 2.12 nA | 2.12 nA | 2.12 nA |  |
 | dmp23_1 | ss 1.08 V | 125 | high | 2.64 nA | 2.32 uA | n/a | n/a | n/a | 13.6 uA | transient stopped at 3.76e-05 s (timestep too small) |
-| tspc_dff_1 | ss 1.08 V | 125 | low | 3.61 uA | 6.17 uA | 3.57 uA | 3.08 uA | 829 nA | 817 nA |  |
-| tspc_dff_1 | ss 1.08 V | 125 | high | 659 pA | 978 pA | 924 pA | 924 pA | 924 pA | 924 pA |  |
+| tspc_dff_1 | ss 1.08 V | 125 | low | 433 pA | 702 pA | 656 pA | 656 pA | 656 pA | 656 pA |  |
+| tspc_dff_1 | ss 1.08 V | 125 | high | 812 pA | 765 pA | 769 pA | 769 pA | 769 pA | 769 pA |  |
 | tspc_div2_1 | ff 1.32 V | 125 | low | 48.4 nA | 48.1 nA | 48.1 nA | 48.1 nA | 48.1 nA | 48.1 nA |  |
 | tspc_div2_1 | ff 1.32 V | 125 | high | 21 uA | 20.9 uA | 20.9 uA | 20.9 uA | 20.9 uA | 20.9 uA |  |
 | tspc_div2r_1 | ff 1.32 V | 125 | low | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA |  |
 | tspc_div2r_1 | ff 1.32 V | 125 | high | 19.2 uA | 19.1 uA | 19.1 uA | 19.1 uA | 19.1 uA | 19.1 uA |  |
 | dmp23_1 | ff 1.32 V | 125 | low | 331 nA | 89.9 nA | 89.9 nA | 89.9 nA | 89.9 nA | 89.9 nA |  |
 | dmp23_1 | ff 1.32 V | 125 | high | n/a | n/a | n/a | n/a | n/a | 113 uA | transient stopped at 6.26e-07 s (timestep too small) |
-| tspc_dff_1 | ff 1.32 V | 125 | low | 31.3 uA | 30.6 uA | 25.2 uA | 19.7 uA | 19.7 uA | 19.7 uA |  |
-| tspc_dff_1 | ff 1.32 V | 125 | high | 41.8 nA | 41.9 nA | 41.9 nA | 41.9 nA | 41.9 nA | 41.9 nA |  |
+| tspc_dff_1 | ff 1.32 V | 125 | low | 31.5 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA |  |
+| tspc_dff_1 | ff 1.32 V | 125 | high | 31.5 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA |  |
 | tspc_div2_1 | tt 1.2 V | 125 | low | 8.83 nA | 9.17 nA | 9.21 nA | 9.21 nA | 9.21 nA | 9.21 nA |  |
 | tspc_div2_1 | tt 1.2 V | 125 | high | 17.9 uA | 10.4 uA | 10.4 uA | 10.4 uA | 10.4 uA | 10.4 uA |  |
 | tspc_div2r_1 | tt 1.2 V | 125 | low | 8.93 nA | 8.64 nA | 8.64 nA | 8.64 nA | 8.64 nA | 8.64 nA |  |
 | tspc_div2r_1 | tt 1.2 V | 125 | high | 11.2 uA | 9.86 uA | 9.86 uA | 9.86 uA | 9.86 uA | 9.86 uA |  |
 | dmp23_1 | tt 1.2 V | 125 | low | 2.41 uA | 15.9 nA | 16.8 nA | 16.8 nA | 16.8 nA | 16.8 nA |  |
 | dmp23_1 | tt 1.2 V | 125 | high | 11.9 uA | n/a | n/a | n/a | n/a | 48.7 uA | transient stopped at 2.32e-06 s (timestep too small) |
-| tspc_dff_1 | tt 1.2 V | 125 | low | 14.4 uA | 12.9 uA | 12.5 uA | 6.71 uA | 6.04 uA | 6.04 uA |  |
-| tspc_dff_1 | tt 1.2 V | 125 | high | 8.2 nA | 7.7 nA | 7.71 nA | 7.71 nA | 7.71 nA | 7.71 nA |  |
+| tspc_dff_1 | tt 1.2 V | 125 | low | 6.96 nA | 6.03 nA | 6.04 nA | 6.04 nA | 6.04 nA | 6.04 nA |  |
+| tspc_dff_1 | tt 1.2 V | 125 | high | 5.68 nA | 5.55 nA | 5.55 nA | 5.55 nA | 5.55 nA | 5.55 nA |  |
 
 Where the transient runs to 10 ms, a stopped divider ends at the DC op's current (tests assert
 it for tspc_div2_1 at ss 125 C); with the clock high that is a crowbar current reached within
