@@ -448,9 +448,12 @@ match (test). Kit DRC of the die, deep, `--no_density`: main deck 0 errors (plai
 header, about 7 min each at 1 thread); the maximal deck found 14 V3.c1 (Via3 at the output
 side lanes' pad stubs not covered by the lane's Metal3), fixed in the last commit (a
 KLayout check of every Via3's Metal3/Metal4 enclosure and endcap on the fixed die: 0); the
-whole deck took 1084-1100 s per die with `--density_thr=1`, two dice at once. The rerun of
-the fixed plain die was still running when this was written: see the final report / the
-next commit. header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
+whole deck took 1084-1100 s per die with `--density_thr=1`, two dice at once. Rerun of the fixed
+plain die (tests/test_chip.py::test_die_drc, deep, 8 threads, shared machine): **0 errors**
+(main and maximal tables), 678 s. One earlier run of the same deck on this die completed
+both tables with 0 items and then KLayout segfaulted while freeing memory (exit 11); the
+verdict is then read from the completed per-table reports (bolide/checks/drc.py). The
+header die's DRC was not rerun after the fix. header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
 
 CI: tests/test_chip.py checks the full die (no smaller instance): 20 tests other than the
 die DRC took 137 s on one worker here; the die DRC adds about 18 min at one thread (kit
@@ -656,6 +659,16 @@ CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss
 (lib/liberty; known problems in "Liberty"), placed and routed in the OpenROAD block (DRC 0,
 LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
 `bolide lib`, `bolide chip` work; their open points are in their sections.
+
+Session 3 (2026-12-16): CI had failed on Liberty (a random arc 20 % off its table; dmp23_1
+regenerated differently at ff). Fixed in the characterizer (reltol 1e-4, rows where a
+divider miscounts give no values, leakage from a held DC op), all 36 cell/corner sets
+regenerated; dmp23_1 got MC setup/hold; the die now holds the real structures (64-stage
+chains, ring 31/6, dividers); DRC survives a KLayout crash at exit and a hung run. Last
+CI run on record (session 2's code, CI's 2-core machine): 1508 s. A clean-clone `make test`
+here this session was stopped after 77 min at 95 %: one KLayout DRC of a 4-stage chain hung
+for 35 min (22 s when rerun), which is what the hang guard in bolide/checks/drc.py now
+catches (10 min limit for structure DRC, one rerun); the stage table below is session 2's.
 
 Known cell problem: dice_latch_1 cannot be written through D by a kit sg13g2_buf_1 (nor
 by another dice_latch_1): D stops at about 0.8 V against the storage loop through the
