@@ -621,36 +621,37 @@ Full `bolide leak`: about 5 min.
 
 `make test` prints this table at the end of every run (tests/conftest.py; also
 build/stage_times.md): one stage per test module, wall time from its first to its last
-test (stages overlap on the 2 workers) and the summed test time. Last full run, main,
-2026-12-16, pytest -n 2 on an 8-core machine after `rm -rf build/test_*` (Liberty
-characterization results were cached in build/char: on a fresh clone test_liberty also
-re-characterizes two random cells at three corners: ferst_latch_1 + dmp23_1 from a fresh
-clone took 3 min 5 s and matched the committed files):
+test (stages overlap on the workers) and the summed test time. Last full run, main,
+2026-12-16 (session 3), `pytest -n 4` on this shared 8-core machine after
+`rm -rf build/test_struct build/test_chip` (cells and the Liberty characterization cache
+were warm: on a fresh clone the cells are built first, about 10 min, and test_liberty
+re-characterizes two random cells at three corners, 2-5 min):
 
 | stage (test module) | tests | wall s | summed s |
 |---|---:|---:|---:|
-| tests/test_block.py | 6 | 246 | 246 |
-| tests/test_cells.py | 73 | 467 | 224 |
-| tests/test_checks_infra.py | 13 | 42 | 42 |
-| tests/test_chip.py | 17 | 367 | 367 |
-| tests/test_compare.py | 8 | 51 | 51 |
-| tests/test_damage.py | 7 | 60 | 60 |
-| tests/test_models.py | 64 | 75 | 32 |
-| tests/test_pcells.py | 54 | 16 | 16 |
-| tests/test_postlayout.py | 24 | 33 | 33 |
-| tests/test_dividers_gate.py | 4 | 6 | 6 |
-| tests/test_kit_xor.py | 13 | 0 | 0 |
-| tests/test_leak.py | 5 | 10 | 10 |
-| tests/test_liberty.py | 8 | 5 | 5 |
-| tests/test_seu.py | 15 | 28 | 23 |
-| tests/test_structures.py | 37 | 290 | 361 |
-| tests/test_views.py | 25 | 237 | 233 |
-| whole run | 373 | 879 | 1708 |
+| tests/test_block.py | 6 | 423 | 423 |
+| tests/test_cells.py | 73 | 658 | 490 |
+| tests/test_checks_infra.py | 14 | 74 | 74 |
+| tests/test_compare.py | 8 | 893 | 54 |
+| tests/test_damage.py | 7 | 132 | 132 |
+| tests/test_chip.py | 22 | 810 | 810 |
+| tests/test_dividers_gate.py | 4 | 11 | 11 |
+| tests/test_kit_xor.py | 13 | 707 | 0 |
+| tests/test_liberty.py | 8 | 111 | 111 |
+| tests/test_models.py | 64 | 61 | 60 |
+| tests/test_pcells.py | 54 | 30 | 30 |
+| tests/test_postlayout.py | 24 | 52 | 64 |
+| tests/test_seu.py | 15 | 43 | 44 |
+| tests/test_structures.py | 37 | 535 | 731 |
+| tests/test_views.py | 25 | 298 | 480 |
+| tests/test_leak.py | 7 | 19 | 19 |
+| whole run | 381 | 917 | 3533 |
 
-370 passed, 4 skipped (nightly: 64-stage extracted shift tt/ss, ring at ss; the die DRC
-with header), 2 xfailed (DICE single-node Qcrit; DICE driving DICE), 14 min 40 s. Session
-1's CI took 685 s for a run that took 535 s here, so a 2-core CI run is estimated at 25-35
-minutes, under the 60-minute budget.
+378 passed, 4 skipped (nightly: 64-stage extracted shift tt/ss, ring at ss; the header die's
+DRC), 2 xfailed (DICE single-node Qcrit; DICE driving DICE), 15 min 17 s. Summed test time
+3533 s (session 2: 2972 s, which CI ran in 1508 s on 2 cores); the largest new part is the
+die with its real structures (test_chip 810 s, of which the die DRC about 11 min). Estimate
+for CI's 2 cores: 35-45 min, under the 60-minute budget.
 
 ## Status
 
