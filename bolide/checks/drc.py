@@ -110,8 +110,6 @@ def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
         raise BolideError(f"run_mode must be 'deep' or 'flat', not {run_mode!r}")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for stale in run_dir.glob("*.lyrdb"):  # never judge by an old report
-        stale.unlink()
 
     cmd = [str(kit.python_exe), str(kit.run_drc), f"--path={gds}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--no_density"]
@@ -125,7 +123,7 @@ def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
     # the maximal table. On a timeout the whole process group is killed and the same run is
     # made once more (same deck, same options); a second timeout is an error.
     for attempt in (1, 2):
-        for stale in run_dir.glob("*.lyrdb"):
+        for stale in run_dir.glob("*.lyrdb"):  # never judge by an old report
             stale.unlink()
         with open(log, "w") as fh:
             proc = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
