@@ -32,11 +32,25 @@ class Copy:
     def pwl(self, pin: str, vdd: float) -> str:
         v = self.init[pin] * vdd
         pts = [(0.0, v)]
-        for t50, p, val, slew in sorted(e for e in self.events if e[1] == pin):
+        for t50, p, val, slew in sorted((e for e in self.events if e[1] == pin), key=lambda e: e[0]):
             ramp = slew * RAMP_PER_SLEW
-            t0 = max(t50 - ramp / 2, pts[-1][0] + 1e-13)
+            t0 = t50 - ramp / 2
+            new = val * vdd
+            if len(pts) > 1 and t0 < pts[-1][0]:
+                # the edge starts before the previous ramp has ended (a pulse narrower
+                # than its ramps): both ramps keep their slopes and meet in a peak
+                # short of the rail, so the 50 % points stay t50 of each edge
+                (ta, va), (tb, vb) = pts[-2], pts[-1]
+                s1 = (vb - va) / (tb - ta)
+                s2 = (new - v) / ramp
+                tx = (v - va + s1 * ta - s2 * t0) / (s1 - s2)
+                pts[-1] = (tx, va + s1 * (tx - ta))
+                pts.append((t0 + ramp, new))
+                v = new
+                continue
+            t0 = max(t0, pts[-1][0] + 1e-13)
             pts.append((t0, v))
-            v = val * vdd
+            v = new
             pts.append((t0 + ramp, v))
         return " ".join(f"{t:.6e} {x:.4f}" for t, x in pts)
 
@@ -53,7 +67,8 @@ def prepared_netlist(netlist: Path, workdir: Path) -> Path:
 
 
 def deck_text(cell: str, netlist: Path, corner: Corner, copies: list[Copy],
-              meas: list[str], tstop: float, tstep: float = 0.2e-9, reltol: str = "1e-3") -> str:
+              meas: list[str], tstop: float, tstep: float = 0.2e-9, reltol: str = "1e-3",
+              trtol: str = "7") -> str:
     _, ports = subckt_ports(netlist.read_text(), cell)
     lines = []
     for k, c in enumerate(copies):
@@ -78,7 +93,7 @@ def deck_text(cell: str, netlist: Path, corner: Corner, copies: list[Copy],
     tpl = Template((BENCH_DIR / "char_tran.spice").read_text())
     return tpl.substitute(cell=cell, corner=corner.name, ncopies=len(copies),
                           lib_line=corner.lib_line, netlist=str(netlist), temp=f"{corner.temp:g}",
-                          reltol=reltol, copies=body, tstep=f"{tstep:.3e}", tstop=f"{tstop:.6e}")
+                          reltol=reltol, trtol=trtol, copies=body, tstep=f"{tstep:.3e}", tstop=f"{tstop:.6e}")
 
 
 _MEAS_RE = re.compile(r"^\s*(m_\w+)\s*=\s*([-+0-9.eE]+)", re.M)

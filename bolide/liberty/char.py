@@ -37,14 +37,20 @@ LIB_CORNERS = {
 STEP = 25e-9  # one delay-bench step: longest input ramp (4.2 ns) + slowest output
 DEF_SLEW = 0.05e-9  # slew of non-related inputs
 # delay/slew tables: reltol 1e-3 put hpst_latch_1 CLKF->Q fall (ff, 0.174 ns, 1 fF) at 43 ps
-# against 58 ps on the one-DUT 10 ps-step bench; 1e-4 gives 56 ps for 1.13x the time
-DELAY_RELTOL = "1e-4"
+# against 58 ps on the one-DUT 10 ps-step bench; 1e-4 gives 56 ps for 1.13x the time.
+# Time step: a 0.2 ns step cap (tstep) spends most points on settled outputs and still
+# put slews 7.9 % and energies 7.1 % off a 20 ps / reltol 1e-5 reference (hpst_latch_1 tt
+# CLK bench); a 1 ns cap with truncation-error tolerance trtol 0.5 takes 538 points
+# instead of 984 and is within 0.5 % (slew/delay) and 3.1 % (energy) of that reference.
+DELAY_RELTOL, DELAY_TRTOL, DELAY_TSTEP = "1e-4", "0.5", 1e-9
 LEAK_STEP, LEAK_HOLD = 5e-9, 30e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
 POINTS1, ROUNDS, POINTS = 5, 6, 1  # sweep: first grid, rounds (grid included), points per bracket: 39 ps brackets
 SH_IDX = (0, 2, 3)  # constraint-axis points simulated; index 1 is interpolated (run time)
 SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
-MPW_LO, MPW_HI = 0.0, 2.5e-9
+# a pulse narrower than its ramps peaks short of the rail (bench.Copy.pwl), so with slow
+# clock edges the minimum width can exceed the ramp: sweep to 6 ns, 9-point first grid
+MPW_LO, MPW_HI, MPW_POINTS1 = 0.0, 6.0e-9, 9
 
 
 def lib_corner(name: str) -> Corner:
@@ -168,7 +174,7 @@ def run_delay_bench(sp, b, net, corner, ax, wd):
     for i1 in range(n1):
         row = copies[i1 * n2:(i1 + 1) * n2]
         text = deck_text(sp.name, net, corner, row, _bench_meas(sp, b, row, vdd), STEP * len(b.steps),
-                         reltol=DELAY_RELTOL)
+                         tstep=DELAY_TSTEP, reltol=DELAY_RELTOL, trtol=DELAY_TRTOL)
         rows.append(run_deck(text, wd, f"{sp.name}_{corner.name}_{b.name}_{i1}"))
     tables = {}  # (output, edge) -> {"delay": 2D, "slew": 2D, "energy": 2D}
     caps: dict[tuple[str, str], list[float]] = {}
@@ -533,64 +539,81 @@ def _fill(v: list, ax: list[float]) -> None:
 
 
 def _mpw_copy(sp, kind, w, s, vdd):
-    """Copy with one clock pulse of width w (50 %-50 %); returns copy, t_check, expected Q."""
+    """Copy with one clock pulse of width w (50 %-50 %, a triangle where w is shorter than
+    the ramps). Returns copy, t_check, t_ref, expected Q: a latch must show Q = 1 at
+    t_check; a flip-flop or divider must show at t_check the opposite of Q at t_ref
+    (just before the tested edge)."""
     T = _T_CONSTR
     if sp.mpw == "latch":  # transparent (CLK low) pulse carries D=1 to Q (Q=0 before)
         cp = Copy({"D": 0, "CLK": 0, "CLKF": 1}, loads={"Q": CONSTR_LOAD})
         cp.events += [(T / 2, "CLK", 1, DEF_SLEW), (T / 2, "CLKF", 0, DEF_SLEW), (T, "D", 1, DEF_SLEW)]
         t0 = 2 * T
         cp.events += [(t0, "CLK", 0, s), (t0, "CLKF", 1, s), (t0 + w, "CLK", 1, s), (t0 + w, "CLKF", 0, s)]
-        return cp, t0 + w + T, 1
+        return cp, t0 + w + T, None, 1
     init = {p: 0 for p in sp.inputs}
     if "RESET_B" in init:
         init["RESET_B"] = 1
     cp = Copy(init, loads={"Q": CONSTR_LOAD})
     for j in range(3):  # settle: 3 slow clock periods
         cp.events += [((2 * j + 0.5) * T / 2, "CLK", 1, DEF_SLEW), ((2 * j + 1.5) * T / 2, "CLK", 0, DEF_SLEW)]
-    if "D" in init:
-        cp.events.append((3.2 * T, "D", 1, DEF_SLEW))  # Q=0 now; the tested edge must load 1
     t0 = 4 * T
-    if kind == "high":  # rising edge, high for w, then low
+    if kind == "high":  # the tested edge rises at t0, stays high for w, falls
+        if "D" in init:
+            cp.events.append((3.2 * T, "D", 1, DEF_SLEW))  # Q=0 now; the tested edge must load 1
         cp.events += [(t0, "CLK", 1, s), (t0 + w, "CLK", 0, s)]
-    else:  # low pulse: rise, long high, fall, low for w, rise (the tested edge)
-        cp.events += [(t0, "CLK", 1, DEF_SLEW), (t0 + T, "CLK", 0, s), (t0 + T + w, "CLK", 1, s)]
-    return cp, t0 + T + w + T, None
+        return cp, t0 + w + T, t0 - s * RAMP_PER_SLEW / 2 - 0.2e-9, None
+    # low pulse: rise (Q settles), long high, fall, low for w, rise (the tested edge)
+    if "D" in init:  # the first edge loads 1, the tested edge must load 0
+        cp.events += [(3.2 * T, "D", 1, DEF_SLEW), (t0 + T / 4, "D", 0, DEF_SLEW)]
+    cp.events += [(t0, "CLK", 1, DEF_SLEW), (t0 + T, "CLK", 0, s), (t0 + T + w, "CLK", 1, s)]
+    return cp, t0 + T + w + T, t0 + T / 2, None
 
 
-def run_mpw(sp, net, corner, ax, wd):
-    """Minimum pulse width (ns) per clock slew: 'low' (and 'high' for flip-flops)."""
+def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
+    """Minimum pulse width (ns) per clock slew: 'low' (and 'high' for flip-flops).
+    Clock slews beyond the clock's max_transition (`clk_limit`, ns) are not simulated and
+    repeat the last working slew's value, as the delay and setup/hold tables do."""
     vdd = corner.vdd
     sl = [s * 1e-9 for s in ax["constraint_1"]]
+    ok = [i for i, x in enumerate(ax["constraint_1"]) if clk_limit is None or x <= clk_limit + 1e-9]
     kinds = ["low"] if sp.mpw == "latch" else ["high", "low"]
-    items = [(kind, i) for kind in kinds for i in range(len(sl))]
+    items = [(kind, i) for kind in kinds for i in ok]
     rnd = [0]
-    t_before = 4 * _T_CONSTR - 0.2e-9
 
     def classify(pts):
         copies, tck, exp = [], [], []
         for it, w in pts:
             kind, i = items[it]
-            cp, tc, e = _mpw_copy(sp, kind, w, sl[i], vdd)
+            cp, tc, tref, e = _mpw_copy(sp, kind, w, sl[i], vdd)
             copies.append(cp)
-            tck.append([tc, t_before])
+            tck.append([tc] if tref is None else [tc, tref])
             exp.append(e)
         rnd[0] += 1
         v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}", copies, tck)
         out = {}
         for k, p in enumerate(pts):
             lv = _level(v[k][0], vdd)
-            if exp[k] is not None or "D" in sp.inputs:
-                ok = lv == (exp[k] if exp[k] is not None else 1)
-            else:  # divider: the tested edge must toggle Q
+            if exp[k] is not None:
+                good = lv == exp[k]
+            else:  # flip-flop, divider: the tested edge must change Q
                 b = _level(v[k][1], vdd)
-                ok = b is not None and lv is not None and lv != b
-            out[p] = "old" if ok else "new"  # pass for long pulses
+                good = b is not None and lv is not None and lv != b
+            out[p] = "old" if good else "new"  # pass for long pulses
         return out
 
-    b = _refine(classify, len(items), MPW_LO, MPW_HI)
+    b = _refine(classify, len(items), MPW_LO, MPW_HI, first=MPW_POINTS1)
     out = {}
     for it, (kind, i) in enumerate(items):
-        out.setdefault(kind, [0.0] * len(sl))[i] = b[it][1] * 1e9
+        w = b[it][1]
+        if w > MPW_HI - (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1):
+            # no width in the sweep passed: that is not a pulse width (it was 2.49 ns
+            # for the dividers at ff with 2.5 ns edges, beyond max_transition)
+            raise BolideError(f"{sp.name} {corner.name}: no {kind} clock pulse up to "
+                              f"{MPW_HI * 1e9:g} ns works at clock slew {sl[i] * 1e9:g} ns (see {wd})")
+        out.setdefault(kind, [None] * len(sl))[i] = w * 1e9
+    for row in out.values():
+        for j in range(ok[-1] + 1, len(sl)):
+            row[j] = row[ok[-1]]
     return out
 
 
@@ -647,7 +670,8 @@ def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cach
         clk_lim = [v for p, v in max_tr.items() if p in sp.clocks]
         d["setup_hold"] = run_setup_hold(sp, net, corner, ax, wd, min(clk_lim) if clk_lim else None)
     if sp.mpw:
-        d["mpw"] = run_mpw(sp, net, corner, ax, wd)
+        clk_lim = [v for p, v in max_tr.items() if p in sp.clocks]
+        d["mpw"] = run_mpw(sp, net, corner, ax, wd, min(clk_lim) if clk_lim else None)
     if cache_dir is not None:
         Path(cache_dir).mkdir(parents=True, exist_ok=True)
         tmp = cf.with_suffix(".tmp")

@@ -5,7 +5,7 @@
 ${lib_line}
 .include ${netlist}
 .temp ${temp}
-.options method=gear reltol=${reltol}
+.options method=gear reltol=${reltol} trtol=${trtol}
 Vvss vss 0 0
 ${copies}
 .tran ${tstep} ${tstop}

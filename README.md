@@ -212,8 +212,15 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   extrapolation used before gave negative delays.
 - Decks run with gear integration; a deck that stops with "timestep too small" (seen
   once, dice_latch_1 with both clocks switching) is rerun with trapezoidal integration.
-- Min pulse width: the shortest pulse (50 %-50 %) that still moves Q correctly; a value
-  of 0 means even a pulse that only just reaches 50 % works at that slew.
+- Min pulse width: the shortest clock pulse (50 %-50 %) after which Q is right: a latch's
+  transparent pulse must carry D=1 to Q; a flip-flop's or divider's tested edge (the
+  rising edge that starts a high pulse, or ends a low pulse) must change Q (Q just before
+  that edge against Q one phase after it; for tspc_dff_1 D is set so that the tested edge
+  loads the opposite value). A pulse narrower than its ramps is a triangle that peaks
+  short of the rail (both ramps keep the table slew), so its 50 % width is still w. Sweep
+  0-6 ns (9-point grid, then bisection to 23 ps); a slew at which no width up to 6 ns works
+  is an error, except beyond the clock's max_transition, where the value repeats the last
+  working slew. A value of 0 means a pulse that only just reaches 50 % already works.
 - Parallel: a process pool over (cell, corner), `--jobs` (default 2, capped at the CPU
   count), OMP_NUM_THREADS=1 per job; progress line per finished cell/corner; cache in
   build/char/cache keyed by a hash of the extracted netlist, the bench template, the
@@ -226,6 +233,15 @@ cell and corner plus the constraint sweeps. Per cell at tt: 10-150 s (clkspl_1 1
 dmp23_1 146 s, tmr_latch_1 116 s). Files: 178-179 kB each.
 
 Known problems (found by the checks, not fixed yet):
+- Delay-bench time step (fixed, session 4): the decks ran with a 0.2 ns step cap, which
+  put most time points on settled outputs and still left 20/80 % slews of fast edges up
+  to 26 % off (dmp23_1 ss CLK->Q fall transition, 0.0186 ns, 1 fF: 44 ps against 35 ps
+  on a 20 ps-step, reltol 1e-5 reference deck; hpst_latch_1 tt worst 7.9 % slew, 7.1 %
+  energy). They now run with a 1 ns step cap and truncation-error tolerance trtol 0.5:
+  538 time points instead of 984 on the hpst_latch_1 tt CLK deck, within 0.5 % (delay,
+  slew) and 3.1 % (energy) of the reference (dmp23_1: 1.1 % / 0.75 %). Regenerating
+  changed the median table entry by 0.5 %, the small-load transitions by up to 24 %.
+  The spot check now agrees within 0.8 % on 13 seeds (it was up to 3.6 %).
 - Delay-bench numerics (fixed): with reltol 1e-3 short delays came out low
   (hpst_latch_1 CLKF->Q fall, ff, 0.174 ns, 1 fF: 43 ps against 58 ps on the one-DUT
   10 ps-step bench; CI's spot check failed on it). The table decks now run at reltol
@@ -242,11 +258,13 @@ Known problems (found by the checks, not fixed yet):
   tspc_div2_1 with CLK low and Q = 0 keeps 7.2 nA at tt: the transient leaves its dynamic
   QB at 1.02 V, so the output and S1 inverters conduct a little; that is the state.
 
-- Min pulse width of the dividers is not trustworthy: tspc_div2_1, tspc_div2r_1 and
-  dmp23_1 show 2.49 ns (the end of the 0-2.5 ns sweep: no width passed) at some clock
-  slews and 0 at others (tt: low pulse 0 / 2.49 / 2.49 / 0.40 ns for tspc_div2_1), which
-  no TSPC circuit does. The divider pass mark of the mpw bench (the tested edge must toggle
-  Q after a 12.7 ns high phase) needs checking before these numbers are used.
+- Min pulse width (fixed, session 4): the tables were 0 at every slew but the fastest
+  (latches) and 2.49 ns at some slews for the dividers. Two bench faults: a pulse shorter
+  than its ramp was drawn as a full-swing pulse as wide as the ramp (the PWL pushed the
+  second ramp after the first), and the dividers' low-pulse mark compared Q across two
+  rising edges (a divide-by-2 toggled twice: never "changed"). Now (tt): hpst_latch_1
+  0.18 / 0.46 / 0.69 / 0.95 ns over the four slews; tspc_div2_1 high 0.11 / 0.32 / 0.48 /
+  0.72 ns, low 0.04 / 0.08 / 0 / 0 ns.
 - Characterization time: the whole library at three corners took 30.5 min wall with 5
   jobs on this shared machine (118 CPU-min, load 5-12 from other jobs); the 10-minute
   target on 2 cores is missed by about 6x.
