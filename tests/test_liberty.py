@@ -193,3 +193,30 @@ def test_pin_lists_agree(corner):
         cdl = set(subckt_ports((ROOT / "schematics" / f"{cell}.cdl").read_text(), cell)[1]) - {"VDD", "VSS"}
         lef = _lef_pins(cell) - {"VDD", "VSS"}
         assert lpins == cdl == _verilog_ports(cell) == lef, (cell, lpins, cdl, _verilog_ports(cell), lef)
+
+
+def _crossings(pwl: str, level: float) -> list[float]:
+    v = [float(x) for x in pwl.split()]
+    pts = list(zip(v[0::2], v[1::2]))
+    out = []
+    for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+        if (va - level) * (vb - level) < 0:
+            out.append(ta + (level - va) * (tb - ta) / (vb - va))
+    return out
+
+
+@pytest.mark.parametrize("width_ns", [0.0, 0.1, 0.5, 2.0])
+def test_narrow_pulse_keeps_its_50_percent_width(width_ns):
+    """A clock pulse narrower than its 1 ns-slew ramps must still cross 50 % at both edge
+    times (min pulse width is measured 50 %-50 %), with slopes of the table slew."""
+    from bolide.liberty.bench import Copy
+    t1 = 10e-9
+    cp = Copy({"CLK": 0}, events=[(t1, "CLK", 1, 1e-9), (t1 + width_ns * 1e-9, "CLK", 0, 1e-9)])
+    wave = cp.pwl("CLK", 1.2)
+    cr = _crossings(wave, 0.6)
+    if width_ns == 0:
+        assert cr == []  # peaks at exactly 50 %: no real pulse
+        return
+    assert len(cr) == 2
+    assert cr[0] == pytest.approx(t1, abs=1e-13)
+    assert cr[1] - cr[0] == pytest.approx(width_ns * 1e-9, abs=1e-13)
