@@ -45,12 +45,19 @@ DEF_SLEW = 0.05e-9  # slew of non-related inputs
 DELAY_RELTOL, DELAY_TRTOL, DELAY_TSTEP = "1e-4", "0.5", 1e-9
 LEAK_STEP, LEAK_HOLD = 5e-9, 30e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
-POINTS1, ROUNDS, POINTS = 5, 6, 1  # sweep: first grid, rounds (grid included), points per bracket: 39 ps brackets
+# setup/hold sweep: a 5-point grid (1.25 ns) halved 5 times: 39 ps brackets; a seeded item
+# (see _waves) starts from a window of 16 brackets, halved 4 times
+POINTS1 = 5
+SH_RES = 5e-9 / 4 / 2 ** 5
+SH_WIN = 8 * SH_RES
 SH_IDX = (0, 2, 3)  # constraint-axis points simulated; index 1 is interpolated (run time)
 SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
 # a pulse narrower than its ramps peaks short of the rail (bench.Copy.pwl), so with slow
 # clock edges the minimum width can exceed the ramp: sweep to 6 ns, 9-point first grid
+# halved 5 times (23 ps); seeded slews start from a window of 32 brackets
 MPW_LO, MPW_HI, MPW_POINTS1 = 0.0, 6.0e-9, 9
+MPW_RES = (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1) / 2 ** 5
+MPW_WIN = 16 * MPW_RES
 
 
 def lib_corner(name: str) -> Corner:
@@ -426,36 +433,76 @@ def _constraint_copy(sp, kind, rise, x, s_d, s_c, vdd, k_edge: int = 0):
     return cp, tc + T
 
 
-def _refine(classify, n_items, lo, hi, first=POINTS1):
-    """Bracket two boundaries per item along x in [lo, hi] by rounds of many-copy decks.
+def _brackets(seen: dict, it: int, lo: float, hi: float):
+    """Setup-side and hold-side brackets of one item from its classified points."""
+    xs = sorted((x, c) for (i, x), c in seen.items() if i == it)
+    news = [x for x, c in xs if c == "new"]
+    olds = [x for x, c in xs if c == "old"]
+    a_s = max(news) if news else lo
+    b_s = min([x for x, c in xs if x > a_s] or [hi])
+    b_h = min(olds) if olds else hi
+    a_h = max([x for x, c in xs if x < b_h] or [lo])
+    return (a_s, b_s), (a_h, b_h)
+
+
+def _refine(classify, n_items, lo, hi, res, first=POINTS1, seeds=None, win=0.0):
+    """Bracket two boundaries per item along x in [lo, hi] by rounds of many-copy decks,
+    halving every bracket until it is at most `res` wide.
 
     classify(list of (item, x)) -> {(item, x): 'new' | 'old' | 'mid'}: 'new' for early x,
-    'old' for late x. Returns per item (x_new, x_old): the last x still 'new' and the
+    'old' for late x. An item starts from a `first`-point grid over [lo, hi], or, given a
+    seed g (seeds[item], a prediction from a neighbouring slew), from the two points
+    g -/+ win; a boundary outside that window is still bracketed (by lo or hi) and halved
+    down like any other. Returns per item (x_new, x_old): the last x still 'new' and the
     first x already 'old', each the midpoint of its final bracket. Points shared by both
     brackets are simulated once, so a narrow window costs one bracket per round."""
+    seeds = seeds or {}
     grid = [lo + (hi - lo) * j / (first - 1) for j in range(first)]
-    pts = [(it, x) for it in range(n_items) for x in grid]
-    seen = dict(classify(pts))
-    for rnd in range(ROUNDS):
-        brs = []
-        for it in range(n_items):
-            xs = sorted((x, c) for (i, x), c in seen.items() if i == it)
-            news = [x for x, c in xs if c == "new"]
-            olds = [x for x, c in xs if c == "old"]
-            a_s = max(news) if news else lo
-            b_s = min([x for x, c in xs if x > a_s] or [hi])
-            b_h = min(olds) if olds else hi
-            a_h = max([x for x, c in xs if x < b_h] or [lo])
-            brs.append(((a_s, b_s), (a_h, b_h)))
-        if rnd == ROUNDS - 1:
+    pts = []
+    for it in range(n_items):
+        if it in seeds:
+            pts += [(it, min(max(seeds[it] + d, lo), hi)) for d in (-win, win)]
+        else:
+            pts += [(it, x) for x in grid]
+    seen = dict(classify(sorted(set(pts))))
+    for _ in range(40):
+        brs = [_brackets(seen, it, lo, hi) for it in range(n_items)]
+        pts = sorted({(it, (a + b) / 2) for it, br in enumerate(brs) for a, b in br
+                      if b - a > res * (1 + 1e-9)})
+        if not pts:
             return [((s[0] + s[1]) / 2, (h[0] + h[1]) / 2) for s, h in brs]
-        pts = []
-        for it, (s, h) in enumerate(brs):
-            xs = set()
-            for a, b in {s, h}:
-                xs.update(a + (b - a) * j / (POINTS + 1) for j in range(1, POINTS + 1))
-            pts += [(it, x) for x in sorted(xs)]
         seen.update(classify(pts))
+    raise BolideError("constraint sweep did not converge")
+
+
+def _waves(keys: list, lane, pos, solve, known: dict | None = None) -> dict:
+    """Solve items in waves along one slew axis: keys grouped by `lane(key)` (the other
+    axes) and ordered by `pos(key)` (slew, ns). The first point of each lane is swept over
+    the whole range (unless `known` holds it); the next is seeded by the previous result,
+    later ones by a straight line through the previous two. solve(keys, seeds) -> {key:
+    (x_new, x_old)}, seeds {key: predicted centre}. Returns known + solved."""
+    lanes: dict = {}
+    for k in keys:
+        lanes.setdefault(lane(k), []).append(k)
+    for v in lanes.values():
+        v.sort(key=pos)
+    out: dict = dict(known or {})
+    for w in range(max(len(v) for v in lanes.values())):
+        wave, seeds = [], {}
+        for v in lanes.values():
+            if w >= len(v) or v[w] in out:
+                continue
+            k = v[w]
+            wave.append(k)
+            mid = [sum(out[p]) / 2 for p in v[:w]]
+            if w == 1:
+                seeds[k] = mid[0]
+            elif w >= 2:
+                x0, x1, x2 = pos(v[w - 2]), pos(v[w - 1]), pos(k)
+                seeds[k] = mid[-1] + (mid[-1] - mid[-2]) * (x2 - x1) / (x1 - x0)
+        if wave:
+            out.update(solve(wave, seeds))
+    return out
 
 
 CHUNK = 6  # copies per constraint deck: every copy has its own edge times, and ngspice
@@ -490,27 +537,35 @@ def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
     if sp.constraint == "dmp_mc":
         k_edge = {True: _dmp_edge(sp, net, corner, wd, 0), False: _dmp_edge(sp, net, corner, wd, 1)}
 
-    def classify(pts):
-        copies, tck = [], []
-        for it, x in pts:
-            rise, i1, i2 = items[it]
-            cp, tc = _constraint_copy(sp, sp.constraint, rise, x, sl[i1], sl[i2], vdd, k_edge.get(rise, 0))
-            copies.append(cp)
-            tck.append([tc])
-        rnd[0] += 1
-        v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}", copies, tck)
-        out = {}
-        for k, (it, x) in enumerate(pts):
-            lv = _level(v[k][0], vdd)
-            new = _new_level(sp, items[it][0])
-            out[(it, x)] = "new" if lv == new else "old" if lv == 1 - new else "mid"
-        return out
+    def solve(keys, seeds):
+        def classify(pts):
+            copies, tck = [], []
+            for it, x in pts:
+                rise, i1, i2 = keys[it]
+                cp, tc = _constraint_copy(sp, sp.constraint, rise, x, sl[i1], sl[i2], vdd, k_edge.get(rise, 0))
+                copies.append(cp)
+                tck.append([tc])
+            rnd[0] += 1
+            v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}", copies, tck)
+            out = {}
+            for k, (it, x) in enumerate(pts):
+                lv = _level(v[k][0], vdd)
+                new = _new_level(sp, keys[it][0])
+                out[(it, x)] = "new" if lv == new else "old" if lv == 1 - new else "mid"
+            return out
+        seeds_i = {keys.index(k): g for k, g in seeds.items()}
+        return dict(zip(keys, _refine(classify, len(keys), SH_LO, SH_HI, SH_RES, seeds=seeds_i, win=SH_WIN)))
 
-    b = _refine(classify, len(items), SH_LO, SH_HI)
+    # the fastest-clock column along the data slew (only its fastest-data point is swept
+    # over the whole range), then every row along the clock slew from that column
+    c0 = [k for k in items if k[2] == clk_idx[0]]
+    res = _waves(c0, lambda k: k[0], lambda k: ax["constraint_1"][k[1]], solve)
+    res = _waves(items, lambda k: (k[0], k[1]), lambda k: ax["constraint_1"][k[2]], solve, res)
     out = {}
-    for it, (rise, i1, i2) in enumerate(items):
+    for key in items:
+        rise, i1, i2 = key
         e = "rise" if rise else "fall"
-        for which, v in (("setup", -b[it][0]), ("hold", b[it][1])):
+        for which, v in (("setup", -res[key][0]), ("hold", res[key][1])):
             tab = out.setdefault(f"{which}_{e}", [[None] * len(sl) for _ in sl])
             tab[i1][i2] = v * 1e9
     for tab in out.values():  # fill the points not simulated: linear in slew, rows then columns
@@ -580,31 +635,35 @@ def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
     items = [(kind, i) for kind in kinds for i in ok]
     rnd = [0]
 
-    def classify(pts):
-        copies, tck, exp = [], [], []
-        for it, w in pts:
-            kind, i = items[it]
-            cp, tc, tref, e = _mpw_copy(sp, kind, w, sl[i], vdd)
-            copies.append(cp)
-            tck.append([tc] if tref is None else [tc, tref])
-            exp.append(e)
-        rnd[0] += 1
-        v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}", copies, tck)
-        out = {}
-        for k, p in enumerate(pts):
-            lv = _level(v[k][0], vdd)
-            if exp[k] is not None:
-                good = lv == exp[k]
-            else:  # flip-flop, divider: the tested edge must change Q
-                b = _level(v[k][1], vdd)
-                good = b is not None and lv is not None and lv != b
-            out[p] = "old" if good else "new"  # pass for long pulses
-        return out
+    def solve(keys, seeds):
+        def classify(pts):
+            copies, tck, exp = [], [], []
+            for it, w in pts:
+                kind, i = keys[it]
+                cp, tc, tref, e = _mpw_copy(sp, kind, w, sl[i], vdd)
+                copies.append(cp)
+                tck.append([tc] if tref is None else [tc, tref])
+                exp.append(e)
+            rnd[0] += 1
+            v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}", copies, tck)
+            out = {}
+            for k, p in enumerate(pts):
+                lv = _level(v[k][0], vdd)
+                if exp[k] is not None:
+                    good = lv == exp[k]
+                else:  # flip-flop, divider: the tested edge must change Q
+                    b = _level(v[k][1], vdd)
+                    good = b is not None and lv is not None and lv != b
+                out[p] = "old" if good else "new"  # pass for long pulses
+            return out
+        seeds_i = {keys.index(k): g for k, g in seeds.items()}
+        return dict(zip(keys, _refine(classify, len(keys), MPW_LO, MPW_HI, MPW_RES, first=MPW_POINTS1,
+                                      seeds=seeds_i, win=MPW_WIN)))
 
-    b = _refine(classify, len(items), MPW_LO, MPW_HI, first=MPW_POINTS1)
+    res = _waves(items, lambda k: k[0], lambda k: ax["constraint_1"][k[1]], solve)
     out = {}
-    for it, (kind, i) in enumerate(items):
-        w = b[it][1]
+    for kind, i in items:
+        w = res[(kind, i)][1]
         if w > MPW_HI - (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1):
             # no width in the sweep passed: that is not a pulse width (it was 2.49 ns
             # for the dividers at ff with 2.5 ns edges, beyond max_transition)

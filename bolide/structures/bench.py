@@ -74,7 +74,7 @@ class ChainResult:
 
 def run_chain(netlist: Path, subckt: str, stages: int, corner: str, workdir: Path,
               period_ns: float | None = None, nbits: int | None = None,
-              write_only: bool = False) -> ChainResult | Path:
+              write_only: bool = False, tstep: str = "10p") -> ChainResult | Path:
     """Shift 2N bits through the chain at a corner; `write_only` writes the deck and returns its path."""
     c = get_corner(corner)
     period_ns = period_ns or CHAIN_PERIOD_NS[c.name]
@@ -101,7 +101,7 @@ def run_chain(netlist: Path, subckt: str, stages: int, corner: str, workdir: Pat
         temp=f"{c.temp:g}", vdd=f"{c.vdd:g}", t0_s=f"{t0:.6e}", trf_s=f"{trf:.6e}",
         high_s=f"{T / 2 - trf:.6e}", period_s=f"{T:.6e}",
         d_pwl=" ".join(f"{t:.6e} {v:.4f}" for t, v in pts),
-        dut_nodes=_dut_nodes(ports, {"d", "ck", "q"}), subckt=name, tstep="10p",
+        dut_nodes=_dut_nodes(ports, {"d", "ck", "q"}), subckt=name, tstep=tstep,
         tstop=f"{tstop:.6e}", outfile=out.resolve())
     dp = workdir / "chain_tb.spice"
     dp.write_text(deck)
@@ -171,7 +171,7 @@ def ring_period(netlist: Path, subckt: str, corner: str, workdir: Path, periods:
 
 def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path,
              est_ring_ps: float | None = None, div_periods: int = 2,
-             write_only: bool = False, probes_k: int | None = None) -> RingResult | Path:
+             write_only: bool = False, probes_k: int | None = None, tstep: str = "5p") -> RingResult | Path:
     """Enable the ring and measure RING and DIVK periods; `write_only` writes the deck only.
 
     Without `est_ring_ps` a short first run measures the ring period, so the long run
@@ -195,7 +195,7 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
     deck = Template((BENCH_DIR / "ring.spice").read_text()).substitute(
         name=subckt, corner=c.name, ten_ns="1", ten_s=f"{ten:.6e}", ten_end_s=f"{ten + 50e-12:.6e}",
         cload_ff=f"{CLOAD_FF:g}", lib_line=c.lib_line, netlist=sim.resolve(), temp=f"{c.temp:g}",
-        vdd=f"{c.vdd:g}", dut_nodes=_dut_nodes(ports, {"en", "out"}), subckt=name, tstep="5p",
+        vdd=f"{c.vdd:g}", dut_nodes=_dut_nodes(ports, {"en", "out"}), subckt=name, tstep=tstep,
         tstop=f"{tstop:.6e}", outfile=out.resolve(), probes=" ".join(probes))
     dp = workdir / "ring_tb.spice"
     dp.write_text(deck)
