@@ -283,7 +283,8 @@ def cmd_leak(a):
         return
     c = leak.corner(a.corner, a.temp)
     rows = leak.standby(a.structure, a.corner, temps=(c.temp,))
-    res = {"standby": rows}
+    from .leak_header import HEADERS, header_off
+    res = {"standby": rows, "header_off": [r for k in HEADERS for r in header_off(a.structure, a.corner, k, (c.temp,))]}
     if a.structure == "chain_hpst":
         res["hpst_hold"] = leak.hpst_hold(a.corner, c.temp)
     if a.structure == "ring_div":
@@ -296,6 +297,9 @@ def cmd_leak(a):
     for r in rows:
         print(f"{r['structure']:<12}{r['corner']:>7}{r['temp']:>6g}{r['pattern']:>9}"
               f"{leak._fmt_a(r['current_a']):>12}{r['state_lost']:>9}/{r['latches']}")
+    for r in res["header_off"]:
+        print(f"{r['structure']:<12}{r['corner']:>7}{r['temp']:>6g}  {r['header']} header off (SLEEP high): "
+              f"I(pad) {leak._fmt_a(r['current_a'])}, VDDS {r['vdds'] * 1e3:.1f} mV")
     for r in res.get("hpst_hold", []):
         print(f"hold {r['bench']:<28}{r['case']:<14}{leak._fmt_t(r['hold_s']):>10}")
     for r in res.get("tspc_min", []):

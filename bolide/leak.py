@@ -17,6 +17,7 @@
    /2; tspc_dff_1 toggles through a kit sg13g2_inv_1 from Q to D). Bisection on log T between
    a period that counts and one that does not. Reference: kit sg13g2_dfrbp_1 toggling (Q_N -> D)
    counts across a clock stopped for 1 ms (static).
+4. Standby with the die's header off, beside no header: bolide/leak_header.py.
 """
 from __future__ import annotations
 
@@ -575,7 +576,7 @@ def tspc_stopped(cell: str, corner_name: str, temp: float | None, level: int) ->
 
 # ----------------------------------------------------------------- report and plot
 def _fmt_a(a: float) -> str:
-    for unit, s in (("mA", 1e-3), ("uA", 1e-6), ("nA", 1e-9), ("pA", 1e-12)):
+    for unit, s in (("mA", 1e-3), ("uA", 1e-6), ("nA", 1e-9), ("pA", 1e-12), ("fA", 1e-15)):
         if abs(a) >= s:
             return f"{a / s:.3g} {unit}"
     return f"{a:.3g} A"
@@ -686,5 +687,7 @@ def run_all(out_md: Path, progress=print) -> Path:
             r = dfrbp_static(cn, temp)
             lines.append(f"| sg13g2_dfrbp_1 (reference) | {cn} {r['vdd']:g} V | {r['temp']:g} | static | DC | "
                          f"10 ns clock stopped low for 1 ms mid-run: {'counts' if r['counts'] else 'FAILS'} |")
+    from bolide.leak_header import report_lines
+    lines += report_lines(progress)
     out_md.write_text("\n".join(lines) + "\n")
     return out_md

@@ -9,6 +9,10 @@
 - kit sg13g2_dfrbp_1 toggle counts across a 1 ms stopped clock (static reference).
 - tspc_div2_1 with its clock stopped low or high: the current after 10 ms equals the DC op
   (the method of the ring_div standby row).
+- header off (issue 8): an 8-stage chain_hpst behind the extracted header_hv with SLEEP high
+  draws less than without a header, about the header's own off current (hand-CDL device with
+  the whole supply across it, bolide/sim/header_leak.py), and less than behind a thin-oxide
+  header of the same W; the CLI prints the rows.
 """
 from __future__ import annotations
 
@@ -66,3 +70,32 @@ def test_tspc_stop_ends_at_dc_op(level):
     end, op = r["tran_a"][-1], r["op_a"]
     assert end > 0 and op > 0, r
     assert abs(end - op) <= 0.02 * op, r
+
+
+def test_header_off_hpst_chain(ss125):
+    """Cut off, the chain can draw no more than the header passes with VDD across it; the chain
+    pulls VDDS near ground, so nearly all of VDD is across the header and the current is close
+    to that off current. Tolerance 10 %: the extracted fingers have their own junction areas."""
+    from bolide.leak_header import header_off
+    from bolide.sim.header_leak import measure
+    none = next(r for r in leak.standby("chain_hpst", "ss", temps=(125.0,)) if r["pattern"] == "all0")
+    hv = header_off("chain_hpst", "ss", "hv", (125.0,))[0]
+    lv = header_off("chain_hpst", "ss", "lv", (125.0,))[0]
+    own = measure("ss", 125.0, workdir=leak.WORK / "run" / "header_alone" / "test")
+    assert 0 < hv["current_a"] < none["current_a"], (hv, none)
+    assert 0.5 * own["ioff_hv"] < hv["current_a"] < 1.1 * own["ioff_hv"], (hv, own)
+    assert 0 <= hv["vdds"] < 0.1 * ss125.vdd, hv
+    assert hv["current_a"] < lv["current_a"] <= 1.1 * own["ioff_lv"], (hv, lv, own)
+
+
+def test_header_off_cli(capsys):
+    assert main(["leak", "--structure", "chain_hpst", "--corner", "ss", "--temp", "125"]) == 0
+    out = capsys.readouterr().out
+    assert "hv header off" in out and "lv header off" in out
+
+
+def test_header_bad_kind():
+    from bolide.errors import BolideError
+    from bolide.leak_header import header_off
+    with pytest.raises(BolideError):
+        header_off("chain_hpst", "ss", "xx")
