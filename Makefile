@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean chip chip-picture block lib-check pictures leak
+.PHONY: all install build test clean chip chip-hv chip-picture block lib-check pictures leak
 
 all: build
 
@@ -26,6 +26,10 @@ test: install
 # padded test die: build, separate-supply check, kit DRC (deep) and core LVS
 chip: install
 	$(BIN)/bolide chip --out build/chip
+
+# the same die with a header_hv per structure (--header hv): DRC (about 10 min) and core LVS
+chip-hv: install
+	$(BIN)/bolide chip --out build/chip_hv --header hv --pads build/chip_hv/pads.md
 
 # PNG of the die (build/chip/bolide_die.png), rendered by KLayout; no DRC/LVS
 chip-picture: install

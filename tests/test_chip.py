@@ -9,6 +9,7 @@ VDD shorted on Metal2 (the separate-supply check must fail).
 from __future__ import annotations
 
 import json
+import os
 import re
 import subprocess
 import sys
@@ -171,9 +172,11 @@ def test_core_lvs_swapped_inputs_caught(die):
 
 
 def test_die_drc(die):
+    """Kit DRC of the whole die. The header die's run (9-10 min here, 0 errors) would push CI
+    past its 60-minute budget: it runs with BOLIDE_NIGHTLY=1 or `make chip-hv`."""
     out, meta = die
-    if meta["header"]:
-        pytest.skip("die DRC runs once, on the plain die (minutes); the header is DRC-checked alone")
+    if meta["header"] and os.environ.get("BOLIDE_NIGHTLY") != "1":
+        pytest.skip("header die DRC: BOLIDE_NIGHTLY=1 or `make chip-hv` (CI runs the plain die's)")
     r = run_drc(out / "bolide_die.gds", meta["top"], out / "drc", run_mode="deep")
     assert r.clean, r.errors
 
