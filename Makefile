@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean chip chip-hv chip-picture block lib-check pictures leak
+.PHONY: all install build test clean chip chip-hv io-lvs chip-picture block lib-check pictures leak
 
 all: build
 
@@ -30,6 +30,10 @@ chip: install
 # the same die with a header_hv per structure (--header hv): DRC (about 10 min) and core LVS
 chip-hv: install
 	$(BIN)/bolide chip --out build/chip_hv --header hv --pads build/chip_hv/pads.md
+
+# kit LVS of the die's kit IO cells against the kit IO CDL (syntax-converted copy in build/)
+io-lvs: install
+	$(BIN)/python -m bolide.checks.io_lvs
 
 # PNG of the die (build/chip/bolide_die.png), rendered by KLayout; no DRC/LVS
 chip-picture: install

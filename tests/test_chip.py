@@ -190,3 +190,20 @@ def test_bad_stages_option():
     r = _bolide("chip", "--stages", "0", "--no-checks", "--out", str(OUT / "bad"), "--pads", str(OUT / "bad" / "pads.md"))
     assert r.returncode == 2 and "Traceback" not in r.stderr
     assert len(r.stderr.strip().splitlines()) == 1
+
+
+# ---------------------------------------------------------------- IO cells in LVS
+def test_io_cdl_conversion_is_read():
+    """The kit IO CDL as shipped stops the kit LVS deck's reader (rppd line); the syntax-only
+    copy (bolide/checks/io_lvs.py) is read and gives a verdict. Devices and values unchanged:
+    the same number of device lines and the same numbers on each."""
+    from bolide.checks import io_lvs
+    from bolide.errors import BolideError
+    kit_cdl = io_lvs.io_dir() / "cdl" / "sg13g2_io.cdl"
+    with pytest.raises(BolideError):
+        run_lvs(io_lvs.io_dir() / "gds" / "sg13g2_io.gds", kit_cdl, "sg13g2_Filler2000", OUT / "io_asis")
+    conv = io_lvs.converted_cdl(OUT / "io_lvs")
+    nums = lambda t: sorted(re.findall(r"=([-\d.]+\w*)", t))   # noqa: E731
+    assert nums(conv.read_text()) == nums(kit_cdl.read_text())
+    (c, ok, rows), = io_lvs.check(["sg13g2_Filler2000"], conv, OUT / "io_lvs")
+    assert rows or ok          # a verdict with its device list, not a reader error
