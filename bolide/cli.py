@@ -379,7 +379,8 @@ def main(argv=None):
     lb.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (capped at the CPU count)")
     lb.add_argument("--out", default=str(ROOT / "lib" / "liberty"))
     lb.set_defaults(fn=lambda a: __import__("bolide.liberty.run", fromlist=["main_args"]).main_args(a))
-    lk = sub.add_parser("leak", help="standby current, HPST hold, TSPC lowest clock (issue 7)")
+    lk = sub.add_parser("leak", help="standby current (also behind the header held off), HPST hold, "
+                        "TSPC lowest clock (issues 7, 8)")
     lk.add_argument("--structure", default=None, help="chain_hpst, chain_ferst, chain_dice, chain_tmr, "
                     "chain_dlhq or ring_div; none: all, writes reports/leak.md")
     lk.add_argument("--corner", default="tt")

@@ -52,6 +52,8 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/structures/chip.py      the padded die: sg13g2_io ring, kit bond pads and seal ring, core, core CDL, pads.md
     bolide/structures/metal.py     metal stacks and via arrays for structure wiring
     bolide/checks/supply.py        separate-supply check of the die (metal connectivity)
+    bolide/checks/io_lvs.py        kit LVS of the kit IO cells vs a syntax-converted copy of the kit IO CDL (make io-lvs)
+    bolide/leak_header.py          `bolide leak` section 4: standby behind the header held off (hv, thin-oxide lv)
     bolide/reports/picture.py      PNG of a GDS through KLayout (make chip-picture)
     bolide/structures/access.py    pin access from above (Via3 point + pads) from the cell geometry and kit rules
     bolide/structures/rows.py      rows of cells, Metal4/Metal5 routing, rails joined; GDS
@@ -83,7 +85,7 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/seu_layout.py      klayout.db LayoutToNetlist of a cell: storage-node drain spacing; HPST N3 cut
     bolide/sim/benches/seu.spice  the SEU bench template
     tests/test_seu.py         SEU pass marks at tt, damaged HPST (N3 cut, N1/N2 merged), CLI errors, JSON
-    tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), full die: ring closes, supplies, M2 short caught, pads.md, core CDL holds the structures, core LVS (D/CLK swap caught), die DRC
+    tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), full die: ring closes, supplies, M2 short caught, pads.md, core CDL holds the structures, core LVS (D/CLK swap caught), die DRC (header die: nightly), kit IO CDL converted copy is read
     bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty)
     lib/liberty/*.lib         committed Liberty, one per corner
     tests/test_liberty.py     Liberty: regenerated = committed, arc spot check, halved delay caught, sta, pin lists
@@ -453,12 +455,17 @@ plain die (tests/test_chip.py::test_die_drc, deep, 8 threads, shared machine): *
 (main and maximal tables), 678 s. One earlier run of the same deck on this die completed
 both tables with 0 items and then KLayout segfaulted while freeing memory (exit 11); the
 verdict is then read from the completed per-table reports (bolide/checks/drc.py). The
-header die's DRC was not rerun after the fix. header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
+header die (`--header hv`) was rerun after the fix (2026-12-16, build/chip_hv, kit run_drc.py
+`--no_density --run_mode=deep --mp=2`; the maximal table still took 8 threads, the kit default):
+**0 errors**, main and maximal tables, 551 s, exit 0. header_hv alone: DRC 0 errors 13 s, LVS match 4 s.
 
 CI: tests/test_chip.py checks the full die (no smaller instance): 20 tests other than the
 die DRC took 137 s on one worker here; the die DRC adds about 18 min at one thread (kit
 default: all cores), so test_chip is about 20 min of the suite; the whole suite, 14 min 40 s
-here before, is estimated at 35-45 min on 2 cores (not measured on CI).
+here before, is estimated at 35-45 min on 2 cores (not measured on CI). The header die's DRC
+would add another 9-18 min: 45-63 min does not fit the 60-minute budget safely, so it is not
+in CI. It runs with `BOLIDE_NIGHTLY=1` (tests/test_chip.py::test_die_drc[header_hv]) and in
+`make chip-hv` (`bolide chip --header hv --out build/chip_hv`: build, supplies, DRC, core LVS).
 
 Header (bolide/sim/header_leak.py, ngspice `op`, printed by `bolide chip --header hv`):
 off current with the whole supply across it (gate = source), beside a thin-oxide
@@ -470,13 +477,47 @@ sg13_lv_pmos of the same W at L 0.13 um; on resistance at 50 mV.
 | ss 1.08 V | 125 C | 0.53 nA | 15.2 nA | 565 ohm | 75 ohm |
 | ff 1.32 V | 125 C | 4.9 nA | 533 nA | 286 ohm | 40 ohm |
 
-**Not done yet.** LVS covers the core cell (structures, headers, their supplies and all
-signal wiring up to the pad ports) only: the kit deck cannot read the kit's sg13g2_io CDL
-("Can't find a value for a R, C or L device", line 242, the rppd resistors) and
-sg13g2_IOPadIn alone does not match its own libs.ref/sg13g2_io/spice netlist (diodes, ptap1),
-so the IO cells are outside LVS. Density (with the kit filler) is not run. `bolide leak` does
-not measure the header yet. No post-layout simulation of the die (the 64-stage chains alone
-take hours, see Structures).
+Standby with the header off: `bolide leak` section 4 (see "Leakage").
+
+**IO cells in LVS (investigated, cannot pass with the kit as shipped).** LVS covers the core
+cell (structures, headers, their supplies and all signal wiring up to the pad ports) only.
+`make io-lvs` (`python -m bolide.checks.io_lvs`, 2.6 min) LVSes every kit IO cell the die uses,
+alone from the kit GDS, against a run-time copy of libs.ref/sg13g2_io/cdl/sg13g2_io.cdl in
+build/io_lvs that changes syntax only (no device, net or value): `$[res_rppd]` -> `rppd` (the
+kit file as shipped stops the deck's reader: "Can't find a value for a R, C or L device ...
+sg13g2_io.cdl, line 242", the first `RR29 ... 5.239K $SUB=sub! $[res_rppd]` line; with `rppd`
+the deck's own CustomReader rewrites the line), `XRn a b / ptap1` -> `RXRn a b ptap1` (the
+deck reads ptap1 as an R element, rule_decks/globals.lvs), `.GLOBAL sub!`. The copy is read
+(test: tests/test_chip.py::test_io_cdl_conversion_is_read), and **none of the 11 cells
+matches** (IOPadIn, IOPadOut4mA, IOPadAnalog, IOPadVdd, IOPadVss, IOPadIOVdd, IOPadIOVss,
+Corner, Filler2000/4000/10000), for reasons inside the kit:
+1. The rppd resistors of sg13g2_SecondaryProtection (in IOPadIn, IOPadAnalog) and of
+   sg13g2_RCClampResistor (in IOPadVdd, IOPadIOVdd) are drawn without the PolyRes 128/0
+   marker (only SalBlock 28/0 and EXTBlock 111/0; the deck's `rppd_res` needs
+   `polyres_drw.and(extblock_drw)`): no resistor is extracted and the poly joins its ends,
+   e.g. IOPadIn: pad and LevelDown's net4 become one net (schematic `I1.I0.R0 PAD NET4 rppd
+   w=1u l=2u` unmatched); IOPadVdd: the clamp's RC node joins vdd (schematic `rppd w=1u
+   l=520u` unmatched, the clamp NMOS gates then mismatch). Known upstream:
+   IHP-GmbH/IHP-Open-PDK issue 1218 (open).
+2. ptap1: the CDL gives each tie a square of the same area (`w=l=sqrt(A)`, `Perim=4w`); the
+   deck measures the drawn tie, and its CustomTap class compares A and P. Areas agree, perimeters
+   do not: Filler2000 `vss` tie A 2.856 / 2.85 um2, P 6.76 / 19.6 um (CDL / layout); its
+   iovss tie is one CDL device (A 695.1, P 105.5) against three drawn ties (A 228.6 + 233.2 +
+   233.3 = 695.1, P 67.1 + 68.1 + 68.1). All cells but IOPadOut4mA list unpaired ptap1
+   (Corner and the fillers nothing else). Upstream discussion: IHP-Open-PDK issue 955 (an
+   option not to extract taps).
+3. Consequences in the other devices: ESD diodes and clamp MOS on nets joined by 1. IOPadOut4mA
+   lists no tap or resistor but three sg13_hv_pmos of each of its two level shifters (the
+   cross-coupled W 0.3 um pair and the W 3.9 um device) unpaired; its layout joins the labels
+   gate, o and pgate on one net (schematic NET1). Not analysed further.
+Making them match would need a changed kit layout (a PolyRes marker), rewritten ptap1 values
+taken from our own extraction, or the deck's tap compare switched off: editing kit files,
+copying numbers from the checked layout into its reference, or loosening a rule, none of
+which is allowed here. So a whole-die LVS (pads included) cannot match with this kit; the core
+LVS stays the die's LVS.
+
+**Not done yet.** Density (with the kit filler) is not run. No post-layout simulation of the
+die (the 64-stage chains alone take hours, see Structures).
 
 ## The OpenROAD block (`make block`, flow/block)
 
@@ -606,16 +647,42 @@ a dependency in pyproject). Work goes to `build/leak/` (`BOLIDE_LEAK_WORK` moves
    3.20 uA at 10 ms (ss 125 C), the DC op says 3.20 uA; stopped low it stays at 1.14 nA. So a
    stopped TSPC divider chain should be stopped with every clock low (tspc_div2r_1 in reset).
 2. HPST Q hold with N3/N4 held apart by sources (clock stopped), load = extracted wire (5.7 fF) + next
-   master: Q at 0 rises VDD/2 in 25.7 us at ss 125 C (one split; the other settles at 0.43 V) and
-   1.73 us at ff 125 C; kit sg13g2_ebufn_2 disabled with the same load: > 10 ms (ends 0.38 V) and
-   1.13 us. A stored 1 stays above VDD/2 for the 10 ms run in every case.
+   master: Q at 0 rises VDD/2 in 25.9 / 30.4 us at ss 125 C (the two splits) and 1.74 us at ff
+   125 C; kit sg13g2_ebufn_2 disabled with the same load: 17.6 us and 1.12 us. A stored 1 stays
+   above VDD/2 for the 10 ms run in every case. (Regenerated 2026-12-16 on header2 with the
+   current cells; the report before had one ss split ending at 0.47 V without crossing, and some
+   TSPC-stop and 27 C rows differ too: those benches were not changed, the cells were rebuilt.)
 3. Lowest clock of the TSPC dividers by bisection (Q sampled before each edge must alternate): ss
-   125 C: tspc_div2_1 26.4 us period (37.8 kHz), tspc_div2r_1 13.6 us, dmp23_1 6.93 us, tspc_dff_1
-   5.98 us; ff 125 C: 745 / 456 / 185 / 153 ns. Kit sg13g2_dfrbp_1 counts across a 1 ms stopped clock.
+   125 C: tspc_div2_1 26.0 us period (38.4 kHz), tspc_div2r_1 13.6 us, dmp23_1 6.77 us, tspc_dff_1
+   5.94 us; ff 125 C: 736 / 452 / 185 / 152 ns. Kit sg13g2_dfrbp_1 counts across a 1 ms stopped clock.
 
-tests/test_leak.py (ss 125 C, physics bounds, stopped-clock transient = DC op, bad input): 7 tests,
-30 s here on cached cells.
-Full `bolide leak`: about 5 min.
+4. Standby with the die's header off (issue 8; `bolide/leak_header.py`, bench
+   `leak_header.spice`, reports/leak.md section 4): the same extracted structure behind its header,
+   SLEEP = VPAD = VDD, clock stopped low, D = 0 (ring: EN = 0), DC op per temperature; current
+   drawn from the pad supply and V(VDDS). Headers: `hv` = Magic extraction of header_hv's GDS
+   (Magic extracts the 16 sg13_hv_pmos fingers, W 40 um, L 0.40 um), `lv` = the thin-oxide
+   alternative, a hand sg13_lv_pmos of the same W at L 0.13 um (no layout). ss 1.08 V 125 C:
+
+   | structure | no header | hv header off | V(VDDS) | lv header off | V(VDDS) |
+   |---|---:|---:|---:|---:|---:|
+   | chain_hpst | 25.7 nA | 527 pA | 13 mV | 13.0 nA | 187 mV |
+   | chain_ferst | 23.5 nA | 527 pA | 13 mV | 11.2 nA | 356 mV |
+   | chain_dice | 25.5 nA | 527 pA | 9 mV | 11.7 nA | 306 mV |
+   | chain_tmr | 31.6 nA | 527 pA | 8 mV | 13.0 nA | 183 mV |
+   | chain_dlhq | 29.9 nA | 528 pA | 6 mV | 12.2 nA | 254 mV |
+   | ring_div | 19.2 uA | 527 pA | 12 mV | 12.1 nA | 264 mV |
+
+   The header alone (bolide/sim/header_leak.py, hand CDL, whole supply across it) leaks 528 pA
+   (hv) and 15.2 nA (lv) there: with the thick-oxide header off, VDDS falls to a few mV and every
+   structure draws the header's own off current, 45-60x less than without a header (ring_div:
+   36000x, its stopped-TSPC crowbar is cut off); the thin-oxide header of the same W passes 21-25x
+   more than the thick-oxide one and cuts the chains' standby only 2-2.5x. At tt 27 C: 2.5 pA hv,
+   0.9-1.3 nA lv, 4.1-5.7 nA without. The header's NWell diode (VPAD to VSS) is in neither
+   netlist. `bolide leak --structure S` prints the hv and lv rows too.
+
+tests/test_leak.py (ss 125 C, physics bounds, stopped-clock transient = DC op, header off below
+no header and within 0.5-1.1x the header's own off current, bad input): 10 tests, 52 s here
+on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min of it; shared machine).
 
 ## CI stage times
 
@@ -670,6 +737,11 @@ CI run on record (session 2's code, CI's 2-core machine): 1508 s. A clean-clone 
 here this session was stopped after 77 min at 95 %: one KLayout DRC of a 4-stage chain hung
 for 35 min (22 s when rerun), which is what the hang guard in bolide/checks/drc.py now
 catches (10 min limit for structure DRC, one rerun); the stage table below is session 2's.
+
+Issue 8 (branch header2, 2026-12-16): `bolide leak` section 4 measures every structure behind
+its header held off (hv extracted, thin-oxide lv for comparison); the header die's kit DRC is
+0 errors (nightly / `make chip-hv`, not CI); the kit IO cells cannot pass the kit LVS against
+the kit IO CDL (Test die, "IO cells in LVS"), so the die's LVS stays the core's.
 
 Known cell problem: dice_latch_1 cannot be written through D by a kit sg13g2_buf_1 (nor
 by another dice_latch_1): D stops at about 0.8 V against the storage loop through the

@@ -124,7 +124,7 @@ stopped low or high for 10 ms (transient), beside the DC op with the clock held 
 | tspc_div2r_1 | ss 1.08 V | 125 | low | 1.02 nA | 1.29 nA | 1.28 nA | 1.28 nA | 1.28 nA | 1.28 nA |  |
 | tspc_div2r_1 | ss 1.08 V | 125 | high | 3.57 nA | 3.1 uA | 3.09 uA | 3.09 uA | 3.09 uA | 3.09 uA |  |
 | dmp23_1 | ss 1.08 V | 125 | low | 1.57 nA | 2.93 uA | 2.12 nA | 2.12 nA | 2.12 nA | 2.12 nA |  |
-| dmp23_1 | ss 1.08 V | 125 | high | 2.64 nA | 2.32 uA | n/a | n/a | n/a | 13.6 uA | transient stopped at 3.76e-05 s (timestep too small) |
+| dmp23_1 | ss 1.08 V | 125 | high | 2.64 nA | 3.67 uA | n/a | n/a | n/a | 13.6 uA | transient stopped at 2.53e-05 s (timestep too small) |
 | tspc_dff_1 | ss 1.08 V | 125 | low | 433 pA | 702 pA | 656 pA | 656 pA | 656 pA | 656 pA |  |
 | tspc_dff_1 | ss 1.08 V | 125 | high | 812 pA | 765 pA | 769 pA | 769 pA | 769 pA | 769 pA |  |
 | tspc_div2_1 | ff 1.32 V | 125 | low | 48.4 nA | 48.1 nA | 48.1 nA | 48.1 nA | 48.1 nA | 48.1 nA |  |
@@ -132,7 +132,7 @@ stopped low or high for 10 ms (transient), beside the DC op with the clock held 
 | tspc_div2r_1 | ff 1.32 V | 125 | low | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA | 48.4 nA |  |
 | tspc_div2r_1 | ff 1.32 V | 125 | high | 19.2 uA | 19.1 uA | 19.1 uA | 19.1 uA | 19.1 uA | 19.1 uA |  |
 | dmp23_1 | ff 1.32 V | 125 | low | 331 nA | 89.9 nA | 89.9 nA | 89.9 nA | 89.9 nA | 89.9 nA |  |
-| dmp23_1 | ff 1.32 V | 125 | high | n/a | n/a | n/a | n/a | n/a | 113 uA | transient stopped at 6.26e-07 s (timestep too small) |
+| dmp23_1 | ff 1.32 V | 125 | high | n/a | n/a | n/a | n/a | n/a | 113 uA | transient stopped at 7.71e-07 s (timestep too small) |
 | tspc_dff_1 | ff 1.32 V | 125 | low | 31.5 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA |  |
 | tspc_dff_1 | ff 1.32 V | 125 | high | 31.5 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA | 31.7 nA |  |
 | tspc_div2_1 | tt 1.2 V | 125 | low | 8.83 nA | 9.17 nA | 9.21 nA | 9.21 nA | 9.21 nA | 9.21 nA |  |
@@ -140,7 +140,7 @@ stopped low or high for 10 ms (transient), beside the DC op with the clock held 
 | tspc_div2r_1 | tt 1.2 V | 125 | low | 8.93 nA | 8.64 nA | 8.64 nA | 8.64 nA | 8.64 nA | 8.64 nA |  |
 | tspc_div2r_1 | tt 1.2 V | 125 | high | 11.2 uA | 9.86 uA | 9.86 uA | 9.86 uA | 9.86 uA | 9.86 uA |  |
 | dmp23_1 | tt 1.2 V | 125 | low | 2.41 uA | 15.9 nA | 16.8 nA | 16.8 nA | 16.8 nA | 16.8 nA |  |
-| dmp23_1 | tt 1.2 V | 125 | high | 11.9 uA | n/a | n/a | n/a | n/a | 48.7 uA | transient stopped at 2.32e-06 s (timestep too small) |
+| dmp23_1 | tt 1.2 V | 125 | high | 433 nA | n/a | n/a | n/a | n/a | 48.7 uA | transient stopped at 6.26e-06 s (timestep too small) |
 | tspc_dff_1 | tt 1.2 V | 125 | low | 6.96 nA | 6.03 nA | 6.04 nA | 6.04 nA | 6.04 nA | 6.04 nA |  |
 | tspc_dff_1 | tt 1.2 V | 125 | high | 5.68 nA | 5.55 nA | 5.55 nA | 5.55 nA | 5.55 nA | 5.55 nA |  |
 
@@ -166,38 +166,38 @@ run). Reference: kit sg13g2_ebufn_2 (kit CDL), TE_B = VDD, A at the opposite val
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.055 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.054 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.049 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 125 | 5.55 fF | n/a (run 10 ms) | 0.473 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 125 | 5.55 fF | 29.7 us (run 10 ms) | 0.551 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 125 | 5.55 fF | 17.7 us (run 10 ms) | 1.073 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 125 | 5.55 fF | 25.9 us (run 10 ms) | 1.072 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 125 | 5.55 fF | 30.4 us (run 10 ms) | 1.072 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 125 | 5.55 fF | 17.6 us (run 10 ms) | 1.073 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.739 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.777 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ss 1.08 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.795 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n31 | ss 1.08 V | 27 | 5.55 fF | 4.19 ms (run 10 ms) | 0.742 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n30 | ss 1.08 V | 27 | 5.55 fF | 4 ms (run 10 ms) | 0.554 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 27 | 5.55 fF | 2.95 ms (run 10 ms) | 0.554 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ss 1.08 V | 27 | 5.55 fF | 2.95 ms (run 10 ms) | 0.780 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.286 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.286 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.288 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 125 | 5.55 fF | 1.74 us (run 10 ms) | 1.312 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 125 | 5.55 fF | 1.74 us (run 10 ms) | 1.312 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 125 | 5.55 fF | 1.08 us (run 10 ms) | 1.314 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 125 | 5.55 fF | 1.12 us (run 10 ms) | 1.314 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.222 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.237 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.235 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n31 | ff 1.32 V | 27 | 5.55 fF | 42.3 us (run 10 ms) | 1.269 V |
 | hpst_latch_1 N3/N4 split | hpst_q0_n30 | ff 1.32 V | 27 | 5.55 fF | 41.3 us (run 10 ms) | 1.278 V |
-| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.513 V |
+| sg13g2_ebufn_2 disabled | ebufn_q0 | ff 1.32 V | 27 | 5.55 fF | 31.6 us (run 10 ms) | 0.680 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.165 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.166 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 125 | 5.55 fF | n/a (run 10 ms) | 1.157 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 125 | 5.55 fF | 9.25 us (run 10 ms) | 1.191 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 125 | 5.55 fF | 9.55 us (run 10 ms) | 1.191 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 125 | 5.55 fF | 9.24 us (run 10 ms) | 1.191 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 125 | 5.55 fF | 9.51 us (run 10 ms) | 1.191 V |
 | sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 125 | 5.55 fF | 5.02 us (run 10 ms) | 1.193 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n31 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.995 V |
 | hpst_latch_1 N3/N4 split | hpst_q1_n30 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 1.027 V |
 | sg13g2_ebufn_2 disabled | ebufn_q1 | tt 1.2 V | 27 | 5.55 fF | n/a (run 10 ms) | 0.996 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 27 | 5.55 fF | 446 us (run 10 ms) | 0.619 V |
-| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 27 | 5.55 fF | 427 us (run 10 ms) | 0.619 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n31 | tt 1.2 V | 27 | 5.55 fF | 446 us (run 10 ms) | 0.617 V |
+| hpst_latch_1 N3/N4 split | hpst_q0_n30 | tt 1.2 V | 27 | 5.55 fF | 427 us (run 10 ms) | 0.616 V |
 | sg13g2_ebufn_2 disabled | ebufn_q0 | tt 1.2 V | 27 | 5.55 fF | 280 us (run 10 ms) | 1.081 V |
 
 ## 3. Lowest clock rate of the TSPC dividers
@@ -216,7 +216,7 @@ tspc_dff_1 toggles through kit sg13g2_inv_1 (Q -> D). Bisection on log T from 2 
 | sg13g2_dfrbp_1 (reference) | ss 1.08 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | ss 1.08 V | 27 | 1 ms | 1 kHz | counts at the longest period tried (0.001 s) |
 | tspc_div2r_1 | ss 1.08 V | 27 | 1 ms | 1 kHz | counts at the longest period tried (0.001 s) |
-| dmp23_1 | ss 1.08 V | 27 | 439 us | 2.28 kHz | counts at T = 0.000439 s, fails at 0.00044 s |
+| dmp23_1 | ss 1.08 V | 27 | 877 us | 1.14 kHz | counts at T = 0.000877 s, fails at 0.00088 s |
 | tspc_dff_1 | ss 1.08 V | 27 | 728 us | 1.37 kHz | counts at T = 0.000728 s, fails at 0.000731 s |
 | sg13g2_dfrbp_1 (reference) | ss 1.08 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | ff 1.32 V | 125 | 736 ns | 1.36e+03 kHz | counts at T = 7.36e-07 s, fails at 7.38e-07 s |
@@ -226,7 +226,7 @@ tspc_dff_1 toggles through kit sg13g2_inv_1 (Q -> D). Bisection on log T from 2 
 | sg13g2_dfrbp_1 (reference) | ff 1.32 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | ff 1.32 V | 27 | 22.5 us | 44.4 kHz | counts at T = 2.25e-05 s, fails at 2.26e-05 s |
 | tspc_div2r_1 | ff 1.32 V | 27 | 14.2 us | 70.2 kHz | counts at T = 1.42e-05 s, fails at 1.43e-05 s |
-| dmp23_1 | ff 1.32 V | 27 | 8.87 us | 113 kHz | counts at T = 8.87e-06 s, fails at 8.9e-06 s |
+| dmp23_1 | ff 1.32 V | 27 | 8.59 us | 116 kHz | counts at T = 8.59e-06 s, fails at 8.61e-06 s |
 | tspc_dff_1 | ff 1.32 V | 27 | 4.15 us | 241 kHz | counts at T = 4.15e-06 s, fails at 4.16e-06 s |
 | sg13g2_dfrbp_1 (reference) | ff 1.32 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | tt 1.2 V | 125 | 4.3 us | 233 kHz | counts at T = 4.3e-06 s, fails at 4.31e-06 s |
@@ -236,6 +236,62 @@ tspc_dff_1 toggles through kit sg13g2_inv_1 (Q -> D). Bisection on log T from 2 
 | sg13g2_dfrbp_1 (reference) | tt 1.2 V | 125 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
 | tspc_div2_1 | tt 1.2 V | 27 | 228 us | 4.38 kHz | counts at T = 0.000228 s, fails at 0.000229 s |
 | tspc_div2r_1 | tt 1.2 V | 27 | 133 us | 7.53 kHz | counts at T = 0.000133 s, fails at 0.000133 s |
-| dmp23_1 | tt 1.2 V | 27 | 92.2 us | 10.8 kHz | counts at T = 9.22e-05 s, fails at 9.25e-05 s |
-| tspc_dff_1 | tt 1.2 V | 27 | 39.5 us | 25.3 kHz | counts at T = 3.95e-05 s, fails at 3.96e-05 s |
+| dmp23_1 | tt 1.2 V | 27 | 37.5 us | 26.7 kHz | counts at T = 3.75e-05 s, fails at 3.76e-05 s |
+| tspc_dff_1 | tt 1.2 V | 27 | 41 us | 24.4 kHz | counts at T = 4.1e-05 s, fails at 4.11e-05 s |
 | sg13g2_dfrbp_1 (reference) | tt 1.2 V | 27 | static | DC | 10 ns clock stopped low for 1 ms mid-run: counts |
+
+## 4. Standby current with the header off (`--header hv`, issue 8)
+
+Current drawn from the pad supply by each structure of section 1 (same extraction) behind
+its header held off (SLEEP = VPAD = VDD), clock stopped low, D = 0 (ring: EN = 0), DC op
+without nodesets (data is lost when cut off). hv: Magic extraction of header_hv's GDS
+(16 sg13_hv_pmos fingers, W 40 um, L 0.40 um). lv: the thin-oxide alternative, a hand
+sg13_lv_pmos of the same W at L 0.13 um (no layout). No header = section 1's all-0 row
+(ring: stopped). Header alone = bolide/sim/header_leak.py, the header's off current with
+the whole supply across it (hand CDL device). V(VDDS) = where the structure's supply settles.
+
+| structure | corner | T C | no header | hv header off | V(VDDS) hv | lv header off | V(VDDS) lv | hv header alone | lv header alone |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| chain_hpst | tt 1.2 V | 27 | 4.18 nA | 2.52 pA | 0.5 mV | 938 pA | 520.3 mV | 2.51 pA | 1.58 nA |
+| chain_hpst | tt 1.2 V | 125 | 126 nA | 1.51 nA | 4.7 mV | 68.9 nA | 443.6 mV | 1.51 nA | 96.5 nA |
+| chain_hpst | ss 1.08 V | 27 | 471 pA | 520 fA | 2.1 mV | 58.6 pA | 385.7 mV | 504 fA | 95.1 pA |
+| chain_hpst | ss 1.08 V | 125 | 25.7 nA | 527 pA | 13.4 mV | 13 nA | 186.7 mV | 528 pA | 15.2 nA |
+| chain_hpst | ff 1.32 V | 27 | 33.9 nA | 13.3 pA | 0.3 mV | 10.2 nA | 500.1 mV | 13.3 pA | 16.2 nA |
+| chain_hpst | ff 1.32 V | 125 | 672 nA | 4.88 nA | 3.2 mV | 335 nA | 641.0 mV | 4.88 nA | 533 nA |
+| chain_ferst | tt 1.2 V | 27 | 4.06 nA | 2.52 pA | 0.5 mV | 977 pA | 477.5 mV | 2.51 pA | 1.58 nA |
+| chain_ferst | tt 1.2 V | 125 | 125 nA | 1.51 nA | 4.7 mV | 59.8 nA | 622.9 mV | 1.51 nA | 96.5 nA |
+| chain_ferst | ss 1.08 V | 27 | 454 pA | 520 fA | 2.1 mV | 75.9 pA | 131.1 mV | 504 fA | 95.1 pA |
+| chain_ferst | ss 1.08 V | 125 | 23.5 nA | 527 pA | 13.4 mV | 11.2 nA | 355.8 mV | 528 pA | 15.2 nA |
+| chain_ferst | ff 1.32 V | 27 | 33.2 nA | 13.3 pA | 0.3 mV | 14.1 nA | 144.5 mV | 13.3 pA | 16.2 nA |
+| chain_ferst | ff 1.32 V | 125 | 680 nA | 4.88 nA | 3.1 mV | 421 nA | 325.5 mV | 4.88 nA | 533 nA |
+| chain_dice | tt 1.2 V | 27 | 4.46 nA | 2.52 pA | 0.3 mV | 1.18 nA | 285.2 mV | 2.51 pA | 1.58 nA |
+| chain_dice | tt 1.2 V | 125 | 166 nA | 1.51 nA | 3.1 mV | 85.3 nA | 164.1 mV | 1.51 nA | 96.5 nA |
+| chain_dice | ss 1.08 V | 27 | 430 pA | 520 fA | 1.4 mV | 64 pA | 298.7 mV | 504 fA | 95.1 pA |
+| chain_dice | ss 1.08 V | 125 | 25.5 nA | 527 pA | 9.1 mV | 11.7 nA | 305.8 mV | 528 pA | 15.2 nA |
+| chain_dice | ff 1.32 V | 27 | 38.7 nA | 13.3 pA | 0.2 mV | 12.1 nA | 311.9 mV | 13.3 pA | 16.2 nA |
+| chain_dice | ff 1.32 V | 125 | 928 nA | 4.88 nA | 2.1 mV | 433 nA | 287.5 mV | 4.88 nA | 533 nA |
+| chain_tmr | tt 1.2 V | 27 | 5.73 nA | 2.52 pA | 0.3 mV | 1.22 nA | 246.4 mV | 2.51 pA | 1.58 nA |
+| chain_tmr | tt 1.2 V | 125 | 174 nA | 1.51 nA | 2.9 mV | 87.5 nA | 130.0 mV | 1.51 nA | 96.5 nA |
+| chain_tmr | ss 1.08 V | 27 | 680 pA | 520 fA | 1.3 mV | 71.8 pA | 186.3 mV | 504 fA | 95.1 pA |
+| chain_tmr | ss 1.08 V | 125 | 31.6 nA | 527 pA | 8.4 mV | 13 nA | 183.0 mV | 528 pA | 15.2 nA |
+| chain_tmr | ff 1.32 V | 27 | 44.2 nA | 13.3 pA | 0.2 mV | 12.4 nA | 278.6 mV | 13.3 pA | 16.2 nA |
+| chain_tmr | ff 1.32 V | 125 | 924 nA | 4.88 nA | 1.9 mV | 484 nA | 130.9 mV | 4.88 nA | 533 nA |
+| chain_dlhq | tt 1.2 V | 27 | 5.68 nA | 2.52 pA | 0.2 mV | 1.28 nA | 196.9 mV | 2.51 pA | 1.58 nA |
+| chain_dlhq | tt 1.2 V | 125 | 199 nA | 1.51 nA | 2.3 mV | 89.6 nA | 98.7 mV | 1.51 nA | 96.5 nA |
+| chain_dlhq | ss 1.08 V | 27 | 543 pA | 520 fA | 0.9 mV | 68.9 pA | 226.2 mV | 504 fA | 95.1 pA |
+| chain_dlhq | ss 1.08 V | 125 | 29.9 nA | 528 pA | 6.4 mV | 12.2 nA | 253.9 mV | 528 pA | 15.2 nA |
+| chain_dlhq | ff 1.32 V | 27 | 47.9 nA | 13.3 pA | 0.2 mV | 13.6 nA | 179.0 mV | 13.3 pA | 16.2 nA |
+| chain_dlhq | ff 1.32 V | 125 | 1.08 uA | 4.88 nA | 1.6 mV | 465 nA | 188.9 mV | 4.88 nA | 533 nA |
+| ring_div | tt 1.2 V | 27 | 42.1 uA | 2.52 pA | 0.4 mV | 1.26 nA | 210.2 mV | 2.51 pA | 1.58 nA |
+| ring_div | tt 1.2 V | 125 | 62.5 uA | 1.51 nA | 4.4 mV | 80.4 nA | 240.8 mV | 1.51 nA | 96.5 nA |
+| ring_div | ss 1.08 V | 27 | 7.46 uA | 520 fA | 1.7 mV | 69.9 pA | 211.9 mV | 504 fA | 95.1 pA |
+| ring_div | ss 1.08 V | 125 | 19.2 uA | 527 pA | 11.8 mV | 12.1 nA | 263.7 mV | 528 pA | 15.2 nA |
+| ring_div | ff 1.32 V | 27 | 109 uA | 13.3 pA | 0.3 mV | 13 nA | 228.7 mV | 13.3 pA | 16.2 nA |
+| ring_div | ff 1.32 V | 125 | 126 uA | 4.88 nA | 3.1 mV | 443 nA | 255.1 mV | 4.88 nA | 533 nA |
+
+Behind a header that is off, VDDS falls until the structure's leakage at that supply equals
+the header's off current with VDD - V(VDDS) across it. With the thick-oxide header VDDS stays
+within 15 mV of ground, so the structure draws the header's own off current (the extracted
+device differs from the hand CDL one by up to about 3 % at 27 C: its own drain/source junction
+areas). The thin-oxide header leaks so much that VDDS settles at 0.1-0.65 V and the current is
+set by both. The NWell diode of the header (VPAD to VSS) is in neither netlist.
