@@ -505,6 +505,12 @@ def _waves(keys: list, lane, pos, solve, known: dict | None = None) -> dict:
     return out
 
 
+# pass/fail decks (setup/hold, min pulse width): a latch near its decision point follows
+# the integration error. hpst_latch_1 tt, D rising with a 2.5 ns edge, fastest clock: the
+# setup boundary came out 0.75 ns at reltol 1e-3 (ngspice's trtol 7), 0.85-0.90 ns at 1e-4
+# with trtol 0.5, and 0.90-0.95 ns at 1e-5 with trtol 0.5 as with 1e-5 / trtol 0.1 / 20 ps
+# steps (converged); 1e-5 / 0.5 costs about 1.2x the loose setting
+CONSTR_RELTOL, CONSTR_TRTOL = "1e-5", "0.5"
 CHUNK = 6  # copies per constraint deck: every copy has its own edge times, and ngspice
 # steps all copies at every copy's breakpoints, so big decks cost ~N^2; small decks ~N
 
@@ -517,7 +523,8 @@ def _q_at(sp, net, corner, wd, name, copies, times):
         meas = [f".meas tran m_v_{k}_{i} FIND v({node('Q', k)}) AT={t:.6e}"
                 for k, ts in enumerate(tms) for i, t in enumerate(ts)]
         tstop = max(max(ts) for ts in tms) + 1e-9
-        r = run_deck(deck_text(sp.name, net, corner, cps, meas, tstop, tstep=1e-9), wd, f"{name}_{j // CHUNK}")
+        r = run_deck(deck_text(sp.name, net, corner, cps, meas, tstop, tstep=1e-9, reltol=CONSTR_RELTOL,
+                               trtol=CONSTR_TRTOL), wd, f"{name}_{j // CHUNK}")
         out += [[r[f"m_v_{k}_{i}"] for i in range(len(ts))] for k, ts in enumerate(tms)]
     return out
 

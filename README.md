@@ -194,8 +194,15 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   discharge, not the supply's. Only legal clock phases (CLK != CLKF) are listed.
 - Setup/hold (D of the latches and tspc_dff_1; MC of dmp23_1): the D edge is swept around the clock
   edge, a 5-point grid over -3..2 ns then bisection to 39 ps brackets (value = bracket
-  midpoint), copies in decks of 6 (every copy has its own edge times and ngspice steps
-  all copies at all breakpoints, so large decks cost ~N^2); the pass mark is the output
+  midpoint), copies in decks of 6. Only the fastest data and clock slew point is swept
+  over the whole range; the other points start from a 0.625 ns window around the value
+  predicted from their neighbours (previous slew, or a straight line through the previous
+  two) and are halved to the same 39 ps; a boundary outside the window is still found
+  (the bracket then reaches the range end and is halved from there). hpst_latch_1 tt:
+  133 copies instead of 180; min pulse width 35 instead of 56. These pass/fail decks run
+  at reltol 1e-5, trtol 0.5: a latch near its decision point follows the integration
+  error (hpst_latch_1 tt, 2.5 ns D edge: setup 0.75 ns at reltol 1e-3, 0.85-0.90 ns at
+  1e-4, 0.90-0.95 ns at 1e-5 and with 20 ps steps / trtol 0.1). The pass mark is the output
   firmly (80 % / 20 % of VDD) at the new value (setup) or still at the old value (hold)
   12.7 ns later. With this pass/fail mark the two boundaries fall in the same bracket,
   so hold = -setup to within 39 ps. Run time: the 4x4 tables are simulated at slews
