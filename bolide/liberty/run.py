@@ -45,7 +45,6 @@ def extracted(cell: str, cells_dir: Path = BUILD / "cells") -> Path:
 
 
 def _job(cell: str, net: str, corner: str) -> tuple[dict, float]:
-    os.environ["OMP_NUM_THREADS"] = "1"  # one core per job: --jobs is the core budget
     t0 = time.time()
     d = characterize(cell, Path(net), corner, CHAR_DIR / "work", CHAR_DIR / "cache")
     d["caps"].update(missing_caps(d, Path(net), CHAR_DIR / "work"))
@@ -69,7 +68,6 @@ def run(corners: list[str], names: list[str], jobs: int, out: Path, log=print) -
     results: dict[tuple[str, str], dict] = {}
     written: dict[str, Path] = {}
     failed: list[str] = []
-    os.environ["OMP_NUM_THREADS"] = "1"
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(_job, n, str(nets[n]), c): (n, c) for n, c in tasks}
         for k, f in enumerate(as_completed(futs), 1):

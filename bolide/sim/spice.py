@@ -19,7 +19,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -27,6 +26,7 @@ from pathlib import Path
 from string import Template
 
 from bolide.corners import Corner, get_corner
+from bolide.errors import BolideError
 from bolide.sim.vectors import PhaseBinding, VectorSet, vectors_for
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -223,7 +223,14 @@ def sample(times: list[float], vals: list[float], t: float) -> float:
 
 def run_ngspice(deck_path: Path, workdir: Path, timeout: float = 300) -> subprocess.CompletedProcess:
     spiceinit = kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, workdir / ".spiceinit")
+    # ngspice evaluates devices on 2 OpenMP threads unless told otherwise (OMP_NUM_THREADS
+    # is not read): 5.78 s CPU on one thread against 6.92 s on two for the same deck. Our
+    # runs are already parallel (pool jobs, pytest workers), so one thread each, unless
+    # BOLIDE_NGSPICE_THREADS asks for more (a lone long run on an idle machine)
+    threads = os.environ.get("BOLIDE_NGSPICE_THREADS", "1")
+    if not threads.isdigit() or int(threads) < 1:
+        raise BolideError(f"BOLIDE_NGSPICE_THREADS={threads!r}: give a positive integer")
+    (workdir / ".spiceinit").write_text(spiceinit.read_text() + f"\nset num_threads={int(threads)}\n")
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"
     env.setdefault("PDK_ROOT", str(pdk_root()))

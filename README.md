@@ -231,7 +231,8 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   is an error, except beyond the clock's max_transition, where the value repeats the last
   working slew. A value of 0 means a pulse that only just reaches 50 % already works.
 - Parallel: a process pool over (cell, corner), `--jobs` (default 2, capped at the CPU
-  count), OMP_NUM_THREADS=1 per job; progress line per finished cell/corner; cache in
+  count), one ngspice thread per job (`set num_threads=1` in the run's .spiceinit copy;
+  ngspice otherwise evaluates on 2 OpenMP threads: 6.92 s CPU against 5.78 s on one); progress line per finished cell/corner; cache in
   build/char/cache keyed by a hash of the extracted netlist, the bench template, the
   characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
 
