@@ -97,7 +97,10 @@ class ShapeSet:
     def each(self, layer: str):
         return (x for x in self.items[layer] if x is not None)
 
-    def clear(self, layer: str, b: db.Box, net: str, space: float, any_net: bool = False) -> bool:
+    def clear(self, layer: str, b: db.Box, net: str, space: float, any_net: bool = False,
+              notch: bool = False) -> bool:
+        """notch: a same-net shape must touch b or keep `space` (the deck checks poly
+        spacing between unmerged shapes of one net too, e.g. two fingers of one gate)."""
         f = self.fixed[layer]
         items, bk = self.items[layer], self.buckets[layer]
         seen = set()
@@ -110,6 +113,8 @@ class ShapeSet:
                 if it is None:
                     continue
                 ob, on = it
+                if notch and on == net and 0 < _dist(b, ob) < space - 1e-9:
+                    return False
                 if (any_net or on != net) and _dist(b, ob) < space - 1e-9:
                     if self.soft is not None and i >= f and on != net:
                         self.soft.add(on)
@@ -252,7 +257,7 @@ class Router:
         layer, s, k = n
         if not self.sh.clear("M1", self.node_box("M1", s, k, pad=True), net, rule("M1_b")):
             return False
-        return all(self.sh.clear("PO", b, net, rule("Gat_b")) for b in self.poly_boxes(term["gate"], s, k))
+        return all(self.sh.clear("PO", b, net, rule("Gat_b"), notch=True) for b in self.poly_boxes(term["gate"], s, k))
 
     def edge_ok(self, net, layer, a, b):
         return self.sh.clear(layer, self.edge_box(layer, a, b), net, self.space(layer))
