@@ -8,12 +8,17 @@
 .SUBCKT dice_latch_1 D CLK CLKF Q VDD VSS
 *.PININFO D:I CLK:I CLKF:I Q:O VDD:B VSS:B
 * Input inverters: D drives only the gates of INVN (D -> DN, data for X2 and X4), which
-* drives INVP (DN -> DP, data for X1 and X3). Two fingers each (2 x 0.84 / 2 x 0.42 um):
-* each must overpower two nodes' hold devices through their TGs (docs/cells.md).
-MPD DN D VDD VDD sg13_lv_pmos w=1.68u l=130.00n ng=2
-MND DN D VSS VSS sg13_lv_nmos w=840.00n l=130.00n ng=2
-MPDP DP DN VDD VDD sg13_lv_pmos w=1.68u l=130.00n ng=2
-MNDP DP DN VSS VSS sg13_lv_nmos w=840.00n l=130.00n ng=2
+* drives INVP (DN -> DP, data for X1 and X3). Each is two fingers of the unit inverter
+* (written as two parallel devices, A and B): it must overpower the hold devices of two
+* nodes through their TGs (docs/cells.md).
+MPDA DN D VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MPDB DN D VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MNDA DN D VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MNDB DN D VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MPDPA DP DN VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MPDPB DP DN VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
+MNDPA DP DN VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MNDPB DP DN VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
 * DICE core: node X1 (P gate X4, N gate X2)
 MP1 X1 X4 VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1
 MN1 X1 X2 VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
