@@ -85,6 +85,22 @@ class ShapeSet:
         for key in self._keys(b, 0):
             bk.setdefault(key, []).append(idx)
 
+    def no_notch(self, layer: str, boxes: list, net: str, space: float) -> bool:
+        """A same-net shape near the new `boxes` (one connected piece) must touch them or
+        keep `space`: the deck checks spacing within one net too (two fingers of a gate)."""
+        seen = set()
+        for b in boxes:
+            for key in self._keys(b, self.REACH):
+                for i in self.buckets[layer].get(key, ()):
+                    it = self.items[layer][i]
+                    if i in seen or it is None or it[1] != net:
+                        continue
+                    seen.add(i)
+                    d = min(_dist(x, it[0]) for x in boxes)
+                    if 0 < d < space - 1e-9:
+                        return False
+        return True
+
     def freeze(self):
         self.fixed = {k: len(v) for k, v in self.items.items()}
 
@@ -97,10 +113,7 @@ class ShapeSet:
     def each(self, layer: str):
         return (x for x in self.items[layer] if x is not None)
 
-    def clear(self, layer: str, b: db.Box, net: str, space: float, any_net: bool = False,
-              notch: bool = False) -> bool:
-        """notch: a same-net shape must touch b or keep `space` (the deck checks poly
-        spacing between unmerged shapes of one net too, e.g. two fingers of one gate)."""
+    def clear(self, layer: str, b: db.Box, net: str, space: float, any_net: bool = False) -> bool:
         f = self.fixed[layer]
         items, bk = self.items[layer], self.buckets[layer]
         seen = set()
@@ -113,8 +126,6 @@ class ShapeSet:
                 if it is None:
                     continue
                 ob, on = it
-                if notch and on == net and 0 < _dist(b, ob) < space - 1e-9:
-                    return False
                 if (any_net or on != net) and _dist(b, ob) < space - 1e-9:
                     if self.soft is not None and i >= f and on != net:
                         self.soft.add(on)
@@ -257,7 +268,9 @@ class Router:
         layer, s, k = n
         if not self.sh.clear("M1", self.node_box("M1", s, k, pad=True), net, rule("M1_b")):
             return False
-        return all(self.sh.clear("PO", b, net, rule("Gat_b"), notch=True) for b in self.poly_boxes(term["gate"], s, k))
+        boxes = self.poly_boxes(term["gate"], s, k)
+        return (all(self.sh.clear("PO", b, net, rule("Gat_b")) for b in boxes)
+                and self.sh.no_notch("PO", boxes, net, rule("Gat_b")))
 
     def edge_ok(self, net, layer, a, b):
         return self.sh.clear(layer, self.edge_box(layer, a, b), net, self.space(layer))
