@@ -15,11 +15,15 @@ VDD, VSS. Devices: `sg13_lv_nmos` (bulk VSS) and `sg13_lv_pmos` (bulk VDD), 1.2 
   - inverters and C-elements (Table I 4/2): P 0.84 um, N 0.42 um.
 - Gates not in Table I (majority voter, static latches of TMR, DICE core, access and input
   inverters, splitter) use the inverter rule P 0.84 / N 0.42 um; pass gates use 0.42/0.42.
-- Series stacks keep the same W (no stack up-sizing); no cell needed up-sizing to work.
+- Series stacks keep the same W (no stack up-sizing); apart from the DICE input inverters
+  below, no cell needed up-sizing to work.
 - 0.42 um is the smallest width used (smallest that holds a contact).
 - Keeper of celem2_1: minimum devices W 0.42 um, L 0.13 um (contention-free keeper, so no
   weak/long-channel device is needed).
 - Exception by design: clkspl_1's INV3 PMOS is 0.50 um, chosen to meet the skew spec.
+- Exception by need: dice_latch_1's input inverters (D -> DN, DN -> DP) are two fingers of
+  the inverter rule (P 2 x 0.84, N 2 x 0.42 um): each writes two storage nodes against the
+  DICE loop, which one unit inverter cannot (simulated, see dice_latch_1 below).
 
 ## Cells
 
@@ -31,7 +35,7 @@ VDD, VSS. Devices: `sg13_lv_nmos` (bulk VSS) and `sg13_lv_pmos` (bulk VDD), 1.2 
 | clkspl_1 | A -> CLK CLKF | 8 | none (AN, AT internal) |
 | hpst_latch_1 | D CLK CLKF -> Q | 28 | N1 N2 N3 N4 (Q dynamic while N3 != N4) |
 | ferst_latch_1 | D CLK CLKF -> Q | 24 | N1 N2 N3 N4 |
-| dice_latch_1 | D CLK CLKF -> Q | 20 | X1 X2 X3 X4 |
+| dice_latch_1 | D CLK CLKF -> Q | 26 | X1 X2 X3 X4 |
 | tmr_latch_1 | D CLK CLKF -> Q | 36 | L1 L2 L3, complements L1B L2B L3B |
 
 Latches: transparent while CLK=0, CLKF=1 (Q = D); latching while CLK=1, CLKF=0. Every
@@ -108,7 +112,7 @@ from pulling Q high (0.26 V); it is left out rather than guessed larger. Node na
 N1-N4 follow HPST's Fig. 7 naming, not a FERST figure (none was available).
 Open point: verify against the DSN 2007 figure before tape-out.
 
-### dice_latch_1 -- DICE latch (20 T)
+### dice_latch_1 -- DICE latch (26 T)
 Source followed: T. Calin, M. Nicolaidis, R. Velazco, "Upset hardened memory design for
 submicron CMOS technology", IEEE TNS 43(6), 1996, via the topology description in the
 open reproduction github.com/neha1o3/DICE_cell (README: four nodes X0..X3 storing 1010 /
@@ -118,9 +122,22 @@ redundant nodes ... two pairs of them hold its memory state"). Only the topology
 taken; no code. Node names here X1..X4 (= X0..X3 of that figure, shifted by one).
 - Core (8 T): Xi: PMOS VDD->Xi gated by X(i-1), NMOS Xi->VSS gated by X(i+1) (X0 = X4,
   X5 = X1). States X1..X4 = 1010 (D=1) or 0101 (D=0).
-- Access: input inverter D -> DN; TG1 D->X1, TG2 DN->X2, TG3 D->X3, TG4 DN->X4, all ON while
-  CLK=0 (writes all four nodes, so the interlocked core flips without any one TG having to
-  overpower both feedback devices of a node alone).
+- Access: input inverters D -> DN -> DP; TG1 DP->X1, TG2 DN->X2, TG3 DP->X3, TG4 DN->X4, all
+  ON while CLK=0 (writes all four nodes, so the interlocked core flips without any one TG
+  having to overpower both feedback devices of a node alone). D drives only the gates of
+  the DN inverter.
+- Why two input inverters, and their size (a library decision, not in the paper): the
+  earlier version fed TG1/TG3 from D itself, so the D pin had to win against the hold
+  devices of X1 and X3; a kit sg13g2_buf_1 stopped at 0.80 V (tt) and the cell could not be
+  written by the kit's smallest buffer nor by another dice_latch_1. Each inverter now
+  writes two nodes through their TGs against the loop. Pre-layout with a kit sg13g2_buf_1
+  on D (compare bench, 5 fF): unit inverters (P 0.84 / N 0.42 um) for DN and DP do not write
+  at tt or ss (Q never moves), nor DN 1.24/0.96 um with a unit DP, nor DN 1.20/0.60 with DP
+  1.00/0.50; one-finger DN and DP of 1.20/0.80 write with D->Q fall 480 ps (tt); two
+  fingers of the unit inverter for both (P 2 x 0.84, N 2 x 0.42 um) write with D->Q
+  229/281 ps (tt) and 377/434 ps (ss), and between 150 and 345 ps at sf/fs (1.08 V, -40 and
+  125 C) and ff. That is the size used: two unit fingers each, written in the CDL as two
+  parallel unit devices (MPDA/MPDB ...), drawn as one two-finger device.
 - Output inverter X2 -> Q (Q = D), driven in both phases.
 
 ### tmr_latch_1 -- TMR (36 T)
@@ -133,8 +150,10 @@ in the same CDL). Q driven in both phases.
 ## Pre-layout D->Q / A->Y delays (indicative)
 ngspice on the hand CDL, D driven by an ideal 50 ps PWL source, 5 fF load, latch
 transparent. tt: HPST 36/32 ps (rise/fall; through TG3 from the ideal source, so
-optimistic), FERST 222/206 ps, DICE 160/129 ps, TMR 148/125 ps, celem2_1 98/93 ps, maj3_1
-125 ps. ss: HPST 57/48, FERST 351/322, DICE 249/202, TMR 235/197 ps.
+optimistic), FERST 222/206 ps, DICE 219/277 ps, TMR 148/125 ps, celem2_1 98/93 ps, maj3_1
+125 ps. ss: HPST 57/48, FERST 351/322, DICE 354/420, TMR 235/197 ps. (DICE before its input
+inverter DP: 160/129 ps tt, 249/202 ps ss from the ideal source, but not writable by a
+kit buf_1.)
 
 ## Verification (tests/test_models.py)
 - Verilog models pass the vectors under iverilog; `yosys read_verilog; proc; check -assert`
