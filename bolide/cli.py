@@ -337,7 +337,7 @@ def main(argv=None):
     ch.add_argument("--stages", type=int, required=True)
     ch.add_argument("--row-stages", type=int, default=8, help="stages per row (default 8)")
     ch.add_argument("--buffer", default=None, help="kit buffer after every latch (sg13g2_buf_1); "
-                    "dice_latch_1 needs it to shift (see bolide/structures/chain.py)")
+                    "the die's DICE chain uses sg13g2_buf_4 (see bolide/structures/chain.py)")
     ch.add_argument("--out", default=None, help="default build/structures/chain_NAME_N")
     ch.add_argument("--cells", default="build/cells", help="where the bolide cells are (built if missing)")
     ch.set_defaults(fn=cmd_chain)

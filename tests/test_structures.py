@@ -6,8 +6,8 @@ CI instances: the 64-stage dice_latch_1 chain, the 31-stage ring with 6 dividers
 - Magic extraction + ngspice: the 4-stage chains shift 2N = 8 bits at tt and ss, the ring
   oscillates and DIV6 has the ring period x 2^6 (1 %) at tt and ss;
 - iverilog on the structural Verilog shifts the same pattern (4 and 64 stages).
-Known failures are kept as strict expected failures with the evidence in their reason:
-dice_latch_1 cannot drive another dice_latch_1 (see bolide/structures/chain.py).
+The unbuffered DICE chain shifts since dice_latch_1's D drives only gates (D -> DN -> DP
+inverters); it was a strict expected failure before (the TGs on D lost to the next core).
 (ferst_latch_1's D, once unreachable from above, has had room beside it since the cell's
 plan got a free column pair: its 4-stage chain is checked like the others.)
 The 64-stage post-layout shift (hours of ngspice) and the ring at ss (15 min) run only with
@@ -47,8 +47,6 @@ BIG = {"dice64": ("dice_latch_1", 64, None)}
 NIGHTLY = {"dice64buf": ("dice_latch_1", 64, "sg13g2_buf_4")}
 CHAINS = {**SMALL, **BIG}
 ALL = {**CHAINS, **NIGHTLY}
-DICE_CONTENTION = ("dice_latch_1 Q (storage node X2) cannot write the next dice_latch_1: "
-                   "its core wins through the access TGs (pre-layout tt: master Q pulled to 0.43 V)")
 _built: dict[str, tuple] = {}
 
 
@@ -136,17 +134,10 @@ def _chain_sim(key, corner, tmp_path):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("key", [k for k in SMALL if k != "dice4"])
+@pytest.mark.parametrize("key", list(SMALL))
 def test_chain_shifts_postlayout(key, corner, tmp_path):
     r = _chain_sim(key, corner, tmp_path)
     assert r.passed, r.line() + f" first wrong bits (index, expected, volts): {r.errors[:5]}"
-
-
-@pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason=DICE_CONTENTION)
-def test_dice_chain_unbuffered_shifts_postlayout(tmp_path):
-    r = _chain_sim("dice4", "tt", tmp_path)
-    assert r.passed, r.line()
 
 
 @pytest.mark.slow
@@ -154,8 +145,8 @@ def test_dice_chain_unbuffered_shifts_postlayout(tmp_path):
                     reason="64-stage post-layout shift takes hours of ngspice: BOLIDE_NIGHTLY=1")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_chain64_shifts_postlayout(corner, tmp_path):
-    """The 64-stage DICE chain with a kit buffer after each latch (the plain one cannot
-    shift, see DICE_CONTENTION): 128 bits, 192 clock periods."""
+    """The 64-stage DICE chain with a kit buffer after each latch (the chain on the die):
+    128 bits, 192 clock periods."""
     r = _chain_sim("dice64buf", corner, tmp_path)
     assert r.passed, r.line()
 

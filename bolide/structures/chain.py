@@ -23,12 +23,11 @@ LATCHES = {"hpst_latch_1": "hpst", "ferst_latch_1": "ferst", "dice_latch_1": "di
            "tmr_latch_1": "tmr", "sg13g2_dlhq_1": "dlhq"}
 ROW_STAGES = 8
 BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8")
-# Why a buffer option exists: dice_latch_1 takes Q straight from storage node X2. In a
-# chain its Q drives the next DICE's access gates into that latch's core, and the core
-# wins: pre-layout at tt, writing 0 into a slave holding 1 pulls the master's Q up to
-# 0.43 V and the slave keeps 1 (tests/test_structures.py keeps this as an expected
-# failure). A buffer after each latch is the nearest chain that does shift.
-BUFFER_WHY = "dice_latch_1 Q is an unbuffered storage node"
+# Why a buffer option exists: dice_latch_1 used to feed its access TGs from D directly,
+# so the previous latch's Q inverter (or a kit sg13g2_buf_1) lost to the next core and the
+# unbuffered chain did not shift. Since D drives only the gates of its input inverter it
+# does (tests/test_structures.py); the buffered chain is kept (the die's DICE chain).
+BUFFER_WHY = "a kit buffer after every latch (the die's DICE chain uses sg13g2_buf_4)"
 MAX_STAGES = 4096
 
 
