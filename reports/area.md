@@ -10,7 +10,7 @@ Reference: sg13g2_dlhq_1, 8.16 um (17 sites), from the kit LEF. Regenerate with 
 | clkspl_1 | 5.28 | 11 | 8 | 0.65 |  |  |
 | hpst_latch_1 | 14.40 | 30 | 28 | 1.76 | 1.8 | yes |
 | ferst_latch_1 | 12.96 | 27 | 24 | 1.59 | 1.8 | yes |
-| dice_latch_1 | 10.08 | 21 | 20 | 1.24 | 1.2 | no |
+| dice_latch_1 | 10.56 | 22 | 26 | 1.29 | 1.2 | no |
 | tmr_latch_1 | 18.24 | 38 | 36 | 2.24 | 2.6 | yes |
 | tspc_dff_1 | 5.76 | 12 | 11 | 0.71 |  |  |
 | tspc_div2_1 | 5.76 | 12 | 11 | 0.71 |  |  |
