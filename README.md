@@ -113,7 +113,7 @@ in Table I use the inverter rule; no stack up-sizing. Exception: clkspl_1 INV3 P
 | clkspl_1 | CLK/CLKF splitter (two inverters / always-on TG + inverter), 8 T | A -> CLK CLKF | none |
 | hpst_latch_1 | HPST latch (Huang DATE 2014 Fig. 7), 28 T | D CLK CLKF -> Q | N1 N2 N3 N4 |
 | ferst_latch_1 | FERST latch (reconstruction, see below), 24 T | D CLK CLKF -> Q | N1 N2 N3 N4 |
-| dice_latch_1 | DICE latch with four access TGs, 20 T | D CLK CLKF -> Q | X1 X2 X3 X4 |
+| dice_latch_1 | DICE latch, input inverters D->DN->DP and four access TGs, 26 T | D CLK CLKF -> Q | X1 X2 X3 X4 |
 | tmr_latch_1 | three static latches + majority voter, 36 T | D CLK CLKF -> Q | L1 L2 L3, L1B L2B L3B |
 | tspc_dff_1 | TSPC D flip-flop (9T + output inverter), 11 T | D CLK -> Q | S1 S2 QB (dynamic) |
 | tspc_div2_1 | TSPC divide-by-2 (QB fed back), 11 T | CLK -> Q | S1 S2 QB |
@@ -143,7 +143,8 @@ while CLK=1, CLKF=0.
 - The clock convention above; TGs ON while transparent have NMOS on CLKF, PMOS on CLK.
 - clkspl_1 matches CLK and CLKF delays with an always-on TG and a 0.50 um INV3 PMOS
   (skew 4.9 % of the cell delay at tt, pre-layout).
-- DICE writes all four nodes through four TGs (input inverter gives DN); Q from X2.
+- DICE writes all four nodes through four TGs fed by two-finger inverters D -> DN -> DP, so
+  D drives only gates (any kit buffer writes it); Q = !X2 through the output inverter.
 - TMR: the voter is written flat in the same CDL (no subcircuit calls, which the kit LVS
   cannot read).
 - FERST has no weak keeper on Q (a guessed one stopped CE3 from pulling Q high).
@@ -288,7 +289,7 @@ W x nf, so a CDL for that cell says `w=2.00u ... ng=2`. Each MOS carries its own
 |---|---:|---:|---|
 | hpst_latch_1 | 30 | 1.76 | <= 1.8, met |
 | ferst_latch_1 | 27 | 1.59 | <= 1.8, met (25 before a free column pair beside D gave the block router access) |
-| dice_latch_1 | 21 | 1.24 | <= 1.2, missed: four access TGs + input inverter (20 T) need 10 gate columns; the router needs one spare column pair each side |
+| dice_latch_1 | 22 | 1.29 | <= 1.2, missed: four access TGs, two two-finger input inverters and the core (26 T) need 13 gate columns (21 sites, 1.24x, before DP was added; that cell could not be written by a kit buf_1) |
 | tmr_latch_1 | 38 | 2.24 | <= 2.6, met |
 
 ## Beside the kit (reports/compare.md, `bolide compare`)
@@ -299,23 +300,26 @@ runs the same ngspice benches (`bolide/reports/benches/compare_*.spice`, D drive
 sg13g2_buf_1, 5 fF load) and writes reports/compare.md plus a bar chart
 `build/compare/compare.png` (drawn with klayout.db and rendered by klayout.lay: no plotting
 package needed). Method, criteria and the phase mapping (ours transparent at CLK=0/CLKF=1,
-dlhq_1 at GATE=1) are stated in the report. 92 tasks, 643-1068 s with 2 jobs on this
-shared machine (load 10-20 from other jobs); numbers identical between runs.
+dlhq_1 at GATE=1) are stated in the report. 92 tasks, 482-1068 s with 2 jobs on this
+shared machine (load 10-20 from other jobs); numbers identical between runs of the same cells.
 
 | target | measured (Magic, after extraction) | verdict |
 |---|---|---|
-| HPST D->Q <= 0.6x dlhq_1 (tt, buf_1, 5 fF) | 70/67 ps vs 235/202 ps: 0.30x | met |
+| HPST D->Q <= 0.6x dlhq_1 (tt, buf_1, 5 fF) | 71/68 ps vs 235/202 ps: 0.30x | met |
 | HPST leakage at ss <= 3x dlhq_1 | 0.95 nA vs 1.47 nA: 0.65x | met |
-| tspc_div2_1 fmax >= 2x dfrbp_1 divide-by-2 (tt) | 4.29 GHz vs 2.66 GHz: 1.61x (ss 1.60x) | missed |
+| tspc_div2_1 fmax >= 2x dfrbp_1 divide-by-2 (tt) | 4.43 GHz vs 2.66 GHz: 1.66x (ss 1.65x) | missed |
 | ... at <= 0.6x its area | 21.8 vs 52.6 um2: 0.41x | met |
 
 Findings kept as evidence (circuits and benches not tuned):
-- dice_latch_1 cannot be written by a kit sg13g2_buf_1 at tt or ss: its four access TGs
-  fight the storage loop and hold the D pin at 0.80 V (tt), so Q never follows. With a
-  sg13g2_buf_2 it writes (D->Q 418/237 ps at tt). Its post-layout vector test passes only
-  because the vectors drive D from an ideal source.
+- dice_latch_1 used to be unwritable by a kit sg13g2_buf_1 (its TG1/TG3 took D straight
+  into the core: D pin stuck at 0.80 V tt / 0.77 V ss). Since D drives only the gates of
+  its input inverter (D -> DN -> DP, two fingers each) a buf_1 writes it: D->Q 317/397 ps
+  tt, 528/615 ps ss (1.69x / 1.65x dlhq_1), CLK->Q 203/234 ps tt, setup 352 ps, hold
+  -261 ps, leakage 0.34/0.29 nA tt (1.09x dlhq_1), 1.29x its area. The price of the fix:
+  one more stage on D->Q (pre-layout from an ideal source 219/277 ps against 160/129 ps
+  before), twice the D pin gate area (0.33 um2) and one site.
 - tspc_div2_1 (QB fed back inside the cell) is slower than tspc_dff_1 toggled through a kit
-  inv_1 (4.83 GHz) and tspc_div2r_1 (4.89 GHz) at tt.
+  inv_1 (4.78 GHz) and tspc_div2r_1 (4.81 GHz) at tt.
 ## SEU (reports/seu.md, `bolide seu`)
 
     bolide seu --cell hpst_latch_1 --node N1 --corner tt   # Qcrit table (node, state, Qcrit, spacing)
@@ -393,8 +397,9 @@ written to build/chip/structures/NAME/) and placed once as its own cell:
 - Chains: one stage per row (`--row-stages 1`): a stage with the row's port columns and
   supply straps is 54-75 um wide, so every chain fits over its own 80 um pad column; two
   stages per row would be 62-103 um wide and 121 um high. The DICE chain is the buffered one
-  (`bolide chain --cell dice_latch_1 --buffer sg13g2_buf_4`), the DICE chain that shifts in
-  ngspice (see "Known failures" under Structures: dice_latch_1 cannot drive dice_latch_1).
+  (`bolide chain --cell dice_latch_1 --buffer sg13g2_buf_4`), chosen when dice_latch_1 could
+  not drive dice_latch_1; the unbuffered chain now shifts too (Structures), the die is
+  unchanged.
 - Dividers: tspc_div2r_1 (CLK, RESET_B) halves CLK, dmp23_1 divides that by 2 (MC = 0) or 3
   (MC = 1), a kit sg13g2_buf_8 drives DIV_OUT (as the ring's OUT).
 - Placement: each structure centred over its supply pad, pushed apart to 3 um where the
@@ -567,18 +572,20 @@ Clock period: hpst_latch_1 chains lose 0s at ss with a 2 ns (5 of 8 bits wrong) 
 clock (3 of 8) and shift at 4 ns, so the bench clocks ss at 4 ns; tt shifts at 2 ns.
 
 CI cost of tests/test_structures.py, measured here with one worker on the shared machine:
-33 passed, 3 skipped (nightly), 1 expected failure in 26 min 51 s; the ring at tt alone is
+33 passed, 3 skipped (nightly), 1 expected failure in 26 min 51 s (before the DICE fix; the
+unbuffered DICE chain now adds two passing simulations, 21 s tt and 32 s ss, in place of the
+expected failure); the ring at tt alone is
 14 min (837 s), the 14 DRC/LVS runs 6 min, the 8 small-chain simulations 8 min, iverilog
 < 1 s. `BOLIDE_NIGHTLY=1` adds the ring at ss (15 min) and the 64-stage shift at tt and ss.
 
-**Known failures (kept as strict expected failures in tests/test_structures.py):**
-- `dice_latch_1` cannot drive another `dice_latch_1`: Q is the storage node X2 with no
-  output stage, and the next latch's core wins through its access TGs (pre-layout tt: writing
-  0 into a slave that holds 1 pulls the master's Q to 0.43 V, the slave keeps 1). Even a kit
-  `sg13g2_buf_1` between the latches is overpowered (0.80 V for a 1); `sg13g2_buf_4` shifts.
-  So the plain DICE chain builds, is DRC/LVS clean and shifts in Verilog, but not in
-  ngspice; `--buffer sg13g2_buf_4` is the nearest chain that does. The cell needs an output
-  (or input) buffer: a cell decision for the library.
+**Former known failures (now checked as normal tests in tests/test_structures.py):**
+- `dice_latch_1` could not drive another `dice_latch_1`: its access TGs TG1/TG3 took D
+  straight into the core, and the core won against the previous latch's output inverter
+  (pre-layout tt: master Q pulled to 0.43 V) and even against a kit `sg13g2_buf_1` (0.80 V).
+  The cell now has two-finger input inverters D -> DN -> DP (docs/cells.md), D drives only
+  gates, and the plain 4-stage DICE chain shifts all 8 bits after Magic extraction at tt
+  (20.9 s of ngspice) and ss (31.6 s); it is DRC clean (0 errors) and LVS matches. The
+  `--buffer sg13g2_buf_4` chain also still shifts (the die's DICE chain).
 - `ferst_latch_1`'s D was a 0.16 um Metal1 strip boxed in by Metal2 and the clock trunks, so
   no chain could reach it; since its plan got a free column pair beside D (27 sites) the
   4-stage FERST chain builds, is DRC/LVS clean and shifts like the others (tests).
@@ -648,7 +655,7 @@ re-characterizes two random cells at three corners, 2-5 min):
 | whole run | 381 | 917 | 3533 |
 
 378 passed, 4 skipped (nightly: 64-stage extracted shift tt/ss, ring at ss; the header die's
-DRC), 2 xfailed (DICE single-node Qcrit; DICE driving DICE), 15 min 17 s. Summed test time
+DRC), 2 xfailed (DICE single-node Qcrit; DICE driving DICE, since fixed and a normal test), 15 min 17 s. Summed test time
 3533 s (session 2: 2972 s, which CI ran in 1508 s on 2 cores); the largest new part is the
 die with its real structures (test_chip 810 s, of which the die DRC about 11 min). Estimate
 for CI's 2 cores: 35-45 min, under the 60-minute budget.
