@@ -11,14 +11,13 @@ from ..tech import Row
 
 PLAN = CellPlan(
     "dice_latch_1", ["D", "CLK", "CLKF"], ["Q"],
-    p=["Q", ("X2", P), "VDD", ("X3", P), "X4", ("CLK", TG), "DN", ("D", P), "VDD", ("D", P), "DN",
-       ("CLK", TG), "X2", ("X1", P), "VDD", ("X2", P), "X3", ("CLK", TG), "DP", ("DN", P), "VDD",
-       ("DN", P), "DP", ("CLK", TG), "X1", ("X4", P), "VDD"],
-    n=["Q", ("X2", N), "VSS", ("X3", N), "X2", ("CLKF", TG), "DN", ("D", N), "VSS", ("D", N), "DN",
-       ("CLKF", TG), "X4", ("X1", N), "VSS", ("X2", N), "X1", ("CLKF", TG), "DP", ("DN", N), "VSS",
-       ("DN", N), "DP", ("CLKF", TG), "X3", ("X4", N), "VSS"],
+    p=["VDD", ("X4", P), "X1", ("CLK", TG), "DP", ("DN", P), "VDD", ("DN", P), "DP", ("CLK", TG), "X3",
+       ("X2", P), "VDD", ("X1", P), "X2", ("CLK", TG), "DN", ("D", P), "VDD", ("D", P), "DN",
+       ("CLK", TG), "X4", ("X3", P), "VDD", ("X2", P), "Q"],
+    n=["VSS", ("X4", N), "X3", ("CLKF", TG), "DP", ("DN", N), "VSS", ("DN", N), "DP", ("CLKF", TG), "X1",
+       ("X2", N), "VSS", ("X1", N), "X4", ("CLKF", TG), "DN", ("D", N), "VSS", ("D", N), "DN",
+       ("CLKF", TG), "X2", ("X3", N), "VSS", ("X2", N), "Q"],
     labels=["X1", "X2", "X3", "X4"], pitch=Row.WIDE_SLOT,
     trunks={"CLK": [9], "CLKF": [1]}, metal3=True,
-    m2_access=False,   # the block router reached D without it (a forced Metal2 branch left
-                       # the cell router no way for D)
+    m2_access=False,   # with it the cell router ran Metal3 over D (no access from above)
 )

@@ -197,7 +197,16 @@ def candidates(cell: db.Cell, pin: str, keepout: db.Box) -> list[Access]:
                 if not reg.interacting(db.Region(db.Box(c.x - 1, c.y - 1, c.x + 1, c.y + 1))).is_empty():
                     a.shapes.setdefault(M1, []).append(db.Box(c.x - h1[0], c.y - h1[1], c.x + h1[0], c.y + h1[1]))
                     break
-    return out
+    # a Metal1 pad must not leave a notch against the pin's own Metal1 (M1.b holds within a net)
+    return [a for a in out if not _m1_notch(net[M1], a.shapes.get(M1, []))]
+
+
+def _m1_notch(pin_m1: db.Region, pads: list) -> bool:
+    if not pads:
+        return False
+    win = db.Region([p.enlarged(R()["m1_space"] * 2, R()["m1_space"] * 2) for p in pads])
+    merged = ((pin_m1 & win) + db.Region(pads)).merged()
+    return not merged.space_check(R()["m1_space"]).inside(win).is_empty()
 
 
 def _bridges(pin, net, other, via1_ok, inside, v2_block, keepout, layers) -> list[Access]:
