@@ -2,8 +2,8 @@
 written through transmission gates (X1, X3 from DP; X2, X4 from DN), Q = !X2.
 D sees only the gates of inverter DN (ng=2, D -> DN), which also drives DP (ng=2,
 DN -> DP): a TG fed from D directly held a kit sg13g2_buf_1 at 0.8 V against the loop.
-Each two-finger inverter sits between the two access gates it feeds (DN: TG4, TG2;
-DP: TG3, TG1), so DN and DP stay local. Every P column pairs with an N device of the
+Each two-finger inverter sits between the two access gates it feeds (DN: TG2, TG4;
+DP: TG1, TG3), so DN and DP stay local. Every P column pairs with an N device of the
 same gate net, so only the four transmission gates have split gates, all CLK over CLKF."""
 from ..cellgen import CellPlan
 from ..sizing import N, P, TG

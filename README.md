@@ -313,9 +313,9 @@ shared machine (load 10-20 from other jobs); numbers identical between runs of t
 Findings kept as evidence (circuits and benches not tuned):
 - dice_latch_1 used to be unwritable by a kit sg13g2_buf_1 (its TG1/TG3 took D straight
   into the core: D pin stuck at 0.80 V tt / 0.77 V ss). Since D drives only the gates of
-  its input inverter (D -> DN -> DP, two fingers each) a buf_1 writes it: D->Q 317/397 ps
-  tt, 528/615 ps ss (1.69x / 1.65x dlhq_1), CLK->Q 203/234 ps tt, setup 352 ps, hold
-  -261 ps, leakage 0.34/0.29 nA tt (1.09x dlhq_1), 1.29x its area. The price of the fix:
+  its input inverter (D -> DN -> DP, two fingers each) a buf_1 writes it: D->Q 329/404 ps
+  tt, 548/628 ps ss (1.72x / 1.69x dlhq_1), CLK->Q 206/252 ps tt, setup 343 ps, hold
+  -270 ps, leakage 0.34/0.29 nA tt (1.09x dlhq_1), 1.29x its area. The price of the fix:
   one more stage on D->Q (pre-layout from an ideal source 219/277 ps against 160/129 ps
   before), twice the D pin gate area (0.33 um2) and one site.
 - tspc_div2_1 (QB fed back inside the cell) is slower than tspc_dff_1 toggled through a kit
@@ -573,7 +573,7 @@ clock (3 of 8) and shift at 4 ns, so the bench clocks ss at 4 ns; tt shifts at 2
 
 CI cost of tests/test_structures.py, measured here with one worker on the shared machine:
 33 passed, 3 skipped (nightly), 1 expected failure in 26 min 51 s (before the DICE fix; the
-unbuffered DICE chain now adds two passing simulations, 21 s tt and 32 s ss, in place of the
+unbuffered DICE chain now adds two passing simulations, 8 s tt and 13 s ss, in place of the
 expected failure); the ring at tt alone is
 14 min (837 s), the 14 DRC/LVS runs 6 min, the 8 small-chain simulations 8 min, iverilog
 < 1 s. `BOLIDE_NIGHTLY=1` adds the ring at ss (15 min) and the 64-stage shift at tt and ss.
@@ -584,7 +584,7 @@ expected failure); the ring at tt alone is
   (pre-layout tt: master Q pulled to 0.43 V) and even against a kit `sg13g2_buf_1` (0.80 V).
   The cell now has two-finger input inverters D -> DN -> DP (docs/cells.md), D drives only
   gates, and the plain 4-stage DICE chain shifts all 8 bits after Magic extraction at tt
-  (20.9 s of ngspice) and ss (31.6 s); it is DRC clean (0 errors) and LVS matches. The
+  (8 s of ngspice) and ss (13 s); it is DRC clean (0 errors) and LVS matches. The
   `--buffer sg13g2_buf_4` chain also still shifts (the die's DICE chain).
 - `ferst_latch_1`'s D was a 0.16 um Metal1 strip boxed in by Metal2 and the clock trunks, so
   no chain could reach it; since its plan got a free column pair beside D (27 sites) the
