@@ -338,7 +338,7 @@ Results (reports/seu.md): HPST, FERST and TMR show no upset up to 1000 fC on any
 node at tt, ss and ff (every strike does drive its node past VDD/2). **DICE does not meet
 its mark**: no single-node strike up to 1000 fC upsets it at any corner (the interlock
 restores the node), so the paper's finite DICE Qcrit is not reproduced; the test for it is a
-strict xfail, and the nearest check that holds is a two-node strike (X1+X3: about 52 fC at tt).
+strict xfail, and the nearest check that holds is a two-node strike (X1+X3: about 54 fC at tt; 52 fC before the DICE input inverter DP was added).
 Every latch upsets under a two-node strike of a few tens of fC on its redundant pair.
 HPST with N3 cut from INV1 (damage (a)) does not flip Q under the N1 sweep, as the seu issue
 expected: CE2/CE3 mask it; INV1's floating input drives N1 off the data instead (N1 wrong

@@ -24,10 +24,10 @@ Written by `bolide seu --report` (bolide/seu.py, bench bolide/sim/benches/seu.sp
 | hpst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.055 | yes | no |
 | hpst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
 | hpst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
-| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 1.65 | yes | yes |
 | ferst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.815 | yes | no |
 | ferst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.815 | yes | no |
 | ferst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
@@ -59,17 +59,17 @@ Node pairs struck together (same charge on each node), corner tt:
 |---|---|---|---:|---:|
 | hpst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 42.5 | 6.97 |
 | hpst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 33.0 | 6.97 |
-| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 33.7 | 4.855 |
+| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 34.3 | 4.855 |
 | hpst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 37.7 | 4.855 |
-| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 43.1 | 0.89 |
-| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 33.7 | 0.89 |
-| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 33.7 | 7.895 |
-| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 37.7 | 7.895 |
-| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 52.0 | 0.89 |
-| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 51.3 | 0.89 |
-| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 52.6 | 1.56 |
-| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 54.0 | 1.56 |
-| dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 22.5 | 1.796 |
+| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 43.8 | 1.65 |
+| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 33.7 | 1.65 |
+| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 34.3 | 8.655 |
+| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 37.7 | 8.655 |
+| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 54.0 | 1.56 |
+| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 53.3 | 1.56 |
+| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 54.0 | 1.56 |
+| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 55.3 | 1.56 |
+| dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 21.9 | 1.796 |
 | dice_latch_1 | X1+X2 | D=1 X1=1 X2=0 | none <= 1000 | 1.796 |
 | tmr_latch_1 | L1+L2 | D=0 L1=0 L2=0 | 38.4 | 0.89 |
 | tmr_latch_1 | L1+L2 | D=1 L1=1 L2=1 | 35.0 | 0.89 |
@@ -96,10 +96,10 @@ Pass marks:
 | hpst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.055 | yes | no |
 | hpst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
 | hpst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
-| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 1.65 | yes | yes |
 | ferst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.815 | yes | no |
 | ferst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.815 | yes | no |
 | ferst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
@@ -131,16 +131,16 @@ Node pairs struck together (same charge on each node), corner ss:
 |---|---|---|---:|---:|
 | hpst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 29.3 | 6.97 |
 | hpst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 24.8 | 6.97 |
-| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 24.2 | 4.855 |
+| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 24.8 | 4.855 |
 | hpst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 25.3 | 4.855 |
-| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 29.9 | 0.89 |
-| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 25.3 | 0.89 |
-| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 24.2 | 7.895 |
-| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 25.3 | 7.895 |
-| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 33.0 | 0.89 |
-| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 35.0 | 0.89 |
-| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 35.7 | 1.56 |
-| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 34.3 | 1.56 |
+| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 30.5 | 1.65 |
+| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 25.3 | 1.65 |
+| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 24.8 | 8.655 |
+| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 25.3 | 8.655 |
+| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 34.3 | 1.56 |
+| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 37.0 | 1.56 |
+| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 37.7 | 1.56 |
+| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 35.7 | 1.56 |
 | dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 13.9 | 1.796 |
 | dice_latch_1 | X1+X2 | D=1 X1=1 X2=0 | none <= 1000 | 1.796 |
 | tmr_latch_1 | L1+L2 | D=0 L1=0 L2=0 | 25.3 | 0.89 |
@@ -168,10 +168,10 @@ Pass marks:
 | hpst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.055 | yes | no |
 | hpst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
 | hpst_latch_1 | N4 | D=1 N4=0 | none <= 1000 | 2.41 | yes | no |
-| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 0.89 | yes | yes |
-| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 0.89 | yes | yes |
+| ferst_latch_1 | N1 | D=0 N1=0 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N1 | D=1 N1=1 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N2 | D=0 N2=0 | none <= 1000 | 1.65 | yes | yes |
+| ferst_latch_1 | N2 | D=1 N2=1 | none <= 1000 | 1.65 | yes | yes |
 | ferst_latch_1 | N3 | D=0 N3=1 | none <= 1000 | 1.815 | yes | no |
 | ferst_latch_1 | N3 | D=1 N3=0 | none <= 1000 | 1.815 | yes | no |
 | ferst_latch_1 | N4 | D=0 N4=1 | none <= 1000 | 2.41 | yes | no |
@@ -203,17 +203,17 @@ Node pairs struck together (same charge on each node), corner ff:
 |---|---|---|---:|---:|
 | hpst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 58.0 | 6.97 |
 | hpst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 45.9 | 6.97 |
-| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 49.2 | 4.855 |
-| hpst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 51.3 | 4.855 |
-| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 58.0 | 0.89 |
-| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 45.9 | 0.89 |
-| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 49.9 | 7.895 |
-| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 51.3 | 7.895 |
-| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 77.4 | 0.89 |
-| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 79.8 | 0.89 |
-| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 80.6 | 1.56 |
-| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 79.0 | 1.56 |
-| dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 36.4 | 1.796 |
+| hpst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 49.9 | 4.855 |
+| hpst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 52.0 | 4.855 |
+| ferst_latch_1 | N1+N2 | D=0 N1=0 N2=0 | 58.7 | 1.65 |
+| ferst_latch_1 | N1+N2 | D=1 N1=1 N2=1 | 45.9 | 1.65 |
+| ferst_latch_1 | N3+N4 | D=0 N3=1 N4=1 | 49.9 | 8.655 |
+| ferst_latch_1 | N3+N4 | D=1 N3=0 N4=0 | 52.0 | 8.655 |
+| dice_latch_1 | X1+X3 | D=0 X1=0 X3=0 | 79.0 | 1.56 |
+| dice_latch_1 | X1+X3 | D=1 X1=1 X3=1 | 81.4 | 1.56 |
+| dice_latch_1 | X2+X4 | D=0 X2=1 X4=1 | 82.2 | 1.56 |
+| dice_latch_1 | X2+X4 | D=1 X2=0 X4=0 | 80.6 | 1.56 |
+| dice_latch_1 | X1+X2 | D=0 X1=0 X2=1 | 35.7 | 1.796 |
 | dice_latch_1 | X1+X2 | D=1 X1=1 X2=0 | none <= 1000 | 1.796 |
 | tmr_latch_1 | L1+L2 | D=0 L1=0 L2=0 | 54.0 | 0.89 |
 | tmr_latch_1 | L1+L2 | D=1 L1=1 L2=1 | 52.0 | 0.89 |
@@ -230,11 +230,11 @@ Pass marks:
 
 ## Damaged HPST (tt)
 
-(a) CE1's output N3 cut from INV1: Via1 at [0.545, 1.725, 0.735, 1.915] um removed from a copy of the GDS (found by code: the one via whose removal leaves INV1's gates on their own net). Kit LVS: mismatch (hpst_latch_1: 4 nets (layout/schematic $7/-, N3/N3, VDD/VDD, VSS/VSS), 2 devices, 0 pins unmatched).
+(a) CE1's output N3 cut from INV1: Via1 at [0.545, 1.725, 0.735, 1.915] um removed from a copy of the GDS (found by code: the one via whose removal leaves INV1's gates on their own net). Kit LVS: mismatch (hpst_latch_1: 4 nets (layout/schematic $5/-, N3/N3, VDD/VDD, VSS/VSS), 2 devices, 0 pins unmatched).
 N1 sweep on the extracted damaged cell: D=0 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.068 V; D=1 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.068 V.
 Intact, same sweep: D=0 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.000 V; D=1 N1=1: Qcrit none <= 1000, V(N1) at phase end 1.200 V.
 
-(b) N1 and N2 merged (the extracted netlist with N2 renamed N1): D=0 N1=0: Qcrit 83.8, V(N1) at phase end 1.200 V; D=1 N1=1: Qcrit 64.8, V(N1) at phase end 0.000 V.
+(b) N1 and N2 merged (the extracted netlist with N2 renamed N1): D=0 N1=0: Qcrit 83.8, V(N1) at phase end 1.200 V; D=1 N1=1: Qcrit 65.5, V(N1) at phase end 0.000 V.
 
 ## Findings
 
@@ -246,4 +246,4 @@ Intact, same sweep: D=0 N1=0: Qcrit none <= 1000, V(N1) at phase end 0.000 V; D=
 
 - `build/seu/q_vs_charge_tt.png` (not committed; made by `bolide seu --report`)
 
-Runtime: 587 s with 2 jobs.
+Runtime: 157 s with 2 jobs.
