@@ -85,6 +85,22 @@ class ShapeSet:
         for key in self._keys(b, 0):
             bk.setdefault(key, []).append(idx)
 
+    def no_notch(self, layer: str, boxes: list, net: str, space: float) -> bool:
+        """A same-net shape near the new `boxes` (one connected piece) must touch them or
+        keep `space`: the deck checks spacing within one net too (two fingers of a gate)."""
+        seen = set()
+        for b in boxes:
+            for key in self._keys(b, self.REACH):
+                for i in self.buckets[layer].get(key, ()):
+                    it = self.items[layer][i]
+                    if i in seen or it is None or it[1] != net:
+                        continue
+                    seen.add(i)
+                    d = min(_dist(x, it[0]) for x in boxes)
+                    if 0 < d < space - 1e-9:
+                        return False
+        return True
+
     def freeze(self):
         self.fixed = {k: len(v) for k, v in self.items.items()}
 
@@ -252,7 +268,9 @@ class Router:
         layer, s, k = n
         if not self.sh.clear("M1", self.node_box("M1", s, k, pad=True), net, rule("M1_b")):
             return False
-        return all(self.sh.clear("PO", b, net, rule("Gat_b")) for b in self.poly_boxes(term["gate"], s, k))
+        boxes = self.poly_boxes(term["gate"], s, k)
+        return (all(self.sh.clear("PO", b, net, rule("Gat_b")) for b in boxes)
+                and self.sh.no_notch("PO", boxes, net, rule("Gat_b")))
 
     def edge_ok(self, net, layer, a, b):
         return self.sh.clear(layer, self.edge_box(layer, a, b), net, self.space(layer))
