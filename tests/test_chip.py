@@ -145,7 +145,7 @@ def test_core_cdl_holds_the_structures(die):
         body = body[:body.index(".ENDS")]
         assert sum(x.startswith("X") for x in body.splitlines()) == sum(len(r) for r in st.rows)
     assert text.count("XSPL") >= 5 * chip.CHAIN_STAGES
-    assert "sg13g2_buf_4" in text        # the DICE chain is the buffered one that shifts
+    assert ".SUBCKT chain_dice " in text and "sg13g2_buf_4" not in text  # DICE drives DICE: no buffers
 
 
 def test_core_lvs(die):

@@ -220,3 +220,15 @@ def test_narrow_pulse_keeps_its_50_percent_width(width_ns):
     assert len(cr) == 2
     assert cr[0] == pytest.approx(t1, abs=1e-13)
     assert cr[1] - cr[0] == pytest.approx(width_ns * 1e-9, abs=1e-13)
+
+
+def test_cache_key_ignores_magic_reordering():
+    """Magic names, orders and turns coupling capacitors differently from run to run; the
+    characterization cache must not see that as a new cell (it did: a miss re-simulated
+    hpst_latch_1), but must see a changed value."""
+    from bolide.liberty.char import canonical_netlist
+    a = "* x\nC1 CLKF CLK 0.20787f\nC2 D VSS 0.1f\nX0 Q D VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+    b = "* y\nX7 Q D VDD VDD sg13_lv_pmos w=1u l=0.13u\nC9 VSS D 0.1f\nC3 CLK CLKF 0.20787f\n"
+    c = b.replace("0.20787f", "0.20788f")
+    assert canonical_netlist(a) == canonical_netlist(b)
+    assert canonical_netlist(a) != canonical_netlist(c)

@@ -44,9 +44,8 @@ SMALL = {  # id -> (cell, stages, buffer)
     "dlhq4": ("sg13g2_dlhq_1", 4, None),
 }
 BIG = {"dice64": ("dice_latch_1", 64, None)}
-NIGHTLY = {"dice64buf": ("dice_latch_1", 64, "sg13g2_buf_4")}
 CHAINS = {**SMALL, **BIG}
-ALL = {**CHAINS, **NIGHTLY}
+ALL = CHAINS
 _built: dict[str, tuple] = {}
 
 
@@ -145,9 +144,9 @@ def test_chain_shifts_postlayout(key, corner, tmp_path):
                     reason="64-stage post-layout shift takes hours of ngspice: BOLIDE_NIGHTLY=1")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_chain64_shifts_postlayout(corner, tmp_path):
-    """The 64-stage DICE chain with a kit buffer after each latch (the chain on the die):
-    128 bits, 192 clock periods."""
-    r = _chain_sim("dice64buf", corner, tmp_path)
+    """The 64-stage DICE chain (the mission's example, and the chain on the die): 128 bits,
+    192 clock periods."""
+    r = _chain_sim("dice64", corner, tmp_path)
     assert r.passed, r.line()
 
 

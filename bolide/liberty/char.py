@@ -695,13 +695,17 @@ def cache_key(net: Path, corner: Corner, ax: dict) -> str:
 
 
 def canonical_netlist(text: str) -> str:
-    """Magic writes the same parasitics in a different order (and numbering) each run:
-    key on the sorted element lines without their names."""
+    """Magic writes the same parasitics in a different order (and numbering) each run, and
+    a coupling capacitor's two nodes either way round (seen: "C1 CLKF CLK 0.20787f", next
+    run "C7 CLK CLKF 0.20787f"): key on the sorted element lines without their names, the
+    two nodes of a C or R sorted."""
     lines = []
     for ln in text.splitlines():
         t = ln.split()
         if not t or t[0].startswith("*"):
             continue
+        if t[0][0] in "CcRr" and len(t) >= 4:
+            t = [t[0], *sorted(t[1:3]), *t[3:]]
         lines.append(" ".join(t[1:]) if t[0][0] in "CcRrXxMm" else " ".join(t))
     return "\n".join(sorted(lines))
 

@@ -78,10 +78,7 @@ CHAIN_STAGES = 64
 STRUCTURES = [
     Structure("HPST", "chain", {"cell": "hpst_latch_1", "stages": CHAIN_STAGES}, {"D": "D", "CK": "CLK"}, ("Q", "Q_HPST")),
     Structure("FERST", "chain", {"cell": "ferst_latch_1", "stages": CHAIN_STAGES}, {"D": "D", "CK": "CLK"}, ("Q", "Q_FERST")),
-    # dice_latch_1 cannot drive another dice_latch_1 (README, Structures): the die's DICE chain
-    # is the one that shifts, a kit sg13g2_buf_4 after every latch
-    Structure("DICE", "chain", {"cell": "dice_latch_1", "stages": CHAIN_STAGES, "buffer": "sg13g2_buf_4"},
-              {"D": "D", "CK": "CLK"}, ("Q", "Q_DICE")),
+    Structure("DICE", "chain", {"cell": "dice_latch_1", "stages": CHAIN_STAGES}, {"D": "D", "CK": "CLK"}, ("Q", "Q_DICE")),
     Structure("TMR", "chain", {"cell": "tmr_latch_1", "stages": CHAIN_STAGES}, {"D": "D", "CK": "CLK"}, ("Q", "Q_TMR")),
     Structure("DLHQ", "chain", {"cell": "sg13g2_dlhq_1", "stages": CHAIN_STAGES}, {"D": "D", "CK": "CLK"}, ("Q", "Q_DLHQ")),
     Structure("RING", "ring", {"stages": 31, "divide": 6, "row_cells": 12}, {"EN": "EN"}, ("OUT", "RING_OUT")),
@@ -652,7 +649,7 @@ def pads_md(die: Die) -> str:
             if s.kind == "chain":
                 what = f"{p.s.params.get('stages') if die.stages is None else die.stages}-stage chain of {s.params['cell']}"
                 if s.params.get("buffer"):
-                    what += f", {s.params['buffer']} after every latch (dice_latch_1 cannot drive dice_latch_1)"
+                    what += f", {s.params['buffer']} after every latch"
             elif s.kind == "ring":
                 what = f"ring oscillator {s.params['stages']} stages, {s.params['divide']} tspc_div2_1, sg13g2_buf_8"
             else:

@@ -423,7 +423,7 @@ written to build/chip/structures/NAME/) and placed once as its own cell:
 |---|---|---:|---|---|
 | VDD_HPST | 64-stage chain of hpst_latch_1 (chain_hpst) | 64 | 66.8 x 242.4 | D, CK=CLK -> Q_HPST |
 | VDD_FERST | 64-stage chain of ferst_latch_1 (chain_ferst) | 64 | 63.9 x 242.4 | D, CK=CLK -> Q_FERST |
-| VDD_DICE | 64-stage chain of dice_latch_1 **with sg13g2_buf_4 after every latch** (chain_dice_buf) | 64 | 65.8 x 242.4 | D, CK=CLK -> Q_DICE |
+| VDD_DICE | 64-stage chain of dice_latch_1 (chain_dice) | 64 | see reports/pads.md | D, CK=CLK -> Q_DICE |
 | VDD_TMR | 64-stage chain of tmr_latch_1 (chain_tmr) | 64 | 74.5 x 242.4 | D, CK=CLK -> Q_TMR |
 | VDD_DLHQ | 64-stage chain of the kit's sg13g2_dlhq_1 (chain_dlhq) | 64 | 54.3 x 242.4 | D, CK=CLK -> Q_DLHQ |
 | VDD_RING | ring 31 stages / 6 tspc_div2_1 / sg13g2_buf_8 (ring_div, 12 cells per row) | 4 | 46.4 x 15.6 | EN -> RING_OUT |
@@ -431,10 +431,9 @@ written to build/chip/structures/NAME/) and placed once as its own cell:
 
 - Chains: one stage per row (`--row-stages 1`): a stage with the row's port columns and
   supply straps is 54-75 um wide, so every chain fits over its own 80 um pad column; two
-  stages per row would be 62-103 um wide and 121 um high. The DICE chain is the buffered one
-  (`bolide chain --cell dice_latch_1 --buffer sg13g2_buf_4`), chosen when dice_latch_1 could
-  not drive dice_latch_1; the unbuffered chain now shifts too (Structures), the die is
-  unchanged.
+  stages per row would be 62-103 um wide and 121 um high. The DICE chain is the plain one
+  (DICE drives DICE since its input inverters, session 4); the die had a buffered DICE chain
+  (`--buffer sg13g2_buf_4`) before.
 - Dividers: tspc_div2r_1 (CLK, RESET_B) halves CLK, dmp23_1 divides that by 2 (MC = 0) or 3
   (MC = 1), a kit sg13g2_buf_8 drives DIV_OUT (as the ring's OUT).
 - Placement: each structure centred over its supply pad, pushed apart to 3 um where the
@@ -659,7 +658,7 @@ expected failure); the ring at tt alone is
   The cell now has two-finger input inverters D -> DN -> DP (docs/cells.md), D drives only
   gates, and the plain 4-stage DICE chain shifts all 8 bits after Magic extraction at tt
   (8 s of ngspice) and ss (13 s); it is DRC clean (0 errors) and LVS matches. The
-  `--buffer sg13g2_buf_4` chain also still shifts (the die's DICE chain).
+  `--buffer sg13g2_buf_4` chain also still shifts.
 - `ferst_latch_1`'s D was a 0.16 um Metal1 strip boxed in by Metal2 and the clock trunks, so
   no chain could reach it; since its plan got a free column pair beside D (27 sites) the
   4-stage FERST chain builds, is DRC/LVS clean and shifts like the others (tests).
@@ -783,9 +782,8 @@ its header held off (hv extracted, thin-oxide lv for comparison); the header die
 0 errors (nightly / `make chip-hv`, not CI); the kit IO cells cannot pass the kit LVS against
 the kit IO CDL (Test die, "IO cells in LVS"), so the die's LVS stays the core's.
 
-Known cell problem: dice_latch_1 cannot be written through D by a kit sg13g2_buf_1 (nor
-by another dice_latch_1): D stops at about 0.8 V against the storage loop through the
-access TGs (reports/compare.md, tests/test_structures.py keeps it as a strict expected
-failure; a chain with `--buffer sg13g2_buf_4` shifts). The cell needs an input buffer.
+dice_latch_1 (session 4) has input inverters D -> DN -> DP: a kit sg13g2_buf_1 and another
+dice_latch_1 now write it (reports/compare.md, tests/test_structures.py); 22 sites, 1.29x
+sg13g2_dlhq_1 (the 1.2x width target is missed).
 
 
