@@ -237,19 +237,18 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   build/char/cache keyed by a hash of the extracted netlist, the bench template, the
   characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
 
-Measured here (session 4, 2026-12-16, 8 shared cores): the whole library at three
-corners in 32 min 10 s wall with `--jobs 6` under load average 15-19 from other jobs
-(155 CPU-min, inflated by the load). Per job on a lightly loaded machine (4 jobs at once):
-maj3_1 tt 35 s, hpst_latch_1 tt 85 s (delay 41 s, setup/hold 35 s, min pulse width
-10 s), dmp23_1 about 150 s; summed over the 36 jobs about 40 CPU-min, so **about 20 min
-on 2 cores: the 10-minute target is missed by about 2x.** The cost is the PSP model:
-the decks are already split where that is cheapest (one deck per slew row: merging the
-7 rows into one deck cost 2.3x the device evaluations; one copy per deck saved 20 % of
-them and lost it again in per-deck start-up), the delay decks were made cheaper (1 ns
-step cap, trtol 0.5: 538 instead of 984 points) and the constraint sweeps need 26-43 %
-fewer copies (seeded from neighbouring slews), but the pass/fail decks had to become
-tighter (reltol 1e-5, see setup/hold above), which took most of that back. Files:
-180-181 kB each.
+Measured here (session 4, 2026-12-16): the tt corner, all 12 cells, fresh cache, `--jobs 2`
+with one ngspice thread per job on a lightly loaded machine (load 1-3): **558 s wall,
+1030 CPU-s** (dmp23_1 alone 296 s, hpst_latch_1 135 s, clkspl_1 6 s). ss costs about
+1.3x tt and ff about the same as tt, so **the whole library takes about 26-28 min on 2
+cores: the 10-minute target is missed by about 2.7x.** (The whole library under load
+15-19 from other jobs, `--jobs 6`: 32 min 10 s wall.) The cost is the PSP model: the decks
+are already split where that is cheapest (one deck per slew row: merging the 7 rows into
+one deck cost 2.3x the device evaluations; one copy per deck saved 20 % of them and lost
+it again in per-deck start-up), the delay decks were made cheaper (1 ns step cap, trtol
+0.5: 538 instead of 984 points) and the constraint sweeps need 26-43 % fewer copies
+(seeded from neighbouring slews), but the pass/fail decks had to become tighter (reltol
+1e-5, see setup/hold above), which took most of that back. Files: 180-181 kB each.
 
 Known problems (found by the checks, not fixed yet):
 - Delay-bench time step (fixed, session 4): the decks ran with a 0.2 ns step cap, which
@@ -284,8 +283,8 @@ Known problems (found by the checks, not fixed yet):
   rising edges (a divide-by-2 toggled twice: never "changed"). Now (tt): hpst_latch_1
   0.18 / 0.46 / 0.69 / 0.95 ns over the four slews; tspc_div2_1 high 0.11 / 0.32 / 0.48 /
   0.72 ns, low 0.04 / 0.08 / 0 / 0 ns.
-- Characterization time: about 40 CPU-min for the library (above), 2x the 10-minute target on
-  2 cores.
+- Characterization time: about 26-28 min on 2 cores for the library (above), 2.7x the
+  10-minute target.
 
 Model per cell type:
 
