@@ -422,7 +422,7 @@ written to build/chip/structures/NAME/) and placed once as its own cell:
 |---|---|---:|---|---|
 | VDD_HPST | 64-stage chain of hpst_latch_1 (chain_hpst) | 64 | 66.8 x 242.4 | D, CK=CLK -> Q_HPST |
 | VDD_FERST | 64-stage chain of ferst_latch_1 (chain_ferst) | 64 | 63.9 x 242.4 | D, CK=CLK -> Q_FERST |
-| VDD_DICE | 64-stage chain of dice_latch_1 (chain_dice) | 64 | see reports/pads.md | D, CK=CLK -> Q_DICE |
+| VDD_DICE | 64-stage chain of dice_latch_1 (chain_dice) | 64 | 59.1 x 242.4 | D, CK=CLK -> Q_DICE |
 | VDD_TMR | 64-stage chain of tmr_latch_1 (chain_tmr) | 64 | 74.5 x 242.4 | D, CK=CLK -> Q_TMR |
 | VDD_DLHQ | 64-stage chain of the kit's sg13g2_dlhq_1 (chain_dlhq) | 64 | 54.3 x 242.4 | D, CK=CLK -> Q_DLHQ |
 | VDD_RING | ring 31 stages / 6 tspc_div2_1 / sg13g2_buf_8 (ring_div, 12 cells per row) | 4 | 46.4 x 15.6 | EN -> RING_OUT |

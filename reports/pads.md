@@ -38,7 +38,7 @@ Built by the code of `bolide chain` / `bolide ring` (bolide/structures/rows.py);
 |---|---|---|---:|---|---|---|
 | HPST | chain_hpst | 64-stage chain of hpst_latch_1 | 64 | 66.8 x 242.4 | D <- D, CK <- CLK | Q -> Q_HPST |
 | FERST | chain_ferst | 64-stage chain of ferst_latch_1 | 64 | 63.9 x 242.4 | D <- D, CK <- CLK | Q -> Q_FERST |
-| DICE | chain_dice_buf | 64-stage chain of dice_latch_1, sg13g2_buf_4 after every latch (dice_latch_1 cannot drive dice_latch_1) | 64 | 65.8 x 242.4 | D <- D, CK <- CLK | Q -> Q_DICE |
+| DICE | chain_dice | 64-stage chain of dice_latch_1 | 64 | 59.1 x 242.4 | D <- D, CK <- CLK | Q -> Q_DICE |
 | TMR | chain_tmr | 64-stage chain of tmr_latch_1 | 64 | 74.5 x 242.4 | D <- D, CK <- CLK | Q -> Q_TMR |
 | DLHQ | chain_dlhq | 64-stage chain of sg13g2_dlhq_1 | 64 | 54.3 x 242.4 | D <- D, CK <- CLK | Q -> Q_DLHQ |
 | RING | ring_div | ring oscillator 31 stages, 6 tspc_div2_1, sg13g2_buf_8 | 4 | 46.4 x 15.6 | EN <- EN | OUT -> RING_OUT |
