@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean chip chip-hv io-lvs chip-picture block lib-check pictures leak
+.PHONY: all install build test clean chip chip-hv chip-density io-lvs chip-picture block lib-check pictures leak
 
 all: build
 
@@ -30,6 +30,12 @@ chip: install
 # the same die with a header_hv per structure (--header hv): DRC (about 10 min) and core LVS
 chip-hv: install
 	$(BIN)/bolide chip --out build/chip_hv --header hv --pads build/chip_hv/pads.md
+
+# density (nightly, not in CI): the die rebuilt without checks, the kit's filler.py on it, then
+# the kit DRC with density (deep, 3 threads) of the filled die, all under build/chip_density
+chip-density: install
+	$(BIN)/bolide chip --out build/chip --no-checks
+	$(BIN)/python -m bolide.checks.density --gds build/chip/bolide_die.gds --out build/chip_density --threads 3
 
 # kit LVS of the die's kit IO cells against the kit IO CDL (syntax-converted copy in build/)
 io-lvs: install

@@ -181,6 +181,45 @@ def test_die_drc(die):
     assert r.clean, r.errors
 
 
+def _global_density(gds: Path, top: str, layers) -> float:
+    """Our own measurement: merged area of ``layers`` over the seal ring's outer boundary
+    (EdgeSeal.boundary 39/4, the kit deck's chip area on this die, which has no 189/0)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    reg = lambda ln, dt: db.Region(t.begin_shapes_rec(ly.layer(ln, dt)))   # noqa: E731
+    chip_area = reg(39, 4).merged().area()
+    shapes = db.Region()
+    for ln, dt in layers:
+        shapes += reg(ln, dt)
+    return shapes.merged().area() / chip_area
+
+
+def test_die_density(die):
+    """Kit filler (tech/scripts/filler.py) on the plain die, then the kit DRC with density:
+    0 errors. About 19 min here (filler 3 min, DRC 16 min at 3 threads): nightly only
+    (BOLIDE_NIGHTLY=1) or `make chip-density`. Independent of the deck's verdict, the kit's
+    global Activ/GatPoly limits (AFil.g/g1, GFil.g from the kit's rule json) are applied to our
+    own area measurement: the unfilled die is below AFil.g (so the density check has work to
+    do), the filled one within the limits."""
+    out, meta = die
+    if meta["header"] or os.environ.get("BOLIDE_NIGHTLY") != "1":
+        pytest.skip("die density: BOLIDE_NIGHTLY=1 or `make chip-density` (plain die only)")
+    from bolide.checks import density
+    rules = json.loads((get_kit().klayout_dir / "tech" / "drc" / "rule_decks" /
+                        "sg13g2_tech_default.json").read_text())["drc_rules"]
+    rules = {k: float(rules[k]) for k in ("AFil_g", "AFil_g1", "GFil_g")}
+    activ, poly = [(1, 0), (1, 22)], [(5, 0), (5, 22)]
+    gds, top = out / "bolide_die.gds", meta["top"]
+    assert _global_density(gds, top, activ) < rules["AFil_g"]
+    r = density.run(gds, top, out / "density", threads=3)
+    assert r.drc.clean, r.drc.errors
+    assert "Activ" in r.densities and "GatPoly" in r.densities     # the density table ran
+    a = _global_density(r.filled, top, activ)
+    assert rules["AFil_g"] <= a <= rules["AFil_g1"], a
+    assert _global_density(r.filled, top, poly) >= rules["GFil_g"]
+
+
 def test_bad_header_option():
     r = _bolide("chip", "--header", "lv", "--no-checks")
     assert r.returncode == 2

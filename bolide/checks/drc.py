@@ -1,8 +1,9 @@
 """Run the kit's KLayout DRC (run_drc.py) and read its report.
 
-The kit deck is run as shipped: no waivers, no disabled rules or tables. Only
+The kit deck is run as shipped: no waivers, no disabled rules or tables. By default
 ``--no_density`` is passed (density is a chip-level check, meaningless on a
-cell or a small array).
+cell or a small array); ``density=True`` runs the density table too (the filled die,
+bolide/checks/density.py).
 """
 from __future__ import annotations
 
@@ -73,16 +74,18 @@ def _find_report(run_dir: Path, gds: Path, topcell: str) -> Path:
 
 TABLES = {"main": "KLayout DRC run for tables 'main' completed",
           "sg13g2_maximal": "KLayout DRC run for maximum ruleSet completed"}
+DENSITY_TABLE = {"density": "KLayout DRC run for density table completed"}
 
 
-def _completed_tables(run_dir: Path, gds: Path, topcell: str) -> tuple[Path, dict[str, int]] | None:
+def _completed_tables(run_dir: Path, gds: Path, topcell: str,
+                      tables: dict[str, str] = TABLES) -> tuple[Path, dict[str, int]] | None:
     """Verdict from the per-table reports when run_drc.py stopped before merging them.
     Seen here: KLayout 0.30.8 segfaults while freeing its deep shape store *after* the
     maximal table has completed and written its report (exit 11), and run_drc.py then
     raises without writing the _full report. Every table the kit runs must have logged its
     completion and written its report; otherwise there is no verdict."""
     errors: dict[str, int] = {}
-    for table, done in TABLES.items():
+    for table, done in tables.items():
         rdb = run_dir / f"{gds.stem}_{topcell}_{table}.lyrdb"
         lg = run_dir / f"{gds.stem}_{topcell}_{table}.log"
         if not (rdb.is_file() and lg.is_file() and done in lg.read_text(errors="replace")):
@@ -94,10 +97,14 @@ def _completed_tables(run_dir: Path, gds: Path, topcell: str) -> tuple[Path, dic
 
 def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
             extra_args: Sequence[str] = (), *, run_mode: str | None = None,
-            kit: Kit | None = None, timeout: float | None = 3600) -> DrcResult:
+            kit: Kit | None = None, timeout: float | None = 3600,
+            density: bool = False, threads: int | None = None) -> DrcResult:
     """Run the kit DRC on ``topcell`` of ``gds_path`` in ``run_dir``; verdict from the merged report.
 
     ``run_mode='deep'`` (or 'flat') is passed to the deck; large layouts want 'deep'.
+    ``density=True`` adds the kit's density table (only meaningful on a filled die).
+    ``threads``: the kit's --density_thr, which sets KLayout's threads in every table
+    (kit default: all cores).
     """
     kit = kit or get_kit()
     gds = Path(gds_path).resolve()
@@ -112,7 +119,11 @@ def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
     run_dir.mkdir(parents=True, exist_ok=True)
 
     cmd = [str(kit.python_exe), str(kit.run_drc), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}"]
+    if not density:
+        cmd.append("--no_density")
+    if threads:
+        cmd.append(f"--density_thr={int(threads)}")
     if run_mode:
         cmd.append(f"--run_mode={run_mode}")
     cmd += [str(a) for a in extra_args]
@@ -143,7 +154,8 @@ def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
         report = _find_report(run_dir, gds, topcell)
         errors = parse_lyrdb(report)
     except BolideError:
-        tables = _completed_tables(run_dir, gds, topcell)
+        tables = _completed_tables(run_dir, gds, topcell,
+                                   {**TABLES, **DENSITY_TABLE} if density else TABLES)
         if tables is None:
             raise BolideError(f"DRC run failed (exit {proc.returncode}), no report; see {log}") from None
         report, errors = tables
