@@ -104,6 +104,8 @@ def main(argv=None) -> int:
     d = r.drc
     print(f"kit DRC with density (deep, {a.threads} threads): {d.total} errors, {d.seconds:.0f} s "
           f"(exit {d.returncode}; report {d.report})")
+    if d.returncode:   # KLayout's known crash after the last table: see drc._completed_tables
+        print("  (run_drc.py exited non-zero after every table had completed; verdict from the per-table reports)")
     for rule, n in sorted(d.errors.items()):
         print(f"  {rule}: {n}")
     print(f"total: {r.fill_seconds + d.seconds:.0f} s")

@@ -45,7 +45,8 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide list`
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
     bolide/views/lef.py       LEF macro of a generated cell (shape of the kit's stdcell LEF)
-    bolide/checks/drc.py      run_drc: the kit's run_drc.py, --no_density only, verdict from the .lyrdb
+    bolide/checks/drc.py      run_drc: the kit's run_drc.py, --no_density unless density=True, verdict from the .lyrdb
+    bolide/checks/density.py  the kit's filler.py on the die, then the kit DRC with density (make chip-density)
     bolide/checks/lvs.py      run_lvs: the kit's run_lvs.py, verdict from KLayout's log
     bolide/structures/abutment.py  build_abutment_array: 3 flipped rows, cell beside itself, its mirror, kit cells
     bolide/structures/header.py    header_hv: thick-oxide sg13_hv_pmos standby header (schematics/header_hv.cdl)
@@ -400,7 +401,7 @@ passes the same check in the same run.
 | a Liberty delay table halved | arc re-simulated on its own bench (tests/test_liberty.py) |
 | CLK and CLKF swapped on one HPST latch in the block netlist | kit LVS of the routed block (tests/test_block.py) |
 
-## Test die (`bolide chip`, `make chip`, `make chip-picture`)
+## Test die (`bolide chip`, `make chip`, `make chip-density`, `make chip-picture`)
 
     bolide chip [--out build/chip] [--header hv] [--no-checks] [--picture PNG] [--stages N]
 
@@ -548,7 +549,50 @@ copying numbers from the checked layout into its reference, or loosening a rule,
 which is allowed here. So a whole-die LVS (pads included) cannot match with this kit; the core
 LVS stays the die's LVS.
 
-**Not done yet.** Density (with the kit filler) is not run. No post-layout simulation of the
+**Density (`make chip-density`, nightly).** `make chip-density` rebuilds the die
+(`bolide chip --no-checks`) and runs `python -m bolide.checks.density --gds
+build/chip/bolide_die.gds --out build/chip_density --threads 3`: the kit's own
+`tech/scripts/filler.py`, run where it lies (`klayout -n sg13g2 -zz -r .../filler.py -rd
+output_file=build/chip_density/bolide_die_filled.gds build/chip/bolide_die.gds`, with
+`PDK=ihp-sg13g2`: its macros are found through `$PDK_ROOT/$PDK`), then the kit DRC of the
+filled die, deep, every default table plus density (no `--no_density`), `--density_thr=3`
+(the kit's thread count for every table). Exit 0 only with 0 errors. Measured here
+(2026-12-16, shared 8-core machine, plain die):
+
+| step | result | time (two runs) |
+|---|---|---:|
+| kit filler (one thread) | Activ/GatPoly, Metal1-5, TopMetal1/2 fill inside the seal ring, 49 MB GDS | 184 / 207 s |
+| kit DRC, main table (filled die) | 0 errors | 197 / 244 s |
+| kit DRC, density table | 0 errors | 21 / 27 s |
+| kit DRC, maximal table | 0 errors | about 480 / 450 s |
+| whole DRC run | **0 errors** | 705 / 731 s |
+| filler + DRC (`python -m bolide.checks.density`) | exit 0 | 938 s (2nd run) |
+
+In the second run KLayout again segfaulted (exit 11) after the maximal table had completed;
+the verdict then comes from the completed main, density and maximal reports
+(bolide/checks/drc.py), as for the `--no_density` die DRC.
+
+Global densities (kit deck, chip area = seal ring boundary 39/4, 1 346 321 um2), unfilled ->
+filled, kit limits in brackets: Activ 24.0 -> 47.6 % [35-55], GatPoly 0.9 -> 15.2 % [min 15],
+Metal1 23.8 -> 48.7 %, Metal2 6.0 -> 41.0 %, Metal3 35.4 -> 52.7 %, Metal4 35.0 -> 52.8 %,
+Metal5 36.2 -> 53.8 % [35-60], TopMetal1 34.7 -> 52.5 %, TopMetal2 32.9 -> 52.0 % [25-70].
+The unfilled die fails the density table (AFil.g 1, AFil.g2 6, GFil.g 1, M1.j 1, M2.j 1,
+M1Fil.h 6, M2Fil.h 6; `--density_only`, 20 s), the filled one passes with no layout change
+on our side. GatPoly has the least margin (15.18 % against 15 %): 14.25 points of it are the filler's
+pattern, so a layout change that takes area from the fill (the filler keeps 1.1 um from drawn
+Activ, GatPoly, Cont, pSD) can push it under 15 %: rerun `make chip-density` after such
+changes. Filler plus DRC: 15-16 min at 3 threads (the `--no_density` die DRC alone is 11-18
+min). As a separate CI step that is about 15 min more; the density part itself is small
+(filler 3-3.5 min + density table 20-27 s), so if CI ran its die DRC on the filled die
+instead of the unfilled one, the cost would be about 4 min more than today (estimate: the
+filled die's main + maximal tables, 680-700 s at 3 threads, took about as long as the
+unfilled die's 678 s at 8 threads; the fill alone does not show main/maximal errors, 0 here). Not decided
+here: it is not in the default test run; tests/test_chip.py::test_die_density runs with
+`BOLIDE_NIGHTLY=1` (filler + DRC with density must give 0 errors; the kit's global
+AFil.g/AFil.g1/GFil.g limits from its rule json, applied to our own klayout.db area
+measurement, must fail the unfilled die's Activ and hold on the filled die).
+
+**Not done yet.** Density of the `--header hv` die (not run). No post-layout simulation of the
 die (the 64-stage chains alone take hours, see Structures).
 
 ## The OpenROAD block (`make block`, flow/block)
