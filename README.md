@@ -586,11 +586,11 @@ min). As a separate CI step that is about 15 min more; the density part itself i
 (filler 3-3.5 min + density table 20-27 s), so if CI ran its die DRC on the filled die
 instead of the unfilled one, the cost would be about 4 min more than today (estimate: the
 filled die's main + maximal tables, 680-700 s at 3 threads, took about as long as the
-unfilled die's 678 s at 8 threads; the fill alone does not show main/maximal errors, 0 here). Not decided
+unfilled die's 678 s at 8 threads; the fill added no main/maximal errors here). Not decided
 here: it is not in the default test run; tests/test_chip.py::test_die_density runs with
 `BOLIDE_NIGHTLY=1` (filler + DRC with density must give 0 errors; the kit's global
 AFil.g/AFil.g1/GFil.g limits from its rule json, applied to our own klayout.db area
-measurement, must fail the unfilled die's Activ and hold on the filled die).
+measurement, must fail the unfilled die's Activ and hold on the filled die; passed here in 974 s with the die build).
 
 **Not done yet.** Density of the `--header hv` die (not run). No post-layout simulation of the
 die (the 64-stage chains alone take hours, see Structures).
