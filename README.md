@@ -810,20 +810,19 @@ CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss
 LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
 `bolide lib`, `bolide chip` work; their open points are in their sections.
 
-Session 3 (2026-12-16): CI had failed on Liberty (a random arc 20 % off its table; dmp23_1
-regenerated differently at ff). Fixed in the characterizer (reltol 1e-4, rows where a
-divider miscounts give no values, leakage from a held DC op), all 36 cell/corner sets
-regenerated; dmp23_1 got MC setup/hold; the die now holds the real structures (64-stage
-chains, ring 31/6, dividers); DRC survives a KLayout crash at exit and a hung run. Last
-CI run on record (session 2's code, CI's 2-core machine): 1508 s. A clean-clone `make test`
-here this session was stopped after 77 min at 95 %: one KLayout DRC of a 4-stage chain hung
-for 35 min (22 s when rerun), which is what the hang guard in bolide/checks/drc.py now
-catches (10 min limit for structure DRC, one rerun); the stage table below is session 2's.
-
-Issue 8 (branch header2, 2026-12-16): `bolide leak` section 4 measures every structure behind
-its header held off (hv extracted, thin-oxide lv for comparison); the header die's kit DRC is
-0 errors (nightly / `make chip-hv`, not CI); the kit IO cells cannot pass the kit LVS against
-the kit IO CDL (Test die, "IO cells in LVS"), so the die's LVS stays the core's.
+Session 4 (2026-12-16): session 3 landed (CI passed, 2261 s). Characterizer: delay decks at
+a 1 ns step cap with trtol 0.5 (slews had been up to 26 % off a fine reference), pass/fail
+decks at reltol 1e-5 (a setup boundary had followed the integration error by 150 ps),
+min pulse width repaired (narrow pulses, divider mark), constraint sweeps seeded from
+neighbouring slews, one ngspice thread per run, a cache key that survives Magic turning
+capacitors round; all 36 libraries regenerated (spot check now within 0.8 %). Measured:
+26-28 min on 2 cores for the library, still 2.7x the 10-minute target. dice_latch_1 got
+input inverters (writable by a kit buf_1 and by another DICE; the die's DICE chain is now
+the plain one). `bolide leak` reports every structure behind the hv header held off (and a
+thin-oxide header for comparison); the header die's DRC is 0 errors (nightly); density
+after the kit's filler is 0 errors (nightly, `make chip-density`). The kit's IO cells do
+not pass the kit LVS against the kit's own IO CDL (kit layouts without the PolyRes marker,
+substrate-tie perimeters; Test die), so the die's LVS is the core's.
 
 dice_latch_1 (session 4) has input inverters D -> DN -> DP: a kit sg13g2_buf_1 and another
 dice_latch_1 now write it (reports/compare.md, tests/test_structures.py); 22 sites, 1.29x
