@@ -8,6 +8,7 @@ netlist with two nets swapped on one latch must not match.
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import re
 import shutil
@@ -83,7 +84,17 @@ def routed():
     if not shutil.which("openroad") or not os.environ.get("FLOW_HOME", "/opt/orfs/flow"):
         pytest.skip("OpenROAD flow not installed")
     from bolide.block import flow
-    flow.run_flow(int(os.environ.get("NUM_CORES", 2)))
+    # one flow per test run: xdist workers that each hold this module fixture share
+    # build/block, and a second flow started beside the first deletes its work directory
+    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+    flow.OUT.mkdir(parents=True, exist_ok=True)
+    with open(flow.OUT / "flow.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        done = flow.OUT / "flow.done"
+        if not (done.is_file() and done.read_text() == run_id):
+            done.unlink(missing_ok=True)
+            flow.run_flow(int(os.environ.get("NUM_CORES", 2)))
+            done.write_text(run_id)
     return flow
 
 
@@ -100,10 +111,7 @@ def test_block_routed_drc_lvs(routed):
 @pytest.mark.slow
 def test_block_lvs_catches_swapped_nets(routed, tmp_path):
     from bolide.checks.lvs import run_lvs
-    cdl = routed.OUT / f"{routed.DESIGN}.cdl"
-    if not cdl.is_file():
-        cdl = routed.write_cdl()
-    text = cdl.read_text()
+    text = routed.write_cdl(tmp_path / "good.cdl").read_text()  # own copy: the other test writes OUT's
     # exchange CLK and CLKF on the HPST master latch (X<inst> D CLK CLKF Q VDD VSS)
     m = re.search(r"^(Xu_hpst_m) (\S+) (\S+) (\S+) (.*hpst_latch_1)$", text, re.M)
     assert m, "HPST master latch not in the converted netlist"

@@ -78,12 +78,12 @@ def run_flow(cores: int) -> float:
     return time.monotonic() - t0
 
 
-def write_cdl() -> Path:
+def write_cdl(out: Path | None = None) -> Path:
     from bolide import cells
     from bolide.block.cdl import to_cdl
     from bolide.kit import get_kit
     cdls = [ROOT / "schematics" / f"{n}.cdl" for n in cells.NAMES] + [get_kit().stdcell_cdl]
-    return to_cdl(results() / "6_final.v", cdls, OUT / f"{DESIGN}.cdl")
+    return to_cdl(results() / "6_final.v", cdls, out or OUT / f"{DESIGN}.cdl")
 
 
 def check(cores: int) -> dict:
