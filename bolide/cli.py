@@ -16,6 +16,7 @@ Errors are one line on stderr and a non-zero exit; nothing already built is remo
 from __future__ import annotations
 
 import argparse
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -108,7 +109,9 @@ def cmd_build(a):
         macros.append(info["lef_macro"])
         print(f"{n:<16}{round(info['width'] / 0.48):>6}{info['width']:>10.2f}{info['transistors']:>9}"
               f"   [{i}/{len(names)}]", flush=True)
-    (out / "bolide.lef").write_text(lef_library(macros))
+    tmp = out / f"bolide.lef.{os.getpid()}"   # replaced in one step: other runs may be reading it
+    tmp.write_text(lef_library(macros))
+    tmp.replace(out / "bolide.lef")
     if a.lib:
         lib = Path(a.lib)
         lib.mkdir(parents=True, exist_ok=True)

@@ -42,12 +42,12 @@ def results() -> Path:
 
 
 def ensure_cells():
-    from bolide import cells
-    missing = [n for n in cells.NAMES if not (CELLS / f"{n}.gds").is_file()]
-    if missing or not (CELLS / "bolide.lef").is_file():
-        print(f"block: building cells into {CELLS}", flush=True)
-        subprocess.run([sys.executable, "-m", "bolide.cli", "build", "--out", str(CELLS)], cwd=ROOT,
-                       check=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    # always: `bolide build` is cached by source hash (well under a second when nothing
+    # changed) and rewrites bolide.lef; a GDS rebuilt alone beside an older bolide.lef gave
+    # the router pins traced from the old pin shapes (DRT-0073 on dice_latch_1's CLKF)
+    print(f"block: building cells into {CELLS}", flush=True)
+    subprocess.run([sys.executable, "-m", "bolide.cli", "build", "--out", str(CELLS)], cwd=ROOT,
+                   check=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
 
 
 def run_flow(cores: int) -> float:
