@@ -771,36 +771,36 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 `make test` prints this table at the end of every run (tests/conftest.py; also
 build/stage_times.md): one stage per test module, wall time from its first to its last
 test (stages overlap on the workers) and the summed test time. Last full run, main,
-2026-12-16 (session 3), `pytest -n 4` on this shared 8-core machine after
+2026-12-16 (session 4), `pytest -n 4` on this shared 8-core machine after
 `rm -rf build/test_struct build/test_chip` (cells and the Liberty characterization cache
 were warm: on a fresh clone the cells are built first, about 10 min, and test_liberty
 re-characterizes two random cells at three corners, 2-5 min):
 
 | stage (test module) | tests | wall s | summed s |
 |---|---:|---:|---:|
-| tests/test_block.py | 6 | 423 | 423 |
-| tests/test_cells.py | 73 | 658 | 490 |
-| tests/test_checks_infra.py | 14 | 74 | 74 |
-| tests/test_compare.py | 8 | 893 | 54 |
-| tests/test_damage.py | 7 | 132 | 132 |
-| tests/test_chip.py | 22 | 810 | 810 |
-| tests/test_dividers_gate.py | 4 | 11 | 11 |
-| tests/test_kit_xor.py | 13 | 707 | 0 |
-| tests/test_liberty.py | 8 | 111 | 111 |
-| tests/test_models.py | 64 | 61 | 60 |
-| tests/test_pcells.py | 54 | 30 | 30 |
-| tests/test_postlayout.py | 24 | 52 | 64 |
-| tests/test_seu.py | 15 | 43 | 44 |
-| tests/test_structures.py | 37 | 535 | 731 |
-| tests/test_views.py | 25 | 298 | 480 |
-| tests/test_leak.py | 7 | 19 | 19 |
-| whole run | 381 | 917 | 3533 |
+| tests/test_block.py | 6 | 389 | 389 |
+| tests/test_cells.py | 73 | 581 | 445 |
+| tests/test_checks_infra.py | 14 | 62 | 62 |
+| tests/test_chip.py | 25 | 819 | 767 |
+| tests/test_compare.py | 8 | 48 | 48 |
+| tests/test_damage.py | 7 | 130 | 130 |
+| tests/test_dividers_gate.py | 4 | 14 | 14 |
+| tests/test_kit_xor.py | 13 | 0 | 0 |
+| tests/test_leak.py | 10 | 50 | 50 |
+| tests/test_models.py | 64 | 73 | 86 |
+| tests/test_liberty.py | 13 | 11 | 11 |
+| tests/test_pcells.py | 54 | 35 | 34 |
+| tests/test_postlayout.py | 24 | 46 | 79 |
+| tests/test_seu.py | 15 | 29 | 51 |
+| tests/test_structures.py | 38 | 603 | 833 |
+| tests/test_views.py | 25 | 272 | 404 |
+| whole run | 393 | 986 | 3404 |
 
-378 passed, 4 skipped (nightly: 64-stage extracted shift tt/ss, ring at ss; the header die's
-DRC), 2 xfailed (DICE single-node Qcrit; DICE driving DICE, since fixed and a normal test), 15 min 17 s. Summed test time
-3533 s (session 2: 2972 s, which CI ran in 1508 s on 2 cores); the largest new part is the
-die with its real structures (test_chip 810 s, of which the die DRC about 11 min). Estimate
-for CI's 2 cores: 35-45 min, under the 60-minute budget.
+389 passed, 6 skipped (nightly: 64-stage extracted shift tt/ss, ring at ss, the header die's
+DRC, the die's density DRC), 1 xfailed (DICE single-node Qcrit), 16 min 25 s at `-n 4` on
+this shared machine (session 4, final main). Summed test time 3404 s; session 3's code
+summed 3533 s here and ran in 2261 s on CI's 2 cores, so CI should again take about 38
+min, under the 60-minute budget.
 
 ## Status
 
