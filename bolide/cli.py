@@ -49,6 +49,11 @@ def _source_key(name: str) -> str:
     return h.hexdigest()[:16]
 
 
+def cache_entry(name: str) -> Path:
+    """Folder of the cached views of `name` for the current sources (may not exist)."""
+    return CACHE / f"{name}-{_source_key(name)}"
+
+
 def write_cell(name: str, out: Path, cache: bool = True) -> dict:
     """Generate one cell's views into `out`; returns the generator's info."""
     import pickle
@@ -60,7 +65,7 @@ def write_cell(name: str, out: Path, cache: bool = True) -> dict:
         if not src.exists():
             raise BolideError(f"missing source view: {src}")
     out.mkdir(parents=True, exist_ok=True)
-    cdir = CACHE / f"{name}-{_source_key(name)}"
+    cdir = cache_entry(name)
     if cache and (cdir / "info.pickle").exists():
         for ext in ("gds", "lef", "cdl", "v"):
             shutil.copyfile(cdir / f"{name}.{ext}", out / f"{name}.{ext}")

@@ -2,11 +2,19 @@
 test module (one module = one CI stage), also written to build/stage_times.md."""
 from __future__ import annotations
 
+import os
 import time
 from pathlib import Path
 
 _STAGES: dict[str, list[float]] = {}   # module -> [first start, last stop, summed seconds, tests]
 _T0 = time.time()
+
+
+def pytest_configure(config):
+    """Start time of the run, shared with the xdist workers (they inherit the environment):
+    a cache entry made after it was built from source within this run."""
+    if not hasattr(config, "workerinput"):
+        os.environ.setdefault("BOLIDE_RUN_T0", str(time.time()))
 
 
 def pytest_runtest_logreport(report):

@@ -1,19 +1,28 @@
 """The committed LEF (lib/lef) equals the LEF regenerated from source, byte for byte
-(LEF coordinates are on the 5 nm grid, so reruns give identical text)."""
+(LEF coordinates are on the 5 nm grid, so reruns give identical text).
+
+"Regenerated" means drawn by the generator within this run: a cache entry made since
+the run started (BOLIDE_RUN_T0, tests/conftest.py) was drawn from the current sources
+by another test of this run and is used as it is; an entry from an earlier run is not
+trusted and the cell is drawn again. On CI's fresh checkout every cell is drawn once."""
+import os
 from pathlib import Path
 
 import pytest
 
 from bolide import cells
 from bolide.checks.lefcheck import problems
-from bolide.cli import write_cell
+from bolide.cli import cache_entry, write_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("name", cells.NAMES)
 def test_committed_lef_equals_regenerated(name, tmp_path):
-    write_cell(name, tmp_path, cache=False)      # regenerated from source, not from the run's cache
+    entry = cache_entry(name)
+    t0 = float(os.environ.get("BOLIDE_RUN_T0", "inf"))
+    earlier = entry.exists() and entry.stat().st_mtime < t0
+    write_cell(name, tmp_path, cache=not earlier)      # drawn from source within this run
     committed = ROOT / "lib" / "lef" / f"{name}.lef"
     assert committed.exists(), f"{committed} is not committed"
     assert (tmp_path / f"{name}.lef").read_text() == committed.read_text(), \
