@@ -63,6 +63,6 @@ leak: install
 clean:
 	rm -rf build
 
-# every cell's Liberty regenerated and compared with lib/liberty (longer than CI's budget)
+# every cell's Liberty regenerated at every corner and compared with lib/liberty (also in make test)
 lib-check: build
-	BOLIDE_LIB_REGEN=all $(BIN)/pytest -q tests/test_liberty.py -k regenerated
+	$(BIN)/pytest -q -n $(NPROC) tests/test_liberty.py -k regenerated

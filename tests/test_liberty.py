@@ -23,9 +23,9 @@ import pytest
 from bolide.cells import NAMES
 from bolide.liberty.check import interp, lib_arc, simulate_arc
 from bolide.liberty.parse import parse, scalars, timing_tables
-from bolide.liberty.run import extracted, run
+from bolide.liberty.run import _HEAVY, cell_area, characterize_one, extracted
 from bolide.liberty.specs import spec
-from bolide.liberty.writer import lib_filename
+from bolide.liberty.writer import lib_filename, library
 from bolide.sim.spice import subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,48 +43,41 @@ def _close(a: float, b: float, abs_tol: float) -> bool:
     return abs(a - b) <= max(abs_tol, REL * max(abs(a), abs(b)))
 
 
-def _regen_cells() -> list[str]:
-    """The whole library takes longer than CI's budget on 2 cores (README, Liberty): CI
-    regenerates REGEN_CELLS cells drawn afresh each run (seed printed); BOLIDE_LIB_REGEN=all
-    (`make lib-check`) regenerates every cell."""
-    if os.environ.get("BOLIDE_LIB_REGEN") == "all":
-        return list(NAMES)
-    seed = int(os.environ.get("BOLIDE_LIB_SEED", random.SystemRandom().randrange(1 << 30)))
-    picked = random.Random(seed).sample(list(NAMES), REGEN_CELLS)
-    print(f"liberty regeneration seed {seed}: {picked}")
-    return picked
+def _heaviest_first() -> list[str]:
+    """Costly cells first, so the two CI workers finish together."""
+    return sorted(NAMES, key=lambda n: _HEAVY.index(n) if n in _HEAVY else len(_HEAVY))
 
 
-REGEN_CELLS = 2
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ["ss", "tt", "ff"])
+@pytest.mark.parametrize("cell", _heaviest_first())
+def test_regenerated_equals_committed(cell, corner, tmp_path):
+    """Every cell at every corner is extracted and characterized afresh (one test per
+    cell and corner) and its Liberty cell group compared with the committed one."""
+    t0 = time.time()
+    d = characterize_one(cell, corner, tmp_path)
+    print(f"{cell} {corner}: {time.time() - t0:.1f} s{' (cached)' if d['cached'] else ''}")
+    new = parse(library(corner, [d], {cell: cell_area(cell)}))
+    old = _lib(corner)
+    tn, to = _only(timing_tables(new), [cell]), _only(timing_tables(old), [cell])
+    assert set(tn) == set(to), f"{cell} {corner}: arcs differ: {set(tn) ^ set(to)}"
+    bad = []
+    for k in to:
+        tol = CONSTR_ABS if ("setup" in k[3] or "hold" in k[3] or "pulse" in k[3]) else ABS
+        for ra, rb in zip(tn[k], to[k]):
+            for a, b in zip(ra, rb):
+                if not _close(a, b, tol):
+                    bad.append((k, a, b))
+    sn, so = _only(scalars(new), [cell]), _only(scalars(old), [cell])
+    assert set(sn) == set(so), f"{cell} {corner}: pins/states differ: {set(sn) ^ set(so)}"
+    for k in so:
+        if not _close(sn[k], so[k], ABS):
+            bad.append((k, sn[k], so[k]))
+    assert not bad, f"{cell} {corner}: {len(bad)} numbers differ from lib/liberty, first: {bad[:5]}"
 
 
 def _only(tables: dict, cells: list[str]) -> dict:
     return {k: v for k, v in tables.items() if k[0] in cells}
-
-
-@pytest.mark.slow
-def test_regenerated_equals_committed(tmp_path):
-    cells = _regen_cells()
-    t0 = time.time()
-    run(CORNERS, cells, 2, tmp_path, log=print)
-    print(f"regeneration of {cells} took {time.time() - t0:.1f} s")
-    bad = []
-    for c in CORNERS:
-        new, old = parse((tmp_path / lib_filename(c)).read_text()), _lib(c)
-        tn, to = _only(timing_tables(new), cells), _only(timing_tables(old), cells)
-        assert set(tn) == set(to), f"{c}: arcs differ: {set(tn) ^ set(to)}"
-        for k in to:
-            tol = CONSTR_ABS if ("setup" in k[3] or "hold" in k[3] or "pulse" in k[3]) else ABS
-            for ra, rb in zip(tn[k], to[k]):
-                for a, b in zip(ra, rb):
-                    if not _close(a, b, tol):
-                        bad.append((c, k, a, b))
-        sn, so = _only(scalars(new), cells), _only(scalars(old), cells)
-        assert set(sn) == set(so), f"{c}: pins/states differ: {set(sn) ^ set(so)}"
-        for k in so:
-            if not _close(sn[k], so[k], ABS):
-                bad.append((c, k, sn[k], so[k]))
-    assert not bad, f"{len(bad)} numbers differ, first: {bad[:5]}"
 
 
 def _pick(seed: int):

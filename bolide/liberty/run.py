@@ -44,6 +44,19 @@ def extracted(cell: str, cells_dir: Path = BUILD / "cells") -> Path:
     return extract_magic(gds, cell, CHAR_DIR / "extract" / cell)
 
 
+def characterize_one(cell: str, corner: str, workdir: Path) -> dict:
+    """One cell at one corner, extracted into `workdir` (no other run shares that folder)
+    and characterized with the shared cache; CI regenerates the library this way, one
+    (cell, corner) per test, so both workers stay busy without oversubscribing."""
+    from bolide.cli import write_cell
+    from bolide.extract import extract_magic
+    views = Path(workdir) / "views"
+    write_cell(cell, views)             # from the cell cache when this run already drew it
+    net = extract_magic(views / f"{cell}.gds", cell, Path(workdir) / "extract")
+    d, _ = _job(cell, str(net), corner)
+    return d
+
+
 def _job(cell: str, net: str, corner: str) -> tuple[dict, float]:
     t0 = time.time()
     d = characterize(cell, Path(net), corner, CHAR_DIR / "work", CHAR_DIR / "cache")

@@ -300,10 +300,12 @@ Model per cell type:
 | tspc_div2_1, tspc_div2r_1 | `ff` next_state IQN (+ clear `!RESET_B`, RESET_B->Q clear arc); min pulse width high and low; recovery/removal of RESET_B not characterized |
 | dmp23_1 | two `ff` groups (Q1, Q2) with the Verilog model's next states, Q = Q1; CLK->Q measured with MC=0; setup/hold of MC on the edge where MC decides Q1 (state Q1=0, Q2=1) |
 
-Tests (tests/test_liberty.py): regenerated libraries equal the committed ones (numbers
+Tests (tests/test_liberty.py): every cell at every corner is extracted and characterized
+afresh and its Liberty cell group equals the committed one (36 tests, one per cell and
+corner, heaviest first, so CI's two workers share them without oversubscribing; numbers
 parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.04 ns, one sweep
-bracket; marked slow: it recharacterizes everything unless build/char/cache holds the
-results, ~48 min here: too slow for the CI budget as it stands); one arc of one cell at a random (slew, load) point, seed printed
+bracket; the cache in build/char/cache is empty on CI's fresh checkout, so CI simulates
+everything; `make lib-check` runs only these); one arc of one cell at a random (slew, load) point, seed printed
 (`BOLIDE_ARC_SEED` repeats it), re-simulated on a single-DUT deck of its own
 (arc_check.spice, reltol 1e-4, 10 ps steps) must be within 10 % of the bilinearly
 interpolated table; the same check with that arc's delay halved must fail; `sta` reads
