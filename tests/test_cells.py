@@ -3,7 +3,7 @@
 Per cell (parametrized over bolide.cells.NAMES):
   build   bolide.cli.write_cell into build/test_cells/<name>/ (once per test run, shared
           between xdist workers through a lock; a failed build fails every check of the cell)
-  (a)     kit DRC of the cell alone: 0 errors
+  (a)     kit DRC of the cell alone: 0 errors (all cells and arrays in one run of the deck)
   (b)     kit LVS against schematics/<name>.cdl (hand-written): match
   (c)     kit DRC of the abutment array (bolide.structures.build_abutment_array): 0 errors
   (d)     geometry against the kit's own sg13g2_stdcell.lef (site, rails of sg13g2_inv_1)
@@ -15,6 +15,7 @@ The references are the kit's files and the hand CDL, never the generator's own n
 from __future__ import annotations
 
 import fcntl
+import json
 import os
 import re
 import shutil
@@ -149,14 +150,47 @@ def _inside(r: db.Region, p: db.Point) -> bool:
 
 
 # ------------------------------------------------------------------ (a) (b) (c) kit decks
+def _drc_batch(uid: str) -> dict:
+    """Kit DRC of every cell alone and of every abutment array in ONE run of the deck
+    (bolide.checks.drc.run_drc_batch: the deck costs ~12 s even on a tiny cell, so 24 runs
+    cost ~5 min; one costs ~35 s). Once per test run, shared between xdist workers through
+    a lock; returns {label: {rule: count}} with labels NAME:alone and NAME:array; a cell
+    that does not build is absent (its tests fail in built())."""
+    from bolide.checks.drc import run_drc_batch
+    from bolide.structures import build_abutment_array
+
+    base = OUT / "drc_batch"
+    base.mkdir(parents=True, exist_ok=True)
+    stamp = base / "result.json"
+    with open(base / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stamp.is_file():
+            state = json.loads(stamp.read_text())
+            if state["uid"] == uid:
+                return state
+        entries = []
+        for name in NAMES:
+            d, err = _build(name, uid)
+            if err:
+                continue
+            arr_dir = _run_dir(name, "array")
+            top = build_abutment_array(d / f"{name}.gds", name, arr_dir / f"{name}_array.gds")
+            entries += [(f"{name}:alone", d / f"{name}.gds", name), (f"{name}:array", arr_dir / f"{name}_array.gds", top)]
+        rd = base / "run"
+        shutil.rmtree(rd, ignore_errors=True)
+        per, res = run_drc_batch(entries, rd, run_mode="flat")
+        state = {"uid": uid, "per": per, "report": str(res.report), "seconds": res.seconds}
+        stamp.write_text(json.dumps(state))
+    return state
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("name", NAMES)
 def test_drc_cell_alone(name, testrun_uid):
-    from bolide.checks.drc import run_drc
-
     name, d = built(name, testrun_uid)
-    res = run_drc(d / f"{name}.gds", name, _run_dir(name, "drc"), run_mode="flat")
-    assert res.total == 0, f"{name}: kit DRC {res.errors} (report {res.report})"
+    b = _drc_batch(testrun_uid)
+    errors = b["per"][f"{name}:alone"]
+    assert errors == {}, f"{name}: kit DRC {errors} (report {b['report']})"
 
 
 @pytest.mark.slow
@@ -172,14 +206,10 @@ def test_lvs_against_hand_cdl(name, testrun_uid):
 @pytest.mark.slow
 @pytest.mark.parametrize("name", NAMES)
 def test_drc_abutment_array(name, testrun_uid):
-    from bolide.checks.drc import run_drc
-    from bolide.structures import build_abutment_array
-
     name, d = built(name, testrun_uid)
-    rd = _run_dir(name, "array")
-    top = build_abutment_array(d / f"{name}.gds", name, rd / f"{name}_array.gds")
-    res = run_drc(rd / f"{name}_array.gds", top, rd / "drc", run_mode="flat")
-    assert res.total == 0, f"{name}: kit DRC of the abutment array {res.errors} (report {res.report})"
+    b = _drc_batch(testrun_uid)
+    errors = b["per"][f"{name}:array"]
+    assert errors == {}, f"{name}: kit DRC of the abutment array {errors} (report {b['report']})"
 
 
 # ------------------------------------------------------------------ (d) geometry vs the kit

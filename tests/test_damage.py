@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from bolide.checks import damage
-from bolide.checks.drc import run_drc
+from bolide.checks.drc import run_drc_batch
 from bolide.checks.lvs import run_lvs
 from bolide.cli import write_cell
 from bolide.extract import extract_magic
@@ -38,13 +38,19 @@ def _damaged(gds: Path, name: str, fault, *args) -> Path:
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name", ["celem2clk_1", "hpst_latch_1"])
-def test_metal1_space_cut_is_reported_as_m1b(name):
-    gds = _cell(name, "m1b")
-    intact = run_drc(gds, name, gds.parent.parent / "drc_intact")
-    bad = run_drc(_damaged(gds, name, damage.cut_m1_space), name, gds.parent.parent / "drc_damaged")
-    assert intact.clean, intact.errors
-    assert "M1.b" in bad.errors, bad.errors
+def test_metal1_space_cut_is_reported_as_m1b():
+    """Intact and damaged copies of two cells in one kit DRC run (run_drc_batch, as the
+    per-cell DRC of tests/test_cells.py): each damaged copy, and only it, gets M1.b."""
+    entries = []
+    for name in ("celem2clk_1", "hpst_latch_1"):
+        gds = _cell(name, "m1b")
+        entries += [(f"{name} intact", gds, name), (f"{name} damaged", _damaged(gds, name, damage.cut_m1_space), name)]
+    per, res = run_drc_batch(entries, WORK / "m1b_batch")
+    for label, errors in per.items():
+        if label.endswith("intact"):
+            assert errors == {}, (label, errors, res.report)
+        else:
+            assert "M1.b" in errors, (label, errors, res.report)
 
 
 @pytest.mark.slow

@@ -8,6 +8,7 @@ bolide/checks/density.py).
 from __future__ import annotations
 
 import os
+import re
 import signal
 import subprocess
 import time
@@ -165,3 +166,75 @@ def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
         raise BolideError(f"DRC run exited {proc.returncode} with an empty report; see {log}")
     return DrcResult(errors=errors, total=total, seconds=seconds, report=report, log=log,
                      returncode=proc.returncode)
+
+
+# ----------------------------------------------------------------- many small layouts, one run
+# The kit deck costs about 12 s even on a 6-transistor cell (rule set-up, two tables), so
+# the per-cell checks place every layout in one top cell, far enough apart that no rule sees
+# two of them (latch-up reach is 20 um), run the deck once and give each marker to the
+# layout whose box holds it.
+BATCH_GAP_UM = 40.0
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+def compose_batch(entries: Sequence[tuple[str, Path, str]], out_gds: Path,
+                  top: str = "bolide_drc_batch") -> dict[str, tuple[float, float, float, float]]:
+    """Place (label, gds, topcell) entries in one column, BATCH_GAP_UM apart; write out_gds;
+    return label -> box (um) that owns the markers of that entry (its extent plus half the gap)."""
+    import klayout.db as db
+    out = db.Layout()
+    out.dbu = 0.001
+    topc = out.create_cell(top)
+    regions, y = {}, 0.0
+    for k, (label, gds, cell) in enumerate(entries):
+        src = db.Layout()
+        src.read(str(gds))
+        if src.cell(cell) is None:
+            raise BolideError(f"DRC batch: no cell {cell} in {gds}")
+        c = out.create_cell(f"batch{k}_{cell}")
+        c.copy_tree(src.cell(cell))
+        bb = c.dbbox()
+        topc.insert(db.DCellInstArray(c.cell_index(), db.DTrans(-bb.left, y - bb.bottom)))
+        h = BATCH_GAP_UM / 2
+        regions[label] = (-h, y - h, bb.width() + h, y + bb.height() + h)
+        y += bb.height() + BATCH_GAP_UM
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    out.write(str(out_gds), opt)
+    return regions
+
+
+def markers_by_region(report: Path, regions: dict[str, tuple[float, float, float, float]]
+                      ) -> dict[str, dict[str, int]]:
+    """Rule counts per region from a report's marker coordinates; a marker in no region
+    counts for every region (it cannot be given to one, so none is clean)."""
+    root = ET.parse(report).getroot()
+    out: dict[str, dict[str, int]] = {k: {} for k in regions}
+    items = root.find("items")
+    for item in ([] if items is None else items.findall("item")):
+        cat = _clean_name(item.findtext("category"))
+        cat = ".".join(_clean_name(p) for p in cat.split("'.'")) if "'.'" in cat else cat
+        nums = [float(v) for val in item.iter("value") for v in _NUM.findall((val.text or "").split(":", 1)[-1])]
+        xs, ys = nums[0::2], nums[1::2]
+        owners = list(regions)
+        if xs and ys:
+            cx, cy = (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+            inside = [k for k, (x1, y1, x2, y2) in regions.items() if x1 <= cx <= x2 and y1 <= cy <= y2]
+            owners = inside or owners
+        for k in owners:
+            out[k][cat] = out[k].get(cat, 0) + 1
+    return out
+
+
+def run_drc_batch(entries: Sequence[tuple[str, Path, str]], run_dir: str | Path,
+                  run_mode: str = "flat") -> tuple[dict[str, dict[str, int]], DrcResult]:
+    """Kit DRC of many layouts in one run: (label -> {rule: count}, the run's result)."""
+    run_dir = Path(run_dir)
+    gds = run_dir / "bolide_drc_batch.gds"
+    regions = compose_batch(entries, gds)
+    res = run_drc(gds, "bolide_drc_batch", run_dir / "drc", run_mode=run_mode)
+    per = markers_by_region(res.report, regions)
+    if sum(sum(v.values()) for v in per.values()) < res.total:
+        raise BolideError(f"DRC batch: {res.total} markers but fewer given to layouts ({res.report})")
+    return per, res
