@@ -46,6 +46,7 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
     bolide/views/lef.py       LEF macro of a generated cell (shape of the kit's stdcell LEF)
     bolide/checks/drc.py      run_drc: the kit's run_drc.py, --no_density unless density=True, verdict from the .lyrdb
+                              run_drc_batch: many small layouts 40 um apart in one run, markers given back by position
     bolide/checks/density.py  the kit's filler.py on the die, then the kit DRC with density (make chip-density)
     bolide/checks/lvs.py      run_lvs: the kit's run_lvs.py, verdict from KLayout's log
     bolide/structures/abutment.py  build_abutment_array: 3 flipped rows, cell beside itself, its mirror, kit cells
@@ -390,7 +391,7 @@ passes the same check in the same run.
 | damage | caught by |
 |---|---|
 | Metal1 shape moved below M1.b on sg13g2_dlhq_1 | kit DRC (tests/test_checks_infra.py) |
-| Metal1 polygon moved to 0.10 um of its neighbour in celem2clk_1 and hpst_latch_1 | kit DRC reports M1.b (tests/test_damage.py) |
+| Metal1 polygon moved to 0.10 um of its neighbour in celem2clk_1 and hpst_latch_1 | kit DRC reports M1.b on each damaged copy and nothing on the intact copies, all four in one batch run as the cells' own DRC (tests/test_damage.py) |
 | the only contact of a gate removed in celem2_1 and dice_latch_1 | kit LVS mismatch (tests/test_damage.py) |
 | D and CLK labels swapped on hpst_latch_1; A and CLK on celem2clk_1 | kit LVS mismatch, and the extracted copy fails its vectors at tt (tests/test_damage.py) |
 | only gate contact of dlhq_1 removed | kit LVS (tests/test_checks_infra.py) |
