@@ -35,6 +35,23 @@ ROOT = Path(__file__).resolve().parents[2]
 VERILOG = ROOT / "verilog"
 
 
+@dataclass(frozen=True)
+class Steps:
+    """ngspice step control of a bench (template fields): `.tran tstep tstop 0 tmax`,
+    `.options method=gear reltol trtol klu`."""
+    tstep: str           # print and first step
+    tmax: str            # largest internal step
+    reltol: str = "1e-3"
+    trtol: str = "7"     # ngspice default: truncation error may exceed the tolerance 7x
+
+    def fields(self) -> dict[str, str]:
+        return {"tstep": self.tstep, "tmax": self.tmax, "reltol": self.reltol, "trtol": self.trtol}
+
+
+RING_STEPS = Steps("5p", "5p")
+CHAIN_STEPS = Steps("10p", "10p")
+
+
 def pattern(nbits: int, seed: int = 0b1011011) -> list[int]:
     """Bits of a 7-bit maximal LFSR (x^7 + x^6 + 1), fixed seed."""
     s, out = seed, []
@@ -74,7 +91,7 @@ class ChainResult:
 
 def run_chain(netlist: Path, subckt: str, stages: int, corner: str, workdir: Path,
               period_ns: float | None = None, nbits: int | None = None,
-              write_only: bool = False, tstep: str = "10p") -> ChainResult | Path:
+              write_only: bool = False, steps: Steps | None = None) -> ChainResult | Path:
     """Shift 2N bits through the chain at a corner; `write_only` writes the deck and returns its path."""
     c = get_corner(corner)
     period_ns = period_ns or CHAIN_PERIOD_NS[c.name]
@@ -101,8 +118,8 @@ def run_chain(netlist: Path, subckt: str, stages: int, corner: str, workdir: Pat
         temp=f"{c.temp:g}", vdd=f"{c.vdd:g}", t0_s=f"{t0:.6e}", trf_s=f"{trf:.6e}",
         high_s=f"{T / 2 - trf:.6e}", period_s=f"{T:.6e}",
         d_pwl=" ".join(f"{t:.6e} {v:.4f}" for t, v in pts),
-        dut_nodes=_dut_nodes(ports, {"d", "ck", "q"}), subckt=name, tstep=tstep,
-        tstop=f"{tstop:.6e}", outfile=out.resolve())
+        dut_nodes=_dut_nodes(ports, {"d", "ck", "q"}), subckt=name, tstop=f"{tstop:.6e}",
+        outfile=out.resolve(), **(steps or CHAIN_STEPS).fields())
     dp = workdir / "chain_tb.spice"
     dp.write_text(deck)
     if write_only:
@@ -162,22 +179,24 @@ def _period(edges: list[float], skip: int) -> float:
     return (e[-1] - e[0]) / (len(e) - 1)
 
 
-def ring_period(netlist: Path, subckt: str, corner: str, workdir: Path, periods: int = 12) -> float:
+def ring_period(netlist: Path, subckt: str, corner: str, workdir: Path, periods: int = 12,
+                steps: Steps | None = None) -> float:
     """Ring period (ns) from a short run (`periods` at a pessimistic 3 ns guess), no dividers checked."""
     r = run_ring(netlist, subckt, 0, corner, workdir, est_ring_ps=3000.0 * periods / 8, div_periods=1,
-                 probes_k=0)
+                 probes_k=0, steps=steps)
     return r.ring_period_ns
 
 
 def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path,
              est_ring_ps: float | None = None, div_periods: int = 2,
-             write_only: bool = False, probes_k: int | None = None, tstep: str = "5p") -> RingResult | Path:
+             write_only: bool = False, probes_k: int | None = None,
+             steps: Steps | None = None) -> RingResult | Path:
     """Enable the ring and measure RING and DIVK periods; `write_only` writes the deck only.
 
     Without `est_ring_ps` a short first run measures the ring period, so the long run
     lasts just SETTLE + (div_periods + 1.5) * 2^K ring periods."""
     if est_ring_ps is None and not write_only:
-        est_ring_ps = 1.05e3 * ring_period(netlist, subckt, corner, Path(workdir) / "pre")
+        est_ring_ps = 1.05e3 * ring_period(netlist, subckt, corner, Path(workdir) / "pre", steps=steps)
     est_ring_ps = est_ring_ps or 1500.0
     c = get_corner(corner)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -195,8 +214,8 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
     deck = Template((BENCH_DIR / "ring.spice").read_text()).substitute(
         name=subckt, corner=c.name, ten_ns="1", ten_s=f"{ten:.6e}", ten_end_s=f"{ten + 50e-12:.6e}",
         cload_ff=f"{CLOAD_FF:g}", lib_line=c.lib_line, netlist=sim.resolve(), temp=f"{c.temp:g}",
-        vdd=f"{c.vdd:g}", dut_nodes=_dut_nodes(ports, {"en", "out"}), subckt=name, tstep=tstep,
-        tstop=f"{tstop:.6e}", outfile=out.resolve(), probes=" ".join(probes))
+        vdd=f"{c.vdd:g}", dut_nodes=_dut_nodes(ports, {"en", "out"}), subckt=name,
+        tstop=f"{tstop:.6e}", outfile=out.resolve(), probes=" ".join(probes), **(steps or RING_STEPS).fields())
     dp = workdir / "ring_tb.spice"
     dp.write_text(deck)
     if write_only:

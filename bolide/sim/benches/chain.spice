@@ -6,14 +6,14 @@
 ${lib_line}
 .include ${netlist}
 .temp ${temp}
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=${reltol} trtol=${trtol} klu
 Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 Vck ck 0 PULSE(0 ${vdd} ${t0_s} ${trf_s} ${trf_s} ${high_s} ${period_s})
 Vd d 0 PWL(${d_pwl})
 Cq q 0 ${cload_ff}f
 Xdut ${dut_nodes} ${subckt}
-.tran ${tstep} ${tstop}
+.tran ${tstep} ${tstop} 0 ${tmax}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,13 +4,13 @@
 ${lib_line}
 .include ${netlist}
 .temp ${temp}
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=${reltol} trtol=${trtol} klu
 Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 Ven en 0 PWL(0 0 ${ten_s} 0 ${ten_end_s} ${vdd})
 Cout out 0 ${cload_ff}f
 Xdut ${dut_nodes} ${subckt}
-.tran ${tstep} ${tstop}
+.tran ${tstep} ${tstop} 0 ${tmax}
 .control
 set wr_singlescale
 set wr_vecnames
