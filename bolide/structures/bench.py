@@ -39,7 +39,7 @@ VERILOG = ROOT / "verilog"
 class Steps:
     """ngspice step control of a bench (template fields): `.tran tstep tstop 0 tmax`,
     `.options method=gear reltol trtol klu`."""
-    tstep: str           # print and first step
+    tstep: str           # print step (ngspice starts at a tenth of it)
     tmax: str            # largest internal step
     reltol: str = "1e-3"
     trtol: str = "7"     # ngspice default: truncation error may exceed the tolerance 7x
@@ -48,8 +48,24 @@ class Steps:
         return {"tstep": self.tstep, "tmax": self.tmax, "reltol": self.reltol, "trtol": self.trtol}
 
 
-RING_STEPS = Steps("5p", "5p")
+# Ring: some stage of the 31 is always switching, so ngspice's step sits at the cap all the
+# run and the cap alone sets the error (at a 5 ps or 4 ps cap, reltol 1e-4 or 1e-2 and trtol 1
+# change the frequency by < 0.03 %). Gear-2 makes the ring slow by about 830 (tmax / T)^2,
+# at tt and ss alike (Magic extraction, 98 ns runs against a 1 ps cap, reltol 1e-4: tt
+# T = 2.457 ns: 10 ps -1.36 %, 5 ps -0.35 %, 4 ps -0.22 %, 2 ps -0.04 %; ss T = 3.927 ns:
+# 10 ps -0.54 %, 8 ps -0.35 %, 6 ps -0.19 %, 5 ps -0.13 %). A step left to the truncation
+# error does no better (50 ps cap, trtol 0.1: 17300 points, -0.41 %; 5 ps cap: 19700
+# points, -0.35 %). So the cap follows the period, T / 600: -0.23 % at tt and ss in the
+# full run (0.3 % budget), 144k points at any corner (5 ps: 118k tt, 189k ss).
+RING_STEPS_PER_PERIOD = 600
+RING_PRE_STEPS = Steps("5p", "5p")      # the short first run only sizes tstop and the cap
 CHAIN_STEPS = Steps("10p", "10p")
+
+
+def ring_steps(period_ps: float) -> Steps:
+    """Step cap T / RING_STEPS_PER_PERIOD for a ring of period `period_ps`."""
+    h = f"{period_ps / RING_STEPS_PER_PERIOD:.3g}p"
+    return Steps(h, h)
 
 
 def pattern(nbits: int, seed: int = 0b1011011) -> list[int]:
@@ -183,7 +199,7 @@ def ring_period(netlist: Path, subckt: str, corner: str, workdir: Path, periods:
                 steps: Steps | None = None) -> float:
     """Ring period (ns) from a short run (`periods` at a pessimistic 3 ns guess), no dividers checked."""
     r = run_ring(netlist, subckt, 0, corner, workdir, est_ring_ps=3000.0 * periods / 8, div_periods=1,
-                 probes_k=0, steps=steps)
+                 probes_k=0, steps=steps or RING_PRE_STEPS)
     return r.ring_period_ns
 
 
@@ -194,10 +210,14 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
     """Enable the ring and measure RING and DIVK periods; `write_only` writes the deck only.
 
     Without `est_ring_ps` a short first run measures the ring period, so the long run
-    lasts just SETTLE + (div_periods + 1.5) * 2^K ring periods."""
+    lasts just SETTLE + (div_periods + 1.5) * 2^K ring periods. Without `steps` the step cap
+    is that period (or `est_ring_ps`) / RING_STEPS_PER_PERIOD."""
+    period_ps = None
     if est_ring_ps is None and not write_only:
-        est_ring_ps = 1.05e3 * ring_period(netlist, subckt, corner, Path(workdir) / "pre", steps=steps)
+        period_ps = 1e3 * ring_period(netlist, subckt, corner, Path(workdir) / "pre")
+        est_ring_ps = 1.05 * period_ps
     est_ring_ps = est_ring_ps or 1500.0
+    steps = steps or ring_steps(period_ps or est_ring_ps)
     c = get_corner(corner)
     workdir.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
@@ -215,7 +235,7 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
         name=subckt, corner=c.name, ten_ns="1", ten_s=f"{ten:.6e}", ten_end_s=f"{ten + 50e-12:.6e}",
         cload_ff=f"{CLOAD_FF:g}", lib_line=c.lib_line, netlist=sim.resolve(), temp=f"{c.temp:g}",
         vdd=f"{c.vdd:g}", dut_nodes=_dut_nodes(ports, {"en", "out"}), subckt=name,
-        tstop=f"{tstop:.6e}", outfile=out.resolve(), probes=" ".join(probes), **(steps or RING_STEPS).fields())
+        tstop=f"{tstop:.6e}", outfile=out.resolve(), probes=" ".join(probes), **steps.fields())
     dp = workdir / "ring_tb.spice"
     dp.write_text(deck)
     if write_only:
