@@ -59,7 +59,12 @@ class Steps:
 # full run (0.3 % budget), 144k points at any corner (5 ps: 118k tt, 189k ss).
 RING_STEPS_PER_PERIOD = 600
 RING_PRE_STEPS = Steps("5p", "5p")      # the short first run only sizes tstop and the cap
-CHAIN_STEPS = Steps("10p", "10p")
+# Chain: the latches switch only near the clock and data edges (source breakpoints), so the
+# truncation error may choose the step: 100 ps cap, trtol 1. The 4-stage chains (hpst, tmr,
+# ferst, dice, dice+buf_4, dlhq; tt and ss) against a 2 ps cap, reltol 1e-4: the same 8 bits,
+# Q samples within 2.2 mV, Q edges within 30 ps; 660-1080 points instead of 2650 (tt) and
+# 5050 (ss) at the former 10 ps cap. (trtol 7: 470-720 points, Q edges up to 61 ps off.)
+CHAIN_STEPS = Steps("100p", "100p", reltol="1e-3", trtol="1")
 
 
 def ring_steps(period_ps: float) -> Steps:
