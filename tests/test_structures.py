@@ -10,8 +10,9 @@ The unbuffered DICE chain shifts since dice_latch_1's D drives only gates (D -> 
 inverters); it was a strict expected failure before (the TGs on D lost to the next core).
 (ferst_latch_1's D, once unreachable from above, has had room beside it since the cell's
 plan got a free column pair: its 4-stage chain is checked like the others.)
-The 64-stage post-layout shift (hours of ngspice) and the ring at ss (15 min) run only with
-BOLIDE_NIGHTLY=1; the ring at tt (11 min here) runs in CI.
+The 64-stage post-layout shift (about 40 min of ngspice at tt, 55 min at ss, estimated from
+10 clocks) and the ring at ss (8 min) run only with BOLIDE_NIGHTLY=1; the ring at tt (8 min
+here) runs in CI. Step settings: bench.RING_STEPS_PER_PERIOD, bench.CHAIN_STEPS.
 Each structure is built once per worker under build/test_struct (file lock for xdist).
 """
 from __future__ import annotations
@@ -141,18 +142,18 @@ def test_chain_shifts_postlayout(key, corner, tmp_path):
 
 @pytest.mark.slow
 @pytest.mark.skipif(os.environ.get("BOLIDE_NIGHTLY") != "1",
-                    reason="64-stage post-layout shift takes hours of ngspice: BOLIDE_NIGHTLY=1")
+                    reason="64-stage post-layout shift: 40-55 min of ngspice; BOLIDE_NIGHTLY=1")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_chain64_shifts_postlayout(corner, tmp_path):
     """The 64-stage DICE chain (the mission's example, and the chain on the die): 128 bits,
-    192 clock periods."""
+    192 clock periods (about 13 s of ngspice per clock at tt, 16 s at ss)."""
     r = _chain_sim("dice64", corner, tmp_path)
     assert r.passed, r.line()
 
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=pytest.mark.skipif(
-    os.environ.get("BOLIDE_NIGHTLY") != "1", reason="ring at ss: 15 min of ngspice; BOLIDE_NIGHTLY=1"))])
+    os.environ.get("BOLIDE_NIGHTLY") != "1", reason="ring at ss: 8 min of ngspice; BOLIDE_NIGHTLY=1"))])
 def test_ring_divides_postlayout(corner, tmp_path):
     st, _, _, _, _ = built("ring")
     net = extracted("ring")
