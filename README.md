@@ -597,7 +597,7 @@ AFil.g/AFil.g1/GFil.g limits from its rule json, applied to our own klayout.db a
 measurement, must fail the unfilled die's Activ and hold on the filled die; passed here in 974 s with the die build).
 
 **Not done yet.** Density of the `--header hv` die (not run). No post-layout simulation of the
-die (the 64-stage chains alone take hours, see Structures).
+die (a 64-stage chain alone takes 40-55 min, see Structures).
 
 ## The OpenROAD block (`make block`, flow/block)
 
@@ -675,10 +675,10 @@ Measured here (8 cores shared with other jobs, so times are pessimistic):
 | kit DRC / LVS | chain tmr 256 stages (32 rows, 768 cells, 353 x 121 um) | 0 errors / match | 64 s / 11 s |
 | kit LVS (deep) | dice 64, ring, the 4-stage chains | match | 3-6 s each |
 | iverilog, 2N bits | 4-stage chains, dice 64 | shifts | < 1 s each |
-| ngspice on Magic extraction, 8 bits | 4-stage hpst, tmr, dlhq, dice+buf_4 at tt (2 ns clock) and ss (4 ns clock) | all bits right | 10-57 s tt, 12-130 s ss |
-| ngspice on Magic extraction | ring 31/6 at tt | ring 405.7 MHz (2.465 ns), DIV6/OUT 6.339 MHz, ratio 1.0000 | 11 min |
-| ngspice on Magic extraction | ring 31/6 at ss (nightly) | ring 254.3 MHz (3.932 ns), DIV6/OUT 3.974 MHz, ratio 1.0000 | 15 min |
-| ngspice on Magic extraction | dice+buf_4 64 stages, 128 bits (nightly) | not finished: stopped after 78 min at tt (the 11 ns sample ran 22 s per 2 ns clock) | > 78 min tt here, ss about twice that |
+| ngspice on Magic extraction, 8 bits | 4-stage hpst, tmr, ferst, dice, dice+buf_4, dlhq at tt (2 ns clock) and ss (4 ns clock) | all bits right | 6-10 s tt, 6-11 s ss |
+| ngspice on Magic extraction | ring 31/6 at tt | ring 406.1 MHz (2.462 ns), DIV6/OUT 6.346 MHz, ratio 1.0000 | 7.8 min |
+| ngspice on Magic extraction | ring 31/6 at ss (nightly) | ring 254.0 MHz (3.937 ns), DIV6/OUT 3.969 MHz, ratio 1.0000 | 7.9 min |
+| ngspice on Magic extraction | dice 64 stages, 128 bits (nightly) | not run in full; 10 clocks at tt, 5 at ss | estimate 41 min tt, 53 min ss |
 
 Ring check: the divided period (mean of DIV6 rising edges after the first) over ring period
 (mean of RING rising edges after 3) x 2^6 must be within 1 % of 1 (OUT likewise); the ring
@@ -687,12 +687,36 @@ period before rising edge j and read just before edge j+N (> 0.8 VDD or < 0.2 VD
 Clock period: hpst_latch_1 chains lose 0s at ss with a 2 ns (5 of 8 bits wrong) and a 3 ns
 clock (3 of 8) and shift at 4 ns, so the bench clocks ss at 4 ns; tt shifts at 2 ns.
 
-CI cost of tests/test_structures.py, measured here with one worker on the shared machine:
-33 passed, 3 skipped (nightly), 1 expected failure in 26 min 51 s (before the DICE fix; the
-unbuffered DICE chain now adds two passing simulations, 8 s tt and 13 s ss, in place of the
-expected failure); the ring at tt alone is
-14 min (837 s), the 14 DRC/LVS runs 6 min, the 8 small-chain simulations 8 min, iverilog
-< 1 s. `BOLIDE_NIGHTLY=1` adds the ring at ss (15 min) and the 64-stage shift at tt and ss.
+Step settings (`bench.RING_STEPS_PER_PERIOD`, `bench.CHAIN_STEPS`; the benches take `tstep`,
+`tmax`, `reltol`, `trtol` as fields; gear, klu). Ring: some stage always switches, so the
+step sits at its cap and the cap alone sets the error (reltol 1e-4 / 1e-2 or trtol 1 move it
+by < 0.03 %): Gear-2 slows the ring by about 830 (tmax / T)^2 at tt and ss alike, and a step
+left to the truncation error (50 ps cap, trtol 0.1: -0.41 %) costs as many points as a 5 ps
+cap (-0.35 %). The cap is now T / 600 (T from the short first run): 4.11 ps at tt, 6.56 ps
+at ss. Whole runs (228 ring periods, Magic extraction, times with the first run):
+
+| step cap | tt | ss |
+|---|---|---|
+| 1 ps, reltol 1e-4 (reference) | 407.08 MHz, 589k points, 35 min | 254.63 MHz, 941k points, 53 min |
+| 5 ps (before) | 405.65 MHz (-0.35 %), 118k, 7.0 min | 254.29 MHz (-0.13 %), 189k, 10.8 min |
+| T / 600 (now) | 406.13 MHz (-0.23 %), 144k, 7.8 min | 254.04 MHz (-0.23 %), 144k, 7.9 min |
+
+Shorter (98 ns) runs against 1 ps: tt 10 ps -1.36 %, 4 ps -0.22 %, 2 ps -0.04 %; ss 10 ps
+-0.54 %, 8 ps -0.35 %, 6 ps -0.19 %; 50 ps with reltol 1e-4 -2.0 % (tt) / -2.2 % (ss). The
+divided-period ratio is 1.0000 in every run. Within 0.3 % the cap must stay under about
+T / 530 (T / 600 leaves a margin), so the ring at tt got 12 % dearer and at ss 27 % cheaper;
+at ss it stays nightly. Chains: activity sits at the clock and data edges, so the step is
+left to the truncation error: 100 ps cap, trtol 1 (was a 10 ps cap). The 4-stage chains at
+tt and ss against a 2 ps / reltol 1e-4 run: the same 8 bits, Q samples within 2.2 mV, Q
+edges within 30 ps; 660-1080 points instead of 2650 (tt) / 5050 (ss); the twelve runs take
+93 s instead of 237 s (two at a time). 64-stage DICE chain at tt: 12.7 s per clock (71
+points) instead of 26.5 s (212); ss 16.2 s instead of 49.5 s; plus 30-60 s of start (load 5-8).
+
+CI cost of tests/test_structures.py (`pytest -n 2`, shared 8-core machine, load 2-2.5):
+38 passed, 3 skipped (nightly) in 9 min 45 s; the ring at tt is 7.8 min of one worker, the
+16 DRC/LVS runs about 3 min, the 12 small-chain simulations 90 s, iverilog < 1 s.
+`BOLIDE_NIGHTLY=1` adds the ring at ss (passed alone in 7 min 10 s) and the 64-stage shift
+at tt and ss (estimates above: 41 and 53 min).
 
 **Former known failures (now checked as normal tests in tests/test_structures.py):**
 - `dice_latch_1` could not drive another `dice_latch_1`: its access TGs TG1/TG3 took D
@@ -706,7 +730,7 @@ expected failure); the ring at tt alone is
   no chain could reach it; since its plan got a free column pair beside D (27 sites) the
   4-stage FERST chain builds, is DRC/LVS clean and shifts like the others (tests).
 - The 64-stage post-layout shift (192 clock periods, ~4500 transistors plus parasitics) takes
-  hours of ngspice: it runs only with `BOLIDE_NIGHTLY=1` (on the buffered DICE chain).
+  40-55 min of ngspice (estimate): it runs only with `BOLIDE_NIGHTLY=1` (plain DICE chain).
 
 ## Leakage: `bolide leak` (issue 7)
 
