@@ -21,7 +21,7 @@ build: install
 	$(BIN)/bolide build --out build/cells
 
 test: install
-	$(BIN)/pytest -q -n $(NPROC) tests
+	$(BIN)/pytest -q -n $(NPROC) --durations=30 tests
 
 # padded test die: build, separate-supply check, kit DRC (deep) and core LVS
 chip: install

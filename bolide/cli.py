@@ -57,8 +57,6 @@ def cache_entry(name: str) -> Path:
 def write_cell(name: str, out: Path, cache: bool = True) -> dict:
     """Generate one cell's views into `out`; returns the generator's info."""
     import pickle
-    from .cellgen import build
-    from .views.lef import lef_library, write_lef
 
     plan_spec = cells.plan(name)
     for src in (SCHEMATICS / f"{name}.cdl", VERILOG / f"{name}.v"):
@@ -66,10 +64,27 @@ def write_cell(name: str, out: Path, cache: bool = True) -> dict:
             raise BolideError(f"missing source view: {src}")
     out.mkdir(parents=True, exist_ok=True)
     cdir = cache_entry(name)
-    if cache and (cdir / "info.pickle").exists():
-        for ext in ("gds", "lef", "cdl", "v"):
-            shutil.copyfile(cdir / f"{name}.{ext}", out / f"{name}.{ext}")
-        return pickle.loads((cdir / "info.pickle").read_bytes())
+    if not cache:
+        return _draw(name, plan_spec, out, None)
+    import fcntl
+    CACHE.mkdir(parents=True, exist_ok=True)
+    # one drawing per cell and source state: a second process asking for the same cell
+    # (another test worker, the block flow) waits for the first and copies its result
+    with open(CACHE / f".{cdir.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (cdir / "info.pickle").exists():
+            for ext in ("gds", "lef", "cdl", "v"):
+                shutil.copyfile(cdir / f"{name}.{ext}", out / f"{name}.{ext}")
+            return pickle.loads((cdir / "info.pickle").read_bytes())
+        return _draw(name, plan_spec, out, cdir)
+
+
+def _draw(name: str, plan_spec, out: Path, cdir: Path | None) -> dict:
+    """Draw the cell into `out`; with `cdir`, also store the views there (the cache)."""
+    import pickle
+    from .cellgen import build
+    from .views.lef import lef_library, write_lef
+
     ly, cell, info = build(plan_spec)
     opt = __import__("klayout.db", fromlist=["SaveLayoutOptions"]).SaveLayoutOptions()
     opt.write_context_info = False
@@ -82,10 +97,9 @@ def write_cell(name: str, out: Path, cache: bool = True) -> dict:
     shutil.copyfile(SCHEMATICS / f"{name}.cdl", out / f"{name}.cdl")
     shutil.copyfile(VERILOG / f"{name}.v", out / f"{name}.v")
     info = {k: v for k, v in info.items() if k in ("width", "height", "transistors", "margin_slots", "lef_macro")}
-    if cache:
+    if cdir is not None:
         import os
         import tempfile
-        CACHE.mkdir(parents=True, exist_ok=True)
         tmp = Path(tempfile.mkdtemp(dir=CACHE))
         for ext in ("gds", "lef", "cdl", "v"):
             shutil.copyfile(out / f"{name}.{ext}", tmp / f"{name}.{ext}")

@@ -17,6 +17,21 @@ def pytest_configure(config):
         os.environ.setdefault("BOLIDE_RUN_T0", str(time.time()))
 
 
+# Modules whose single tests run for minutes go first, so that CI's two workers end on
+# the many short tests instead of one waiting for the other's ring or die DRC; a module's
+# tests stay together (module fixtures are built once per worker).
+FIRST = ["test_structures.py", "test_chip.py", "test_block.py", "test_liberty.py"]
+LONGEST = ["test_ring_divides_postlayout"]       # first within its module (the ring: minutes)
+
+
+def pytest_collection_modifyitems(config, items):
+    def rank(item):
+        name = item.nodeid.split("::", 1)[0].rsplit("/", 1)[-1]
+        first = FIRST.index(name) if name in FIRST else len(FIRST)
+        return first, not any(t in item.nodeid for t in LONGEST)
+    items.sort(key=rank)          # stable: collection order within a module and among the rest
+
+
 def pytest_runtest_logreport(report):
     mod = report.nodeid.split("::", 1)[0]
     start = getattr(report, "start", None) or time.time()

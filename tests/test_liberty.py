@@ -23,7 +23,7 @@ import pytest
 from bolide.cells import NAMES
 from bolide.liberty.check import interp, lib_arc, simulate_arc
 from bolide.liberty.parse import parse, scalars, timing_tables
-from bolide.liberty.run import _HEAVY, cell_area, characterize_one, extracted
+from bolide.liberty.run import cell_area, characterize_one, extracted
 from bolide.liberty.specs import spec
 from bolide.liberty.writer import lib_filename, library
 from bolide.sim.spice import subckt_ports
@@ -43,9 +43,15 @@ def _close(a: float, b: float, abs_tol: float) -> bool:
     return abs(a - b) <= max(abs_tol, REL * max(abs(a), abs(b)))
 
 
+# measured cost order (session 5, one core each: dmp23_1 210-283 s per corner, tmr 140-173,
+# hpst 104-127, ferst 110-117, dice 91-109, tspc_dff 53-68, tspc_div2r 57-63, tspc_div2 33-40)
+COST_ORDER = ["dmp23_1", "tmr_latch_1", "hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tspc_dff_1",
+              "tspc_div2r_1", "tspc_div2_1"]
+
+
 def _heaviest_first() -> list[str]:
     """Costly cells first, so the two CI workers finish together."""
-    return sorted(NAMES, key=lambda n: _HEAVY.index(n) if n in _HEAVY else len(_HEAVY))
+    return sorted(NAMES, key=lambda n: COST_ORDER.index(n) if n in COST_ORDER else len(COST_ORDER))
 
 
 @pytest.mark.slow
