@@ -239,6 +239,17 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   build/char/cache keyed by a hash of the extracted netlist, the bench template, the
   characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
 
+Measured here (session 5, 2026-12-16): all 12 cells x 3 corners as CI runs them (36 tests,
+`pytest -n 5 tests/test_liberty.py -k regenerated`, fresh cache, machine load 4-10): 36 passed,
+**2789 s of simulation summed** (dmp23_1 210-283 s per corner, tmr_latch_1 140-173, hpst_latch_1
+104-127, ferst_latch_1 110-117, dice_latch_1 91-109, tspc_dff_1 53-68, tspc_div2r_1 57-63,
+tspc_div2_1 33-40, celem2_1 24-25, the other three under 1 s after their first corner), i.e.
+about 23 min on 2 cores: **still 2.3x the 10-minute target**. Profile of one corner (tt, one
+core, quiet): hpst_latch_1 108 s = delay 39 + setup/hold 52 (133 copies) + mpw 15 + leakage 2;
+dmp23_1 327 s = delay 55 + setup/hold 152 (116 copies of a bench that first clocks the
+prescaler into the state where MC decides) + mpw 117 + phase finding 4; each ngspice start
+reads the kit's model library (0.13 s of a 0.24 s start; about 1750 decks for the library).
+
 Measured here (session 4, 2026-12-16): the tt corner, all 12 cells, fresh cache, `--jobs 2`
 with one ngspice thread per job on a lightly loaded machine (load 1-3): **558 s wall,
 1030 CPU-s** (dmp23_1 alone 296 s, hpst_latch_1 135 s, clkspl_1 6 s). ss costs about
@@ -285,8 +296,9 @@ Known problems (found by the checks, not fixed yet):
   rising edges (a divide-by-2 toggled twice: never "changed"). Now (tt): hpst_latch_1
   0.18 / 0.46 / 0.69 / 0.95 ns over the four slews; tspc_div2_1 high 0.11 / 0.32 / 0.48 /
   0.72 ns, low 0.04 / 0.08 / 0 / 0 ns.
-- Characterization time: about 26-28 min on 2 cores for the library (above), 2.7x the
-  10-minute target.
+- Characterization time: about 23 min on 2 cores for the library (2789 s summed, session 5,
+  above), 2.3x the 10-minute target. CI pays it on every landing, since it now regenerates
+  every cell at every corner.
 
 Model per cell type:
 
