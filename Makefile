@@ -20,8 +20,10 @@ install: $(BIN)/bolide
 build: install
 	$(BIN)/bolide build --out build/cells
 
+# worksteal: a worker that runs out of tests takes pending ones from the other (with the
+# default 'load' the last characterizations queued behind one worker while the other idled)
 test: install
-	$(BIN)/pytest -q -n $(NPROC) --durations=30 tests
+	$(BIN)/pytest -q -n $(NPROC) --dist worksteal --durations=30 tests
 
 # padded test die: build, separate-supply check, kit DRC (deep) and core LVS
 chip: install
