@@ -808,38 +808,44 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 ## CI stage times
 
 `make test` prints this table at the end of every run (tests/conftest.py; also
-build/stage_times.md): one stage per test module, wall time from its first to its last
-test (stages overlap on the workers) and the summed test time. Last full run, main,
-2026-12-16 (session 4), `pytest -n 4` on this shared 8-core machine after
-`rm -rf build/test_struct build/test_chip` (cells and the Liberty characterization cache
-were warm: on a fresh clone the cells are built first, about 10 min, and test_liberty
-re-characterizes two random cells at three corners, 2-5 min):
+build/stage_times.md) and the 30 slowest tests: one stage per test module, wall time from
+its first to its last test (stages overlap on the workers) and the summed test time.
+
+Last full run (session 5, 2026-12-16): a fresh `git clone` of main (523b634), then
+`taskset -c 0,1 ./.ci/run` (exactly CI's command, two cores, cold: venv, every cell drawn,
+every cell characterized at three corners) on this 8-core machine, lightly loaded:
+**57 min 8 s in all** (pytest 56 min 34 s; 422 passed, 7 skipped, 1 xfailed; 93.5 CPU-min,
+so the two workers were busy 83 % of the time: the last characterizations queued on one
+worker while the other idled, which `--dist worksteal` (added after this run, not yet
+measured) removes):
 
 | stage (test module) | tests | wall s | summed s |
 |---|---:|---:|---:|
-| tests/test_block.py | 6 | 389 | 389 |
-| tests/test_cells.py | 73 | 581 | 445 |
-| tests/test_checks_infra.py | 14 | 62 | 62 |
-| tests/test_chip.py | 25 | 819 | 767 |
-| tests/test_compare.py | 8 | 48 | 48 |
-| tests/test_damage.py | 7 | 130 | 130 |
-| tests/test_dividers_gate.py | 4 | 14 | 14 |
+| tests/test_chip.py | 25 | 1821 | 1153 |
+| tests/test_structures.py | 38 | 926 | 926 |
+| tests/test_block.py | 6 | 746 | 746 |
+| tests/test_liberty.py | 48 | 2363 | 2355 |
+| tests/test_cells.py | 73 | 1582 | 75 |
+| tests/test_checks_infra.py | 14 | 55 | 55 |
+| tests/test_compare.py | 8 | 93 | 93 |
+| tests/test_damage.py | 6 | 56 | 56 |
+| tests/test_dividers_gate.py | 4 | 12 | 12 |
 | tests/test_kit_xor.py | 13 | 0 | 0 |
-| tests/test_leak.py | 10 | 50 | 50 |
-| tests/test_models.py | 64 | 73 | 86 |
-| tests/test_liberty.py | 13 | 11 | 11 |
-| tests/test_pcells.py | 54 | 35 | 34 |
-| tests/test_postlayout.py | 24 | 46 | 79 |
-| tests/test_seu.py | 15 | 29 | 51 |
-| tests/test_structures.py | 38 | 603 | 833 |
-| tests/test_views.py | 25 | 272 | 404 |
-| whole run | 393 | 986 | 3404 |
+| tests/test_leak.py | 10 | 39 | 39 |
+| tests/test_models.py | 64 | 73 | 65 |
+| tests/test_pcells.py | 54 | 31 | 31 |
+| tests/test_postlayout.py | 24 | 74 | 73 |
+| tests/test_seu.py | 15 | 47 | 47 |
+| tests/test_views.py | 25 | 0 | 0 |
+| whole run | 427 | 3404 | 5724 |
 
-389 passed, 6 skipped (nightly: 64-stage extracted shift tt/ss, ring at ss, the header die's
-DRC, the die's density DRC), 1 xfailed (DICE single-node Qcrit), 16 min 25 s at `-n 4` on
-this shared machine (session 4, final main). Summed test time 3404 s; session 3's code
-summed 3533 s here and ran in 2261 s on CI's 2 cores, so CI should again take about 38
-min, under the 60-minute budget.
+Slowest: die DRC 821 s, block flow 567 s (+169 s DRC/LVS), ring 31/6 at tt 527 s, dmp23_1
+characterization 222-294 s per corner. test_cells and test_views cost ~0 summed because the
+cells are drawn in the structure, chip and block fixtures first (once each, per-cell lock)
+and all cell DRC runs in one batch. The same run before this session's cuts (6e99d8d: full
+Liberty regeneration, cells drawn twice, 24 separate cell DRC runs, default xdist order),
+pinned the same way but with a helper's simulations on the other cores: 72 min 1 s, summed
+7219 s. Session 4's suite (Liberty sampled) ran in 2497 s on CI.
 
 ## Status
 
