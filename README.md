@@ -855,6 +855,15 @@ CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss
 LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
 `bolide lib`, `bolide chip` work; their open points are in their sections.
 
+Session 5 (2026-12-16): CI regenerates the whole Liberty library (12 cells x 3 corners, one
+test per cell and corner) and compares it with lib/liberty; to pay for it, every cell DRC and
+abutment-array DRC is one batch run of the kit deck, a cell is drawn once per run, long tests
+start first, and the chain benches take a 100 ps step cap (2.5x cheaper, same bits); the ring
+bench's step cap follows its period (T/600, -0.23 % against a 1 ps reference). A cold 2-core
+`.ci/run` took 57 min 8 s here. Still open: characterization takes ~23 min on 2 cores (target
+10), the 64-stage extracted shift (~41 min tt, ~53 min ss) and the ring at ss (8 min) stay
+nightly, tspc_div2_1 fmax is 1.66x dfrbp_1 (target 2x).
+
 Session 4 (2026-12-16): session 3 landed (CI passed, 2261 s). Characterizer: delay decks at
 a 1 ns step cap with trtol 0.5 (slews had been up to 26 % off a fine reference), pass/fail
 decks at reltol 1e-5 (a setup boundary had followed the integration error by 150 ps),
