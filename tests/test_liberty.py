@@ -23,7 +23,7 @@ import pytest
 from bolide.cells import NAMES
 from bolide.liberty.check import interp, lib_arc, simulate_arc
 from bolide.liberty.parse import parse, scalars, timing_tables
-from bolide.liberty.run import cell_area, characterize_one, extracted
+from bolide.liberty.run import cell_area, characterize_one, extracted, heaviest_first
 from bolide.liberty.specs import spec
 from bolide.liberty.writer import lib_filename, library
 from bolide.sim.spice import subckt_ports
@@ -43,20 +43,9 @@ def _close(a: float, b: float, abs_tol: float) -> bool:
     return abs(a - b) <= max(abs_tol, REL * max(abs(a), abs(b)))
 
 
-# measured cost order (session 5, one core each: dmp23_1 210-283 s per corner, tmr 140-173,
-# hpst 104-127, ferst 110-117, dice 91-109, tspc_dff 53-68, tspc_div2r 57-63, tspc_div2 33-40)
-COST_ORDER = ["dmp23_1", "tmr_latch_1", "hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tspc_dff_1",
-              "tspc_div2r_1", "tspc_div2_1"]
-
-
-def _heaviest_first() -> list[str]:
-    """Costly cells first, so the two CI workers finish together."""
-    return sorted(NAMES, key=lambda n: COST_ORDER.index(n) if n in COST_ORDER else len(COST_ORDER))
-
-
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", ["ss", "tt", "ff"])
-@pytest.mark.parametrize("cell", _heaviest_first())
+@pytest.mark.parametrize("cell", heaviest_first(NAMES))
 def test_regenerated_equals_committed(cell, corner, tmp_path):
     """Every cell at every corner is extracted and characterized afresh (one test per
     cell and corner) and its Liberty cell group compared with the committed one."""
@@ -64,9 +53,16 @@ def test_regenerated_equals_committed(cell, corner, tmp_path):
     d = characterize_one(cell, corner, tmp_path)
     print(f"{cell} {corner}: {time.time() - t0:.1f} s{' (cached)' if d['cached'] else ''}")
     new = parse(library(corner, [d], {cell: cell_area(cell)}))
-    old = _lib(corner)
+    bad = _differences(new, _lib(corner), cell)
+    assert not bad, f"{cell} {corner}: {len(bad)} numbers differ from lib/liberty, first: {bad[:5]}"
+
+
+def _differences(new, old, cell: str) -> list:
+    """Numbers of `cell` that differ between two parsed libraries beyond the tolerances;
+    a different set of arcs, pins or leakage states is one difference."""
     tn, to = _only(timing_tables(new), [cell]), _only(timing_tables(old), [cell])
-    assert set(tn) == set(to), f"{cell} {corner}: arcs differ: {set(tn) ^ set(to)}"
+    if set(tn) != set(to):
+        return [("arcs", set(tn) ^ set(to))]
     bad = []
     for k in to:
         tol = CONSTR_ABS if ("setup" in k[3] or "hold" in k[3] or "pulse" in k[3]) else ABS
@@ -75,11 +71,35 @@ def test_regenerated_equals_committed(cell, corner, tmp_path):
                 if not _close(a, b, tol):
                     bad.append((k, a, b))
     sn, so = _only(scalars(new), [cell]), _only(scalars(old), [cell])
-    assert set(sn) == set(so), f"{cell} {corner}: pins/states differ: {set(sn) ^ set(so)}"
+    if set(sn) != set(so):
+        return bad + [("pins/states", set(sn) ^ set(so))]
     for k in so:
         if not _close(sn[k], so[k], ABS):
             bad.append((k, sn[k], so[k]))
-    assert not bad, f"{cell} {corner}: {len(bad)} numbers differ from lib/liberty, first: {bad[:5]}"
+    return bad
+
+
+@pytest.mark.parametrize("what", ["delay", "setup", "leakage"])
+def test_regeneration_compare_catches_a_changed_number(what):
+    """The comparison of the regeneration test finds one number moved by 3 % (delay,
+    leakage) or 0.05 ns (setup) in a copy of the committed tt library, and nothing in the
+    untouched copy."""
+    old = _lib("tt")
+    cell = "hpst_latch_1"
+    assert _differences(_lib("tt"), old, cell) == []
+    new = _lib("tt")
+    c = new.sub("cell", cell)[0]
+    if what == "leakage":
+        lp = c.sub("leakage_power")[0]
+        lp.attrs["value"] = str(float(lp.one("value")) * 1.03)
+    else:
+        want = "cell_rise" if what == "delay" else "rise_constraint"
+        tab = next(g for p in c.sub("pin") for t in p.sub("timing") for g in t.groups
+                   if g.type == want and (what == "delay" or "setup" in t.one("timing_type")))
+        rows = tab.numbers("values")
+        rows[1][1] = rows[1][1] * 1.03 if what == "delay" else rows[1][1] + 0.05
+        tab.attrs["values"] = [[", ".join(str(v) for v in r) for r in rows]]
+    assert _differences(new, old, cell), f"a changed {what} was not found"
 
 
 def _only(tables: dict, cells: list[str]) -> dict:

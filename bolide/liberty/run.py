@@ -19,9 +19,15 @@ ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 CHAR_DIR = BUILD / "char"
 LEF_DIR = ROOT / "lib" / "lef"
-# rough cost order: biggest jobs first keeps the pool busy to the end
-_HEAVY = ["tmr_latch_1", "hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tspc_dff_1", "dmp23_1",
+# measured cost order, costliest first (session 5, one core per (cell, corner): dmp23_1
+# 210-283 s, tmr 140-173, hpst 104-127, ferst 110-117, dice 91-109, tspc_dff 53-68,
+# tspc_div2r 57-63, tspc_div2 33-40): the pool and CI's two workers finish together
+_HEAVY = ["dmp23_1", "tmr_latch_1", "hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tspc_dff_1",
           "tspc_div2r_1", "tspc_div2_1"]
+
+
+def heaviest_first(names) -> list[str]:
+    return sorted(names, key=lambda n: _HEAVY.index(n) if n in _HEAVY else len(_HEAVY))
 
 
 def cell_area(cell: str) -> float:
@@ -77,7 +83,8 @@ def run(corners: list[str], names: list[str], jobs: int, out: Path, log=print) -
     tasks = [(n, c) for c in corners for n in names]
     # corner by corner (a library is written as soon as its corner is complete),
     # heaviest cells first within a corner
-    tasks.sort(key=lambda t: (corners.index(t[1]), _HEAVY.index(t[0]) if t[0] in _HEAVY else len(_HEAVY)))
+    order = heaviest_first(names)
+    tasks.sort(key=lambda t: (corners.index(t[1]), order.index(t[0])))
     results: dict[tuple[str, str], dict] = {}
     written: dict[str, Path] = {}
     failed: list[str] = []
