@@ -141,6 +141,21 @@ def test_chain_shifts_postlayout(key, corner, tmp_path):
 
 
 @pytest.mark.slow
+def test_chain_bench_catches_lost_bits(tmp_path):
+    """The chain bench, with its step settings (bench.CHAIN_STEPS), still sees wrong bits:
+    the 4-stage HPST chain at ss clocked at 2 ns loses 0s (3 of 8 bits wrong with
+    CHAIN_STEPS, 5 of 8 with the former 10 ps cap: at the edge of failing the step setting
+    moves which bits fail; the bench clocks ss at 4 ns, where both settings shift all bits)."""
+    st, _, _, _, _ = built("hpst4")
+    net = extracted("hpst4")
+    local = tmp_path / net.name
+    shutil.copyfile(net, local)
+    r = bench.run_chain(local, st.name, ALL["hpst4"][1], "ss", tmp_path / "sim", period_ns=2.0)
+    _log(f"hpst4\tngspice_ss_2ns\t{r.seconds:.1f}s\t{len(r.errors)} wrong of {r.bits}")
+    assert not r.passed, r.line()
+
+
+@pytest.mark.slow
 @pytest.mark.skipif(os.environ.get("BOLIDE_NIGHTLY") != "1",
                     reason="64-stage post-layout shift: 40-55 min of ngspice; BOLIDE_NIGHTLY=1")
 @pytest.mark.parametrize("corner", ["tt", "ss"])

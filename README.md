@@ -418,6 +418,7 @@ passes the same check in the same run.
 | D and CLK exchanged at the HPST chain in the die's core CDL | kit LVS of the die's core (tests/test_chip.py) |
 | header_hv CDL with W 36 um instead of 40 um | kit LVS (tests/test_chip.py) |
 | a Liberty delay table halved | arc re-simulated on its own bench (tests/test_liberty.py) |
+| the 4-stage HPST chain clocked at 2 ns at ss (too fast: 3 of 8 bits wrong with the chain bench's 100 ps step cap, 5 of 8 with the former 10 ps cap) | post-layout chain bench (tests/test_structures.py) |
 | one delay or leakage value of hpst_latch_1 moved 3 %, or a setup value 0.05 ns, in a copy of the committed tt library | the comparison the full Liberty regeneration uses (tests/test_liberty.py) |
 | CLK and CLKF swapped on one HPST latch in the block netlist | kit LVS of the routed block (tests/test_block.py) |
 
