@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test clean chip chip-hv chip-density io-lvs chip-picture block lib-check pictures leak
+.PHONY: all install build test release chain64 ring-ss clean chip chip-hv chip-density io-lvs chip-picture block lib-check pictures leak
 
 all: build
 
@@ -21,9 +21,34 @@ build: install
 	$(BIN)/bolide build --out build/cells
 
 # worksteal: a worker that runs out of tests takes pending ones from the other (with the
-# default 'load' the last characterizations queued behind one worker while the other idled)
+# default 'load' the last characterizations queued behind one worker while the other idled).
+# After the tests: the unmet figures (reports/unmet.md), then the counts as the last line.
 test: install
-	$(BIN)/pytest -q -n $(NPROC) --dist worksteal --durations=30 tests
+	@rm -f build/test_result.txt; rc=0; $(BIN)/pytest -q -n $(NPROC) --dist worksteal --durations=30 tests || rc=$$?; \
+	echo; $(BIN)/bolide unmet; cat build/test_result.txt 2>/dev/null; exit $$rc
+
+# a release: refused while reports/unmet.md holds a row; else the views and the GDS built
+# from source, in the kit's shape, as build/release/bolide-VERSION.tar.gz
+VERSION    := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+UNMET      ?= reports/unmet.md
+RELEASE_DIR ?= build/release
+release: install
+	$(BIN)/bolide unmet --release --list $(UNMET)
+	$(MAKE) build
+	rm -rf $(RELEASE_DIR)/bolide-$(VERSION) && mkdir -p $(RELEASE_DIR)/bolide-$(VERSION)/gds
+	cp -r lib/lef lib/liberty verilog $(RELEASE_DIR)/bolide-$(VERSION)/
+	mv $(RELEASE_DIR)/bolide-$(VERSION)/liberty $(RELEASE_DIR)/bolide-$(VERSION)/lib
+	cp -r schematics $(RELEASE_DIR)/bolide-$(VERSION)/cdl
+	cp build/cells/*.gds $(RELEASE_DIR)/bolide-$(VERSION)/gds/
+	tar czf $(RELEASE_DIR)/bolide-$(VERSION).tar.gz -C $(RELEASE_DIR) bolide-$(VERSION)
+	@echo "wrote $(RELEASE_DIR)/bolide-$(VERSION).tar.gz"
+
+# measured outside CI (rows of reports/unmet.md): the 64-stage extracted DICE chain at tt and
+# ss (about 41 and 53 min of ngspice) and the extracted ring 31/6 at ss (about 8 min)
+chain64: build
+	$(BIN)/bolide chain --cell dice_latch_1 --stages 64 --out build/chain64 --simulate tt ss
+ring-ss: build
+	$(BIN)/bolide ring --stages 31 --divide 6 --out build/ring_ss --simulate ss
 
 # padded test die: build, separate-supply check, kit DRC (deep) and core LVS
 chip: install
@@ -33,7 +58,7 @@ chip: install
 chip-hv: install
 	$(BIN)/bolide chip --out build/chip_hv --header hv --pads build/chip_hv/pads.md
 
-# density (nightly, not in CI): the die rebuilt without checks, the kit's filler.py on it, then
+# density (outside CI, a row of reports/unmet.md): the die rebuilt without checks, the kit's filler.py on it, then
 # the kit DRC with density (deep, 3 threads) of the filled die, all under build/chip_density
 chip-density: install
 	$(BIN)/bolide chip --out build/chip --no-checks

@@ -199,6 +199,30 @@ def cmd_chain(a):
     for k in ("gds", "cdl", "v"):
         print(f"  {k:<4}{info[k]}")
     print(f"  bench {deck} (on the CDL; tests run it on the Magic extraction)")
+    _simulate(a.simulate, info, st.name, out,
+              lambda net, co, wd: bench.run_chain(net, st.name, a.stages, co, wd))
+
+
+def _simulate(corners, info, name, out: Path, run):
+    """Magic extraction of the structure, then its bench at each corner; a failing bench is
+    a one-line error (exit 2)."""
+    if not corners:
+        return
+    from .corners import get_corner
+    from .extract import extract_magic
+    for co in corners:
+        get_corner(co)                   # an unknown corner fails before any work
+    print(f"  extracting {name} with Magic ...", flush=True)
+    net = extract_magic(info["gds"], name, out / "pex")
+    failed = []
+    for co in corners:
+        print(f"  simulating at {co} ...", flush=True)
+        r = run(net, co, out / f"sim_{co}")
+        print(f"  {co}: {r.line()}", flush=True)
+        if not r.passed:
+            failed.append(co)
+    if failed:
+        raise BolideError(f"{name}: the extracted bench fails at {', '.join(failed)}")
 
 
 def cmd_ring(a):
@@ -210,6 +234,8 @@ def cmd_ring(a):
     for k in ("gds", "cdl", "v"):
         print(f"  {k:<4}{info[k]}")
     print(f"  bench {deck} (on the CDL; tests run it on the Magic extraction)")
+    _simulate(a.simulate, info, st.name, out,
+              lambda net, co, wd: bench.run_ring(net, st.name, a.divide, co, wd))
 
 
 def cmd_seu(a):
@@ -330,6 +356,15 @@ def cmd_leak(a):
         print(f"sg13g2_dfrbp_1 with a 1 ms stopped clock: {'counts' if res['dfrbp_static']['counts'] else 'FAILS'}")
 
 
+def cmd_unmet(a):
+    from . import unmet
+    path = Path(a.list) if a.list else unmet.LIST
+    print(unmet.table(path), end="")
+    n = len(unmet.rows(path))
+    if a.release and n:
+        raise BolideError(f"release refused: {n} unmet figure{'s' * (n > 1)} in {path}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -366,12 +401,16 @@ def main(argv=None):
                     "the die's DICE chain uses sg13g2_buf_4 (see bolide/structures/chain.py)")
     ch.add_argument("--out", default=None, help="default build/structures/chain_NAME_N")
     ch.add_argument("--cells", default="build/cells", help="where the bolide cells are (built if missing)")
+    ch.add_argument("--simulate", nargs="+", default=None, metavar="CORNER",
+                    help="extract with Magic and run the shift bench at these corners (tt ss ff)")
     ch.set_defaults(fn=cmd_chain)
     rg = sub.add_parser("ring", help="ring oscillator with enable, K tspc_div2_1, output buffer")
     rg.add_argument("--stages", type=int, required=True, help="odd number of inverting stages")
     rg.add_argument("--divide", type=int, required=True, help="number of tspc_div2_1 in series")
     rg.add_argument("--out", default=None, help="default build/structures/ring_div_N_K")
     rg.add_argument("--cells", default="build/cells")
+    rg.add_argument("--simulate", nargs="+", default=None, metavar="CORNER",
+                    help="extract with Magic and run the ring/divider bench at these corners")
     rg.set_defaults(fn=cmd_ring)
     s = sub.add_parser("seu", help="SEU charge sweep: Qcrit per storage node of a latch")
     s.add_argument("--cell")
@@ -410,6 +449,10 @@ def main(argv=None):
     lk.add_argument("--json", action="store_true")
     lk.add_argument("--out", default=str(ROOT / "reports" / "leak.md"))
     lk.set_defaults(fn=cmd_leak)
+    um = sub.add_parser("unmet", help="print the unmet figures (reports/unmet.md)")
+    um.add_argument("--list", default=None, help="another list file (default reports/unmet.md)")
+    um.add_argument("--release", action="store_true", help="exit 2 while the list holds a row")
+    um.set_defaults(fn=cmd_unmet)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)

@@ -22,7 +22,6 @@ from pathlib import Path
 
 from bolide.errors import BolideError
 
-MAGIC_TIMEOUT_S = 120
 
 
 def _kit() -> Path:
@@ -93,13 +92,9 @@ def extract_magic(gds: str | Path, cell: str, out_dir: str | Path,
         out.unlink()
     script = out_dir / f"{cell}_magic.tcl"
     script.write_text(magic_script(gds, cell, out, ports))
-    try:
-        proc = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-            cwd=out_dir, capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S,
-            stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise BolideError(f"extract_magic: {cell}: magic timed out after {MAGIC_TIMEOUT_S} s") from None
+    proc = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+        cwd=out_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (out_dir / f"{cell}_magic.log").write_text(log)
     if proc.returncode != 0 or not out.exists():
@@ -139,7 +134,6 @@ def parasitic_caps(netlist: str | Path) -> int:
 
 # ----------------------------------------------------------------- klayout-pex (cross-check)
 KPEX_PYTHON = Path("/root/.pyenv/versions/3.12.1/bin/python")   # kpex needs Python >= 3.12
-KPEX_TIMEOUT_S = 300
 
 
 def kpex_venv() -> Path:
@@ -190,11 +184,8 @@ def extract_kpex(gds: str | Path, cell: str, out_dir: str | Path, cdl: str | Pat
     cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
            "--cell", cell, "--2.5D", "--mode", "CC", "--threads", "2",
            "--out-dir", str(out_dir / "kpex_run"), "-o", str(raw)]
-    try:
-        proc = subprocess.run(cmd, cwd=out_dir, env=env, capture_output=True, text=True,
-                              timeout=KPEX_TIMEOUT_S, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise BolideError(f"extract_kpex: {cell}: kpex timed out after {KPEX_TIMEOUT_S} s") from None
+    proc = subprocess.run(cmd, cwd=out_dir, env=env, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     (out_dir / f"{cell}_kpex.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not raw.exists():
         raise BolideError(f"extract_kpex: {cell}: kpex rc={proc.returncode}, no netlist; "

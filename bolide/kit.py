@@ -5,7 +5,10 @@ to build/).
 """
 from __future__ import annotations
 
+import functools
 import os
+import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +16,10 @@ from bolide.errors import BolideError
 
 KIT_NAME = "ihp-sg13g2"
 DEFAULT_PDK_ROOT = "/opt/pdk"
-DEFAULT_PYTHON_EXE = "/opt/eda/bin/python3"
+# The kit's run_drc.py / run_lvs.py need only klayout.db and the standard library: they run
+# with the project's own interpreter (its venv has klayout from PyPI), never with the
+# machine's $PYTHON_EXE, which on a fresh machine may lack klayout.
+DECK_PYTHON_ENV = "BOLIDE_DECK_PYTHON"
 STDCELL_LIB = "sg13g2_stdcell"
 
 
@@ -105,17 +111,28 @@ class Kit:
     # --- interpreter for the decks -----------------------------------------
     @property
     def python_exe(self) -> Path:
-        p = self.python_exe_path
-        if not (p.is_file() and os.access(p, os.X_OK)):
-            raise BolideError(f"python for the kit decks not found or not executable: {p} (set $PYTHON_EXE)")
-        return p
+        """The Python that runs the kit decks, checked to import klayout.db."""
+        return _deck_python(self.python_exe_path)
+
+
+@functools.lru_cache(maxsize=None)
+def _deck_python(p: Path) -> Path:
+    fix = f"run `make install` or set ${DECK_PYTHON_ENV} to a Python that has klayout"
+    if not (p.is_file() and os.access(p, os.X_OK)):
+        raise BolideError(f"python for the kit decks not found or not executable: {p} ({fix})")
+    r = subprocess.run([str(p), "-c", "import klayout.db"], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise BolideError(f"python for the kit decks cannot import klayout.db: {p} ({fix})")
+    return p
 
 
 def get_kit(pdk_root: str | os.PathLike | None = None,
             python_exe: str | os.PathLike | None = None) -> Kit:
-    """Resolve the kit from arguments, else $PDK_ROOT / $PYTHON_EXE, else defaults; check the root."""
+    """Resolve the kit from arguments, else $PDK_ROOT, else the default; the deck Python from
+    the argument, else $BOLIDE_DECK_PYTHON, else this interpreter. Checks the root."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
-    py = Path(python_exe or os.environ.get("PYTHON_EXE") or DEFAULT_PYTHON_EXE)
+    py = Path(python_exe or os.environ.get(DECK_PYTHON_ENV) or sys.executable)
     kit = Kit(pdk_root=root, python_exe_path=py)
     kit.root  # raises BolideError naming the path if absent
     return kit

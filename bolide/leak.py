@@ -87,11 +87,11 @@ def _instances(text: str, top: str) -> list[tuple[str, list[str], str]]:
     return out
 
 
-def _ngspice(deck: str, wd: Path, name: str, timeout: float = 1800) -> str:
+def _ngspice(deck: str, wd: Path, name: str) -> str:
     wd.mkdir(parents=True, exist_ok=True)
     p = wd / f"{name}.spice"
     p.write_text(deck)
-    proc = run_ngspice(p, wd, timeout=timeout)
+    proc = run_ngspice(p, wd)
     log = proc.stdout + proc.stderr
     (wd / f"{name}.log").write_text(log)
     return log

@@ -223,7 +223,7 @@ def strike(cell: str, sim_net: Path, ports: list[str], node: str, node_val: int 
         outfile=str(outfile.resolve()), probes=" ".join(f"v({p})" for p in plist))
     deck_path = wd / f"{tag}.spice"
     deck_path.write_text(deck)
-    proc = run_ngspice(deck_path, wd, timeout=300)
+    proc = run_ngspice(deck_path, wd)
     if not outfile.exists():
         (wd / f"{tag}.log").write_text(proc.stdout + proc.stderr)
         return Strike(q_fc, math.nan, math.nan, math.nan, False, False, False, False,

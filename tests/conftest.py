@@ -44,6 +44,13 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_terminal_summary(terminalreporter):
+    # the counts as a plain closing line, which `make test` prints after the unmet list
+    st = terminalreporter.stats
+    passed = sum(1 for r in st.get("passed", []) if getattr(r, "when", "call") == "call")
+    failed = len(st.get("failed", [])) + len(st.get("error", []))
+    res = Path(__file__).resolve().parents[1] / "build" / "test_result.txt"
+    res.parent.mkdir(parents=True, exist_ok=True)
+    res.write_text(f"tests: {passed} passed, {failed} failed\n")
     if not _STAGES:
         return
     lines = ["| stage (test module) | tests | wall s | summed s |", "|---|---:|---:|---:|"]

@@ -58,10 +58,9 @@ def test_cdl_converter_unknown_cell(tmp_path):
 def test_block_lef_keeps_every_shape(tmp_path):
     """The block LEF moves metal between PORT and OBS but loses or adds none (GDS = reference)."""
     import klayout.db as db
-    from bolide.block import pinlef
-    cells_dir = ROOT / "build" / "cells"
-    if not (cells_dir / "bolide.lef").is_file():
-        pytest.skip("run `bolide build --out build/cells` first")
+    from bolide.block import flow, pinlef
+    flow.ensure_cells()                      # cached by source hash
+    cells_dir = flow.CELLS
     lef = pinlef.write_block_lef(cells_dir, tmp_path / "b.lef").read_text()
     for name in ("hpst_latch_1", "dmp23_1"):
         macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}", lef, re.S | re.M).group(1)
@@ -81,8 +80,8 @@ def test_block_lef_keeps_every_shape(tmp_path):
 
 @pytest.fixture(scope="module")
 def routed():
-    if not shutil.which("openroad") or not os.environ.get("FLOW_HOME", "/opt/orfs/flow"):
-        pytest.skip("OpenROAD flow not installed")
+    if not shutil.which("openroad"):
+        pytest.fail("openroad not on PATH", pytrace=False)
     from bolide.block import flow
     # one flow per test run: xdist workers that each hold this module fixture share
     # build/block, and a second flow started beside the first deletes its work directory

@@ -32,7 +32,6 @@ from bolide.kit import get_kit
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "test_cells"
 SCHEMATICS = ROOT / "schematics"
-BUILD_TIMEOUT_S = 600          # a cell whose router has not finished by then fails (CI: 60 min in all)
 
 PR_BOUNDARY = (189, 4)
 M1, M1_PIN, M1_TEXT = (8, 0), (8, 2), (8, 25)
@@ -92,14 +91,11 @@ def _build(name: str, uid: str) -> tuple[Path, str]:
         code = ("import sys; from pathlib import Path; from bolide.cli import write_cell; "
                 "write_cell(sys.argv[1], Path(sys.argv[2]))")
         err = ""
-        try:
-            p = subprocess.run([sys.executable, "-c", code, name, str(cell_dir)], capture_output=True,
-                               text=True, timeout=BUILD_TIMEOUT_S, cwd=ROOT)
-            if p.returncode != 0:
-                lines = [ln for ln in p.stderr.strip().splitlines() if ln.strip()]
-                err = lines[-1] if lines else f"exit {p.returncode}"
-        except subprocess.TimeoutExpired:
-            err = f"write_cell did not finish within {BUILD_TIMEOUT_S} s"
+        p = subprocess.run([sys.executable, "-c", code, name, str(cell_dir)], capture_output=True,
+                           text=True, cwd=ROOT)
+        if p.returncode != 0:
+            lines = [ln for ln in p.stderr.strip().splitlines() if ln.strip()]
+            err = lines[-1] if lines else f"exit {p.returncode}"
         stamp.write_text(f"{uid}\n{err}")
     return cell_dir, err
 
@@ -307,7 +303,7 @@ def _console_script() -> str:
 
 def test_cli_unknown_cell_exits_2(tmp_path):
     p = subprocess.run([_console_script(), "cell", "nope", "--out", str(tmp_path / "out")],
-                       capture_output=True, text=True, timeout=120, cwd=tmp_path,
+                       capture_output=True, text=True, cwd=tmp_path,
                        env={**os.environ})
     assert p.returncode == 2
     lines = p.stderr.strip().splitlines()

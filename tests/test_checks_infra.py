@@ -5,7 +5,10 @@ repository). Tests that run the kit decks are marked slow.
 """
 from __future__ import annotations
 
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -69,7 +72,38 @@ def _edit(src: Path, out: Path, fn) -> Path:
 # ---------------------------------------------------------------- fast tests
 def test_missing_kit_root_is_bolide_error(tmp_path):
     with pytest.raises(BolideError, match="not found"):
-        get_kit(pdk_root=tmp_path / "nope")
+        get_kit(pdk_root=tmp_path / "nokit")
+
+
+def test_wrong_kit_root_is_one_line_cli_error(tmp_path):
+    """A $PDK_ROOT that holds no ihp-sg13g2 kit: one line naming it, exit 2, no traceback."""
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    p = subprocess.run([sys.executable, "-m", "bolide.cli", "cell", "celem2_1", "--out",
+                        str(tmp_path / "out")], capture_output=True, text=True, env=env)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
+    assert "nokit" in p.stderr
+
+
+def test_deck_python_is_the_projects_own():
+    """By default the kit decks run with this interpreter (the project's venv, klayout from
+    PyPI), not with the machine's $PYTHON_EXE."""
+    assert get_kit(python_exe=None).python_exe_path == Path(sys.executable)
+
+
+def test_deck_python_without_klayout_is_one_line_error(tmp_path):
+    """A Python that cannot import klayout.db (a bare venv, as $PYTHON_EXE was on a fresh
+    machine) is refused before any deck runs, naming the interpreter and the fix."""
+    subprocess.run([sys.executable, "-m", "venv", "--without-pip", str(tmp_path / "bare")], check=True)
+    bare = tmp_path / "bare" / "bin" / "python"
+    kit = get_kit(python_exe=bare)
+    with pytest.raises(BolideError, match="cannot import klayout.db") as e:
+        kit.python_exe
+    assert str(bare) in str(e.value) and "\n" not in str(e.value)
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    with pytest.raises(BolideError, match="cannot import klayout.db"):
+        run_drc(gds, CELL, tmp_path / "drc", kit=kit)
 
 
 def test_missing_kit_file_is_bolide_error(tmp_path):

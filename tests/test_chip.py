@@ -9,7 +9,6 @@ VDD shorted on Metal2 (the separate-supply check must fail).
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 import sys
@@ -31,7 +30,7 @@ pytestmark = pytest.mark.slow
 
 def _bolide(*args):
     return subprocess.run([sys.executable, "-m", "bolide.cli", *args], cwd=ROOT, capture_output=True,
-                          text=True, timeout=3600)
+                          text=True)
 
 
 @pytest.fixture(scope="module")
@@ -39,18 +38,31 @@ def header_gds():
     return header.write(OUT / "header")
 
 
+_dies: dict = {}
+
+
+def _die(h):
+    """`bolide chip --no-checks` (the full die: 64-stage chains), once per worker and variant;
+    returns (out dir, meta)."""
+    if h not in _dies:
+        out = OUT / f"die_{h or 'plain'}"
+        args = ["chip", "--out", str(out), "--no-checks", "--pads", str(out / "pads.md")]
+        if h:
+            args += ["--header", h]
+        r = _bolide(*args)
+        assert r.returncode == 0, r.stderr + r.stdout
+        _dies[h] = out, json.loads((out / "bolide_die.json").read_text())
+    return _dies[h]
+
+
 @pytest.fixture(scope="module", params=[None, "hv"], ids=["plain", "header_hv"])
 def die(request):
-    """`bolide chip --no-checks` in both variants; returns (out dir, meta)."""
-    h = request.param
-    out = OUT / f"die_{h or 'plain'}"
-    args = ["chip", "--out", str(out), "--no-checks", "--pads", str(out / "pads.md")]   # the full die: 64-stage chains
-    if h:
-        args += ["--header", h]
-    r = _bolide(*args)
-    assert r.returncode == 0, r.stderr + r.stdout
-    meta = json.loads((out / "bolide_die.json").read_text())
-    return out, meta
+    return _die(request.param)
+
+
+@pytest.fixture(scope="module")
+def plain_die():
+    return _die(None)
 
 
 # ---------------------------------------------------------------- header
@@ -171,53 +183,13 @@ def test_core_lvs_swapped_inputs_caught(die):
     assert not r.match
 
 
-def test_die_drc(die):
-    """Kit DRC of the whole die. The header die's run (9-10 min here, 0 errors) would push CI
-    past its 60-minute budget: it runs with BOLIDE_NIGHTLY=1 or `make chip-hv`."""
-    out, meta = die
-    if meta["header"] and os.environ.get("BOLIDE_NIGHTLY") != "1":
-        pytest.skip("header die DRC: BOLIDE_NIGHTLY=1 or `make chip-hv` (CI runs the plain die's)")
+def test_die_drc(plain_die):
+    """Kit DRC of the plain die. The header die's run (9-10 min, 0 errors) and the density run
+    of the filled die do not fit CI's budget: `make chip-hv` and `make chip-density` measure
+    them (rows header_die_drc_in_ci and die_density_in_ci of reports/unmet.md)."""
+    out, meta = plain_die
     r = run_drc(out / "bolide_die.gds", meta["top"], out / "drc", run_mode="deep")
     assert r.clean, r.errors
-
-
-def _global_density(gds: Path, top: str, layers) -> float:
-    """Our own measurement: merged area of ``layers`` over the seal ring's outer boundary
-    (EdgeSeal.boundary 39/4, the kit deck's chip area on this die, which has no 189/0)."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    t = ly.cell(top)
-    reg = lambda ln, dt: db.Region(t.begin_shapes_rec(ly.layer(ln, dt)))   # noqa: E731
-    chip_area = reg(39, 4).merged().area()
-    shapes = db.Region()
-    for ln, dt in layers:
-        shapes += reg(ln, dt)
-    return shapes.merged().area() / chip_area
-
-
-def test_die_density(die):
-    """Kit filler (tech/scripts/filler.py) on the plain die, then the kit DRC with density:
-    0 errors. About 19 min here (filler 3 min, DRC 16 min at 3 threads): nightly only
-    (BOLIDE_NIGHTLY=1) or `make chip-density`. Independent of the deck's verdict, the kit's
-    global Activ/GatPoly limits (AFil.g/g1, GFil.g from the kit's rule json) are applied to our
-    own area measurement: the unfilled die is below AFil.g (so the density check has work to
-    do), the filled one within the limits."""
-    out, meta = die
-    if meta["header"] or os.environ.get("BOLIDE_NIGHTLY") != "1":
-        pytest.skip("die density: BOLIDE_NIGHTLY=1 or `make chip-density` (plain die only)")
-    from bolide.checks import density
-    rules = json.loads((get_kit().klayout_dir / "tech" / "drc" / "rule_decks" /
-                        "sg13g2_tech_default.json").read_text())["drc_rules"]
-    rules = {k: float(rules[k]) for k in ("AFil_g", "AFil_g1", "GFil_g")}
-    activ, poly = [(1, 0), (1, 22)], [(5, 0), (5, 22)]
-    gds, top = out / "bolide_die.gds", meta["top"]
-    assert _global_density(gds, top, activ) < rules["AFil_g"]
-    r = density.run(gds, top, out / "density", threads=3)
-    assert r.drc.clean, r.drc.errors
-    assert "Activ" in r.densities and "GatPoly" in r.densities     # the density table ran
-    a = _global_density(r.filled, top, activ)
-    assert rules["AFil_g"] <= a <= rules["AFil_g1"], a
-    assert _global_density(r.filled, top, poly) >= rules["GFil_g"]
 
 
 def test_bad_header_option():

@@ -8,13 +8,17 @@ from __future__ import annotations
 
 import math
 import re
+from pathlib import Path
 
 import pytest
 
+from bolide import unmet
 from bolide.corners import get_corner
 from bolide.kit import get_kit
+from bolide.reports import area
 from bolide.reports import compare as C
 
+ROOT = Path(__file__).resolve().parents[1]
 TT = get_corner("tt")
 LIB_SLEW_NS = 0.04     # assumed D slew from a buf_1 (between the kit's first two indices)
 CLOAD_PF = C.CLOAD_FF * 1e-3
@@ -138,6 +142,36 @@ def test_divider_fmax_coarse(tmp_path):
     assert not C.divides(cell, net, TT, tmp_path, 1 / (1.2 * f), 2, {}, "above")[0]
 
 
+def test_divider_fmax_target(tmp_path):
+    """The fmax target (tspc_div2_1 >= 2x the kit dfrbp_1 divide-by-2, tt): both found by
+    bisection to 2 %; the verdict must agree with reports/unmet.md (row tspc_div2_fmax)."""
+    f = {}
+    for cell, ties in (("tspc_div2_1", {}), (C.KIT_DIV, {})):
+        r = C.fmax(cell, C.extracted(cell), TT, tmp_path / cell, 2, ties, "target", rel=0.02)
+        assert 0.3e9 < r["fmax"] < 30e9, (cell, r)
+        f[cell] = r["fmax"]
+    ratio = f["tspc_div2_1"] / f[C.KIT_DIV]
+    measured = (f"{ratio:.2f}x ({f['tspc_div2_1'] / 1e9:.2f} GHz against "
+                f"{f[C.KIT_DIV] / 1e9:.2f} GHz)")
+    print(measured)
+    bad = unmet.problem("tspc_div2_fmax", ratio >= C.T_FMAX, measured)
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("cell", sorted(area.TARGETS))
+def test_width_target(cell):
+    """Width beside sg13g2_dlhq_1, from the committed LEF view and the kit's LEF; the verdict
+    must agree with reports/unmet.md (row <latch>_width)."""
+    lef = (ROOT / "lib" / "lef" / f"{cell}.lef").read_text()
+    w = float(re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY", lef, re.S).group(1))
+    ref = area.kit_width(area.REF)
+    assert 0 < w and 5 < ref < 10, (w, ref)       # dlhq_1 is 8.16 um (17 sites)
+    r = w / ref
+    measured = f"{r:.2f}x ({w:.2f} um against {ref:.2f} um)"
+    bad = unmet.problem(f"{cell.split('_')[0]}_width", r <= area.TARGETS[cell] + 1e-9, measured)
+    assert not bad, bad
+
+
 # ----------------------------------------------------------------- kpex cross-check
 KPEX_TOL = 0.15   # D->Q under klayout-pex within 15 % of Magic (different cap models)
 
@@ -148,7 +182,7 @@ def test_kpex_cross_check(tmp_path):
     try:
         kpex_exe(install=True)
     except BolideError as e:
-        pytest.skip(f"klayout-pex cannot be installed here: {e}")
+        pytest.fail(f"klayout-pex cannot be installed here: {e}", pytrace=False)
     cell = "hpst_latch_1"
     d = {}
     for eng in ("magic", "kpex"):

@@ -16,8 +16,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAIN = ROOT / "tests" / "cases" / "div_chain.v"
-pytestmark = pytest.mark.skipif(subprocess.run(["which", "iverilog"], capture_output=True)
-                                .returncode != 0, reason="iverilog not installed")
 
 
 def _sim(tmp_path: Path, tb: str, *sources: Path) -> str:
@@ -27,7 +25,7 @@ def _sim(tmp_path: Path, tb: str, *sources: Path) -> str:
                           capture_output=True, text=True)
     assert comp.returncode == 0, comp.stdout + comp.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "sim.vvp")], capture_output=True,
-                         text=True, timeout=60)
+                         text=True)
     assert "DONE" in run.stdout, run.stdout + run.stderr
     return run.stdout
 

@@ -18,7 +18,7 @@ from __future__ import annotations
 
 import pytest
 
-from bolide import leak
+from bolide import leak, unmet
 from bolide.cli import main
 
 
@@ -92,6 +92,11 @@ def test_header_off_cli(capsys):
     assert main(["leak", "--structure", "chain_hpst", "--corner", "ss", "--temp", "125"]) == 0
     out = capsys.readouterr().out
     assert "hv header off" in out and "lv header off" in out
+    # the request: each result comes with a sg13g2_stdcell reference (row leak_reference)
+    refs = [ln for ln in out.splitlines() if "sg13g2_" in ln]
+    measured = f"{len(refs)} kit-cell lines in the output" + (f": {refs[0].strip()}" if refs else "")
+    bad = unmet.problem("leak_reference", bool(refs), measured)
+    assert not bad, bad
 
 
 def test_header_bad_kind():

@@ -155,10 +155,10 @@ def test_halved_delay_is_caught(tmp_path):
 
 def _sta(script: str, tmp_path: Path) -> str:
     if shutil.which("sta") is None:
-        pytest.skip("sta not on PATH")
+        pytest.fail("OpenSTA (sta) not on PATH", pytrace=False)
     f = tmp_path / "s.tcl"
     f.write_text(script)
-    p = subprocess.run(["sta", "-no_init", "-exit", str(f)], capture_output=True, text=True, timeout=300)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(f)], capture_output=True, text=True)
     return p.stdout + p.stderr
 
 

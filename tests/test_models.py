@@ -67,7 +67,6 @@ def test_iverilog_vectors(cell, tmp_path):
     assert res.passed, res.table() + "\n" + res.log
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not installed")
 @pytest.mark.parametrize("cell", CELLS)
 def test_yosys_check(cell):
     proc = subprocess.run(

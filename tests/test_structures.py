@@ -4,21 +4,20 @@ CI instances: the 64-stage dice_latch_1 chain, the 31-stage ring with 6 dividers
 4-stage chain of every latch (and of the kit reference sg13g2_dlhq_1).
 - kit DRC (--no_density, deep) zero errors and kit LVS (deep) matches the generated CDL;
 - Magic extraction + ngspice: the 4-stage chains shift 2N = 8 bits at tt and ss, the ring
-  oscillates and DIV6 has the ring period x 2^6 (1 %) at tt and ss;
+  oscillates and DIV6 has the ring period x 2^6 (1 %) at tt;
 - iverilog on the structural Verilog shifts the same pattern (4 and 64 stages).
 The unbuffered DICE chain shifts since dice_latch_1's D drives only gates (D -> DN -> DP
 inverters); it was a strict expected failure before (the TGs on D lost to the next core).
 (ferst_latch_1's D, once unreachable from above, has had room beside it since the cell's
 plan got a free column pair: its 4-stage chain is checked like the others.)
 The 64-stage post-layout shift (about 40 min of ngspice at tt, 55 min at ss, estimated from
-10 clocks) and the ring at ss (8 min) run only with BOLIDE_NIGHTLY=1; the ring at tt (8 min
-here) runs in CI. Step settings: bench.RING_STEPS_PER_PERIOD, bench.CHAIN_STEPS.
+10 clocks) and the ring at ss (8 min) do not fit CI's budget: `make chain64` and `make
+ring-ss` measure them (rows of reports/unmet.md); the ring at tt (8 min here) runs in CI. Step settings: bench.RING_STEPS_PER_PERIOD, bench.CHAIN_STEPS.
 Each structure is built once per worker under build/test_struct (file lock for xdist).
 """
 from __future__ import annotations
 
 import fcntl
-import os
 import shutil
 import time
 from pathlib import Path
@@ -98,7 +97,7 @@ def extracted(key: str) -> Path:
 @pytest.mark.parametrize("key", list(CHAINS) + ["ring"])
 def test_drc(key, tmp_path):
     st, out, gds, _, _ = built(key)
-    r = run_drc(gds, st.name, tmp_path / "drc", run_mode="deep", timeout=600)   # 20-70 s here
+    r = run_drc(gds, st.name, tmp_path / "drc", run_mode="deep")   # 20-70 s here
     _log(f"{key}\tdrc\t{r.seconds:.1f}s\t{r.total} errors")
     assert r.clean, f"{key}: {r.total} DRC errors {r.errors} (report {r.report})"
 
@@ -156,19 +155,7 @@ def test_chain_bench_catches_lost_bits(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(os.environ.get("BOLIDE_NIGHTLY") != "1",
-                    reason="64-stage post-layout shift: 40-55 min of ngspice; BOLIDE_NIGHTLY=1")
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_chain64_shifts_postlayout(corner, tmp_path):
-    """The 64-stage DICE chain (the mission's example, and the chain on the die): 128 bits,
-    192 clock periods (about 13 s of ngspice per clock at tt, 16 s at ss)."""
-    r = _chain_sim("dice64", corner, tmp_path)
-    assert r.passed, r.line()
-
-
-@pytest.mark.slow
-@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=pytest.mark.skipif(
-    os.environ.get("BOLIDE_NIGHTLY") != "1", reason="ring at ss: 8 min of ngspice; BOLIDE_NIGHTLY=1"))])
+@pytest.mark.parametrize("corner", ["tt"])     # ss: `make ring-ss` (8 min; reports/unmet.md)
 def test_ring_divides_postlayout(corner, tmp_path):
     st, _, _, _, _ = built("ring")
     net = extracted("ring")

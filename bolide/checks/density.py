@@ -8,11 +8,15 @@
    themselves through $PDK_ROOT/$PDK): Activ/GatPoly, Metal1-5 and TopMetal1/2 fill (X/22)
    inside the seal ring, written to OUT/<name>_filled.gds.
 2. The kit DRC of the filled die, deep, every table the kit runs by default plus density.
+3. Independent of the deck's verdict, the kit's global Activ/GatPoly limits (AFil.g/g1,
+   GFil.g from the kit's rule json) applied to our own area measurement: the unfilled die is
+   below AFil.g (so the density check has work to do), the filled one within the limits.
 Nothing is waived or switched off; the filler's output is not edited.
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -20,6 +24,8 @@ import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import klayout.db as db
 
 from bolide.checks.drc import DrcResult, run_drc
 from bolide.errors import BolideError
@@ -36,7 +42,7 @@ class DensityRun:
     densities: dict[str, str]     # layer -> the density line the kit deck logged
 
 
-def fill(gds: Path, out: Path, timeout: float = 3600) -> float:
+def fill(gds: Path, out: Path) -> float:
     """Run the kit filler on ``gds`` into ``out``; returns the seconds it took."""
     kit = get_kit()
     gds = Path(gds).resolve()
@@ -49,18 +55,16 @@ def fill(gds: Path, out: Path, timeout: float = 3600) -> float:
     script = kpath / "tech" / "scripts" / "filler.py"
     if not script.is_file():
         raise BolideError(f"kit filler script not found: {script}")
-    # The script reads $PDK_ROOT/$PDK for its macros; the shell here has PDK=sky130A.
+    # The script reads $PDK_ROOT/$PDK for its macros; the shell may name another kit in $PDK.
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root), PDK=KIT_NAME, KLAYOUT_PATH=str(kpath))
     cmd = ["klayout", "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"output_file={out}", str(gds)]
     log = out.with_suffix(".filler.log")
     t0 = time.monotonic()
     try:
         with open(log, "w") as fh:
-            p = subprocess.run(cmd, env=env, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+            p = subprocess.run(cmd, env=env, stdout=fh, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise BolideError("klayout binary not found on PATH (needed for the kit's filler)") from None
-    except subprocess.TimeoutExpired:
-        raise BolideError(f"kit filler timed out after {timeout} s (log: {log})") from None
     if p.returncode != 0 or not out.is_file():
         raise BolideError(f"kit filler failed (exit {p.returncode}), no {out.name}; see {log}")
     return time.monotonic() - t0
@@ -73,6 +77,45 @@ def densities(run_dir: Path) -> dict[str, str]:
         for m in re.finditer(r":\s*(\w+)\s+Density %\s*=\s*(.+)$", lg.read_text(errors="replace"), re.M):
             out[m.group(1)] = " ".join(m.group(2).split())
     return out
+
+
+ACTIV, GATPOLY = [(1, 0), (1, 22)], [(5, 0), (5, 22)]     # drawn and fill datatypes
+
+
+def global_density(gds: Path, top: str, layers) -> float:
+    """Our own measurement: merged area of ``layers`` over the seal ring's outer boundary
+    (EdgeSeal.boundary 39/4, the kit deck's chip area on this die, which has no 189/0)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    if t is None:
+        raise BolideError(f"no top cell {top} in {gds}")
+    reg = lambda ln, dt: db.Region(t.begin_shapes_rec(ly.layer(ln, dt)))   # noqa: E731
+    chip_area = reg(39, 4).merged().area()
+    if chip_area == 0:
+        raise BolideError(f"{gds}: no EdgeSeal boundary (39/4) to measure the density in")
+    shapes = db.Region()
+    for ln, dt in layers:
+        shapes += reg(ln, dt)
+    return shapes.merged().area() / chip_area
+
+
+def density_rules() -> dict[str, float]:
+    rules = json.loads((get_kit().klayout_dir / "tech" / "drc" / "rule_decks" /
+                        "sg13g2_tech_default.json").read_text())["drc_rules"]
+    return {k: float(rules[k]) for k in ("AFil_g", "AFil_g1", "GFil_g")}
+
+
+def own_checks(gds: Path, filled: Path, top: str) -> list[tuple[str, float, bool]]:
+    """(what, value, ok) of the global limits on our own area measurement."""
+    r = density_rules()
+    a0 = global_density(gds, top, ACTIV)
+    a1 = global_density(filled, top, ACTIV)
+    g1 = global_density(filled, top, GATPOLY)
+    return [(f"unfilled Activ < AFil.g {r['AFil_g']:.0%}", a0, a0 < r["AFil_g"]),
+            (f"filled Activ within AFil.g/g1 {r['AFil_g']:.0%}-{r['AFil_g1']:.0%}", a1,
+             r["AFil_g"] <= a1 <= r["AFil_g1"]),
+            (f"filled GatPoly >= GFil.g {r['GFil_g']:.0%}", g1, g1 >= r["GFil_g"])]
 
 
 def run(gds: Path, top: str, out: Path, threads: int = 3) -> DensityRun:
@@ -108,8 +151,11 @@ def main(argv=None) -> int:
         print("  (run_drc.py exited non-zero after every table had completed; verdict from the per-table reports)")
     for rule, n in sorted(d.errors.items()):
         print(f"  {rule}: {n}")
+    own = own_checks(Path(a.gds), r.filled, a.top)
+    for what, v, ok in own:
+        print(f"  own measurement: {what}: {v:.2%} {'ok' if ok else 'FAILS'}")
     print(f"total: {r.fill_seconds + d.seconds:.0f} s")
-    return 0 if d.clean else 1
+    return 0 if d.clean and all(ok for _, _, ok in own) else 1
 
 
 if __name__ == "__main__":

@@ -7,9 +7,7 @@ bolide/checks/density.py).
 """
 from __future__ import annotations
 
-import os
 import re
-import signal
 import subprocess
 import time
 import xml.etree.ElementTree as ET
@@ -98,7 +96,7 @@ def _completed_tables(run_dir: Path, gds: Path, topcell: str,
 
 def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
             extra_args: Sequence[str] = (), *, run_mode: str | None = None,
-            kit: Kit | None = None, timeout: float | None = 3600,
+            kit: Kit | None = None,
             density: bool = False, threads: int | None = None) -> DrcResult:
     """Run the kit DRC on ``topcell`` of ``gds_path`` in ``run_dir``; verdict from the merged report.
 
@@ -131,23 +129,10 @@ def run_drc(gds_path: str | Path, topcell: str, run_dir: str | Path,
 
     log = run_dir / "bolide_drc.log"
     t0 = time.monotonic()
-    # A hung KLayout was seen once here: a 4-stage chain whose DRC takes 22 s spun 35 min in
-    # the maximal table. On a timeout the whole process group is killed and the same run is
-    # made once more (same deck, same options); a second timeout is an error.
-    for attempt in (1, 2):
-        for stale in run_dir.glob("*.lyrdb"):  # never judge by an old report
-            stale.unlink()
-        with open(log, "w") as fh:
-            proc = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
-                                    start_new_session=True)
-            try:
-                proc.wait(timeout=timeout)
-                break
-            except subprocess.TimeoutExpired:
-                os.killpg(proc.pid, signal.SIGKILL)
-                proc.wait()
-        if attempt == 2:
-            raise BolideError(f"DRC timed out twice after {timeout} s (log: {log})")
+    for stale in run_dir.glob("*.lyrdb"):  # never judge by an old report
+        stale.unlink()
+    with open(log, "w") as fh:
+        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir)
     seconds = time.monotonic() - t0
 
     from_tables = False

@@ -62,7 +62,7 @@ def _lvsdb_reason(lvsdb: Path) -> str:
 
 
 def run_lvs(gds_path: str | Path, cdl_path: str | Path, topcell: str, run_dir: str | Path,
-            deep: bool = False, *, kit: Kit | None = None, timeout: float | None = 3600) -> LvsResult:
+            deep: bool = False, *, kit: Kit | None = None) -> LvsResult:
     """Compare ``topcell`` of ``gds_path`` with the CDL netlist ``cdl_path`` using the kit deck."""
     kit = kit or get_kit()
     gds = Path(gds_path).resolve()
@@ -82,11 +82,8 @@ def run_lvs(gds_path: str | Path, cdl_path: str | Path, topcell: str, run_dir: s
            f"--topcell={topcell}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]
     wrapper_log = run_dir / "bolide_lvs.log"
     t0 = time.monotonic()
-    try:
-        with open(wrapper_log, "w") as fh:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BolideError(f"LVS timed out after {timeout} s (log: {wrapper_log})") from None
+    with open(wrapper_log, "w") as fh:
+        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir)
     seconds = time.monotonic() - t0
 
     if not klog.is_file():

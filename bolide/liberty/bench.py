@@ -107,7 +107,7 @@ def run_deck(text: str, workdir: Path, name: str) -> dict[str, float]:
     # both clocks switching), the same deck again with trapezoidal integration
     for attempt in (text, text.replace("method=gear", "method=trap")):
         deck.write_text(attempt)
-        proc = run_ngspice(deck, workdir, timeout=1800)
+        proc = run_ngspice(deck, workdir)
         log = proc.stdout + proc.stderr
         (workdir / f"{name}.log").write_text(log)
         if "timestep too small" not in log.lower():

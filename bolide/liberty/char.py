@@ -359,7 +359,7 @@ def run_leakage(sp, net, corner, wd):
         netlist=str(hnet), temp=f"{corner.temp:g}", copies="\n".join(lines), prints="\n".join(prints))
     deck = wd / f"{sp.name}_{corner.name}_leakop.spice"
     deck.write_text(text)
-    proc = run_ngspice(deck, wd, timeout=600)
+    proc = run_ngspice(deck, wd)
     log = proc.stdout + proc.stderr
     (wd / f"{sp.name}_{corner.name}_leakop.log").write_text(log)
     cur = {int(m.group(1)): float(m.group(2))

@@ -187,7 +187,7 @@ def _run(deck: str, wd: Path, name: str) -> str:
     from ..sim.spice import run_ngspice
     wd.mkdir(parents=True, exist_ok=True)
     (wd / f"{name}.sp").write_text(deck)
-    proc = run_ngspice(wd / f"{name}.sp", wd, timeout=600)
+    proc = run_ngspice(wd / f"{name}.sp", wd)
     out = proc.stdout + proc.stderr
     if proc.returncode != 0:
         (wd / f"{name}.log").write_text(out)

@@ -221,7 +221,7 @@ def sample(times: list[float], vals: list[float], t: float) -> float:
     return vals[i - 1] + (vals[i] - vals[i - 1]) * (t - t0) / (t1 - t0)
 
 
-def run_ngspice(deck_path: Path, workdir: Path, timeout: float = 300) -> subprocess.CompletedProcess:
+def run_ngspice(deck_path: Path, workdir: Path) -> subprocess.CompletedProcess:
     spiceinit = kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
     # ngspice evaluates devices on 2 OpenMP threads unless told otherwise (OMP_NUM_THREADS
     # is not read): 5.78 s CPU on one thread against 6.92 s on two for the same deck. Our
@@ -235,7 +235,7 @@ def run_ngspice(deck_path: Path, workdir: Path, timeout: float = 300) -> subproc
     env["PDK"] = "ihp-sg13g2"
     env.setdefault("PDK_ROOT", str(pdk_root()))
     return subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
-                          capture_output=True, text=True, timeout=timeout)
+                          capture_output=True, text=True)
 
 
 def run_vectors(cell: str, netlist_path: str | Path, corner: str | Corner = "tt",

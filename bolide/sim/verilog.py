@@ -77,7 +77,7 @@ def run_vectors_iverilog(cell: str, verilog_path: str | Path, vectors: VectorSet
             return VerilogResult(cell, False, log=comp.stdout + comp.stderr,
                                  error="iverilog failed")
         run = subprocess.run(["vvp", "-n", str(tmpd / "sim.vvp")], capture_output=True,
-                             text=True, timeout=60)
+                             text=True)
     log = run.stdout + run.stderr
     got_by_step: dict[int, dict[str, str]] = {}
     for line in run.stdout.splitlines():

@@ -146,7 +146,7 @@ def run_chain(netlist: Path, subckt: str, stages: int, corner: str, workdir: Pat
     if write_only:
         return dp
     t = time.time()
-    proc = run_ngspice(dp, workdir, timeout=7200)
+    proc = run_ngspice(dp, workdir)
     res = ChainResult(subckt, c.name, stages, False, nbits, deck=dp, seconds=time.time() - t)
     (workdir / "ngspice.log").write_text(proc.stdout + proc.stderr)
     if not out.exists():
@@ -246,7 +246,7 @@ def run_ring(netlist: Path, subckt: str, divide: int, corner: str, workdir: Path
     if write_only:
         return dp
     t = time.time()
-    proc = run_ngspice(dp, workdir, timeout=7200)
+    proc = run_ngspice(dp, workdir)
     secs = time.time() - t
     (workdir / "ngspice.log").write_text(proc.stdout + proc.stderr)
     if not out.exists():
@@ -306,7 +306,7 @@ def run_chain_verilog(struct_v: Path, top: str, cells: list[str], stages: int, w
                        capture_output=True, text=True)
     if p.returncode:
         raise BolideError(f"iverilog: {p.stderr.strip().splitlines()[0] if p.stderr.strip() else p.returncode}")
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=600)
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
     got = {}
     for ln in r.stdout.splitlines():
         if ln.startswith("BIT"):

@@ -138,7 +138,7 @@ def _run_kit_script(script: str, out: Path, **rd) -> Path:
     cmd += ["-rd", f"output={out}"]
     env = dict(os.environ, KLAYOUT_PATH=str(kpath))
     try:
-        p = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=300)
+        p = subprocess.run(cmd, env=env, capture_output=True, text=True)
     except FileNotFoundError:
         raise BolideError("klayout binary not found on PATH (needed for the kit's seal-ring/bondpad PCells)") from None
     if not out.is_file():

@@ -1,0 +1,23 @@
+# Unmet figures
+
+Every target the library does not meet today, one row each: the target, the value measured,
+and the command that measures it. `make test` (CI) prints this list after the test summary;
+`make release` refuses while it holds a row. A test fails when a row's check now passes
+(stale row) and when a target's check fails without a row (`bolide/unmet.py`). Rows whose
+check cannot run within CI's budget name the make target that measures them.
+
+| id | target | measured | command |
+|---|---|---|---|
+| char_time | characterizing the library (12 cells x tt/ss/ff, Magic extraction) takes <= 10 min on 2 cores | 2355 s summed in tests/test_liberty.py of a cold 2-core CI run (36 cell-corners, about 20-23 min on 2 cores) | `make lib-check` (stage table at the end) |
+| tspc_div2_fmax | tspc_div2_1 fmax >= 2x the sg13g2_dfrbp_1 divide-by-2 at tt | 1.66x (4.43 GHz against 2.66 GHz) | `bolide compare --corner tt`; `pytest tests/test_compare.py -k fmax` |
+| dice_width | dice_latch_1 width <= 1.2x sg13g2_dlhq_1 | 1.29x (10.56 um, 22 sites, against 8.16 um) | `bolide area`; `pytest tests/test_compare.py -k width` |
+| dice_qcrit | dice_latch_1 shows a finite Qcrit on a single storage node (the request's DICE mark) | no upset up to 1000 fC on any of X1-X4 at tt (upsets only for a node pair, X1+X3) | `bolide seu --cell dice_latch_1 --node all --corner tt`; `pytest tests/test_seu.py -k dice` |
+| leak_reference | `bolide leak --structure S` prints a sg13g2_stdcell reference beside the standby current | no kit-cell line in its output (the reference rows exist only in reports/leak.md) | `bolide leak --structure chain_hpst --corner ss --temp 125`; `pytest tests/test_leak.py -k cli` |
+| chain64_in_ci | the 64-stage extracted DICE chain shifts all bits at tt and ss within CI | outside CI: about 41 min of ngspice at tt and 53 min at ss (12.7 / 16.2 s per clock) | `make chain64` |
+| ring_ss_in_ci | the extracted ring 31 / 6 dividers divides correctly at ss within CI | outside CI: 7 min 10 s alone at ss (tt runs in CI) | `make ring-ss` |
+| header_die_drc_in_ci | the kit DRC of the die with hv headers runs in CI | outside CI: 551 s, 0 errors (session 4) | `make chip-hv` |
+| die_density_in_ci | the kit DRC with density of the filled die runs in CI | outside CI: 954 s, 0 errors (session 4) | `make chip-density` |
+| die_io_lvs | the die's LVS includes the kit IO cells | the kit's own IO layouts fail the kit LVS against the kit's IO CDL, so the die's LVS is the core's | `make io-lvs` |
+| lef_access | the committed LEF views (lib/lef) give the router an access point on every pin | 145 DRT-0073 "No access point" errors over pins of all 12 cells (issue 17) | none in the repository yet: issue 17 adds the dense block |
+| dense_block | a dense block (>= 8 master-slave pairs per latch, density >= 0.70) routes with 0 violations, kit DRC 0 and LVS match | 1-5 router violations and LVS shorts to VDD at densities 0.62-0.76 (issue 17) | none in the repository yet: issue 17 adds the dense block |
+| liberty_independent | every Liberty entry type agrees with an independent bench | a leakage state 900x off, optimistic interpolated constraints, pin capacitances up to 2x (issue 20) | none in the repository yet: issue 20 adds the bench |

@@ -1,0 +1,6 @@
+# Unmet figures
+
+A list with no rows (test input: `make release` must go through on it).
+
+| id | target | measured | command |
+|---|---|---|---|
