@@ -10,6 +10,7 @@ the final sweep bracket, 1.25 ns / 2^5).
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import random
 import re
@@ -128,8 +129,19 @@ def _spot_check(lib, cell, arc, edge, corner, rng, workdir):
     return slew, load, want, got
 
 
+def arc_seed() -> int:
+    """A fixed seed from the committed Liberty's content: the same files pick the same arc,
+    every regenerated library a new one. BOLIDE_ARC_SEED overrides (printed either way)."""
+    if "BOLIDE_ARC_SEED" in os.environ:
+        return int(os.environ["BOLIDE_ARC_SEED"])
+    h = hashlib.sha256()
+    for c in CORNERS:
+        h.update((LIBDIR / lib_filename(c)).read_bytes())
+    return int(h.hexdigest()[:8], 16)
+
+
 def test_one_arc_resimulated(tmp_path):
-    seed = int(os.environ.get("BOLIDE_ARC_SEED", random.SystemRandom().randrange(1 << 30)))
+    seed = arc_seed()
     cell, arc, edge, corner, rng = _pick(seed)
     print(f"arc seed {seed}: {cell} {arc.related}->{arc.output} {edge} at {corner}")
     slew, load, want, got = _spot_check(_lib(corner), cell, arc, edge, corner, rng, tmp_path)
@@ -138,7 +150,7 @@ def test_one_arc_resimulated(tmp_path):
 
 
 def test_halved_delay_is_caught(tmp_path):
-    seed = int(os.environ.get("BOLIDE_ARC_SEED", random.SystemRandom().randrange(1 << 30)))
+    seed = arc_seed()
     cell, arc, edge, corner, rng = _pick(seed)
     print(f"arc seed {seed}: {cell} {arc.related}->{arc.output} {edge} at {corner}, delay halved")
     text = (LIBDIR / lib_filename(corner)).read_text()

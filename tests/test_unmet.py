@@ -126,7 +126,7 @@ def test_only_kits_on_this_machine_are_named():
     found = {}
     for f in files:
         for m in KIT_USE.finditer(f.read_text(errors="replace")):
-            name = m.group(1)
+            name = m.group(1).rstrip(".")
             if name in ("KIT_NAME", "PDK", "ihp") or name.startswith(("$", "{")):
                 continue
             found.setdefault(name, str(f.relative_to(ROOT)))
@@ -140,3 +140,15 @@ def test_kit_name_scan_finds_a_stray_name(tmp_path):
     text = 'env = dict(os.environ, PDK="nokit")\n'
     assert [m.group(1) for m in KIT_USE.finditer(text)] == ["nokit"]
     assert os.path.isdir(get_kit().pdk_root / "ihp-sg13g2")
+
+
+def test_ci_runs_exactly_the_readme_test_command():
+    """README's first two lines: the main job and the test command; .ci/run ends in exactly
+    the test command, after installing the Debian packages it lists."""
+    first = (ROOT / "README.md").read_text().splitlines()[:2]
+    assert first == ["make all", "make test"], first
+    ci = (ROOT / ".ci" / "run").read_text()
+    assert ci.rstrip().splitlines()[-1] == f"exec {first[1]}", ci
+    assert "apt-get update" in ci and "apt-get install" in ci
+    pkgs = re.sub(r"#.*", "", (ROOT / ".ci" / "debian-packages").read_text()).split()
+    assert {"make", "git"} <= set(pkgs), pkgs

@@ -5,7 +5,24 @@ make test
 
 `make all` creates `.venv`, pip-installs bolide with klayout from PyPI and builds every
 cell into `build/cells` (`bolide build`); `make test` runs the whole test suite
-(`pytest -n 2`, kit DRC/LVS included).
+(`pytest -n 2`, kit DRC/LVS included), then prints the unmet figures (reports/unmet.md) and
+the test counts as its last line. CI runs `.ci/run`: the Debian packages of
+`.ci/debian-packages` (`apt-get update` once, then `apt-get install`), then exactly `make test`.
+It passes on a clean clone with an empty HOME (`HOME=$(mktemp -d) CI=true bash .ci/run`).
+
+## Unmet figures (reports/unmet.md)
+
+One list holds every target the library does not meet today, one row each: target, measured
+value, command that measures it. `make test` prints it after the test summary (`bolide
+unmet` prints it any time); `make release` refuses while it holds a row (a release is the
+views and the GDS built from source in the kit's shape: lef/ lib/ cdl/ verilog/ gds/, as
+build/release/bolide-VERSION.tar.gz). A check beside a measured target
+(`bolide.unmet.problem`) fails both when its target is met and the row is still there
+(stale) and when the target is missed without a row. Checks that do not fit CI's 60-minute
+budget are not in the suite: their make targets measure them (`make chain64`, `make
+ring-ss`, `make chip-hv`, `make chip-density`, `make io-lvs`) and their figures are rows.
+Nothing in the suite is skipped or expected to fail; a missing tool is a failure with a
+one-line reason.
 
 Hardened latches (HPST, FERST, DICE, TMR) and their supporting cells for the open IHP
 SG13G2 kit, drawn in Python on `klayout.db`. Cells sit in the 3.78 um rows of
@@ -15,19 +32,25 @@ SG13G2 kit, drawn in Python on `klayout.db`. Cells sit in the 3.78 um rows of
 
 | what | why | how |
 |---|---|---|
-| Python 3.11 with venv/pip | everything | system (Debian) |
-| `klayout==0.30.8` (PyPI wheel) | drawing, GDS/LEF, PCells, report reading | `make install` into `.venv` |
+| Python 3.11 with venv/pip | everything | on the machine (`python3`) |
+| `klayout==0.30.8` (PyPI wheel) | drawing, GDS/LEF, PCells, report reading; **and the Python that runs the kit's `run_drc.py` / `run_lvs.py`** | `make install` into `.venv` |
+| matplotlib (PyPI) | plots of sweeps | `make install` |
 | pytest, pytest-xdist | tests, 2 workers | `make install` (`.[test]` extra) |
-| IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | layers, rules, site, rails, DRC/LVS decks, models, kit cells | present on the machine (default `/opt/pdk`) |
-| `$PYTHON_EXE` (`/opt/eda/bin/python3`, has klayout) | runs the kit's `run_drc.py` / `run_lvs.py` | present on the machine |
-| ngspice, iverilog, yosys | pre-layout simulation and model tests | on `PATH` |
+| klayout-pex (PyPI, Python 3.12) | the extraction cross-check | created on first use in `build/kpex-venv` from the machine's pyenv Python 3.12.1 |
+| IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | layers, rules, site, rails, DRC/LVS decks, models, kit cells | on the machine (default `/opt/pdk`) |
+| klayout, magic, netgen, ngspice, openroad, sta, yosys, iverilog, ORFS (`$FLOW_HOME`) | DRC/LVS decks, extraction, simulation, STA, the block | on the machine (`PATH`, /usr/local and /opt) |
+| make, git, util-linux, tar, gzip, sed; Tcl/Tk 8.6, tcllib, libgomp1, libpython3.13, python3-yaml | the Makefile and tests; libraries the EDA tools load; ORFS's defaults.py | Debian: `.ci/run` installs `.ci/debian-packages` |
 
 Nothing else. No kit file is copied into the repository; run-time copies go to `build/`.
+The kit decks run with the project's own interpreter (`.venv/bin/python`, klayout from
+PyPI), never with the machine's `$PYTHON_EXE`, which on a fresh machine may lack klayout;
+`BOLIDE_DECK_PYTHON` names another. Before the first deck runs, bolide checks that this
+Python imports `klayout.db`; if not, one line names the interpreter and the fix.
 
 ## Layout of the repository
 
     bolide/tech.py            kit layers (.lyp), rule values (.json), CoreSite and rail read from kit files; Row template
-    bolide/kit.py             checked paths into the kit ($PDK_ROOT, $PYTHON_EXE, stdcell GDS/LEF/CDL, decks)
+    bolide/kit.py             checked paths into the kit ($PDK_ROOT, stdcell GDS/LEF/CDL, decks) and the deck Python
     bolide/devices.py         drawing primitives: box, cont_column, poly_contact, via1, mos, tie, rail
     bolide/pcells.py          KLayout PCell library "BOLIDE" (nmos, pmos, contact, via1, subtie, welltie, rail); place()
     bolide/cellgen.py         row-cell generator: hand-placed two-row plan -> devices, ties, rails; rip-up router (Metal1-3)
@@ -87,7 +110,7 @@ Nothing else. No kit file is copied into the repository; run-time copies go to `
     bolide/seu_layout.py      klayout.db LayoutToNetlist of a cell: storage-node drain spacing; HPST N3 cut
     bolide/sim/benches/seu.spice  the SEU bench template
     tests/test_seu.py         SEU pass marks at tt, damaged HPST (N3 cut, N1/N2 merged), CLI errors, JSON
-    tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), full die: ring closes, supplies, M2 short caught, pads.md, core CDL holds the structures, core LVS (D/CLK swap caught), die DRC (header die: nightly), kit IO CDL converted copy is read
+    tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), full die: ring closes, supplies, M2 short caught, pads.md, core CDL holds the structures, core LVS (D/CLK swap caught), die DRC (plain die; header die: `make chip-hv`), kit IO CDL converted copy is read
     bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty)
     lib/liberty/*.lib         committed Liberty, one per corner
     tests/test_liberty.py     Liberty: regenerated = committed, arc spot check, halved delay caught, sta, pin lists
@@ -318,7 +341,7 @@ afresh and its Liberty cell group equals the committed one (36 tests, one per ce
 corner, heaviest first, so CI's two workers share them without oversubscribing; numbers
 parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.04 ns, one sweep
 bracket; the cache in build/char/cache is empty on CI's fresh checkout, so CI simulates
-everything; `make lib-check` runs only these); one arc of one cell at a random (slew, load) point, seed printed
+everything; `make lib-check` runs only these); one arc of one cell at a (slew, load) table point picked from a fixed seed (a hash of the committed Liberty files), seed printed
 (`BOLIDE_ARC_SEED` repeats it), re-simulated on a single-DUT deck of its own
 (arc_check.spice, reltol 1e-4, 10 ps steps) must be within 10 % of the bilinearly
 interpolated table; the same check with that arc's delay halved must fail; `sta` reads
@@ -387,8 +410,8 @@ node's, from a klayout.db LayoutToNetlist of the GDS. PNG: build/seu/q_vs_charge
 Results (reports/seu.md): HPST, FERST and TMR show no upset up to 1000 fC on any storage
 node at tt, ss and ff (every strike does drive its node past VDD/2). **DICE does not meet
 its mark**: no single-node strike up to 1000 fC upsets it at any corner (the interlock
-restores the node), so the paper's finite DICE Qcrit is not reproduced; the test for it is a
-strict xfail, and the nearest check that holds is a two-node strike (X1+X3: about 54 fC at tt; 52 fC before the DICE input inverter DP was added).
+restores the node), so the paper's finite DICE Qcrit is not reproduced; reports/unmet.md holds
+it as row dice_qcrit (the test fails if a finite Qcrit appears and the row stays), and the nearest check that holds is a two-node strike (X1+X3: about 54 fC at tt; 52 fC before the DICE input inverter DP was added).
 Every latch upsets under a two-node strike of a few tens of fC on its redundant pair.
 HPST with N3 cut from INV1 (damage (a)) does not flip Q under the N1 sweep, as the seu issue
 expected: CE2/CE3 mask it; INV1's floating input drives N1 off the data instead (N1 wrong
@@ -518,7 +541,7 @@ die DRC took 137 s on one worker here; the die DRC adds about 18 min at one thre
 default: all cores), so test_chip is about 20 min of the suite; the whole suite, 14 min 40 s
 here before, is estimated at 35-45 min on 2 cores (not measured on CI). The header die's DRC
 would add another 9-18 min: 45-63 min does not fit the 60-minute budget safely, so it is not
-in CI. It runs with `BOLIDE_NIGHTLY=1` (tests/test_chip.py::test_die_drc[header_hv]) and in
+in CI. It runs in
 `make chip-hv` (`bolide chip --header hv --out build/chip_hv`: build, supplies, DRC, core LVS).
 
 Header (bolide/sim/header_leak.py, ngspice `op`, printed by `bolide chip --header hv`):
@@ -570,7 +593,7 @@ copying numbers from the checked layout into its reference, or loosening a rule,
 which is allowed here. So a whole-die LVS (pads included) cannot match with this kit; the core
 LVS stays the die's LVS.
 
-**Density (`make chip-density`, nightly).** `make chip-density` rebuilds the die
+**Density (`make chip-density`, outside CI).** `make chip-density` rebuilds the die
 (`bolide chip --no-checks`) and runs `python -m bolide.checks.density --gds
 build/chip/bolide_die.gds --out build/chip_density --threads 3`: the kit's own
 `tech/scripts/filler.py`, run where it lies (`klayout -n sg13g2 -zz -r .../filler.py -rd
@@ -608,10 +631,10 @@ min). As a separate CI step that is about 15 min more; the density part itself i
 instead of the unfilled one, the cost would be about 4 min more than today (estimate: the
 filled die's main + maximal tables, 680-700 s at 3 threads, took about as long as the
 unfilled die's 678 s at 8 threads; the fill added no main/maximal errors here). Not decided
-here: it is not in the default test run; tests/test_chip.py::test_die_density runs with
-`BOLIDE_NIGHTLY=1` (filler + DRC with density must give 0 errors; the kit's global
-AFil.g/AFil.g1/GFil.g limits from its rule json, applied to our own klayout.db area
-measurement, must fail the unfilled die's Activ and hold on the filled die; passed here in 974 s with the die build).
+here: it is not in the test run; `make chip-density` measures it (filler + DRC with density
+must give 0 errors; the kit's global AFil.g/AFil.g1/GFil.g limits from its rule json, applied
+to our own klayout.db area measurement, must fail the unfilled die's Activ and hold on the
+filled die; passed here in 974 s with the die build).
 
 **Not done yet.** Density of the `--header hv` die (not run). No post-layout simulation of the
 die (a 64-stage chain alone takes 40-55 min, see Structures).
@@ -694,8 +717,8 @@ Measured here (8 cores shared with other jobs, so times are pessimistic):
 | iverilog, 2N bits | 4-stage chains, dice 64 | shifts | < 1 s each |
 | ngspice on Magic extraction, 8 bits | 4-stage hpst, tmr, ferst, dice, dice+buf_4, dlhq at tt (2 ns clock) and ss (4 ns clock) | all bits right | 6-10 s tt, 6-11 s ss |
 | ngspice on Magic extraction | ring 31/6 at tt | ring 406.1 MHz (2.462 ns), DIV6/OUT 6.346 MHz, ratio 1.0000 | 7.8 min |
-| ngspice on Magic extraction | ring 31/6 at ss (nightly) | ring 254.0 MHz (3.937 ns), DIV6/OUT 3.969 MHz, ratio 1.0000 | 7.9 min |
-| ngspice on Magic extraction | dice 64 stages, 128 bits (nightly) | not run in full; 10 clocks at tt, 5 at ss | estimate 41 min tt, 53 min ss |
+| ngspice on Magic extraction | ring 31/6 at ss (`make ring-ss`) | ring 254.0 MHz (3.937 ns), DIV6/OUT 3.969 MHz, ratio 1.0000 | 7.9 min |
+| ngspice on Magic extraction | dice 64 stages, 128 bits (`make chain64`) | not run in full; 10 clocks at tt, 5 at ss | estimate 41 min tt, 53 min ss |
 
 Ring check: the divided period (mean of DIV6 rising edges after the first) over ring period
 (mean of RING rising edges after 3) x 2^6 must be within 1 % of 1 (OUT likewise); the ring
@@ -722,7 +745,7 @@ Shorter (98 ns) runs against 1 ps: tt 10 ps -1.36 %, 4 ps -0.22 %, 2 ps -0.04 %;
 -0.54 %, 8 ps -0.35 %, 6 ps -0.19 %; 50 ps with reltol 1e-4 -2.0 % (tt) / -2.2 % (ss). The
 divided-period ratio is 1.0000 in every run. Within 0.3 % the cap must stay under about
 T / 530 (T / 600 leaves a margin), so the ring at tt got 12 % dearer and at ss 27 % cheaper;
-at ss it stays nightly. Chains: activity sits at the clock and data edges, so the step is
+at ss it runs outside CI (`make ring-ss`). Chains: activity sits at the clock and data edges, so the step is
 left to the truncation error: 100 ps cap, trtol 1 (was a 10 ps cap). The 4-stage chains at
 tt and ss against a 2 ps / reltol 1e-4 run: the same 8 bits, Q samples within 2.2 mV, Q
 edges within 30 ps; 660-1080 points instead of 2650 (tt) / 5050 (ss); the twelve runs take
@@ -730,10 +753,12 @@ edges within 30 ps; 660-1080 points instead of 2650 (tt) / 5050 (ss); the twelve
 points) instead of 26.5 s (212); ss 16.2 s instead of 49.5 s; plus 30-60 s of start (load 5-8).
 
 CI cost of tests/test_structures.py (`pytest -n 2`, shared 8-core machine, load 2-2.5):
-38 passed, 3 skipped (nightly) in 9 min 45 s; the ring at tt is 7.8 min of one worker, the
-16 DRC/LVS runs about 3 min, the 12 small-chain simulations 90 s, iverilog < 1 s.
-`BOLIDE_NIGHTLY=1` adds the ring at ss (passed alone in 7 min 10 s) and the 64-stage shift
-at tt and ss (estimates above: 41 and 53 min).
+38 passed (and 3 then nightly, now outside the suite) in 9 min 45 s; the ring at tt is 7.8
+min of one worker, the 16 DRC/LVS runs about 3 min, the 12 small-chain simulations 90 s,
+iverilog < 1 s. `make ring-ss` measures the ring at ss (passed alone in 7 min 10 s) and `make
+chain64` the 64-stage shift at tt and ss (estimates above: 41 and 53 min); both are rows of
+reports/unmet.md. `bolide chain|ring ... --simulate CORNER...` extracts a structure with
+Magic and runs its bench.
 
 **Former known failures (now checked as normal tests in tests/test_structures.py):**
 - `dice_latch_1` could not drive another `dice_latch_1`: its access TGs TG1/TG3 took D
@@ -747,7 +772,7 @@ at tt and ss (estimates above: 41 and 53 min).
   no chain could reach it; since its plan got a free column pair beside D (27 sites) the
   4-stage FERST chain builds, is DRC/LVS clean and shifts like the others (tests).
 - The 64-stage post-layout shift (192 clock periods, ~4500 transistors plus parasitics) takes
-  40-55 min of ngspice (estimate): it runs only with `BOLIDE_NIGHTLY=1` (plain DICE chain).
+  40-55 min of ngspice (estimate): `make chain64` (plain DICE chain), outside CI.
 
 ## Leakage: `bolide leak` (issue 7)
 
