@@ -74,9 +74,17 @@ def write_cell(name: str, out: Path, cache: bool = True) -> dict:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (cdir / "info.pickle").exists():
             for ext in ("gds", "lef", "cdl", "v"):
-                shutil.copyfile(cdir / f"{name}.{ext}", out / f"{name}.{ext}")
+                _copy_whole(cdir / f"{name}.{ext}", out / f"{name}.{ext}")
             return pickle.loads((cdir / "info.pickle").read_bytes())
         return _draw(name, plan_spec, out, cdir)
+
+
+def _copy_whole(src: Path, dst: Path):
+    """Copy, then rename into place: a reader of `dst` (another worker building a
+    structure from build/cells) never sees a half-written file."""
+    tmp = dst.with_name(f".{dst.name}.{os.getpid()}.tmp")
+    shutil.copyfile(src, tmp)
+    tmp.replace(dst)
 
 
 def _draw(name: str, plan_spec, out: Path, cdir: Path | None) -> dict:
@@ -92,10 +100,12 @@ def _draw(name: str, plan_spec, out: Path, cdir: Path | None) -> dict:
     ly.write(str(tmp), opt)
     tmp.replace(out / f"{name}.gds")          # replace only when complete
     lef = write_lef(name, info, plan_spec.inputs, plan_spec.outputs)
-    (out / f"{name}.lef").write_text(lef_library([lef]))
+    tmp = out / f".{name}.lef.tmp"
+    tmp.write_text(lef_library([lef]))
+    tmp.replace(out / f"{name}.lef")
     info["lef_macro"] = lef
-    shutil.copyfile(SCHEMATICS / f"{name}.cdl", out / f"{name}.cdl")
-    shutil.copyfile(VERILOG / f"{name}.v", out / f"{name}.v")
+    _copy_whole(SCHEMATICS / f"{name}.cdl", out / f"{name}.cdl")
+    _copy_whole(VERILOG / f"{name}.v", out / f"{name}.v")
     info = {k: v for k, v in info.items() if k in ("width", "height", "transistors", "margin_slots", "lef_macro")}
     if cdir is not None:
         import os
@@ -457,6 +467,9 @@ def main(argv=None):
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)
     try:
+        if a.cmd not in ("list", "unmet"):
+            from .kit import get_kit
+            get_kit()              # a missing kit is one line before any work, cached or not
         a.fn(a)
     except BolideError as e:
         print(f"bolide: error: {e}", file=sys.stderr)

@@ -22,6 +22,7 @@
 from __future__ import annotations
 
 import dataclasses
+import fcntl
 import math
 import os
 import re
@@ -32,9 +33,12 @@ from string import Template
 from bolide.corners import get_corner
 from bolide.errors import BolideError
 from bolide.sim.spice import BENCH_DIR, read_wrdata, run_ngspice, subckt_ports, to_simulation_netlist
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = Path(os.environ.get("BOLIDE_LEAK_WORK", ROOT / "build" / "leak"))   # work dir (runs, structures)
+# structures (built and extracted once, under a file lock: shared by the test workers) and PNGs
+WORK = Path(os.environ.get("BOLIDE_LEAK_WORK", ROOT / "build" / "leak"))
+RUNS = run_dir("leak")   # cell extractions and ngspice runs: one folder per pytest-xdist worker
 CELLS = ROOT / "build" / "cells"
 STRUCTURES = {"chain_hpst": "hpst_latch_1", "chain_ferst": "ferst_latch_1", "chain_dice": "dice_latch_1",
               "chain_tmr": "tmr_latch_1", "chain_dlhq": "sg13g2_dlhq_1", "ring_div": None}
@@ -120,7 +124,7 @@ def _ensure_cell(cell: str) -> Path:
 
 def extracted_cell(cell: str) -> Path:
     from bolide.extract import extract_magic
-    out = WORK / "cells" / cell / f"{cell}_pex.spice"
+    out = RUNS / "cells" / cell / f"{cell}_pex.spice"
     gds = _ensure_cell(cell)
     if not out.exists() or out.stat().st_mtime < gds.stat().st_mtime:
         extract_magic(gds, cell, out.parent)
@@ -128,7 +132,7 @@ def extracted_cell(cell: str) -> Path:
 
 
 def extracted_structure(key: str, stages: int = STAGES) -> tuple[Path, str]:
-    """Magic extraction of a structure (built into build/leak/struct first); (netlist, top)."""
+    """Magic extraction of a structure (built into build/leak/struct first, once); (netlist, top)."""
     from bolide.cli import _build_structure
     from bolide.extract import extract_magic
     from bolide.structures import chain, ring
@@ -140,12 +144,15 @@ def extracted_structure(key: str, stages: int = STAGES) -> tuple[Path, str]:
         st, tag = chain.describe(STRUCTURES[key], stages), f"{key}_{stages}"
     out = WORK / "struct" / tag
     gds = out / f"{st.name}.gds"
-    if not gds.exists():
-        print(f"  building {tag}", flush=True)
-        _build_structure(st, out, CELLS)
     pex = out / "pex" / f"{st.name}_pex.spice"
-    if not pex.exists() or pex.stat().st_mtime < gds.stat().st_mtime:
-        extract_magic(gds, st.name, out / "pex")
+    out.mkdir(parents=True, exist_ok=True)
+    with open(WORK / "struct" / f"{tag}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)      # another test worker waits for this build
+        if not gds.exists():
+            print(f"  building {tag}", flush=True)
+            _build_structure(st, out, CELLS)
+        if not pex.exists() or pex.stat().st_mtime < gds.stat().st_mtime:
+            extract_magic(gds, st.name, out / "pex")
     return pex, st.name
 
 
@@ -204,7 +211,7 @@ def standby(key: str, corner_name: str, temps: tuple[float, ...] | None = None,
     temps = temps or (c0.temp,)
     pex, top = extracted_structure(key, stages)
     text = pex.read_text()
-    wd = WORK / "run" / f"{key}_{stages}" / c0.name
+    wd = RUNS / f"{key}_{stages}" / c0.name
     wd.mkdir(parents=True, exist_ok=True)
     sim = wd / "struct_sim.spice"
     sim.write_text(_clean(text))
@@ -325,7 +332,7 @@ def ceiling(key: str, c) -> float:
 
 def ioff_per_um(c) -> tuple[float, float]:
     """Off current (A per um of W) of the kit NMOS and PMOS, Vgs = 0, |Vds| = VDD."""
-    wd = WORK / "run" / "ioff"
+    wd = RUNS / "ioff"
     deck = _tpl("leak_ioff.spice", lib_line=c.lib_line, temp=f"{c.temp:g}", vdd=f"{c.vdd:g}")
     v = _prints(_ngspice(deck, wd, f"ioff_{c.name}_{c.temp:g}"))
     if "ioffn" not in v:
@@ -369,7 +376,7 @@ def hpst_hold(corner_name: str, temp: float | None = None) -> list[dict]:
     cwire = _sum_caps(stext, qnet)
     cellnet = extracted_cell("hpst_latch_1")
     ctext = cellnet.read_text()
-    wd = WORK / "run" / "hold" / f"{c.name}_{c.temp:g}"
+    wd = RUNS / "hold" / f"{c.name}_{c.temp:g}"
     wd.mkdir(parents=True, exist_ok=True)
     from bolide.kit import get_kit
     kcdl = wd / "kit_sim.spice"
@@ -488,7 +495,7 @@ def tspc_min(cell: str, corner_name: str, temp: float | None = 125.0) -> dict:
     if cell not in TSPC_CELLS:
         raise BolideError(f"unknown TSPC cell {cell!r}; choose one of {', '.join(TSPC_CELLS)}")
     c = corner(corner_name, temp)
-    wd = WORK / "run" / "tspc" / f"{cell}_{c.name}_{c.temp:g}"
+    wd = RUNS / "tspc" / f"{cell}_{c.name}_{c.temp:g}"
     t0 = time.time()
     lo, hi = TSPC_T_GOOD_NS * 1e-9, TSPC_T_MAX_NS * 1e-9
     if not tspc_counts(cell, c, lo, wd):
@@ -511,7 +518,7 @@ def tspc_min(cell: str, corner_name: str, temp: float | None = 125.0) -> dict:
 def dfrbp_static(corner_name: str, temp: float | None = 125.0, pause_s: float = 1e-3) -> dict:
     """Kit sg13g2_dfrbp_1 toggling at 10 ns, with the clock stopped low for `pause_s` mid-run."""
     c = corner(corner_name, temp)
-    wd = WORK / "run" / "tspc" / f"dfrbp_{c.name}_{c.temp:g}"
+    wd = RUNS / "tspc" / f"dfrbp_{c.name}_{c.temp:g}"
     wd.mkdir(parents=True, exist_ok=True)
     T, n = 10e-9, 6
     pts, edges, t = [(0.0, 0.0)], [], 2e-9
@@ -537,7 +544,7 @@ def tspc_stopped(cell: str, corner_name: str, temp: float | None, level: int) ->
     if cell not in TSPC_CELLS:
         raise BolideError(f"unknown TSPC cell {cell!r}; choose one of {', '.join(TSPC_CELLS)}")
     c = corner(corner_name, temp)
-    wd = WORK / "run" / "tspc_stop" / f"{cell}_{c.name}_{c.temp:g}_{level}"
+    wd = RUNS / "tspc_stop" / f"{cell}_{c.name}_{c.temp:g}_{level}"
     wd.mkdir(parents=True, exist_ok=True)
     text = extracted_cell(cell).read_text()
     (wd / "cell_sim.spice").write_text(_clean(text))

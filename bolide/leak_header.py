@@ -30,8 +30,8 @@ X0 VDDS SLEEP VPAD VPAD sg13_lv_pmos w=40u l=0.13u ng=16
 
 
 def header_netlist(kind: str):
-    """(netlist path, subckt name) of the header `kind` under build/leak/header."""
-    wd = leak.WORK / "header"
+    """(netlist path, subckt name) of the header `kind` under the worker's run folder."""
+    wd = leak.RUNS / "header"
     wd.mkdir(parents=True, exist_ok=True)
     if kind == "lv":
         p = wd / "header_lv.spice"
@@ -57,7 +57,7 @@ def header_off(key: str, corner_name: str, kind: str = "hv", temps: tuple[float,
     hnet, hname = header_netlist(kind)
     pex, top = leak.extracted_structure(key)
     text = pex.read_text()
-    wd = leak.WORK / "run" / f"{key}_{leak.STAGES}" / c0.name
+    wd = leak.RUNS / f"{key}_{leak.STAGES}" / c0.name
     wd.mkdir(parents=True, exist_ok=True)
     sim = wd / "struct_sim.spice"
     sim.write_text(leak._clean(text))
@@ -110,7 +110,7 @@ def report_lines(progress=print) -> list[str]:
     own = {}
     for cn in ("tt", "ss", "ff"):
         for t in temps:
-            own[(cn, t)] = measure(cn, t, workdir=leak.WORK / "run" / "header_alone" / f"{cn}_{t:g}")
+            own[(cn, t)] = measure(cn, t, workdir=leak.RUNS / "header_alone" / f"{cn}_{t:g}")
     for key in leak.STRUCTURES:
         for cn in ("tt", "ss", "ff"):
             try:

@@ -30,9 +30,11 @@ from string import Template
 
 from bolide.corners import Corner, get_corner
 from bolide.errors import BolideError
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = ROOT / "build" / "seu"
+WORK = run_dir("seu")                # builds, extractions, ngspice runs: one folder per xdist worker
+PLOTS = ROOT / "build" / "seu"       # the Q-vs-charge PNG of `bolide seu --report`
 BENCH = Path(__file__).resolve().parent / "sim" / "benches" / "seu.spice"
 LATCHES = ["hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tmr_latch_1"]
 
@@ -542,7 +544,7 @@ def write_report(path: Path, corners=("tt", "ss", "ff"), jobs: int = 2, qmax: fl
             panels[f"{cell}: node {node}, and pair {pair}"] = {
                 f"{node} D=0": q_curve(cell, node, 0, k), f"{node} D=1": q_curve(cell, node, 1, k),
                 f"{pair} D=0": q_curve(cell, pair, 0, k), f"{pair} D=1": q_curve(cell, pair, 1, k)}
-        pngs.append(plot_png(panels, corner_at(k, None).vdd, WORK / f"q_vs_charge_{k}.png",
+        pngs.append(plot_png(panels, corner_at(k, None).vdd, PLOTS / f"q_vs_charge_{k}.png",
                              f"bolide seu, {k}"))
     L = ["# SEU sweep: critical charge per storage node (`bolide seu --report`)", "",
          "Written by `bolide seu --report` (bolide/seu.py, bench bolide/sim/benches/seu.spice). "

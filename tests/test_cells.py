@@ -28,9 +28,11 @@ import pytest
 
 from bolide import cells
 from bolide.kit import get_kit
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build" / "test_cells"
+OUT = ROOT / "build" / "test_cells"   # the built cells and the DRC batch verdict, shared by the workers
+RUNS = run_dir("test_cells")          # kit DRC and LVS runs: build/run/<worker>/test_cells
 SCHEMATICS = ROOT / "schematics"
 
 PR_BOUNDARY = (189, 4)
@@ -109,7 +111,7 @@ def built(name: str, uid: str) -> tuple[str, Path]:
 
 
 def _run_dir(name: str, what: str) -> Path:
-    d = OUT / name / what
+    d = RUNS / name / what
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     return d
@@ -172,7 +174,7 @@ def _drc_batch(uid: str) -> dict:
             arr_dir = _run_dir(name, "array")
             top = build_abutment_array(d / f"{name}.gds", name, arr_dir / f"{name}_array.gds")
             entries += [(f"{name}:alone", d / f"{name}.gds", name), (f"{name}:array", arr_dir / f"{name}_array.gds", top)]
-        rd = base / "run"
+        rd = RUNS / "drc_batch"             # the run: in the folder of the worker that makes it
         shutil.rmtree(rd, ignore_errors=True)
         per, res = run_drc_batch(entries, rd, run_mode="flat")
         state = {"uid": uid, "per": per, "report": str(res.report), "seconds": res.seconds}

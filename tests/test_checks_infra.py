@@ -1,7 +1,7 @@
 """Tests of the kit DRC/LVS runners and the abutment-array builder, on kit cells only.
 
-Kit cells are extracted from the kit GDS/CDL at test time into build/ (never stored in the
-repository). Tests that run the kit decks are marked slow.
+Kit cells are extracted from the kit GDS/CDL at test time into the worker's run folder
+build/run/<worker>/ (never stored in the repository). Tests that run the kit decks are marked slow.
 """
 from __future__ import annotations
 
@@ -22,9 +22,10 @@ from bolide.checks.lvs import LvsResult, run_lvs
 from bolide.errors import BolideError
 from bolide.kit import Kit, get_kit
 from bolide.structures import build_abutment_array
+from bolide.workdirs import run_dir, worker
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build" / "tests" / "checks_infra"
+BUILD = run_dir("tests", "checks_infra")   # build/run/<worker>/tests/checks_infra
 CELL = "sg13g2_dlhq_1"
 M1 = (8, 0)
 
@@ -188,6 +189,46 @@ def test_abutment_array_geometry(kit):
         mirrors = [r[4].split()[0] for r in row]
         assert mirrors[3] == ("r180" if flipped else "m90")  # the mirror image (MY)
         assert all(m == ("m0" if flipped else "r0") for i, m in enumerate(mirrors) if i != 3)
+
+
+# ---------------------------------------------------------------- run folders
+def test_run_dir_carries_the_worker(monkeypatch):
+    """One run folder per pytest-xdist worker: the worker id is in the path and two workers
+    never get the same folder; outside a worker it is "main"."""
+    monkeypatch.setenv("PYTEST_XDIST_WORKER", "gw1")
+    gw1 = run_dir("sim", "x")
+    assert worker() == "gw1" and "gw1" in gw1.parts
+    assert gw1 == ROOT / "build" / "run" / "gw1" / "sim" / "x"
+    monkeypatch.setenv("PYTEST_XDIST_WORKER", "gw0")
+    assert run_dir("sim", "x") != gw1 and "gw0" in run_dir("sim", "x").parts
+    monkeypatch.delenv("PYTEST_XDIST_WORKER")
+    assert run_dir("sim", "x") == ROOT / "build" / "run" / "main" / "sim" / "x"
+
+
+def test_runner_defaults_are_per_worker():
+    """The runners' default folders (ngspice vectors, SEU, Liberty, leak, compare) are set
+    when their modules are imported: in an interpreter of worker gw1 every one lies under
+    build/run/gw1."""
+    code = ("from bolide.sim import spice; from bolide import seu, leak; "
+            "from bolide.liberty import run; from bolide.reports import compare; "
+            "print(spice.DEFAULT_WORKDIR, seu.WORK, leak.RUNS, run.CHAR_RUNS, compare.RUNS)")
+    p = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT,
+                       env=dict(os.environ, PYTEST_XDIST_WORKER="gw1"))
+    assert p.returncode == 0, p.stderr
+    dirs = [Path(x) for x in p.stdout.split()]
+    assert len(dirs) == 5
+    for d in dirs:
+        assert d.is_relative_to(ROOT / "build" / "run" / "gw1"), d
+
+
+def test_default_ngspice_run_lands_in_this_workers_folder():
+    """A real run_vectors with no workdir (as bolide.sim.clkspl makes it) writes its deck
+    and log into this worker's run folder."""
+    from bolide.sim.spice import run_vectors
+    res = run_vectors("celem2_1", ROOT / "schematics" / "celem2_1.cdl", "tt", tag="_workdir_test")
+    assert res.passed, res.error
+    assert res.deck.is_relative_to(run_dir("sim")) and worker() in res.deck.parts, res.deck
+    assert (res.deck.parent / "ngspice.log").is_file()
 
 
 # ---------------------------------------------------------------- kit decks

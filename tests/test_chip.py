@@ -22,9 +22,10 @@ from bolide.checks.lvs import run_lvs
 from bolide.checks.supply import check_supplies
 from bolide.kit import get_kit
 from bolide.structures import chip, header
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build" / "test_chip"
+OUT = run_dir("test_chip")   # build/run/<worker>/test_chip: each worker builds its own dies
 pytestmark = pytest.mark.slow
 
 

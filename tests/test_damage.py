@@ -2,7 +2,7 @@
 
 Each test checks the intact cell and its damaged copy with the same kit deck in the same
 run: the intact one passes, the damaged one fails for the named reason. Cells come from
-`write_cell` (the build cache); damaged GDS go to build/tests/damage and are never kept.
+`write_cell` (the build cache); damaged GDS go to build/run/<worker>/tests/damage and are never kept.
 """
 from __future__ import annotations
 
@@ -17,9 +17,9 @@ from bolide.checks.lvs import run_lvs
 from bolide.cli import write_cell
 from bolide.extract import extract_magic
 from bolide.sim.spice import run_vectors
+from bolide.workdirs import run_dir
 
-ROOT = Path(__file__).resolve().parents[1]
-WORK = ROOT / "build" / "tests" / "damage"
+WORK = run_dir("tests", "damage")   # build/run/<worker>/tests/damage
 
 
 def _cell(name: str, tag: str) -> Path:

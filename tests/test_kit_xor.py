@@ -1,7 +1,5 @@
 """XOR of Activ, GatPoly and Metal1 finds no cell of ours equal to a kit cell; and the
 check itself does find a kit cell equal to itself (so an empty answer means something)."""
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
@@ -9,8 +7,9 @@ from bolide import cells
 from bolide.checks.kit_xor import KIT_GDS, equal_kit_cells
 from bolide.cli import write_cell
 from bolide.tech import kit_file
+from bolide.workdirs import run_dir
 
-BUILD = Path(__file__).resolve().parents[1] / "build" / "test_xor"
+BUILD = run_dir("test_xor")   # build/run/<worker>/test_xor
 
 
 @pytest.mark.parametrize("name", cells.NAMES)

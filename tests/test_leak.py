@@ -16,6 +16,8 @@
 """
 from __future__ import annotations
 
+import re
+
 import pytest
 
 from bolide import leak, unmet
@@ -81,7 +83,7 @@ def test_header_off_hpst_chain(ss125):
     none = next(r for r in leak.standby("chain_hpst", "ss", temps=(125.0,)) if r["pattern"] == "all0")
     hv = header_off("chain_hpst", "ss", "hv", (125.0,))[0]
     lv = header_off("chain_hpst", "ss", "lv", (125.0,))[0]
-    own = measure("ss", 125.0, workdir=leak.WORK / "run" / "header_alone" / "test")
+    own = measure("ss", 125.0, workdir=leak.RUNS / "header_alone" / "test")
     assert 0 < hv["current_a"] < none["current_a"], (hv, none)
     assert 0.5 * own["ioff_hv"] < hv["current_a"] < 1.1 * own["ioff_hv"], (hv, own)
     assert 0 <= hv["vdds"] < 0.1 * ss125.vdd, hv
@@ -92,9 +94,14 @@ def test_header_off_cli(capsys):
     assert main(["leak", "--structure", "chain_hpst", "--corner", "ss", "--temp", "125"]) == 0
     out = capsys.readouterr().out
     assert "hv header off" in out and "lv header off" in out
-    # the request: each result comes with a sg13g2_stdcell reference (row leak_reference)
-    refs = [ln for ln in out.splitlines() if "sg13g2_" in ln]
-    measured = f"{len(refs)} kit-cell lines in the output" + (f": {refs[0].strip()}" if refs else "")
+    # the request: each result comes with a sg13g2_stdcell reference (row leak_reference):
+    # beside the standby current, a standby row of a kit-cell structure (chain_dlhq) or cell
+    standby = [ln for ln in out.splitlines() if re.search(r"\d\s*[munpf]A\b", ln)
+               and "header" not in ln and not ln.startswith("hold")]
+    refs = [ln for ln in standby if ln.startswith(("chain_dlhq", "sg13g2_"))]
+    assert standby, out
+    measured = (f"{len(refs)} kit-cell standby lines beside {len(standby) - len(refs)} of "
+                f"chain_hpst" + (f": {refs[0].strip()}" if refs else ""))
     bad = unmet.problem("leak_reference", bool(refs), measured)
     assert not bad, bad
 

@@ -15,10 +15,11 @@ import pytest
 
 from bolide.errors import BolideError
 from bolide.pcells import CELLS, LIB_NAME, library, place
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BUILD = ROOT / "build" / "tests" / "pcells"
+BUILD = run_dir("tests", "pcells")   # build/run/<worker>/tests/pcells
 
 W = (0.30, 0.42, 1.0, 2.0)
 LS = (0.13, 0.5)

@@ -1,15 +1,15 @@
 """`bolide seu`: SEU pass marks at tt, damaged HPST cases, CLI errors and JSON output.
 
-Each latch is built and extracted with Magic once (build/test_seu/<cell>, file lock for
-pytest-xdist). A node sweep first strikes with qmax; only a node that upsets is bisected,
-so the pass-mark tests cost two short transients per node and stored value.
+Each latch is built and extracted with Magic once per worker, in its run folder
+(build/run/<worker>/test_seu/<cell>: no other worker rewrites it). A node sweep first strikes
+with qmax; only a node that upsets is bisected, so the pass-mark tests cost two short
+transients per node and stored value.
 References: the pass marks of the request (HPST/FERST/TMR no upset, DICE finite Qcrit),
 the hand CDL (device count of the layout extraction), the kit's Activ spacing rule and the
 kit LVS deck (damage a).
 """
 from __future__ import annotations
 
-import fcntl
 import json
 import re
 from pathlib import Path
@@ -19,19 +19,17 @@ import pytest
 from bolide import seu, unmet
 from bolide.cli import main
 from bolide.corners import get_corner
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build" / "test_seu"
+OUT = run_dir("test_seu")
 QMAX = 1000.0
 _prep: dict[str, tuple[Path, Path]] = {}
 
 
 def prepared(cell: str) -> tuple[Path, Path]:
     if cell not in _prep:
-        OUT.mkdir(parents=True, exist_ok=True)
-        with open(OUT / f"{cell}.lock", "w") as lk:
-            fcntl.flock(lk, fcntl.LOCK_EX)
-            _prep[cell] = seu.prepare(cell, OUT / cell)
+        _prep[cell] = seu.prepare(cell, OUT / cell)
     return _prep[cell]
 
 

@@ -18,6 +18,8 @@ Each structure is built once per worker under build/test_struct (file lock for x
 from __future__ import annotations
 
 import fcntl
+import json
+import os
 import shutil
 import time
 from pathlib import Path
@@ -69,16 +71,26 @@ def built(key: str):
     BASE.mkdir(parents=True, exist_ok=True)
     st = _structure(key)
     out = BASE / key
+    # once per test run: a second worker reuses the first one's build instead of rewriting
+    # the GDS under a DRC or extraction the first may still be running
+    uid = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+    stamp = BASE / f"{key}.built"
     with open(BASE / f"{key}.lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
-        with open(BASE / "cells.lock", "w") as lc:
-            fcntl.flock(lc, fcntl.LOCK_EX)
-            for c in sorted({i.cell for i in st.instances() if not rows.is_kit(i.cell)}):
-                write_cell(c, CELLS)      # cached by source hash: never a stale cell
-        t = time.time()
-        info = rows.build(st, out, CELLS)
-        _log(f"{key}\tbuild\t{time.time() - t:.1f}s")
-    _built[key] = (st, out, info["gds"], info["cdl"], info["v"])
+        state = json.loads(stamp.read_text()) if stamp.is_file() else {}
+        if state.get("uid") == uid:
+            info = state["info"]
+        else:
+            with open(BASE / "cells.lock", "w") as lc:
+                fcntl.flock(lc, fcntl.LOCK_EX)
+                for c in sorted({i.cell for i in st.instances() if not rows.is_kit(i.cell)}):
+                    write_cell(c, CELLS)      # cached by source hash: never a stale cell
+            t = time.time()
+            info = rows.build(st, out, CELLS)
+            info = {k: str(info[k]) for k in ("gds", "cdl", "v")}
+            stamp.write_text(json.dumps({"uid": uid, "info": info}))
+            _log(f"{key}\tbuild\t{time.time() - t:.1f}s")
+    _built[key] = (st, out, Path(info["gds"]), Path(info["cdl"]), Path(info["v"]))
     return _built[key]
 
 

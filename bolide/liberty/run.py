@@ -1,5 +1,6 @@
 """`bolide lib`: extract every cell with Magic, characterize it at each corner in a
-process pool (cache under build/char), write one Liberty file per corner."""
+process pool (cache under build/char/cache, runs under build/run/<worker>/char), write one
+Liberty file per corner."""
 from __future__ import annotations
 
 import os
@@ -14,10 +15,12 @@ from bolide.errors import BolideError
 from bolide.liberty.char import LIB_CORNERS, characterize
 from bolide.liberty.pincap import missing_caps
 from bolide.liberty.writer import lib_filename, library
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
-CHAR_DIR = BUILD / "char"
+CHAR_DIR = BUILD / "char"          # the characterization cache (CHAR_DIR/cache), shared by the workers
+CHAR_RUNS = run_dir("char")        # extractions and ngspice runs: one folder per pytest-xdist worker
 LEF_DIR = ROOT / "lib" / "lef"
 # measured cost order, costliest first (session 5, one core per (cell, corner): dmp23_1
 # 210-283 s, tmr 140-173, hpst 104-127, ferst 110-117, dice 91-109, tspc_dff 53-68,
@@ -47,7 +50,7 @@ def extracted(cell: str, cells_dir: Path = BUILD / "cells") -> Path:
     if not gds.exists():
         from bolide.cli import write_cell
         write_cell(cell, cells_dir)
-    return extract_magic(gds, cell, CHAR_DIR / "extract" / cell)
+    return extract_magic(gds, cell, CHAR_RUNS / "extract" / cell)
 
 
 def characterize_one(cell: str, corner: str, workdir: Path) -> dict:
@@ -65,8 +68,8 @@ def characterize_one(cell: str, corner: str, workdir: Path) -> dict:
 
 def _job(cell: str, net: str, corner: str) -> tuple[dict, float]:
     t0 = time.time()
-    d = characterize(cell, Path(net), corner, CHAR_DIR / "work", CHAR_DIR / "cache")
-    d["caps"].update(missing_caps(d, Path(net), CHAR_DIR / "work"))
+    d = characterize(cell, Path(net), corner, CHAR_RUNS / "work", CHAR_DIR / "cache")
+    d["caps"].update(missing_caps(d, Path(net), CHAR_RUNS / "work"))
     return d, time.time() - t0
 
 

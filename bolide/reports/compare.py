@@ -4,7 +4,7 @@ Every cell, ours and the kit's, goes through the same path: GDS -> the same extr
 (Magic by default, bolide.extract) -> the same ngspice bench (benches/compare_*.spice)
 with the kit models at the corner. Kit cells come from the kit's stdcell GDS; the driver
 cells (sg13g2_buf_1, sg13g2_inv_1) are the kit's own spice subcircuits, copied at run
-time into build/compare/ (never into git).
+time into the run folder build/run/<worker>/compare/ (never into git).
 
 Latches. Ours are transparent while CLK=0, CLKF=1; sg13g2_dlhq_1 while GATE=1. The bench
 uses one enable EN (1 = transparent): ours get CLKF=EN, CLK=!EN (ideal, simultaneous
@@ -44,10 +44,12 @@ from string import Template
 
 from ..corners import Corner, get_corner
 from ..errors import BolideError
+from ..workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
-WORK = ROOT / "build" / "compare"
+WORK = ROOT / "build" / "compare"   # shared: extractions (file lock per cell) and the PNG
+RUNS = run_dir("compare")          # ngspice runs: one folder per pytest-xdist worker
 CLOAD_FF = 5.0
 TRF_PS = 50.0          # ideal source edges (latch benches)
 ROW_H = 3.78
@@ -85,8 +87,8 @@ def kit_spice_subckt(name: str) -> str:
 
 
 def drivers_file() -> Path:
-    WORK.mkdir(parents=True, exist_ok=True)
-    p = WORK / "kit_drivers.spice"
+    RUNS.mkdir(parents=True, exist_ok=True)
+    p = RUNS / "kit_drivers.spice"
     p.write_text("* run-time copy of kit driver cells (sg13g2_stdcell spice)\n"
                  + "".join(kit_spice_subckt(f"sg13g2_{n}") for n in DRIVER_CELLS))
     return p
@@ -534,7 +536,7 @@ def _measure(task: Task, net: Path) -> dict:
     c = get_corner(task.corner)
     # one directory per task: run_ngspice rewrites .spiceinit in its work dir
     sub = task.kind + "".join(f"_{k}{v}" for k, v in task.args.items() if k != "ties")
-    wd = WORK / "sim" / task.corner / task.cell / sub
+    wd = RUNS / "sim" / task.corner / task.cell / sub
     if task.kind == "delays":
         r = latch_delays(task.cell, net, c, wd)
         if math.isnan(r["dq_rise"]) and r["d_max"] < 0.9 * c.vdd:

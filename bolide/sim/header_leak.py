@@ -12,6 +12,7 @@ from pathlib import Path
 from bolide.corners import get_corner
 from bolide.errors import BolideError
 from bolide.sim.spice import ROOT, run_ngspice
+from bolide.workdirs import run_dir
 
 HDR_CDL = ROOT / "schematics" / "header_hv.cdl"
 
@@ -28,7 +29,7 @@ def measure(corner: str = "ss", temp: float | None = None, workdir: Path | None 
     c = get_corner(corner)
     t = c.temp if temp is None else temp
     w, l, ng = _hv_size()
-    wd = Path(workdir or ROOT / "build" / "sim" / f"header_{c.name}_{t:g}")
+    wd = Path(workdir or run_dir("sim", f"header_{c.name}_{t:g}"))
     wd.mkdir(parents=True, exist_ok=True)
     v = c.vdd
     deck = f"""* header off/on, {c.name} {t} C

@@ -28,10 +28,11 @@ from string import Template
 from bolide.corners import Corner, get_corner
 from bolide.errors import BolideError
 from bolide.sim.vectors import PhaseBinding, VectorSet, vectors_for
+from bolide.workdirs import run_dir
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
-DEFAULT_WORKDIR = ROOT / "build" / "sim"
+DEFAULT_WORKDIR = run_dir("sim")   # build/run/<worker>/sim: one folder per pytest-xdist worker
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 STEP_NS = 2.0  # length of one vector step

@@ -187,7 +187,7 @@ checked against the DSN 2007 figure before tape-out.
     bolide lib [--corner tt|ss|ff|all] [--cells ...] [--jobs N] [--out lib/liberty]
 
 Each cell of `bolide.cells.NAMES` is extracted with Magic (`build/cells/NAME.gds` ->
-`build/char/extract/`, cells are built first when missing) and characterized on the
+`build/run/<worker>/char/extract/`, cells are built first when missing) and characterized on the
 extracted netlist with ngspice and the kit models; one library per corner:
 
 | file | kit model section | VDD | temperature |
