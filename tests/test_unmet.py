@@ -103,14 +103,35 @@ def test_release_goes_through_on_an_empty_list(tmp_path):
 
 
 # ---------------------------------------------------------------- test inputs, kit names
-def test_cases_and_fixtures_are_tracked_by_git():
-    p = subprocess.run(["git", "ls-files", "tests/cases", "tests/fixtures"], cwd=ROOT,
+def _untracked(root: Path) -> list[str]:
+    """Files under tests/cases and tests/fixtures that git does not track."""
+    p = subprocess.run(["git", "ls-files", "tests/cases", "tests/fixtures"], cwd=root,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     tracked = set(p.stdout.split())
-    on_disk = {str(f.relative_to(ROOT)) for d in ("tests/cases", "tests/fixtures")
-               for f in (ROOT / d).rglob("*") if f.is_file()}
-    assert on_disk <= tracked, f"not tracked by git (git add -f): {sorted(on_disk - tracked)}"
+    on_disk = {str(f.relative_to(root)) for d in ("tests/cases", "tests/fixtures")
+               for f in (root / d).rglob("*") if f.is_file()}
+    return sorted(on_disk - tracked)
+
+
+def test_cases_and_fixtures_are_tracked_by_git():
+    bad = _untracked(ROOT)
+    assert not bad, f"not tracked by git (git add -f): {bad}"
+
+
+def test_untracked_fixture_is_found(tmp_path):
+    """The check is not vacuous: an ignored .spef fixture that was not added with -f is found."""
+    git = lambda *a: subprocess.run(["git", *a], cwd=tmp_path, check=True, capture_output=True)  # noqa: E731
+    git("init", "-q")
+    (tmp_path / ".gitignore").write_text("*.spef\n")
+    (tmp_path / "tests" / "fixtures").mkdir(parents=True)
+    (tmp_path / "tests" / "cases").mkdir()
+    (tmp_path / "tests" / "cases" / "a.v").write_text("module a; endmodule\n")
+    (tmp_path / "tests" / "fixtures" / "b.spef").write_text("*SPEF\n")
+    git("add", "tests")
+    assert _untracked(tmp_path) == ["tests/fixtures/b.spef"]
+    git("add", "-f", "tests/fixtures/b.spef")
+    assert _untracked(tmp_path) == []
 
 
 # where code names a kit: $PDK_ROOT/<kit>, PDK=<kit>, --pdk <kit>, KIT_NAME = "<kit>"
