@@ -838,7 +838,40 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 build/stage_times.md) and the 30 slowest tests: one stage per test module, wall time from
 its first to its last test (stages overlap on the workers) and the summed test time.
 
-Last full run (session 5, 2026-12-16): a fresh `git clone` of main (523b634), then
+Last full run (session 6, 2026-12-17): a fresh `git clone` of main (343d333), then
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` with `$PYTHON_EXE` pointing at a
+Python whose `import klayout` fails (the fresh machine of issue 16), on this 8-core machine:
+**40 min 3 s in all** (apt, venv, every cell drawn, every cell characterized at three corners;
+pytest 39 min 42 s; 455 passed, 0 failed, nothing skipped; summed test time 4750 s):
+
+| stage (test module) | tests | wall s | summed s |
+|---|---:|---:|---:|
+| tests/test_structures.py | 39 | 632 | 632 |
+| tests/test_chip.py | 22 | 632 | 632 |
+| tests/test_block.py | 6 | 428 | 428 |
+| tests/test_liberty.py | 51 | 1604 | 2281 |
+| tests/test_damage.py | 6 | 778 | 51 |
+| tests/test_kit_xor.py | 13 | 270 | 270 |
+| tests/test_compare.py | 13 | 109 | 109 |
+| tests/test_cells.py | 73 | 71 | 71 |
+| tests/test_models.py | 64 | 59 | 59 |
+| tests/test_postlayout.py | 24 | 58 | 57 |
+| tests/test_checks_infra.py | 20 | 52 | 52 |
+| tests/test_leak.py | 10 | 38 | 38 |
+| tests/test_seu.py | 15 | 37 | 37 |
+| tests/test_pcells.py | 54 | 22 | 22 |
+| tests/test_dividers_gate.py | 4 | 10 | 10 |
+| tests/test_unmet.py | 16 | 1 | 0 |
+| tests/test_views.py | 25 | 0 | 0 |
+| whole run | 455 | 2383 | 4750 |
+
+Slowest: die DRC 557 s, ring 31/6 at tt 405 s, block flow 280 + 140 s, dmp23_1
+characterization 169-217 s per corner. test_kit_xor's 270 s is cell drawing that its tests
+happened to ask for first (per-cell lock). Against session 5 (57 min 8 s): the header die and
+the density run had already been out of CI; the die DRC ran 557 s instead of 821 s and the
+kit LVS/DRC runs no longer share folders between the workers.
+
+Session 5's run (2026-12-16): a fresh `git clone` of main (523b634), then
 `taskset -c 0,1 ./.ci/run` (exactly CI's command, two cores, cold: venv, every cell drawn,
 every cell characterized at three corners) on this 8-core machine, lightly loaded:
 **57 min 8 s in all** (pytest 56 min 34 s; 422 passed, 7 skipped, 1 xfailed; 93.5 CPU-min,
@@ -880,7 +913,19 @@ All twelve cells: kit DRC clean alone and in the abutment array, LVS-matched to 
 CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss/ff
 (lib/liberty; known problems in "Liberty"), placed and routed in the OpenROAD block (DRC 0,
 LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
-`bolide lib`, `bolide chip` work; their open points are in their sections.
+`bolide lib`, `bolide chip` work; their open points are in their sections. Every target
+not met today is a row of reports/unmet.md (13 rows), which `make test` prints last.
+
+Session 6 (2026-12-17, issue 16): the suite runs from a fresh machine. The kit decks run with
+the project's own venv Python (checked to import klayout.db; one line if not), `.ci/run`
+installs the Debian packages it uses, and a cold 2-core `.ci/run` with an empty HOME and a
+klayout-less `$PYTHON_EXE` passed in 40 min 3 s (455 passed, 0 failed). Nothing is skipped
+or expected to fail: the unmet figures are one list (reports/unmet.md, `bolide unmet`,
+`make release` refuses while it holds a row), checks too long for CI left the suite for make
+targets (`make chain64`, `make ring-ss`, `make chip-hv`, `make chip-density`), the Liberty
+spot check takes its seed from the committed Liberty's hash, no verdict depends on seconds
+(timeouts and the DRC retry-on-timeout are gone), and DRC, LVS, extraction and ngspice runs
+go to one folder per test worker (build/run/<worker>).
 
 Session 5 (2026-12-16): CI regenerates the whole Liberty library (12 cells x 3 corners, one
 test per cell and corner) and compares it with lib/liberty; to pay for it, every cell DRC and
