@@ -203,6 +203,7 @@ def cmd_chain(a):
     if a.buffer and a.buffer not in chain.BUFFERS:
         raise BolideError(f"--buffer must be one of {', '.join(chain.BUFFERS)}")
     st = chain.describe(a.cell, a.stages, a.row_stages, a.buffer)
+    _check_corners(a.simulate)
     out = Path(a.out or f"build/structures/{st.name}_{a.stages}")
     info = _build_structure(st, out, Path(a.cells))
     deck = bench.run_chain(info["cdl"], st.name, a.stages, "tt", out / "bench", write_only=True)
@@ -213,15 +214,22 @@ def cmd_chain(a):
               lambda net, co, wd: bench.run_chain(net, st.name, a.stages, co, wd))
 
 
+def _check_corners(corners):
+    """An unknown corner fails before any work."""
+    from .corners import get_corner
+    for co in corners or ():
+        try:
+            get_corner(co)
+        except ValueError as e:
+            raise BolideError(f"--simulate: {e}") from None
+
+
 def _simulate(corners, info, name, out: Path, run):
     """Magic extraction of the structure, then its bench at each corner; a failing bench is
     a one-line error (exit 2)."""
     if not corners:
         return
-    from .corners import get_corner
     from .extract import extract_magic
-    for co in corners:
-        get_corner(co)                   # an unknown corner fails before any work
     print(f"  extracting {name} with Magic ...", flush=True)
     net = extract_magic(info["gds"], name, out / "pex")
     failed = []
@@ -238,6 +246,7 @@ def _simulate(corners, info, name, out: Path, run):
 def cmd_ring(a):
     from .structures import bench, ring
     st = ring.describe(a.stages, a.divide)
+    _check_corners(a.simulate)
     out = Path(a.out or f"build/structures/{st.name}_{a.stages}_{a.divide}")
     info = _build_structure(st, out, Path(a.cells))
     deck = bench.run_ring(info["cdl"], st.name, a.divide, "tt", out / "bench", write_only=True)

@@ -211,3 +211,19 @@ def test_ring_verilog_compiles(tmp_path):
     p = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-s", st.name, "-o", str(tmp_path / "r.vvp")] + srcs,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
+
+
+def test_cli_simulate(tmp_path):
+    """`bolide chain --simulate`: the extracted 2-stage HPST chain shifts at tt (the command
+    behind `make chain64`); an unknown corner is one line, exit 2, before anything is built."""
+    import subprocess
+    import sys
+    run = lambda *a: subprocess.run([sys.executable, "-m", "bolide.cli", "chain", "--cell",  # noqa: E731
+                                     "hpst_latch_1", "--stages", "2", *a], cwd=ROOT,
+                                    capture_output=True, text=True)
+    bad = run("--out", str(tmp_path / "bad"), "--simulate", "xx")
+    assert bad.returncode == 2 and len(bad.stderr.strip().splitlines()) == 1, bad.stderr
+    assert not (tmp_path / "bad").exists()
+    ok = run("--out", str(tmp_path / "ok"), "--simulate", "tt")
+    assert ok.returncode == 0, ok.stdout + ok.stderr
+    assert "4 bits, 0 wrong -> PASS" in ok.stdout, ok.stdout
