@@ -718,7 +718,7 @@ Measured here (8 cores shared with other jobs, so times are pessimistic):
 | ngspice on Magic extraction, 8 bits | 4-stage hpst, tmr, ferst, dice, dice+buf_4, dlhq at tt (2 ns clock) and ss (4 ns clock) | all bits right | 6-10 s tt, 6-11 s ss |
 | ngspice on Magic extraction | ring 31/6 at tt | ring 406.1 MHz (2.462 ns), DIV6/OUT 6.346 MHz, ratio 1.0000 | 7.8 min |
 | ngspice on Magic extraction | ring 31/6 at ss (`make ring-ss`) | ring 254.0 MHz (3.937 ns), DIV6/OUT 3.969 MHz, ratio 1.0000 | 7.9 min |
-| ngspice on Magic extraction | dice 64 stages, 128 bits (`make chain64`) | not run in full; 10 clocks at tt, 5 at ss | estimate 41 min tt, 53 min ss |
+| ngspice on Magic extraction | dice 64 stages, 128 bits (`make chain64`) | 128 of 128 bits at tt and at ss (`make chain64`, 2026-12-17) | 2700 s tt, 2791 s ss |
 
 Ring check: the divided period (mean of DIV6 rising edges after the first) over ring period
 (mean of RING rising edges after 3) x 2^6 must be within 1 % of 1 (OUT likewise); the ring
@@ -756,7 +756,8 @@ CI cost of tests/test_structures.py (`pytest -n 2`, shared 8-core machine, load 
 38 passed (and 3 then nightly, now outside the suite) in 9 min 45 s; the ring at tt is 7.8
 min of one worker, the 16 DRC/LVS runs about 3 min, the 12 small-chain simulations 90 s,
 iverilog < 1 s. `make ring-ss` measures the ring at ss (passed alone in 7 min 10 s) and `make
-chain64` the 64-stage shift at tt and ss (estimates above: 41 and 53 min); both are rows of
+chain64` the 64-stage shift at tt and ss (measured 2026-12-17: 128/128 bits, 2700 s tt and
+2791 s ss of ngspice); both are rows of
 reports/unmet.md. `bolide chain|ring ... --simulate CORNER...` extracts a structure with
 Magic and runs its bench.
 
@@ -838,37 +839,38 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 build/stage_times.md) and the 30 slowest tests: one stage per test module, wall time from
 its first to its last test (stages overlap on the workers) and the summed test time.
 
-Last full run (session 6, 2026-12-17): a fresh `git clone` of main (343d333), then
+Last full run (session 6, 2026-12-17): a fresh `git clone` of main (2fd3d8e), then
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` with `$PYTHON_EXE` pointing at a
 Python whose `import klayout` fails (the fresh machine of issue 16), on this 8-core machine:
-**40 min 3 s in all** (apt, venv, every cell drawn, every cell characterized at three corners;
-pytest 39 min 42 s; 455 passed, 0 failed, nothing skipped; summed test time 4750 s):
+**39 min 16 s in all** (apt, venv, every cell drawn, every cell characterized at three corners;
+pytest 38 min 53 s; 457 passed, 0 failed, nothing skipped; summed test time 4652 s). The run
+before it (343d333, 455 tests) took 40 min 3 s.
 
 | stage (test module) | tests | wall s | summed s |
 |---|---:|---:|---:|
-| tests/test_structures.py | 39 | 632 | 632 |
-| tests/test_chip.py | 22 | 632 | 632 |
-| tests/test_block.py | 6 | 428 | 428 |
-| tests/test_liberty.py | 51 | 1604 | 2281 |
-| tests/test_damage.py | 6 | 778 | 51 |
-| tests/test_kit_xor.py | 13 | 270 | 270 |
-| tests/test_compare.py | 13 | 109 | 109 |
-| tests/test_cells.py | 73 | 71 | 71 |
-| tests/test_models.py | 64 | 59 | 59 |
-| tests/test_postlayout.py | 24 | 58 | 57 |
-| tests/test_checks_infra.py | 20 | 52 | 52 |
-| tests/test_leak.py | 10 | 38 | 38 |
-| tests/test_seu.py | 15 | 37 | 37 |
-| tests/test_pcells.py | 54 | 22 | 22 |
-| tests/test_dividers_gate.py | 4 | 10 | 10 |
-| tests/test_unmet.py | 16 | 1 | 0 |
+| tests/test_structures.py | 40 | 668 | 668 |
+| tests/test_chip.py | 22 | 640 | 640 |
+| tests/test_block.py | 6 | 374 | 374 |
+| tests/test_liberty.py | 51 | 1793 | 2141 |
+| tests/test_damage.py | 6 | 830 | 62 |
+| tests/test_kit_xor.py | 13 | 272 | 272 |
+| tests/test_compare.py | 13 | 116 | 116 |
+| tests/test_cells.py | 73 | 81 | 81 |
+| tests/test_models.py | 64 | 62 | 62 |
+| tests/test_postlayout.py | 24 | 60 | 60 |
+| tests/test_checks_infra.py | 20 | 57 | 57 |
+| tests/test_leak.py | 10 | 41 | 41 |
+| tests/test_seu.py | 15 | 41 | 41 |
+| tests/test_pcells.py | 54 | 28 | 28 |
+| tests/test_dividers_gate.py | 4 | 11 | 11 |
+| tests/test_unmet.py | 17 | 1 | 1 |
 | tests/test_views.py | 25 | 0 | 0 |
-| whole run | 455 | 2383 | 4750 |
+| whole run | 457 | 2333 | 4652 |
 
-Slowest: die DRC 557 s, ring 31/6 at tt 405 s, block flow 280 + 140 s, dmp23_1
-characterization 169-217 s per corner. test_kit_xor's 270 s is cell drawing that its tests
+Slowest: die DRC 560 s, ring 31/6 at tt 408 s, block flow 246 s + its checks, dmp23_1
+characterization 149-205 s per corner. test_kit_xor's 270 s is cell drawing that its tests
 happened to ask for first (per-cell lock). Against session 5 (57 min 8 s): the header die and
-the density run had already been out of CI; the die DRC ran 557 s instead of 821 s and the
+the density run had already been out of CI; the die DRC ran 560 s instead of 821 s and the
 kit LVS/DRC runs no longer share folders between the workers.
 
 Session 5's run (2026-12-16): a fresh `git clone` of main (523b634), then
@@ -919,7 +921,7 @@ not met today is a row of reports/unmet.md (13 rows), which `make test` prints l
 Session 6 (2026-12-17, issue 16): the suite runs from a fresh machine. The kit decks run with
 the project's own venv Python (checked to import klayout.db; one line if not), `.ci/run`
 installs the Debian packages it uses, and a cold 2-core `.ci/run` with an empty HOME and a
-klayout-less `$PYTHON_EXE` passed in 40 min 3 s (455 passed, 0 failed). Nothing is skipped
+klayout-less `$PYTHON_EXE` passed in 39 min 16 s (457 passed, 0 failed). Nothing is skipped
 or expected to fail: the unmet figures are one list (reports/unmet.md, `bolide unmet`,
 `make release` refuses while it holds a row), checks too long for CI left the suite for make
 targets (`make chain64`, `make ring-ss`, `make chip-hv`, `make chip-density`), the Liberty

@@ -13,8 +13,8 @@ check cannot run within CI's budget name the make target that measures them.
 | dice_width | dice_latch_1 width <= 1.2x sg13g2_dlhq_1 | 1.29x (10.56 um, 22 sites, against 8.16 um) | `bolide area`; `pytest tests/test_compare.py -k width` |
 | dice_qcrit | dice_latch_1 shows a finite Qcrit on a single storage node (the request's DICE mark) | no upset up to 1000 fC on any of X1-X4 at tt (upsets only for a node pair, X1+X3) | `bolide seu --cell dice_latch_1 --node all --corner tt`; `pytest tests/test_seu.py -k dice` |
 | leak_reference | `bolide leak --structure S` prints a sg13g2_stdcell reference beside the standby current | no kit-cell line in its output (the reference rows exist only in reports/leak.md) | `bolide leak --structure chain_hpst --corner ss --temp 125`; `pytest tests/test_leak.py -k cli` |
-| chain64_in_ci | the 64-stage extracted DICE chain shifts all bits at tt and ss within CI | outside CI: about 41 min of ngspice at tt and 53 min at ss (12.7 / 16.2 s per clock) | `make chain64` |
-| ring_ss_in_ci | the extracted ring 31 / 6 dividers divides correctly at ss within CI | outside CI: 7 min 10 s alone at ss (tt runs in CI) | `make ring-ss` |
+| chain64_in_ci | the 64-stage extracted DICE chain shifts all bits at tt and ss within CI | outside CI: `make chain64` on 2026-12-17 shifted 128 of 128 bits at tt (2700 s of ngspice) and at ss (2791 s), one core each: too long for CI beside the rest | `make chain64` |
+| ring_ss_in_ci | the extracted ring 31 / 6 dividers divides correctly at ss within CI | outside CI: `make ring-ss` on 2026-12-17: ring 254.0 MHz, DIV6 ratio 1.0000, PASS in 348 s of ngspice (367 s with build and extraction); tt runs in CI | `make ring-ss` |
 | header_die_drc_in_ci | the kit DRC of the die with hv headers runs in CI | outside CI: 551 s, 0 errors (session 4) | `make chip-hv` |
 | die_density_in_ci | the kit DRC with density of the filled die runs in CI | outside CI: 954 s, 0 errors (session 4) | `make chip-density` |
 | die_io_lvs | the die's LVS includes the kit IO cells | the kit's own IO layouts fail the kit LVS against the kit's IO CDL, so the die's LVS is the core's | `make io-lvs` |
