@@ -103,7 +103,7 @@ def _build(name: str, uid: str) -> tuple[Path, str]:
 
 
 def built(name: str, uid: str) -> tuple[str, Path]:
-    """(name, build dir); a cell that does not build FAILS the test (not an error or skip)."""
+    """(name, build dir); a cell that does not build FAILS the test (a failure, not an error)."""
     d, err = _build(name, uid)
     if err:
         pytest.fail(f"{name}: build failed: {err}", pytrace=False)
