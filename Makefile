@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test release chain64 ring-ss clean chip chip-hv chip-density io-lvs chip-picture block lib-check pictures leak
+.PHONY: all install build test release chain64 ring-ss clean chip chip-hv chip-density io-lvs chip-picture block block-dense lib-check pictures leak
 
 all: build
 
@@ -74,6 +74,10 @@ chip-picture: install
 # the OpenROAD block using every cell (flow/block): ORFS, kit DRC and LVS, all under build/block
 block: build
 	NUM_CORES=$(NPROC) $(BIN)/python -m bolide.block.flow --cores $(NPROC)
+# the dense block (flow/block_dense: 8 pairs of every latch at placement density 0.72), outside
+# CI (a row of reports/unmet.md): router violations, kit DRC and LVS, under build/block_dense
+block-dense: build
+	NUM_CORES=$(NPROC) $(BIN)/python -m bolide.block.flow --design block_dense --cores $(NPROC)
 # PNGs of one chain and the ring (issue 6), rendered by KLayout from the GDS
 LYP     ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 pictures: install

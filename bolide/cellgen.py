@@ -755,17 +755,20 @@ def _try_build(spec: CellPlan, plan: Plan, order, ly_in):
         if r is None or r.is_empty():
             raise BolideError(f"{spec.name}: storage node {net} has no Metal1 to label")
         cell.shapes(txt_l).insert(db.Text(net, _label_point(r)))
-    pin_polys = {n: {p.to_s() for p in v} for n, v in pins.items()}
-    obs = {"Metal1": [p for n, r in final1.items() for p in r.each()
-                      if n not in SUPPLIES and p.to_s() not in pin_polys.get(n, ())],
-           "Metal2": [p for r in final2.values() for p in r.each()],
-           "Metal3": [p for r in final3.values() for p in r.each()]}
+    # metal per net and layer, and the cuts: the LEF writer's input
+    metal = {}
+    for lname, per_net in (("Metal1", final1), ("Metal2", final2), ("Metal3", final3)):
+        for net, r in per_net.items():
+            if not r.is_empty():
+                metal.setdefault(net, {})[lname] = r
+    cuts = {"Via1": db.Region([b for b, _ in sh.each("V1")]).merged(),
+            "Via2": db.Region([b for b, _ in sh.each("V2")]).merged()}
     gate_area = {}
     for kind in "pn":
         for t in plan.rows[kind]:
             if isinstance(t, tuple):
                 gate_area[t[0]] = gate_area.get(t[0], 0.0) + t[1] * L_MIN
-    info = {"gate_area": gate_area, "pins": pins, "obs": obs, "width": W, "height": H, "nslots": plan.nslots,
+    info = {"gate_area": gate_area, "metal": metal, "cuts": cuts, "width": W, "height": H, "nslots": plan.nslots,
             "transistors": sum(1 for k in "pn" for t in plan.rows[k] if isinstance(t, tuple))}
     return ly, cell, info
 

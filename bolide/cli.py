@@ -158,6 +158,13 @@ def cmd_area(a):
     print(write(Path(a.out), widths), end="")
 
 
+def cmd_porosity(a):
+    from .reports.porosity import write
+    text = write(Path(a.out), ROOT / "lib" / "lef", Path(a.before) if a.before else None,
+                 Path(a.block_logs) if a.block_logs else None, Path(a.before_logs) if a.before_logs else None)
+    print(text, end="")
+
+
 def cmd_compare(a):
     from .reports.compare import write
     text, png = write(a.corner, a.jobs, a.engine, Path(a.out))
@@ -399,6 +406,12 @@ def main(argv=None):
     ar = sub.add_parser("area", help="write reports/area.md (widths beside sg13g2_dlhq_1)")
     ar.add_argument("--out", default=str(ROOT / "reports" / "area.md"))
     ar.set_defaults(fn=cmd_area)
+    po = sub.add_parser("porosity", help="reports/porosity.md: metal, blocked tracks and pin landings per cell")
+    po.add_argument("--out", default="reports/porosity.md")
+    po.add_argument("--before", help="a LEF of earlier views, shown beside today's")
+    po.add_argument("--block-logs", help="ORFS log folder of a dense-block run (router pin-access times)")
+    po.add_argument("--before-logs", help="the same for the run with the --before views")
+    po.set_defaults(fn=cmd_porosity)
     co = sub.add_parser("compare", help="reports/compare.md: latches beside sg13g2_dlhq_1, "
                         "dividers beside a sg13g2_dfrbp_1 divide-by-2; PNG under build/compare")
     co.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=["tt", "ss", "ff"])

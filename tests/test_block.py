@@ -1,14 +1,22 @@
-"""The OpenROAD block (flow/block) that uses every bolide cell.
+"""The OpenROAD blocks of bolide cells among kit logic.
 
-Fast: the block's Verilog instantiates every cell of bolide.cells.NAMES; the Verilog->CDL
-converter keeps each cell's pin order from its own CDL (kit CDL, hand CDL).
-Slow: ORFS places and routes it (build/block), the merged GDS passes the kit DRC
-(--no_density) with zero errors and the kit LVS (deep) against the converted netlist; a
-netlist with two nets swapped on one latch must not match.
+flow/block (CI's block: one lane of every latch and the dividers) and flow/block_dense
+(eight lanes, placement density 0.72: `make block-dense`, outside CI, a row of
+reports/unmet.md) share one Verilog file and one SDC.
+Fast: CI's block uses every bolide cell; the dense block holds at least 8 master-slave
+pairs of each latch at placement density 0.70 or more; both flows use the committed LEF
+and Liberty (lib/) and no private view; the SDC, derates and limits carry the spec's
+values (docs/spec/block_timing.json, equal to ../shared/spec), and an SDC moved off any of
+them is caught; the Verilog->CDL converter keeps each cell's pin order from its own CDL.
+Slow: ORFS places and routes CI's block (build/block); the detailed router's own final
+violation count is 0, the merged GDS passes the kit DRC (--no_density) with zero errors
+and the kit LVS (deep) against the converted netlist; a netlist with two nets swapped on
+one latch must not match.
 """
 from __future__ import annotations
 
 import fcntl
+import json
 import os
 import re
 import shutil
@@ -18,22 +26,146 @@ import pytest
 
 from bolide import cells
 from bolide.block import cdl as cdlconv
+from bolide.block import flow as blockflow
 from bolide.errors import BolideError
 from bolide.kit import get_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BLOCK = ROOT / "flow" / "block"
+LATCHES = ("hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tmr_latch_1")
 
 
-def _instances(text):
-    return cdlconv.parse_verilog(text)["instances"]
+def _cell_counts(text: str, top: str) -> dict[str, int]:
+    """Cells of the elaborated hierarchy under `top`: {cell type: count}."""
+    text = re.sub(r"//[^\n]*", "", text)
+    mods = dict(re.findall(r"\bmodule\s+(\w+)\b.*?;(.*?)\bendmodule", text, re.S))
+
+    def count(m):
+        out: dict[str, int] = {}
+        for typ, _ in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(", mods[m], re.M):
+            if typ in ("input", "output", "wire", "inout", "module"):
+                continue
+            for k, v in (count(typ) if typ in mods else {typ: 1}).items():
+                out[k] = out.get(k, 0) + v
+        return out
+    return count(top)
 
 
-def test_block_verilog_uses_every_cell():
-    v = (ROOT / "flow" / "block" / "bolide_block.v").read_text()
-    used = {c for c, _, _ in _instances(v)}
-    assert set(cells.NAMES) <= used, sorted(set(cells.NAMES) - used)
-    assert any(c.startswith("sg13g2_") for c in used)
+def _config(which: str = "block") -> str:
+    return (ROOT / "flow" / which / "config.mk").read_text()
+
+
+def test_block_uses_every_cell():
+    used = _cell_counts((BLOCK / "bolide_block.v").read_text(), "bolide_block")
+    assert set(cells.NAMES) <= set(used), sorted(set(cells.NAMES) - set(used))
+    assert any(k.startswith("sg13g2_") for k in used)
+
+
+def test_dense_block_is_dense():
+    cfg = _config("block_dense")
+    top = re.search(r"^export DESIGN_NAME\s*=\s*(\S+)", cfg, re.M).group(1)
+    used = _cell_counts((BLOCK / "bolide_block.v").read_text(), top)
+    assert set(cells.NAMES) <= set(used), sorted(set(cells.NAMES) - set(used))
+    for latch in LATCHES:
+        assert used[latch] >= 16, (latch, used[latch])      # 8 master-slave pairs
+    assert sum(v for k, v in used.items() if k.startswith("sg13g2_")) >= 40
+    dens = float(re.search(r"^export PLACE_DENSITY\s*=\s*(\S+)", cfg, re.M).group(1))
+    assert dens >= 0.70
+
+
+def test_cell_counter_expands_hierarchy():
+    """The counter multiplies through the hierarchy (a lane module used twice)."""
+    v = ("module a(x);\n  input x;\n  b u1(.x(x));\n  b u2(.x(x));\n  inv_1 u3(.A(x));\nendmodule\n"
+         "module b(x);\n  input x;\n  hpst_latch_1 l(.D(x));\nendmodule\n")
+    assert _cell_counts(v, "a") == {"hpst_latch_1": 2, "inv_1": 1}
+
+
+@pytest.mark.parametrize("which", ["block", "block_dense"])
+def test_block_uses_the_committed_views(which):
+    """A user gets what the flow saw: lib/lef and lib/liberty, nothing private under build/."""
+    cfg = _config(which)
+    lefs = re.search(r"^export ADDITIONAL_LEFS\s*=\s*(.*)$", cfg, re.M).group(1)
+    assert "$(BOLIDE_ROOT)/lib/lef/$(c).lef" in lefs and "build" not in lefs
+    for corner in ("TYP", "SLOW", "FAST"):
+        lib = re.search(rf"^export ADDITIONAL_{corner}_LIBS\s*=\s*(.*)$", cfg, re.M).group(1)
+        assert lib.startswith("$(BOLIDE_ROOT)/lib/liberty/"), lib
+    names = re.search(r"^BOLIDE_NAMES\s*:=\s*((?:.*\\\n)*.*)$", cfg, re.M).group(1).replace("\\\n", " ").split()
+    assert sorted(names) == sorted(cells.NAMES)
+    assert not (ROOT / "bolide" / "block" / "pinlef.py").exists()
+
+
+def _spec() -> dict:
+    return json.loads((ROOT / "docs" / "spec" / "block_timing.json").read_text())
+
+
+def test_spec_copy_equals_shared():
+    shared = ROOT.parent / "shared" / "spec" / "block_timing.json"
+    assert shared.is_file(), f"{shared} not found"
+    assert json.loads(shared.read_text()) == _spec()
+
+
+def sdc_values(text: str) -> dict:
+    """The constraint values of a block SDC, as numbers."""
+    period = float(re.search(r"^set clk_period\s+(\S+)", text, re.M).group(1))
+
+    def num(pattern):
+        m = re.search(pattern, text, re.M)
+        return float(m.group(1)) if m else None
+
+    def frac(kind):
+        m = re.search(rf"^set_{kind}_delay\s+\[expr \$clk_period \* (\S+)\]", text, re.M)
+        return float(m.group(1)) if m else None
+    drive = re.search(r"^set_driving_cell -lib_cell (\S+) -pin (\S+)", text, re.M)
+    return {
+        "period": period,
+        "clock_port": re.search(r"create_clock .*\[get_ports (\w+)\]", text).group(1),
+        "uncertainty": num(r"^set_clock_uncertainty (\S+)"),
+        "transition": num(r"^set_clock_transition (\S+)"),
+        "input_pct": None if frac("input") is None else 100 * frac("input"),
+        "output_pct": None if frac("output") is None else 100 * frac("output"),
+        "driving": drive.groups() if drive else None,
+        "load": num(r"^set_load (\S+)"),
+        "early": num(r"^set_timing_derate -early (\S+)"),
+        "late": num(r"^set_timing_derate -late (\S+)"),
+        "fanout": num(r"^set_max_fanout (\S+)"),
+        "max_transition": num(r"^set_max_transition (\S+)"),
+        "max_capacitance": num(r"^set_max_capacitance (\S+)"),
+    }
+
+
+def spec_problems(v: dict, spec: dict) -> list[str]:
+    c, io, d, lim = spec["clock"], spec["io"], spec["derate"], spec["limits"]
+    want = {"period": c["period_ns"], "clock_port": c["port"], "uncertainty": c["uncertainty_ns"],
+            "transition": c["transition_ns"], "input_pct": io["input_delay_pct_of_period"],
+            "output_pct": io["output_delay_pct_of_period"], "driving": (io["driving_cell"], io["driving_pin"]),
+            "load": io["output_load_pf"], "early": d["early"], "late": d["late"], "fanout": lim["max_fanout"],
+            "max_transition": lim["max_transition_ns"], "max_capacitance": lim["max_capacitance_pf"]}
+    out = []
+    for k, w in want.items():
+        got = v[k]
+        same = got == w if isinstance(w, (str, tuple)) else (got is not None and abs(got - w) <= 1e-9 * max(1, abs(w)))
+        if not same:
+            out.append(f"{k}: {got} (spec {w})")
+    return out
+
+
+def test_sdc_matches_spec():
+    v = sdc_values((BLOCK / "constraint.sdc").read_text())
+    assert spec_problems(v, _spec()) == []
+
+
+@pytest.mark.parametrize("edit", [
+    ("set_clock_uncertainty 0.25", "set_clock_uncertainty 0.2"),
+    ("set_timing_derate -late 1.05", "set_timing_derate -late 1.0"),
+    ("set_max_fanout 10", "set_max_fanout 12"),
+    ("-lib_cell sg13g2_buf_4", "-lib_cell sg13g2_buf_1"),
+    ("$clk_period * 0.20] -clock clk [all_outputs]", "$clk_period * 0.10] -clock clk [all_outputs]"),
+])
+def test_sdc_off_spec_is_caught(edit):
+    text = (BLOCK / "constraint.sdc").read_text()
+    assert edit[0] in text
+    assert spec_problems(sdc_values(text.replace(edit[0], edit[1])), _spec()) != []
 
 
 def test_cdl_converter_pin_order(tmp_path):
@@ -55,52 +187,45 @@ def test_cdl_converter_unknown_cell(tmp_path):
         cdlconv.to_cdl(bad, [get_kit().stdcell_cdl], tmp_path / "bad.cdl")
 
 
-def test_block_lef_keeps_every_shape(tmp_path):
-    """The block LEF moves metal between PORT and OBS but loses or adds none (GDS = reference)."""
-    import klayout.db as db
-    from bolide.block import flow, pinlef
-    flow.ensure_cells()                      # cached by source hash
-    cells_dir = flow.CELLS
-    lef = pinlef.write_block_lef(cells_dir, tmp_path / "b.lef").read_text()
-    for name in ("hpst_latch_1", "dmp23_1"):
-        macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}", lef, re.S | re.M).group(1)
-        ly = db.Layout()
-        ly.read(str(cells_dir / f"{name}.gds"))
-        for lname, (l, d) in (("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Via1", (19, 0))):
-            gds = db.Region(ly.cell(name).begin_shapes_rec(ly.find_layer(l, d))).merged()
-            got = db.Region()
-            for block in re.findall(rf"LAYER {lname} ;\n((?:\s+RECT .*\n)+)", macro):
-                for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+)", block):
-                    got.insert(db.Box(*[int(round(float(v) * 1000)) for v in r]))
-            assert (got.merged() ^ gds).is_empty(), (name, lname)
-    # the HPST clock pin is reachable on its Metal3 trunk
-    clk = re.search(r"PIN CLK\n(.*?)END CLK", lef.split("MACRO hpst_latch_1")[1], re.S).group(1)
-    assert "LAYER Metal3" in clk and "LAYER Metal2" in clk
+def test_router_violations_read_from_the_log(tmp_path):
+    """The verdict is the router's last DRT-0199 count, not ORFS's exit code."""
+    log = tmp_path / "5_2_route.log"
+    log.write_text("[INFO DRT-0199]   Number of violations = 14.\n...\n[INFO DRT-0199]   Number of violations = 1.\n")
+    assert blockflow.router_violations(log) == 1
+    log.write_text("[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]   Number of violations = 0.\n")
+    assert blockflow.router_violations(log) == 0
+    log.write_text("no router here\n")
+    with pytest.raises(BolideError):
+        blockflow.router_violations(log)
 
 
 @pytest.fixture(scope="module")
 def routed():
     if not shutil.which("openroad"):
         pytest.fail("openroad not on PATH", pytrace=False)
-    from bolide.block import flow
     # one flow per test run: xdist workers that each hold this module fixture share
     # build/block, and a second flow started beside the first deletes its work directory
     run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
-    flow.OUT.mkdir(parents=True, exist_ok=True)
-    with open(flow.OUT / "flow.lock", "w") as lk:
+    blockflow.OUT.mkdir(parents=True, exist_ok=True)
+    with open(blockflow.OUT / "flow.lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
-        done = flow.OUT / "flow.done"
+        done = blockflow.OUT / "flow.done"
         if not (done.is_file() and done.read_text() == run_id):
             done.unlink(missing_ok=True)
-            flow.run_flow(int(os.environ.get("NUM_CORES", 2)))
+            blockflow.run_flow(int(os.environ.get("NUM_CORES", 2)))
             done.write_text(run_id)
-    return flow
+    return blockflow
+
+
+@pytest.mark.slow
+def test_block_routes_clean(routed):
+    assert routed.router_violations() == 0
 
 
 @pytest.mark.slow
 def test_block_routed_drc_lvs(routed):
     final_v = (routed.results() / "6_final.v").read_text()
-    used = {c for c, _, _ in _instances(final_v)}
+    used = {c for c, _, _ in cdlconv.parse_verilog(final_v)["instances"]}
     assert set(cells.NAMES) <= used, sorted(set(cells.NAMES) - used)
     r = routed.check(int(os.environ.get("NUM_CORES", 2)))
     assert r["drc"].clean, r["drc"].errors
@@ -111,8 +236,8 @@ def test_block_routed_drc_lvs(routed):
 def test_block_lvs_catches_swapped_nets(routed, tmp_path):
     from bolide.checks.lvs import run_lvs
     text = routed.write_cdl(tmp_path / "good.cdl").read_text()  # own copy: the other test writes OUT's
-    # exchange CLK and CLKF on the HPST master latch (X<inst> D CLK CLKF Q VDD VSS)
-    m = re.search(r"^(Xu_hpst_m) (\S+) (\S+) (\S+) (.*hpst_latch_1)$", text, re.M)
+    # exchange CLK and CLKF on one HPST master latch (X<inst> D CLK CLKF Q VDD VSS)
+    m = re.search(r"^(X\S*p_hpst\.u_m) (\S+) (\S+) (\S+) (.*hpst_latch_1)$", text, re.M)
     assert m, "HPST master latch not in the converted netlist"
     bad = text.replace(m.group(0), f"{m.group(1)} {m.group(2)} {m.group(4)} {m.group(3)} {m.group(5)}")
     (tmp_path / "bad.cdl").write_text(bad)

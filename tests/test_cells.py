@@ -265,8 +265,11 @@ def _parse_lef(text: str, name: str) -> dict:
     pins = {}
     for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
         layers = re.findall(r"^\s*LAYER\s+(\S+)\s*;", pm.group(2), re.M)   # PORT layers only
-        rects = [tuple(map(float, r)) for r in
-                 re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", pm.group(2))]
+        rects = []       # (layer, x1, y1, x2, y2)
+        for block in re.split(r"^\s*LAYER\s+", pm.group(2), flags=re.M)[1:]:
+            lname = block.split()[0]
+            rects += [(lname, *map(float, r)) for r in
+                      re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", block)]
         pins[pm.group(1)] = (layers, rects)
     return {"size": size and (float(size.group(1)), float(size.group(2))), "site": site and site.group(1),
             "symmetry": sym and sym.group(1).split(), "pins": pins}
@@ -284,13 +287,15 @@ def test_lef_view(name, testrun_uid):
     assert lef["site"] == "CoreSite"
     assert lef["symmetry"] == ["X", "Y"]
     assert set(lef["pins"]) == set(cdl_pins(name)), "LEF pins differ from the CDL's .SUBCKT pins"
-    m1 = _region(top, M1).merged()
+    metal = {"Metal1": _region(top, M1).merged(), "Metal2": _region(top, (10, 0)).merged(),
+             "Metal3": _region(top, (30, 0)).merged()}
     for pin, (layers, rects) in lef["pins"].items():
-        assert layers == ["Metal1"], f"pin {pin}: layers {layers}"
+        # a pin's PORT holds its own connected metal: Metal1 always, Metal2/3 where it has them
+        assert layers[0] == "Metal1" and set(layers) <= set(metal), f"pin {pin}: layers {layers}"
         assert rects, f"pin {pin} has no RECT"
-        for r in rects:
+        for lname, *r in rects:
             rb = db.Region(db.Box(um(r[0]), um(r[1]), um(r[2]), um(r[3])))
-            assert (rb - m1).is_empty(), f"LEF pin {pin} RECT {r} is not on the GDS Metal1"
+            assert (rb - metal[lname]).is_empty(), f"LEF pin {pin} RECT {r} is not on the GDS {lname}"
 
 
 # ------------------------------------------------------------------ (e) CLI error path

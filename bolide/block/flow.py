@@ -1,13 +1,16 @@
-"""Run the block (flow/block) through OpenROAD-flow-scripts, then kit DRC and LVS on its GDS.
+"""Run a block through OpenROAD-flow-scripts, then kit DRC and LVS on its GDS.
 
-    python -m bolide.block.flow [--cores N] [--skip-flow]
+    python -m bolide.block.flow [--design block|block_dense] [--cores N] [--skip-flow]
 
-Everything is written under build/block (ORFS WORK_HOME = build/block/orfs).
+flow/block is CI's block (one lane of every latch), flow/block_dense the dense one (eight
+lanes at placement density 0.72). Everything is written under build/<design>
+(ORFS WORK_HOME = build/<design>/orfs).
 """
 from __future__ import annotations
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -17,28 +20,28 @@ from pathlib import Path
 from bolide.errors import BolideError
 
 ROOT = Path(__file__).resolve().parents[2]
+CELLS = ROOT / "build" / "cells"
+DESIGNS = {"block": "bolide_block", "block_dense": "bolide_dense"}   # flow/<dir> -> top module
+# CI's block; the functions below take another one by its folder name
 BLOCK = ROOT / "flow" / "block"
 OUT = ROOT / "build" / "block"
-CELLS = ROOT / "build" / "cells"
-DESIGN = "bolide_block"
-LIB_FILES = ("bolide_tt_1p20V_25C.lib", "bolide_ss_1p08V_125C.lib", "bolide_ff_1p32V_m40C.lib")
+DESIGN = DESIGNS["block"]
 
 
-def liberty_dir() -> Path:
-    """The one switch: lib/liberty once it holds all three corners, else a placeholder under build/."""
-    real = ROOT / "lib" / "liberty"
-    if all((real / f).is_file() for f in LIB_FILES):
-        return real
-    from bolide.block.placeholder_lib import write_all
-    print("block: lib/liberty not there yet: using a placeholder Liberty (no timing) under build/block",
-          flush=True)
-    ph = OUT / "placeholder_lib"
-    write_all(CELLS / "bolide.lef", ph)
-    return ph
+def _design(which: str) -> tuple[Path, Path, str]:
+    if which not in DESIGNS:
+        raise BolideError(f"unknown block {which!r}; blocks: {', '.join(DESIGNS)}")
+    return ROOT / "flow" / which, ROOT / "build" / which, DESIGNS[which]
 
 
-def results() -> Path:
-    return OUT / "orfs" / "results" / "ihp-sg13g2" / DESIGN / "base"
+def results(which: str = "block") -> Path:
+    _, out, design = _design(which)
+    return out / "orfs" / "results" / "ihp-sg13g2" / design / "base"
+
+
+def logs(which: str = "block") -> Path:
+    _, out, design = _design(which)
+    return out / "orfs" / "logs" / "ihp-sg13g2" / design / "base"
 
 
 def ensure_cells():
@@ -50,21 +53,19 @@ def ensure_cells():
                    check=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
 
 
-def run_flow(cores: int) -> float:
-    from bolide.block.pinlef import write_block_lef
+def run_flow(cores: int, which: str = "block") -> float:
+    block, out, _ = _design(which)
     ensure_cells()
-    write_block_lef(CELLS, OUT / "bolide_block.lef")
-    lib = liberty_dir()
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     if not Path(flow_home, "Makefile").is_file():
         raise BolideError(f"ORFS not found at FLOW_HOME={flow_home}")
-    work = OUT / "orfs"
+    work = out / "orfs"
     shutil.rmtree(work, ignore_errors=True)   # ORFS does not track LEF/GDS/Liberty changes: start clean
     work.mkdir(parents=True, exist_ok=True)
     env = {**os.environ, "TMPDIR": "/tmp"}   # yosys-abc hangs with a long TMPDIR (kit-notes)
-    cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
-           f"WORK_HOME={work}", f"BOLIDE_ROOT={ROOT}", f"BOLIDE_LIB_DIR={lib}", f"NUM_CORES={cores}"]
-    log = OUT / "orfs.log"
+    cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={block / 'config.mk'}",
+           f"WORK_HOME={work}", f"BOLIDE_ROOT={ROOT}", f"NUM_CORES={cores}"]
+    log = out / "orfs.log"
     t0 = time.monotonic()
     with open(log, "w") as fh:
         p = subprocess.Popen(cmd, cwd=work, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -78,46 +79,86 @@ def run_flow(cores: int) -> float:
     return time.monotonic() - t0
 
 
-def write_cdl(out: Path | None = None) -> Path:
+def router_violations(log: Path | None = None, which: str = "block") -> int:
+    """The detailed router's own final violation count (its last DRT-0199 line): ORFS exits
+    0 with violations left."""
+    log = log or logs(which) / "5_2_route.log"
+    if not log.is_file():
+        raise BolideError(f"no router log at {log}: run the flow first")
+    counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log.read_text())
+    if not counts:
+        raise BolideError(f"{log} holds no DRT-0199 violation count")
+    return int(counts[-1])
+
+
+def stripes_over_latches(latches, def_file: Path | None = None, which: str = "block") -> dict[str, list[str]]:
+    """{'VDD': [instances], 'VSS': [...]}: latch instances that a vertical TopMetal1 power
+    stripe of the final DEF crosses (their x-span overlaps the stripe's)."""
+    text = (def_file or results(which) / "6_final.def").read_text()
+    scale = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    width = {}
+    for name in set(latches):
+        lef = (ROOT / "lib" / "lef" / f"{name}.lef").read_text()
+        width[name] = float(re.search(r"SIZE (\S+) BY", lef).group(1)) * scale
+    nets = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", text, re.S | re.M).group(0)
+    out = {}
+    for net, body in re.findall(r"^\s+- (VDD|VSS) (.*?);\s*$", nets, re.S | re.M):
+        spans = [(int(x) - int(w) / 2, int(x) + int(w) / 2) for w, x, x2 in
+                 re.findall(r"TopMetal1 (\d+) \+ SHAPE STRIPE \( (\d+) \d+ \) \( (\d+) \d+ \)", body)
+                 if x == x2]
+        hits = []
+        for inst, cell, x in re.findall(r"^\s+- (\S+) (\S+) \+ PLACED \( (-?\d+) -?\d+ \)", text, re.M):
+            if cell in width and any(int(x) < b and int(x) + width[cell] > a for a, b in spans):
+                hits.append(inst)
+        out[net] = hits
+    return out
+
+
+def write_cdl(out: Path | None = None, which: str = "block") -> Path:
     from bolide import cells
     from bolide.block.cdl import to_cdl
     from bolide.kit import get_kit
+    _, outdir, design = _design(which)
     cdls = [ROOT / "schematics" / f"{n}.cdl" for n in cells.NAMES] + [get_kit().stdcell_cdl]
-    return to_cdl(results() / "6_final.v", cdls, out or OUT / f"{DESIGN}.cdl")
+    return to_cdl(results(which) / "6_final.v", cdls, out or outdir / f"{design}.cdl")
 
 
-def check(cores: int) -> dict:
+def check(cores: int, which: str = "block") -> dict:
     from bolide.checks.drc import run_drc
     from bolide.checks.lvs import run_lvs
-    gds = results() / "6_final.gds"
+    _, outdir, design = _design(which)
+    gds = results(which) / "6_final.gds"
     if not gds.is_file():
         raise BolideError(f"no routed GDS at {gds}: run the flow first")
-    cdl = write_cdl()
+    cdl = write_cdl(which=which)
     print("block: kit DRC (--no_density)", flush=True)
-    drc = run_drc(gds, DESIGN, OUT / "drc", [f"--mp={cores}"], run_mode="deep")
+    drc = run_drc(gds, design, outdir / "drc", [f"--mp={cores}"], run_mode="deep")
     print("block: kit LVS (deep)", flush=True)
-    lvs = run_lvs(gds, cdl, DESIGN, OUT / "lvs", deep=True)
+    lvs = run_lvs(gds, cdl, design, outdir / "lvs", deep=True)
     return {"drc": drc, "lvs": lvs, "cdl": cdl}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m bolide.block.flow")
+    ap.add_argument("--design", default="block", help=f"one of {', '.join(DESIGNS)}")
     ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", 2)))
     ap.add_argument("--skip-flow", action="store_true", help="only DRC/LVS on the last routed result")
     a = ap.parse_args(argv)
     try:
-        t_flow = 0.0 if a.skip_flow else run_flow(a.cores)
-        r = check(a.cores)
+        t_flow = 0.0 if a.skip_flow else run_flow(a.cores, a.design)
+        r = check(a.cores, a.design)
+        viol = router_violations(which=a.design)
     except BolideError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     drc, lvs = r["drc"], r["lvs"]
     print(f"\n{'step':<8}{'result':<40}{'seconds':>8}")
     print(f"{'flow':<8}{'routed' if not a.skip_flow else 'skipped':<40}{t_flow:>8.0f}")
+    print(f"{'router':<8}{f'{viol} violations at the end':<40}")
     drc_txt = "0 errors" if drc.clean else f"{drc.total} errors: " + ", ".join(f"{k} {v}" for k, v in drc.errors.items())
     print(f"{'DRC':<8}{drc_txt[:40]:<40}{drc.seconds:>8.0f}")
     print(f"{'LVS':<8}{('match' if lvs.match else 'MISMATCH ' + lvs.reason)[:40]:<40}{lvs.seconds:>8.0f}")
-    return 0 if drc.clean and lvs.match else 1
+    return 0 if drc.clean and lvs.match and viol == 0 else 1
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-# ORFS design: the block that uses every bolide cell (run with `make block` from the repo root).
-# BOLIDE_ROOT, WORK_HOME and BOLIDE_LIB_DIR are given by bolide/block/flow.py; all output goes to build/block.
+# ORFS design: CI's block, one lane of every latch and the dividers among kit logic
+# (`make block`). BOLIDE_ROOT and WORK_HOME are given by bolide/block/flow.py; all output
+# goes to build/block. The dense block of the same cells is flow/block_dense.
 export DESIGN_NAME     = bolide_block
 export DESIGN_NICKNAME = bolide_block
 export PLATFORM        = ihp-sg13g2
@@ -8,20 +9,15 @@ BLOCK_DIR       := $(BOLIDE_ROOT)/flow/block
 export VERILOG_FILES = $(BLOCK_DIR)/bolide_block.v
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 
-# Our cells: GDS from `bolide build`, Liberty per corner.
-# The only switch between the placeholder and the real Liberty is BOLIDE_LIB_DIR
-# (bolide/block/flow.py: liberty_dir() sets it; the default is the committed lib/liberty).
+# Our cells as a library user gets them: the committed LEF and Liberty, GDS built from source.
 BOLIDE_CELLS   ?= $(BOLIDE_ROOT)/build/cells
-BOLIDE_LIB_DIR ?= $(BOLIDE_ROOT)/lib/liberty
 BOLIDE_NAMES   := celem2_1 celem2clk_1 maj3_1 clkspl_1 hpst_latch_1 ferst_latch_1 \
                   dice_latch_1 tmr_latch_1 tspc_dff_1 tspc_div2_1 tspc_div2r_1 dmp23_1
-# bolide.lef with each pin's connected Metal1-3 as its PORT (bolide/block/pinlef.py)
-BOLIDE_BLOCK_LEF ?= $(BOLIDE_ROOT)/build/block/bolide_block.lef
-export ADDITIONAL_LEFS      = $(BOLIDE_BLOCK_LEF)
+export ADDITIONAL_LEFS      = $(foreach c,$(BOLIDE_NAMES),$(BOLIDE_ROOT)/lib/lef/$(c).lef)
 export ADDITIONAL_GDS       = $(foreach c,$(BOLIDE_NAMES),$(BOLIDE_CELLS)/$(c).gds)
-export ADDITIONAL_TYP_LIBS  = $(BOLIDE_LIB_DIR)/bolide_tt_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(BOLIDE_LIB_DIR)/bolide_ss_1p08V_125C.lib
-export ADDITIONAL_FAST_LIBS = $(BOLIDE_LIB_DIR)/bolide_ff_1p32V_m40C.lib
+export ADDITIONAL_TYP_LIBS  = $(BOLIDE_ROOT)/lib/liberty/bolide_tt_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(BOLIDE_ROOT)/lib/liberty/bolide_ss_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(BOLIDE_ROOT)/lib/liberty/bolide_ff_1p32V_m40C.lib
 
 # never let synthesis or the resizer pick our cells on their own
 export DONT_USE_CELLS += $(BOLIDE_NAMES)

@@ -34,6 +34,27 @@ MACRO dice_latch_1
       LAYER Metal1 ;
         RECT 1.295 2.715 1.505 3.005 ;
         RECT 1.32 1.95 1.48 2.715 ;
+        RECT 3.575 2.715 3.785 3.005 ;
+        RECT 3.6 1.95 3.76 2.715 ;
+        RECT 5.855 2.715 6.065 3.005 ;
+        RECT 5.88 1.95 6.04 2.715 ;
+        RECT 8.135 2.715 8.345 3.005 ;
+        RECT 8.16 1.95 8.32 2.715 ;
+      LAYER Metal2 ;
+        RECT 1.15 2.715 1.65 3.005 ;
+        RECT 3.43 2.715 3.93 3.005 ;
+        RECT 5.71 2.715 6.21 3.005 ;
+        RECT 7.99 2.715 8.49 3.005 ;
+      LAYER Metal3 ;
+        RECT 0.54 2.76 9.86 2.96 ;
+        RECT 1.3 2.715 1.5 2.76 ;
+        RECT 1.3 2.96 1.5 3.005 ;
+        RECT 3.58 2.715 3.78 2.76 ;
+        RECT 3.58 2.96 3.78 3.005 ;
+        RECT 5.86 2.715 6.06 2.76 ;
+        RECT 5.86 2.96 6.06 3.005 ;
+        RECT 8.14 2.715 8.34 2.76 ;
+        RECT 8.14 2.96 8.34 3.005 ;
     END
   END CLK
   PIN CLKF
@@ -45,6 +66,27 @@ MACRO dice_latch_1
       LAYER Metal1 ;
         RECT 1.295 0.635 1.505 0.925 ;
         RECT 1.32 0.925 1.48 1.43 ;
+        RECT 3.575 0.635 3.785 0.925 ;
+        RECT 3.6 0.925 3.76 1.43 ;
+        RECT 5.855 0.635 6.065 0.925 ;
+        RECT 5.88 0.925 6.04 1.43 ;
+        RECT 8.135 0.635 8.345 0.925 ;
+        RECT 8.16 0.925 8.32 1.43 ;
+      LAYER Metal2 ;
+        RECT 1.15 0.635 1.65 0.925 ;
+        RECT 3.43 0.635 3.93 0.925 ;
+        RECT 5.71 0.635 6.21 0.925 ;
+        RECT 8.14 0.42 8.34 1.14 ;
+      LAYER Metal3 ;
+        RECT 0.54 0.68 9.86 0.88 ;
+        RECT 1.3 0.635 1.5 0.68 ;
+        RECT 1.3 0.88 1.5 0.925 ;
+        RECT 3.58 0.635 3.78 0.68 ;
+        RECT 3.58 0.88 3.78 0.925 ;
+        RECT 5.86 0.635 6.06 0.68 ;
+        RECT 5.86 0.88 6.06 0.925 ;
+        RECT 8.14 0.635 8.34 0.68 ;
+        RECT 8.14 0.88 8.34 0.925 ;
     END
   END CLKF
   PIN Q
@@ -62,6 +104,11 @@ MACRO dice_latch_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 10.56 4 ;
+        RECT 0.18 2.58 0.34 3.56 ;
+        RECT 2.46 2.58 2.62 3.56 ;
+        RECT 4.74 2.58 4.9 3.56 ;
+        RECT 7.02 2.58 7.18 3.56 ;
+        RECT 9.3 2.58 9.46 3.56 ;
     END
   END VDD
   PIN VSS
@@ -71,6 +118,11 @@ MACRO dice_latch_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 10.56 0.22 ;
+        RECT 0.18 0.22 0.34 0.82 ;
+        RECT 2.46 0.22 2.62 0.82 ;
+        RECT 4.74 0.22 4.9 0.82 ;
+        RECT 7.02 0.22 7.18 0.82 ;
+        RECT 9.3 0.22 9.46 0.82 ;
     END
   END VSS
   OBS
@@ -106,10 +158,6 @@ MACRO dice_latch_1
       RECT 3.22 0.56 3.38 0.7 ;
       RECT 3.22 2.96 3.38 3.04 ;
       RECT 3.22 3.2 3.38 3.22 ;
-      RECT 3.575 0.635 3.785 0.925 ;
-      RECT 3.575 2.715 3.785 3.005 ;
-      RECT 3.6 0.925 3.76 1.43 ;
-      RECT 3.6 1.95 3.76 2.715 ;
       RECT 3.955 1.155 4.165 1.22 ;
       RECT 3.955 1.22 5.28 1.38 ;
       RECT 3.955 1.38 4.165 1.445 ;
@@ -131,10 +179,6 @@ MACRO dice_latch_1
       RECT 5.5 0.56 5.66 1.155 ;
       RECT 5.5 2.96 5.66 3.04 ;
       RECT 5.5 3.2 5.66 3.22 ;
-      RECT 5.855 0.635 6.065 0.925 ;
-      RECT 5.855 2.715 6.065 3.005 ;
-      RECT 5.88 0.925 6.04 1.43 ;
-      RECT 5.88 1.95 6.04 2.715 ;
       RECT 6.235 1.155 6.445 1.445 ;
       RECT 6.26 0.56 6.42 0.7 ;
       RECT 6.26 0.7 6.825 0.86 ;
@@ -162,10 +206,6 @@ MACRO dice_latch_1
       RECT 7.78 0.86 7.94 1.74 ;
       RECT 7.78 1.9 7.94 3.04 ;
       RECT 7.78 3.2 7.94 3.22 ;
-      RECT 8.135 0.635 8.345 0.925 ;
-      RECT 8.135 2.715 8.345 3.005 ;
-      RECT 8.16 0.925 8.32 1.43 ;
-      RECT 8.16 1.95 8.32 2.715 ;
       RECT 8.515 2.195 8.725 2.485 ;
       RECT 8.54 0.56 8.7 0.7 ;
       RECT 8.54 0.7 9.105 0.86 ;
@@ -184,8 +224,6 @@ MACRO dice_latch_1
       RECT 0.92 2.195 1.12 2.24 ;
       RECT 0.92 2.24 1.88 2.44 ;
       RECT 0.92 2.44 1.12 2.485 ;
-      RECT 1.15 0.635 1.65 0.925 ;
-      RECT 1.15 2.715 1.65 3.005 ;
       RECT 1.68 1.72 3.4 1.92 ;
       RECT 1.68 1.92 1.88 2.24 ;
       RECT 2.06 0.635 2.26 0.68 ;
@@ -203,8 +241,6 @@ MACRO dice_latch_1
       RECT 3.05 2.195 3.55 2.485 ;
       RECT 3.2 1.2 4.16 1.4 ;
       RECT 3.2 1.4 3.4 1.72 ;
-      RECT 3.43 0.635 3.93 0.925 ;
-      RECT 3.43 2.715 3.93 3.005 ;
       RECT 3.81 1.675 4.31 1.965 ;
       RECT 3.96 1.155 4.16 1.2 ;
       RECT 3.96 1.4 4.16 1.445 ;
@@ -214,8 +250,6 @@ MACRO dice_latch_1
       RECT 5.1 1.2 6.44 1.4 ;
       RECT 5.1 1.4 5.68 1.445 ;
       RECT 5.33 2.195 5.83 2.485 ;
-      RECT 5.71 0.635 6.21 0.925 ;
-      RECT 5.71 2.715 6.21 3.005 ;
       RECT 6.24 1.155 6.44 1.2 ;
       RECT 6.24 1.4 6.44 1.445 ;
       RECT 6.62 0.635 6.82 0.68 ;
@@ -235,8 +269,6 @@ MACRO dice_latch_1
       RECT 7.38 2.44 7.58 2.5 ;
       RECT 7.38 2.975 7.58 3.02 ;
       RECT 7.38 3.22 7.58 3.265 ;
-      RECT 7.99 2.715 8.49 3.005 ;
-      RECT 8.14 0.42 8.34 1.14 ;
       RECT 8.14 1.46 9.1 1.66 ;
       RECT 8.14 1.66 8.34 1.965 ;
       RECT 8.52 2.195 8.72 2.24 ;
@@ -250,25 +282,15 @@ MACRO dice_latch_1
       RECT 9.66 0.88 9.86 0.925 ;
       RECT 9.66 1.98 9.86 2.7 ;
     LAYER Metal3 ;
-      RECT 0.54 0.68 9.86 0.88 ;
-      RECT 0.54 2.76 9.86 2.96 ;
       RECT 0.92 1.675 1.12 1.72 ;
       RECT 0.92 1.72 8.34 1.92 ;
       RECT 0.92 1.92 1.12 1.965 ;
-      RECT 1.3 0.635 1.5 0.68 ;
-      RECT 1.3 0.88 1.5 0.925 ;
-      RECT 1.3 2.715 1.5 2.76 ;
-      RECT 1.3 2.96 1.5 3.005 ;
       RECT 2.06 1.155 2.26 1.2 ;
       RECT 2.06 1.2 5.3 1.4 ;
       RECT 2.06 1.4 2.26 1.445 ;
       RECT 3.2 2.195 3.4 2.24 ;
       RECT 3.2 2.24 4.92 2.44 ;
       RECT 3.2 2.44 3.4 2.485 ;
-      RECT 3.58 0.635 3.78 0.68 ;
-      RECT 3.58 0.88 3.78 0.925 ;
-      RECT 3.58 2.715 3.78 2.76 ;
-      RECT 3.58 2.96 3.78 3.005 ;
       RECT 3.96 1.675 4.16 1.72 ;
       RECT 3.96 1.92 4.16 1.965 ;
       RECT 4.72 2.195 4.92 2.24 ;
@@ -278,18 +300,61 @@ MACRO dice_latch_1
       RECT 5.48 2.195 5.68 2.24 ;
       RECT 5.48 2.24 9.86 2.44 ;
       RECT 5.48 2.44 5.68 2.485 ;
-      RECT 5.86 0.635 6.06 0.68 ;
-      RECT 5.86 0.88 6.06 0.925 ;
-      RECT 5.86 2.715 6.06 2.76 ;
-      RECT 5.86 2.96 6.06 3.005 ;
-      RECT 8.14 0.635 8.34 0.68 ;
-      RECT 8.14 0.88 8.34 0.925 ;
       RECT 8.14 1.675 8.34 1.72 ;
       RECT 8.14 1.92 8.34 1.965 ;
-      RECT 8.14 2.715 8.34 2.76 ;
-      RECT 8.14 2.96 8.34 3.005 ;
       RECT 9.66 2.195 9.86 2.24 ;
       RECT 9.66 2.44 9.86 2.485 ;
+    LAYER Via1 ;
+      RECT 0.545 1.205 0.735 1.395 ;
+      RECT 0.925 1.725 1.115 1.915 ;
+      RECT 0.925 2.245 1.115 2.435 ;
+      RECT 1.305 0.685 1.495 0.875 ;
+      RECT 1.305 2.765 1.495 2.955 ;
+      RECT 2.065 0.685 2.255 0.875 ;
+      RECT 2.065 3.025 2.255 3.215 ;
+      RECT 2.825 0.685 3.015 0.875 ;
+      RECT 2.825 3.025 3.015 3.215 ;
+      RECT 3.205 2.245 3.395 2.435 ;
+      RECT 3.585 0.685 3.775 0.875 ;
+      RECT 3.585 2.765 3.775 2.955 ;
+      RECT 3.965 1.205 4.155 1.395 ;
+      RECT 3.965 1.725 4.155 1.915 ;
+      RECT 5.485 1.205 5.675 1.395 ;
+      RECT 5.485 2.245 5.675 2.435 ;
+      RECT 5.865 0.685 6.055 0.875 ;
+      RECT 5.865 2.765 6.055 2.955 ;
+      RECT 6.245 1.205 6.435 1.395 ;
+      RECT 6.625 0.685 6.815 0.875 ;
+      RECT 6.625 1.725 6.815 1.915 ;
+      RECT 6.625 2.505 6.815 2.695 ;
+      RECT 6.625 3.025 6.815 3.215 ;
+      RECT 7.385 0.685 7.575 0.875 ;
+      RECT 7.385 3.025 7.575 3.215 ;
+      RECT 8.145 0.685 8.335 0.875 ;
+      RECT 8.145 2.765 8.335 2.955 ;
+      RECT 8.525 2.245 8.715 2.435 ;
+      RECT 8.905 0.685 9.095 0.875 ;
+      RECT 8.905 1.465 9.095 1.655 ;
+      RECT 9.665 0.685 9.855 0.875 ;
+      RECT 9.665 2.245 9.855 2.435 ;
+    LAYER Via2 ;
+      RECT 0.925 1.725 1.115 1.915 ;
+      RECT 1.305 0.685 1.495 0.875 ;
+      RECT 1.305 2.765 1.495 2.955 ;
+      RECT 2.065 1.205 2.255 1.395 ;
+      RECT 3.205 2.245 3.395 2.435 ;
+      RECT 3.585 0.685 3.775 0.875 ;
+      RECT 3.585 2.765 3.775 2.955 ;
+      RECT 3.965 1.725 4.155 1.915 ;
+      RECT 4.725 2.245 4.915 2.435 ;
+      RECT 5.105 1.205 5.295 1.395 ;
+      RECT 5.485 2.245 5.675 2.435 ;
+      RECT 5.865 0.685 6.055 0.875 ;
+      RECT 5.865 2.765 6.055 2.955 ;
+      RECT 8.145 0.685 8.335 0.875 ;
+      RECT 8.145 1.725 8.335 1.915 ;
+      RECT 8.145 2.765 8.335 2.955 ;
+      RECT 9.665 2.245 9.855 2.435 ;
   END
 END dice_latch_1
 END LIBRARY

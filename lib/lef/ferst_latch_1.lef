@@ -27,6 +27,8 @@ MACRO ferst_latch_1
         RECT 7.78 0.56 7.94 0.7 ;
         RECT 7.78 2.96 7.94 3.04 ;
         RECT 7.78 3.2 7.94 3.22 ;
+      LAYER Metal2 ;
+        RECT 7.23 2.975 7.73 3.265 ;
     END
   END D
   PIN CLK
@@ -36,8 +38,29 @@ MACRO ferst_latch_1
       ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 5.855 2.715 6.065 3.005 ;
+        RECT 5.88 2.47 6.04 2.715 ;
+        RECT 6.615 2.715 6.825 3.005 ;
+        RECT 6.64 2.47 6.8 2.715 ;
+        RECT 8.135 2.715 8.345 3.005 ;
+        RECT 8.16 2.47 8.32 2.715 ;
         RECT 9.655 2.715 9.865 3.005 ;
         RECT 9.68 1.95 9.84 2.715 ;
+      LAYER Metal2 ;
+        RECT 5.71 2.715 6.21 3.005 ;
+        RECT 6.47 2.715 6.97 3.005 ;
+        RECT 7.99 2.715 8.49 3.005 ;
+        RECT 9.51 2.715 10.01 3.005 ;
+      LAYER Metal3 ;
+        RECT 0.54 2.76 12.14 2.96 ;
+        RECT 5.86 2.715 6.06 2.76 ;
+        RECT 5.86 2.96 6.06 3.005 ;
+        RECT 6.62 2.715 6.82 2.76 ;
+        RECT 6.62 2.96 6.82 3.005 ;
+        RECT 8.14 2.715 8.34 2.76 ;
+        RECT 8.14 2.96 8.34 3.005 ;
+        RECT 9.66 2.715 9.86 2.76 ;
+        RECT 9.66 2.96 9.86 3.005 ;
     END
   END CLK
   PIN CLKF
@@ -49,6 +72,27 @@ MACRO ferst_latch_1
       LAYER Metal1 ;
         RECT 5.095 0.635 5.305 0.925 ;
         RECT 5.12 0.925 5.28 1.43 ;
+        RECT 6.615 0.635 6.825 0.925 ;
+        RECT 6.64 0.925 6.8 1.43 ;
+        RECT 8.135 0.635 8.345 0.925 ;
+        RECT 8.16 0.925 8.32 1.43 ;
+        RECT 8.895 0.635 9.105 0.925 ;
+        RECT 8.92 0.925 9.08 1.43 ;
+      LAYER Metal2 ;
+        RECT 4.95 0.635 5.45 0.925 ;
+        RECT 6.47 0.635 6.97 0.925 ;
+        RECT 7.99 0.635 8.49 0.925 ;
+        RECT 8.75 0.635 9.25 0.925 ;
+      LAYER Metal3 ;
+        RECT 0.54 0.68 12.14 0.88 ;
+        RECT 5.1 0.635 5.3 0.68 ;
+        RECT 5.1 0.88 5.3 0.925 ;
+        RECT 6.62 0.635 6.82 0.68 ;
+        RECT 6.62 0.88 6.82 0.925 ;
+        RECT 8.14 0.635 8.34 0.68 ;
+        RECT 8.14 0.88 8.34 0.925 ;
+        RECT 8.9 0.635 9.1 0.68 ;
+        RECT 8.9 0.88 9.1 0.925 ;
     END
   END CLKF
   PIN Q
@@ -66,6 +110,9 @@ MACRO ferst_latch_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 12.96 4 ;
+        RECT 1.7 2.58 1.86 3.56 ;
+        RECT 3.98 2.58 4.14 3.56 ;
+        RECT 10.82 2.58 10.98 3.56 ;
     END
   END VDD
   PIN VSS
@@ -75,6 +122,9 @@ MACRO ferst_latch_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 12.96 0.22 ;
+        RECT 1.7 0.22 1.86 0.82 ;
+        RECT 3.98 0.22 4.14 0.82 ;
+        RECT 10.82 0.22 10.98 0.82 ;
     END
   END VSS
   OBS
@@ -104,24 +154,12 @@ MACRO ferst_latch_1
       RECT 5.475 2.195 5.685 2.485 ;
       RECT 5.5 0.56 5.66 1.74 ;
       RECT 5.5 2.485 5.66 3.22 ;
-      RECT 5.855 2.715 6.065 3.005 ;
-      RECT 5.88 2.47 6.04 2.715 ;
       RECT 6.235 2.195 6.445 2.485 ;
       RECT 6.26 0.56 6.42 2.195 ;
       RECT 6.26 2.485 6.42 3.22 ;
-      RECT 6.615 0.635 6.825 0.925 ;
-      RECT 6.615 2.715 6.825 3.005 ;
-      RECT 6.64 0.925 6.8 1.43 ;
-      RECT 6.64 2.47 6.8 2.715 ;
-      RECT 8.135 0.635 8.345 0.925 ;
-      RECT 8.135 2.715 8.345 3.005 ;
-      RECT 8.16 0.925 8.32 1.43 ;
-      RECT 8.16 2.47 8.32 2.715 ;
       RECT 8.515 1.155 8.725 1.445 ;
       RECT 8.54 0.56 8.7 1.155 ;
       RECT 8.54 1.445 8.7 3.22 ;
-      RECT 8.895 0.635 9.105 0.925 ;
-      RECT 8.92 0.925 9.08 1.43 ;
       RECT 8.92 1.74 9.46 1.9 ;
       RECT 8.92 1.9 9.08 3.04 ;
       RECT 8.92 3.04 9.46 3.2 ;
@@ -158,21 +196,12 @@ MACRO ferst_latch_1
       RECT 3.2 1.155 3.4 1.2 ;
       RECT 3.2 1.2 11.38 1.4 ;
       RECT 3.2 1.4 3.4 1.445 ;
-      RECT 4.95 0.635 5.45 0.925 ;
       RECT 5.48 2.195 5.68 2.24 ;
       RECT 5.48 2.44 5.68 2.485 ;
-      RECT 5.71 2.715 6.21 3.005 ;
       RECT 6.24 2.195 6.44 2.24 ;
       RECT 6.24 2.44 6.44 2.485 ;
-      RECT 6.47 0.635 6.97 0.925 ;
-      RECT 6.47 2.715 6.97 3.005 ;
-      RECT 7.23 2.975 7.73 3.265 ;
-      RECT 7.99 0.635 8.49 0.925 ;
-      RECT 7.99 2.715 8.49 3.005 ;
       RECT 8.52 1.155 8.72 1.2 ;
       RECT 8.52 1.4 8.72 1.445 ;
-      RECT 8.75 0.635 9.25 0.925 ;
-      RECT 9.51 2.715 10.01 3.005 ;
       RECT 9.66 0.635 9.86 1.2 ;
       RECT 10.42 1.675 10.62 1.72 ;
       RECT 10.42 1.92 10.62 1.965 ;
@@ -180,25 +209,35 @@ MACRO ferst_latch_1
       RECT 11.18 1.4 11.38 1.445 ;
       RECT 11.94 2.195 12.14 2.24 ;
       RECT 11.94 2.44 12.14 2.485 ;
-    LAYER Metal3 ;
-      RECT 0.54 0.68 12.14 0.88 ;
-      RECT 0.54 2.76 12.14 2.96 ;
-      RECT 5.1 0.635 5.3 0.68 ;
-      RECT 5.1 0.88 5.3 0.925 ;
-      RECT 5.86 2.715 6.06 2.76 ;
-      RECT 5.86 2.96 6.06 3.005 ;
-      RECT 6.62 0.635 6.82 0.68 ;
-      RECT 6.62 0.88 6.82 0.925 ;
-      RECT 6.62 2.715 6.82 2.76 ;
-      RECT 6.62 2.96 6.82 3.005 ;
-      RECT 8.14 0.635 8.34 0.68 ;
-      RECT 8.14 0.88 8.34 0.925 ;
-      RECT 8.14 2.715 8.34 2.76 ;
-      RECT 8.14 2.96 8.34 3.005 ;
-      RECT 8.9 0.635 9.1 0.68 ;
-      RECT 8.9 0.88 9.1 0.925 ;
-      RECT 9.66 2.715 9.86 2.76 ;
-      RECT 9.66 2.96 9.86 3.005 ;
+    LAYER Via1 ;
+      RECT 0.545 1.725 0.735 1.915 ;
+      RECT 2.065 2.245 2.255 2.435 ;
+      RECT 3.205 1.205 3.395 1.395 ;
+      RECT 5.105 0.685 5.295 0.875 ;
+      RECT 5.485 2.245 5.675 2.435 ;
+      RECT 5.865 2.765 6.055 2.955 ;
+      RECT 6.245 2.245 6.435 2.435 ;
+      RECT 6.625 0.685 6.815 0.875 ;
+      RECT 6.625 2.765 6.815 2.955 ;
+      RECT 7.385 3.025 7.575 3.215 ;
+      RECT 8.145 0.685 8.335 0.875 ;
+      RECT 8.145 2.765 8.335 2.955 ;
+      RECT 8.525 1.205 8.715 1.395 ;
+      RECT 8.905 0.685 9.095 0.875 ;
+      RECT 9.665 0.685 9.855 0.875 ;
+      RECT 9.665 2.765 9.855 2.955 ;
+      RECT 10.425 1.725 10.615 1.915 ;
+      RECT 11.185 1.205 11.375 1.395 ;
+      RECT 11.945 2.245 12.135 2.435 ;
+    LAYER Via2 ;
+      RECT 5.105 0.685 5.295 0.875 ;
+      RECT 5.865 2.765 6.055 2.955 ;
+      RECT 6.625 0.685 6.815 0.875 ;
+      RECT 6.625 2.765 6.815 2.955 ;
+      RECT 8.145 0.685 8.335 0.875 ;
+      RECT 8.145 2.765 8.335 2.955 ;
+      RECT 8.905 0.685 9.095 0.875 ;
+      RECT 9.665 2.765 9.855 2.955 ;
   END
 END ferst_latch_1
 END LIBRARY

@@ -19,6 +19,13 @@ MACRO maj3_1
     PORT
       LAYER Metal1 ;
         RECT 0.625 1.155 0.94 1.445 ;
+        RECT 3.015 1.085 3.225 1.515 ;
+      LAYER Metal2 ;
+        RECT 0.68 1.155 0.88 1.2 ;
+        RECT 0.68 1.2 3.22 1.4 ;
+        RECT 0.68 1.4 0.88 1.445 ;
+        RECT 3.02 1.155 3.22 1.2 ;
+        RECT 3.02 1.4 3.22 1.445 ;
     END
   END A
   PIN B
@@ -33,6 +40,8 @@ MACRO maj3_1
         RECT 1.48 1.38 1.64 1.675 ;
         RECT 2.52 1.17 2.68 1.22 ;
         RECT 2.52 1.38 2.68 1.43 ;
+      LAYER Metal2 ;
+        RECT 1.16 1.675 1.66 1.965 ;
     END
   END B
   PIN C
@@ -43,6 +52,8 @@ MACRO maj3_1
     PORT
       LAYER Metal1 ;
         RECT 1.975 1.605 2.185 2.035 ;
+      LAYER Metal2 ;
+        RECT 1.87 1.675 2.37 1.965 ;
     END
   END C
   PIN X
@@ -64,6 +75,8 @@ MACRO maj3_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
+        RECT 1.22 2.58 1.38 3.56 ;
+        RECT 3.3 2.58 3.46 3.56 ;
     END
   END VDD
   PIN VSS
@@ -73,6 +86,8 @@ MACRO maj3_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
+        RECT 1.22 0.22 1.38 0.82 ;
+        RECT 3.3 0.22 3.46 0.82 ;
     END
   END VSS
   OBS
@@ -88,7 +103,6 @@ MACRO maj3_1
       RECT 2.26 2.68 2.42 3.18 ;
       RECT 2.78 2.26 3.2 2.42 ;
       RECT 2.78 2.42 2.94 2.52 ;
-      RECT 3.015 1.085 3.225 1.515 ;
       RECT 3.04 2 3.72 2.16 ;
       RECT 3.04 2.16 3.2 2.26 ;
       RECT 3.535 1.415 3.745 1.705 ;
@@ -97,24 +111,28 @@ MACRO maj3_1
       RECT 0.68 0.635 0.88 0.68 ;
       RECT 0.68 0.68 1.92 0.88 ;
       RECT 0.68 0.88 0.88 0.925 ;
-      RECT 0.68 1.155 0.88 1.2 ;
-      RECT 0.68 1.2 3.22 1.4 ;
-      RECT 0.68 1.4 0.88 1.445 ;
       RECT 0.68 2.455 0.88 2.5 ;
       RECT 0.68 2.5 1.92 2.7 ;
       RECT 0.68 2.7 0.88 2.745 ;
-      RECT 1.16 1.675 1.66 1.965 ;
       RECT 1.72 0.635 1.92 0.68 ;
       RECT 1.72 0.88 1.92 0.925 ;
       RECT 1.72 2.455 1.92 2.5 ;
       RECT 1.72 2.7 1.92 2.745 ;
-      RECT 1.87 1.675 2.37 1.965 ;
       RECT 2.24 0.635 2.44 0.68 ;
       RECT 2.24 0.68 3.74 0.88 ;
       RECT 2.24 0.88 2.44 0.925 ;
-      RECT 3.02 1.155 3.22 1.2 ;
-      RECT 3.02 1.4 3.22 1.445 ;
       RECT 3.54 0.88 3.74 1.705 ;
+    LAYER Via1 ;
+      RECT 0.685 0.685 0.875 0.875 ;
+      RECT 0.685 1.205 0.875 1.395 ;
+      RECT 0.685 2.505 0.875 2.695 ;
+      RECT 1.465 1.725 1.655 1.915 ;
+      RECT 1.725 0.685 1.915 0.875 ;
+      RECT 1.725 2.505 1.915 2.695 ;
+      RECT 1.985 1.725 2.175 1.915 ;
+      RECT 2.245 0.685 2.435 0.875 ;
+      RECT 3.025 1.205 3.215 1.395 ;
+      RECT 3.545 1.465 3.735 1.655 ;
   END
 END maj3_1
 END LIBRARY

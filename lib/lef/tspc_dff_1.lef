@@ -19,6 +19,8 @@ MACRO tspc_dff_1
     PORT
       LAYER Metal1 ;
         RECT 3.535 1.605 3.745 2.035 ;
+      LAYER Metal2 ;
+        RECT 3.35 1.675 3.85 1.965 ;
     END
   END D
   PIN CLK
@@ -33,6 +35,13 @@ MACRO tspc_dff_1
         RECT 1.975 1.38 2.185 1.445 ;
         RECT 2.755 1.155 2.965 1.22 ;
         RECT 2.755 1.38 2.965 1.445 ;
+        RECT 4.005 1.675 4.32 1.965 ;
+      LAYER Metal2 ;
+        RECT 1.83 1.155 2.33 1.445 ;
+        RECT 2.76 1.155 2.96 1.2 ;
+        RECT 2.76 1.2 4.26 1.4 ;
+        RECT 2.76 1.4 2.96 1.445 ;
+        RECT 4.06 1.4 4.26 1.965 ;
     END
   END CLK
   PIN Q
@@ -54,6 +63,8 @@ MACRO tspc_dff_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.76 4 ;
+        RECT 1.22 2.58 1.38 3.56 ;
+        RECT 3.3 2.58 3.46 3.56 ;
     END
   END VDD
   PIN VSS
@@ -63,6 +74,8 @@ MACRO tspc_dff_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.76 0.22 ;
+        RECT 1.22 0.22 1.38 0.82 ;
+        RECT 3.3 0.22 3.46 0.82 ;
     END
   END VSS
   OBS
@@ -77,7 +90,6 @@ MACRO tspc_dff_1
       RECT 2.78 2.745 2.94 3.18 ;
       RECT 3.82 0.56 3.98 1.22 ;
       RECT 3.82 1.22 4.76 1.38 ;
-      RECT 4.005 1.675 4.32 1.965 ;
       RECT 4.295 0.56 4.545 0.925 ;
       RECT 4.34 1.17 4.5 1.22 ;
       RECT 4.34 1.38 4.76 1.43 ;
@@ -102,23 +114,30 @@ MACRO tspc_dff_1
       RECT 1.72 2.5 5.3 2.7 ;
       RECT 1.72 2.975 1.92 3.02 ;
       RECT 1.72 3.22 1.92 3.265 ;
-      RECT 1.83 1.155 2.33 1.445 ;
       RECT 2.24 0.635 2.44 0.68 ;
       RECT 2.24 0.88 2.44 0.925 ;
       RECT 2.76 0.635 2.96 0.68 ;
       RECT 2.76 0.68 4.52 0.88 ;
       RECT 2.76 0.88 2.96 0.925 ;
-      RECT 2.76 1.155 2.96 1.2 ;
-      RECT 2.76 1.2 4.26 1.4 ;
-      RECT 2.76 1.4 2.96 1.445 ;
       RECT 2.76 2.455 2.96 2.5 ;
       RECT 2.76 2.7 2.96 2.745 ;
-      RECT 3.35 1.675 3.85 1.965 ;
-      RECT 4.06 1.4 4.26 1.965 ;
       RECT 4.32 0.635 4.52 0.68 ;
       RECT 4.32 0.88 4.52 0.925 ;
       RECT 5.1 2.455 5.3 2.5 ;
       RECT 5.1 2.7 5.3 2.745 ;
+    LAYER Via1 ;
+      RECT 0.945 1.465 1.135 1.655 ;
+      RECT 1.465 1.985 1.655 2.175 ;
+      RECT 1.725 3.025 1.915 3.215 ;
+      RECT 1.985 1.205 2.175 1.395 ;
+      RECT 2.245 0.685 2.435 0.875 ;
+      RECT 2.765 0.685 2.955 0.875 ;
+      RECT 2.765 1.205 2.955 1.395 ;
+      RECT 2.765 2.505 2.955 2.695 ;
+      RECT 3.545 1.725 3.735 1.915 ;
+      RECT 4.065 1.725 4.255 1.915 ;
+      RECT 4.325 0.685 4.515 0.875 ;
+      RECT 5.105 2.505 5.295 2.695 ;
   END
 END tspc_dff_1
 END LIBRARY

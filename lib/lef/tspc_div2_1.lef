@@ -25,6 +25,13 @@ MACRO tspc_div2_1
         RECT 2.78 1.38 3.2 1.415 ;
         RECT 2.78 1.415 3.225 1.43 ;
         RECT 3.015 1.43 3.225 1.705 ;
+        RECT 4.005 1.675 4.32 1.965 ;
+      LAYER Metal2 ;
+        RECT 1.83 1.155 2.33 1.445 ;
+        RECT 3.02 1.415 3.22 1.46 ;
+        RECT 3.02 1.46 4.26 1.66 ;
+        RECT 3.02 1.66 3.22 1.705 ;
+        RECT 4.06 1.66 4.26 1.965 ;
     END
   END CLK
   PIN Q
@@ -46,6 +53,8 @@ MACRO tspc_div2_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.76 4 ;
+        RECT 1.22 2.58 1.38 3.56 ;
+        RECT 3.3 2.58 3.46 3.56 ;
     END
   END VDD
   PIN VSS
@@ -55,6 +64,8 @@ MACRO tspc_div2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.76 0.22 ;
+        RECT 1.22 0.22 1.38 0.82 ;
+        RECT 3.3 0.22 3.46 0.82 ;
     END
   END VSS
   OBS
@@ -75,7 +86,6 @@ MACRO tspc_div2_1
       RECT 3.535 1.865 3.745 2.295 ;
       RECT 3.82 0.56 3.98 1.22 ;
       RECT 3.82 1.22 4.76 1.38 ;
-      RECT 4.005 1.675 4.32 1.965 ;
       RECT 4.295 0.56 4.545 0.925 ;
       RECT 4.34 1.17 4.5 1.22 ;
       RECT 4.34 1.38 4.76 1.43 ;
@@ -95,7 +105,6 @@ MACRO tspc_div2_1
       RECT 1.72 1.98 3.74 2.18 ;
       RECT 1.72 2.18 1.92 2.24 ;
       RECT 1.72 2.44 1.92 2.485 ;
-      RECT 1.83 1.155 2.33 1.445 ;
       RECT 2.24 0.635 2.44 0.68 ;
       RECT 2.24 0.88 2.44 0.925 ;
       RECT 2.76 0.635 2.96 0.68 ;
@@ -104,16 +113,24 @@ MACRO tspc_div2_1
       RECT 2.76 2.455 2.96 2.5 ;
       RECT 2.76 2.5 5.3 2.7 ;
       RECT 2.76 2.7 2.96 2.745 ;
-      RECT 3.02 1.415 3.22 1.46 ;
-      RECT 3.02 1.46 4.26 1.66 ;
-      RECT 3.02 1.66 3.22 1.705 ;
       RECT 3.54 1.935 3.74 1.98 ;
       RECT 3.54 2.18 3.74 2.225 ;
-      RECT 4.06 1.66 4.26 1.965 ;
       RECT 4.32 0.635 4.52 0.68 ;
       RECT 4.32 0.88 4.52 0.925 ;
       RECT 5.1 2.455 5.3 2.5 ;
       RECT 5.1 2.7 5.3 2.745 ;
+    LAYER Via1 ;
+      RECT 0.945 1.465 1.135 1.655 ;
+      RECT 1.725 2.245 1.915 2.435 ;
+      RECT 1.985 1.205 2.175 1.395 ;
+      RECT 2.245 0.685 2.435 0.875 ;
+      RECT 2.765 0.685 2.955 0.875 ;
+      RECT 2.765 2.505 2.955 2.695 ;
+      RECT 3.025 1.465 3.215 1.655 ;
+      RECT 3.545 1.985 3.735 2.175 ;
+      RECT 4.065 1.725 4.255 1.915 ;
+      RECT 4.325 0.685 4.515 0.875 ;
+      RECT 5.105 2.505 5.295 2.695 ;
   END
 END tspc_div2_1
 END LIBRARY

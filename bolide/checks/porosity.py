@@ -1,0 +1,168 @@
+"""Porosity and pin access of a cell, read from its LEF as the block router reads it.
+
+The ihp-sg13g2 platform of ORFS lays Metal2 tracks (vertical) on a 0.42 um pitch and Metal3
+tracks (horizontal) on 0.48 um, both from the die origin, while cells sit on the 0.48 um
+site and 3.78 um rows. So a cell meets the Metal2 tracks at 7 offsets (multiples of
+0.06 um) and the Metal3 tracks at 8; every count here is the worst of those placements.
+
+- landings of a pin: Via1 positions on the pin at least one cut pitch apart (0.41 um,
+  Via1 size plus spacing), each a place where a Via1 fits as described below; a pin wants
+  two, so that the router can still reach it when a neighbour takes one.
+- access tracks of a pin: Metal2 tracks on which the router can drop a Via1 onto the pin
+  (any of the tech LEF's four Via1 shapes, centre on the pin's Metal1, its Metal1 enclosure
+  0.18 um from every other net's Metal1, its Metal2 landing 0.21 um from every other
+  net's Metal2, its cut 0.22 um from the cell's own cuts), or on which the pin's own Metal2
+  lies. These are the pin's on-grid access points, one per track.
+- blocked tracks: Metal2 (Metal3) tracks over the cell on which a minimum-width wire would
+  come within spacing of the cell's own Metal2 (Metal3): all of it, pins included, since
+  a wire of another net can use neither.
+"""
+from __future__ import annotations
+
+import re
+
+import klayout.db as db
+
+from ..tech import DBU
+
+M2_PITCH, M3_PITCH, SITE, ROW = 420, 480, 480, 3780      # nm: platform tracks, CoreSite
+M1_SPACE, M2_SPACE, M3_SPACE, V1_SPACE = 180, 210, 210, 220
+M2_WIDTH, M3_WIDTH = 200, 200
+VIA1 = [((145, 105), (145, 100)), ((145, 105), (100, 145)),     # Via1_XX, Via1_XY
+        ((105, 145), (145, 100)), ((105, 145), (100, 145))]     # Via1_YX, Via1_YY
+CUT_HALF = 95
+SUPPLIES = ("VDD", "VSS")
+
+
+def _offsets(pitch: int, step: int) -> list[int]:
+    """Track offsets (nm, relative to the cell origin) a cell on a `step` grid can meet."""
+    return sorted({(-k * step) % pitch for k in range(pitch)})
+
+
+def _region(text: str) -> dict[str, db.Region]:
+    out: dict[str, db.Region] = {}
+    lay = None
+    for line in text.splitlines():
+        m = re.match(r"\s+LAYER (\S+)", line)
+        if m:
+            lay = m.group(1)
+            continue
+        m = re.match(r"\s+RECT (\S+) (\S+) (\S+) (\S+)", line)
+        if m and lay:
+            out.setdefault(lay, db.Region()).insert(db.Box(*[int(round(float(v) / DBU)) for v in m.groups()]))
+    return {k: v.merged() for k, v in out.items()}
+
+
+def read_macro(lef_text: str, name: str) -> dict:
+    """{'width','height','pins': {pin: {layer: Region}}, 'obs': {layer: Region}}."""
+    m = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}", lef_text, re.S | re.M)
+    if not m:
+        raise KeyError(name)
+    body = m.group(1)
+    w, h = (int(round(float(v) / DBU)) for v in re.search(r"SIZE (\S+) BY (\S+)", body).groups())
+    pins = {p: _region(t) for t, p in re.findall(r"(  PIN (\S+)\n.*?  END \2\n)", body, re.S)}
+    obs = _region(body[body.index("  OBS"):]) if "  OBS" in body else {}
+    return {"width": w, "height": h, "pins": pins, "obs": obs}
+
+
+def macros(lef_text: str) -> list[str]:
+    return re.findall(r"^MACRO (\S+)", lef_text, re.M)
+
+
+def _others(mac: dict, pin: str, layer: str) -> db.Region:
+    r = mac["obs"].get(layer, db.Region()).dup()
+    for p, shapes in mac["pins"].items():
+        if p != pin:
+            r += shapes.get(layer, db.Region())
+    return r.merged()
+
+
+def via_centres(mac: dict, pin: str) -> db.Region:
+    """Where a Via1 centre may sit on `pin` (union over the four Via1 shapes)."""
+    own = mac["pins"][pin].get("Metal1", db.Region())
+    m1, m2 = _others(mac, pin, "Metal1"), _others(mac, pin, "Metal2")
+    cuts = mac["obs"].get("Via1", db.Region())
+    out = db.Region()
+    for (ex1, ey1), (ex2, ey2) in VIA1:
+        ok = own.dup()
+        # the enclosure's box exactly (sharp corners), then the spacing as the deck measures
+        # it (Euclidean; corners cut at 90 degrees, a little on the safe side)
+        ok -= m1.sized(ex1, ey1, 5).sized(M1_SPACE - 1, 2)
+        ok -= m2.sized(ex2, ey2, 5).sized(M2_SPACE - 1, 2)
+        ok -= cuts.sized(CUT_HALF, CUT_HALF, 5).sized(V1_SPACE - 1, 2)
+        out += ok
+    return out.merged()
+
+
+def landings(mac: dict, pin: str, cap: int = 9) -> int:
+    """Via1 positions on `pin` at least one cut pitch apart (greedy on a 10 nm grid)."""
+    centres = via_centres(mac, pin)
+    pitch = 2 * CUT_HALF + V1_SPACE
+    taken: list[tuple[int, int]] = []
+    for poly in sorted(centres.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        b = poly.bbox()
+        for x in range(b.left, b.right + 1, 10):
+            for y in range(b.bottom, b.top + 1, 10):
+                if any(max(abs(x - tx), abs(y - ty)) < pitch for tx, ty in taken):
+                    continue
+                if poly.inside(db.Point(x, y)):
+                    taken.append((x, y))
+                    if len(taken) >= cap:
+                        return cap
+    return len(taken)
+
+
+def access_tracks(mac: dict, pin: str) -> int:
+    """Fewest Metal2 tracks that reach `pin`, over the cell's 7 placements on the tracks."""
+    centres = via_centres(mac, pin)
+    own2 = mac["pins"][pin].get("Metal2", db.Region())
+    worst = None
+    for off in _offsets(M2_PITCH, SITE):
+        n = 0
+        for x in range(off, mac["width"] + 1, M2_PITCH):
+            line = db.Region(db.Box(x - 1, -10 ** 6, x + 1, 10 ** 6))
+            if not (centres & line).is_empty() or not (own2 & line).is_empty():
+                n += 1
+        worst = n if worst is None else min(worst, n)
+    return worst or 0
+
+
+def blocked_tracks(mac: dict, layer: str) -> tuple[int, int]:
+    """(most blocked, tracks over the cell) for Metal2 (vertical) or Metal3 (horizontal)."""
+    metal = db.Region()
+    for shapes in mac["pins"].values():
+        metal += shapes.get(layer, db.Region())
+    metal += mac["obs"].get(layer, db.Region())
+    metal.merge()
+    vertical = layer == "Metal2"
+    pitch, step, span, half = ((M2_PITCH, SITE, mac["width"], M2_WIDTH // 2 + M2_SPACE) if vertical
+                               else (M3_PITCH, ROW, mac["height"], M3_WIDTH // 2 + M3_SPACE))
+    most, total = 0, 0
+    for off in _offsets(pitch, step):
+        blocked = tracks = 0
+        for t in range(off, span, pitch):
+            tracks += 1
+            box = (db.Box(t - half + 1, 0, t + half - 1, mac["height"]) if vertical
+                   else db.Box(0, t - half + 1, mac["width"], t + half - 1))
+            if not (metal & db.Region(box)).is_empty():
+                blocked += 1
+        if blocked >= most:
+            most, total = blocked, tracks
+    return most, total
+
+
+def area(mac: dict, layer: str) -> float:
+    """um2 of the cell's metal on `layer` (pins and OBS)."""
+    r = mac["obs"].get(layer, db.Region()).dup()
+    for p, shapes in mac["pins"].items():
+        if p not in SUPPLIES:
+            r += shapes.get(layer, db.Region())
+    return r.merged().area() * DBU * DBU
+
+
+def cell_table(lef_text: str, name: str) -> dict:
+    mac = read_macro(lef_text, name)
+    pins = {p: (landings(mac, p), access_tracks(mac, p)) for p in mac["pins"] if p not in SUPPLIES}
+    return {"m2_area": area(mac, "Metal2"), "m3_area": area(mac, "Metal3"),
+            "m2_blocked": blocked_tracks(mac, "Metal2"), "m3_blocked": blocked_tracks(mac, "Metal3"),
+            "access": pins}

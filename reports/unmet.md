@@ -13,11 +13,12 @@ check cannot run within CI's budget name the make target that measures them.
 | dice_width | dice_latch_1 width <= 1.2x sg13g2_dlhq_1 | 1.29x (10.56 um, 22 sites, against 8.16 um) | `bolide area`; `pytest tests/test_compare.py -k width` |
 | dice_qcrit | dice_latch_1 shows a finite Qcrit on a single storage node (the request's DICE mark) | no upset up to 1000 fC on any of X1-X4 at tt (upsets only for a node pair, X1+X3) | `bolide seu --cell dice_latch_1 --node all --corner tt`; `pytest tests/test_seu.py -k dice` |
 | leak_reference | `bolide leak --structure S` prints a sg13g2_stdcell reference beside the standby current | no kit-cell line in its output (the reference rows exist only in reports/leak.md) | `bolide leak --structure chain_hpst --corner ss --temp 125`; `pytest tests/test_leak.py -k cli` |
+| cell_metal | cells keep Metal2 at least 0.65 um (Metal2 spacing + a rail's via landing) from both rails and draw no Metal3 | Metal2 reaches 0.42 um from a rail edge (dice_latch_1, tspc_div2r_1) and 0.635 um on most cells; the four latches and dmp23_1 draw Metal3 (reports/porosity.md) | `bolide porosity` |
 | chain64_in_ci | the 64-stage extracted DICE chain shifts all bits at tt and ss within CI | outside CI: `make chain64` on 2026-12-17 shifted 128 of 128 bits at tt (2700 s of ngspice) and at ss (2791 s), one core each: too long for CI beside the rest | `make chain64` |
 | ring_ss_in_ci | the extracted ring 31 / 6 dividers divides correctly at ss within CI | outside CI: `make ring-ss` on 2026-12-17: ring 254.0 MHz, DIV6 ratio 1.0000, PASS in 348 s of ngspice (367 s with build and extraction); tt runs in CI | `make ring-ss` |
 | header_die_drc_in_ci | the kit DRC of the die with hv headers runs in CI | outside CI: 551 s, 0 errors (session 4) | `make chip-hv` |
 | die_density_in_ci | the kit DRC with density of the filled die runs in CI | outside CI: 954 s, 0 errors (session 4) | `make chip-density` |
 | die_io_lvs | the die's LVS includes the kit IO cells | the kit's own IO layouts fail the kit LVS against the kit's IO CDL, so the die's LVS is the core's | `make io-lvs` |
-| lef_access | the committed LEF views (lib/lef) give the router an access point on every pin | 145 DRT-0073 "No access point" errors over pins of all 12 cells (issue 17) | none in the repository yet: issue 17 adds the dense block |
-| dense_block | a dense block (>= 8 master-slave pairs per latch, density >= 0.70) routes with 0 violations, kit DRC 0 and LVS match | 1-5 router violations and LVS shorts to VDD at densities 0.62-0.76 (issue 17) | none in the repository yet: issue 17 adds the dense block |
+| pin_landings | every signal pin offers the block router at least two Via1 landings (lib/lef, counted as in bolide/checks/porosity.py) | 10 of 42 signal pins have fewer than two (reports/porosity.md, fewest access points column); the redraw that reserves a landing per pin and keeps Metal2 0.65 um from the rails is not landed yet (issue 17) | `bolide porosity` |
+| dense_block_in_ci | a dense block (>= 8 master-slave pairs per latch, placement density >= 0.70, power stripes over latches) routes in CI with 0 router violations, kit DRC 0 and LVS match | outside CI: `make block-dense` (flow/block_dense, 8 lanes, 0.72) on 2026-12-17 with the committed LEF: see README, Blocks; pin access alone costs 2 x 13.6 CPU-min, too long for CI's 2 cores beside the rest | `make block-dense` |
 | liberty_independent | every Liberty entry type agrees with an independent bench | a leakage state 900x off, optimistic interpolated constraints, pin capacitances up to 2x (issue 20) | none in the repository yet: issue 20 adds the bench |
