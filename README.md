@@ -56,14 +56,16 @@ Python imports `klayout.db`; if not, one line names the interpreter and the fix.
     bolide/cellgen.py         row-cell generator: hand-placed two-row plan -> devices, ties, rails; rip-up router (Metal1-3)
     bolide/extract.py         Magic extraction with parasitics (ext2spice cthresh 0) into build/
     bolide/checks/kit_xor.py  XOR of Activ/GatPoly/Metal1 against every kit cell of the same size
-    bolide/checks/lefcheck.py LEF pins on the Metal1 carrying their own label; SIZE = prBoundary
+    bolide/checks/lefcheck.py LEF pins on their own net's metal (traced from the label); PORT + OBS = GDS; SIZE
     bolide/reports/area.py    reports/area.md (`bolide area`): widths beside sg13g2_dlhq_1
     bolide/reports/compare.py reports/compare.md (`bolide compare`): latches and dividers beside the kit
     bolide/reports/barplot.py grouped bar charts as PNG on klayout.db / klayout.lay
     bolide/sizing.py          device widths from the paper's Table I ratios
     bolide/cells/NAME.py      one placement plan (CellPlan) per cell; NAMES lists the library
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide compare`, `bolide extract`, `bolide list`
-    bolide/block/             the OpenROAD block: flow run, block LEF, placeholder Liberty, Verilog->CDL, pin access
+    bolide/block/             the OpenROAD blocks: flow run and checks (flow.py), Verilog->CDL (cdl.py)
+    bolide/checks/porosity.py metal, blocked tracks and pin landings read from a LEF (reports/porosity.md)
+    flow/block/, flow/block_dense/  ORFS designs: CI's block and the dense block (one Verilog, one SDC)
     flow/block/               ORFS design of the block (config.mk, bolide_block.v, constraint.sdc)
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide list`
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
@@ -639,37 +641,71 @@ filled die; passed here in 974 s with the die build).
 **Not done yet.** Density of the `--header hv` die (not run). No post-layout simulation of the
 die (a 64-stage chain alone takes 40-55 min, see Structures).
 
-## The OpenROAD block (`make block`, flow/block)
+## The OpenROAD blocks (`make block`, `make block-dense`; flow/block, flow/block_dense)
 
-`make block` (= `python -m bolide.block.flow --cores 2`) takes flow/block/bolide_block.v, a
-small circuit that instantiates every bolide cell among sg13g2_stdcell flops, XORs and
-buffers, through OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2; 140 x 140 um die,
-100 um core for the platform's power ring), then runs the kit DRC (`--no_density`, deep,
-`--mp=2`) and the kit LVS (deep) on `6_final.gds` against the flow's netlist converted to CDL
-(`bolide/block/cdl.py`: our hand CDL + the kit's stdcell CDL; fill cells have no devices and
-are left out). Everything goes to build/block (ORFS WORK_HOME build/block/orfs).
+Both blocks take flow/block/bolide_block.v and flow/block/constraint.sdc through
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), then run the kit DRC
+(`--no_density`, deep) and the kit LVS (deep) on `6_final.gds` against the flow's netlist
+converted to CDL (`bolide/block/cdl.py`: our hand CDL + the kit's stdcell CDL; fill cells have
+no devices and are left out), and read the detailed router's own last violation count
+(`flow.router_violations`, the last DRT-0199 line of 5_2_route.log: ORFS exits 0 with
+violations left). `python -m bolide.block.flow --design block|block_dense` prints one table.
 
-- Liberty: flow/block/config.mk reads `BOLIDE_LIB_DIR` (default lib/liberty).
-  `bolide/block/flow.py: liberty_dir()` is the one switch: until lib/liberty holds all three
-  corner files it writes a placeholder (pins and functions, no timing) to
-  build/block/placeholder_lib and points the flow there.
-- LEF: the router gets build/block/bolide_block.lef (`bolide/block/pinlef.py`), the cells'
-  LEF with each signal pin's connected Metal1-3 (traced in the cell GDS through Via1/Via2)
-  declared as its PORT instead of OBS. Pins that are only a Metal1 landing under the net's
-  own Metal2/3 trunk become reachable on Metal2/3.
-- `python -m bolide.block.pinaccess build/block/bolide_block.lef` lists the Metal1-only pins
-  on which no Via1 fits (its Metal2 landing would touch another net's Metal2).
-- Status (main, 2026-12-16): with every non-trunk input also taken to Metal2 by the cell
-  router, FERST given a free column pair beside D, and cell Metal2 min-area growth kept
-  0.355 um (`Row.M2_EDGE_KEEPOUT`) from the rails where the power grid drops its via
-  stacks, the block with all twelve cells routes: flow 284 s, kit DRC 0 errors (155 s,
-  deep, --mp=2), kit LVS match (10 s), NUM_CORES=2 on a shared machine. Before, six
-  Metal1-only pins (celem2_1/A, celem2clk_1/CLK, ferst_latch_1/D, maj3_1/C, tspc_dff_1/D,
-  dmp23_1/MC) had no access point (DRT-0073).
-- tests/test_block.py: fast checks (every cell in the Verilog, converter pin order) and two
-  slow ones (flow + DRC + LVS; LVS must fail with CLK/CLKF swapped on one HPST latch).
-  Here (shared 8-core machine, NUM_CORES=2): fast part 0.1 s; the slow part about 7.5 min
-  (flow 284 s, DRC 155 s, LVS 10 s, LVS of the swapped netlist).
+- The circuit: a lane shifts its input through a master-slave pair of every latch (HPST ->
+  FERST -> DICE -> TMR), each pair clocked from its own clkspl_1 (so CTS sees two latch loads
+  per clock phase), combines the stages in maj3_1, celem2_1, celem2clk_1 and tspc_dff_1, and
+  captures them in kit flops on the falling edge (the slaves move after the rising edge, so
+  the capture has half a period of hold by construction: with rising-edge capture the flow's
+  CTS hold repair crashed, ODB-0445). Beside the lanes: tspc_div2r_1 -> tspc_div2_1 ->
+  tspc_div2_1 and two dmp23_1.
+- flow/block (CI, `bolide_block`): one lane and the dividers, 140 x 140 um die, 100 um core
+  (the platform's power ring), placement density 0.30. On 2026-12-17 here (NUM_CORES=2):
+  flow 176 s, router 0 violations, kit DRC 0 errors (80 s), kit LVS match (8 s).
+- flow/block_dense (`bolide_dense`, `make block-dense`, outside CI): eight lanes = 8
+  master-slave pairs of every latch, 32 clkspl_1, and the other cells among about 120 kit
+  cells; 150 x 150 um die, 110 um core, placement density 0.72 (63 % utilization); the
+  platform's TopMetal1 power stripes cross latches (`flow.stripes_over_latches`: 11 latches
+  under the VDD stripe, 21 under the VSS stripe in the run below). Measured with the same
+  cells and the private block LEF that lib/lef now equals (4 threads): flow 956 s, of which
+  pin access 13.6 CPU-min in global route and 13.7 CPU-min in detailed route (323 / 330
+  unique instances: the platform's Metal2 tracks, 0.42 um, meet the 0.48 um sites at 7
+  offsets and its Metal1 tracks the 3.78 um rows at 8); router 694 violations after the
+  first iteration, 0 at the end; kit DRC 0 errors; kit LVS match. Too long for CI's two
+  cores beside the rest: a row of reports/unmet.md.
+- Views: both configs read the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
+  the paths); no private LEF exists. Each pin's PORT holds all of the pin's own metal
+  (Metal1, and the Metal2/Metal3 of its net where the cell routes it there, e.g. the latches'
+  clock trunks), VDD/VSS hold their rail and the Metal1 joined to it (as the kit LEF writes
+  them), OBS holds every other net's metal and the cell's Via1/Via2 cuts.
+  `bolide/checks/lefcheck.py` traces each pin in the GDS from its label through the vias and
+  checks every PORT rectangle against it, and that PORTs plus OBS are exactly the GDS metal.
+- The SDC carries the spec's values (docs/spec/block_timing.json, a copy of
+  ../shared/spec/block_timing.json that a test keeps equal): 5 ns clock, 0.25 ns
+  uncertainty, 0.15 ns clock transition, I/O delays 20 % of the period, sg13g2_buf_4/X
+  driving, 6 fF load, derates 0.95/1.05, max fanout 10, max transition 0.5 ns, max
+  capacitance 0.3 pF. `tests/test_block.py::test_sdc_matches_spec` compares them, and an SDC
+  moved off any of five of them is caught. The corner-RC pairs of the spec are not yet
+  compared (issue 22).
+- CTS buffers each pair's CLK net and not its CLKF net (the clkspl_1 output CLK is a
+  non-inverted clock to the tool); with one clkspl_1 per pair each phase has two latch loads.
+  The skew this leaves between CLK and CLKF at a latch is not yet reported.
+
+## Porosity and pin access (`bolide porosity`, reports/porosity.md)
+
+`bolide porosity [--before LEF] [--block-logs DIR] [--before-logs DIR]` reads lib/lef as the
+router reads it (bolide/checks/porosity.py) and writes per cell: Metal2/Metal3 area, Metal2
+and Metal3 tracks blocked (platform tracks, worst of the 7/8 offsets at which a cell meets
+them), and per pin its landings (Via1 positions one cut pitch apart whose Metal1 enclosure,
+Metal2 landing and cut keep the spacings to every other net) and access tracks (Metal2 tracks
+that reach such a landing, or the pin's own Metal2, at the worst offset); the kit's
+sg13g2_dlhq_1 and sg13g2_dfrbp_1 as reference; the router's pin-access time in a block run.
+The choice: a pin's access points are the larger of its landings and its access tracks, and
+the target is two on every pin (the kit's dlhq_1 GATE has one). Today 10 of 42 signal pins
+have fewer than two, and cell Metal2 reaches 0.42 um from a rail; both are rows of
+reports/unmet.md (pin_landings, cell_metal), tested beside their rows
+(tests/test_porosity.py, which also checks the counter on hand-built macros: a pad under
+another net's Metal2 has no landing; a strip between two nets 0.57 um apart has one, 0.56
+none).
 
 ## Structures: `bolide chain` and `bolide ring` (issue 6)
 
