@@ -161,7 +161,8 @@ def cmd_area(a):
 def cmd_porosity(a):
     from .reports.porosity import write
     text = write(Path(a.out), ROOT / "lib" / "lef", Path(a.before) if a.before else None,
-                 Path(a.block_logs) if a.block_logs else None, Path(a.before_logs) if a.before_logs else None)
+                 Path(a.block_logs) if a.block_logs else None, Path(a.before_logs) if a.before_logs else None,
+                 a.pin_access)
     print(text, end="")
 
 
@@ -411,6 +412,8 @@ def main(argv=None):
     po.add_argument("--before", help="a LEF of earlier views, shown beside today's")
     po.add_argument("--block-logs", help="ORFS log folder of a dense-block run (router pin-access times)")
     po.add_argument("--before-logs", help="the same for the run with the --before views")
+    po.add_argument("--pin-access", type=int, default=0, metavar="JOBS",
+                    help="also time TritonRoute's pin access per cell (minutes per latch), JOBS at once")
     po.set_defaults(fn=cmd_porosity)
     co = sub.add_parser("compare", help="reports/compare.md: latches beside sg13g2_dlhq_1, "
                         "dividers beside a sg13g2_dfrbp_1 divide-by-2; PNG under build/compare")

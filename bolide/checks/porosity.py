@@ -5,9 +5,10 @@ tracks (horizontal) on 0.48 um, both from the die origin, while cells sit on the
 site and 3.78 um rows. So a cell meets the Metal2 tracks at 7 offsets (multiples of
 0.06 um) and the Metal3 tracks at 8; every count here is the worst of those placements.
 
-- landings of a pin: Via1 positions on the pin at least one cut pitch apart (0.41 um,
-  Via1 size plus spacing), each a place where a Via1 fits as described below; a pin wants
-  two, so that the router can still reach it when a neighbour takes one.
+- landings of a pin: via positions on the pin at least one cut pitch apart (0.41 um, cut
+  size plus spacing), each a place where a Via1 fits on its Metal1 as described below, or a
+  Via2 (Via3) on its own Metal2 (Metal3), with the same sizes and spacings; a pin wants two, so
+  that the router can still reach it when a neighbour takes one.
 - access tracks of a pin: Metal2 tracks on which the router can drop a Via1 onto the pin
   (any of the tech LEF's four Via1 shapes, centre on the pin's Metal1, its Metal1 enclosure
   0.18 um from every other net's Metal1, its Metal2 landing 0.21 um from every other
@@ -77,18 +78,21 @@ def _others(mac: dict, pin: str, layer: str) -> db.Region:
     return r.merged()
 
 
-def via_centres(mac: dict, pin: str) -> db.Region:
-    """Where a Via1 centre may sit on `pin` (union over the four Via1 shapes)."""
-    own = mac["pins"][pin].get("Metal1", db.Region())
-    m1, m2 = _others(mac, pin, "Metal1"), _others(mac, pin, "Metal2")
-    cuts = mac["obs"].get("Via1", db.Region())
+def via_centres(mac: dict, pin: str, lower: str = "Metal1") -> db.Region:
+    """Where a via centre may sit on `pin`'s `lower` metal: a Via1 on its Metal1 or a Via2 on
+    its own Metal2 (union over the four via shapes; Via2 takes Via1's sizes and spacings)."""
+    upper, cut = {"Metal1": ("Metal2", "Via1"), "Metal2": ("Metal3", "Via2"), "Metal3": ("Metal4", "Via3")}[lower]
+    own = mac["pins"][pin].get(lower, db.Region())
+    lo, up = _others(mac, pin, lower), _others(mac, pin, upper)
+    cuts = mac["obs"].get(cut, db.Region())
+    s_lo = M1_SPACE if lower == "Metal1" else M2_SPACE      # Metal2-4 share the Metaln rules
     out = db.Region()
     for (ex1, ey1), (ex2, ey2) in VIA1:
         ok = own.dup()
         # the enclosure's box exactly (sharp corners), then the spacing as the deck measures
         # it (Euclidean; corners cut at 90 degrees, a little on the safe side)
-        ok -= m1.sized(ex1, ey1, 5).sized(M1_SPACE - 1, 2)
-        ok -= m2.sized(ex2, ey2, 5).sized(M2_SPACE - 1, 2)
+        ok -= lo.sized(ex1, ey1, 5).sized(s_lo - 1, 2)
+        ok -= up.sized(ex2, ey2, 5).sized(M2_SPACE - 1, 2)
         ok -= cuts.sized(CUT_HALF, CUT_HALF, 5).sized(V1_SPACE - 1, 2)
         out += ok
     return out.merged()
@@ -96,10 +100,10 @@ def via_centres(mac: dict, pin: str) -> db.Region:
 
 def landings(mac: dict, pin: str, cap: int = 9) -> int:
     """Via1 positions on `pin` at least one cut pitch apart (greedy on a 10 nm grid)."""
-    centres = via_centres(mac, pin)
     pitch = 2 * CUT_HALF + V1_SPACE
     taken: list[tuple[int, int]] = []
-    for poly in sorted(centres.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+    polys = [p for lower in ("Metal1", "Metal2", "Metal3") for p in via_centres(mac, pin, lower).each()]
+    for poly in sorted(polys, key=lambda p: (p.bbox().left, p.bbox().bottom)):
         b = poly.bbox()
         for x in range(b.left, b.right + 1, 10):
             for y in range(b.bottom, b.top + 1, 10):

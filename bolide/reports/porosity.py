@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .. import cells
 from ..checks import porosity as P
+from ..errors import BolideError
 from ..tech import STDCELL_LEF, kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -35,6 +36,36 @@ def table(lef_text: str, names) -> list[str]:
     for n in names:
         mac = P.read_macro(lef_text, n)
         rows.append(_row(n, P.cell_table(lef_text, n), mac["width"] / 1000))
+    return rows
+
+
+def pin_access_seconds(name: str, lef: Path | None) -> str:
+    """TritonRoute's pin access of one cell at its 14 placements, one thread
+    (bolide/block/pin_access.tcl): seconds, or 'no access' if the router finds none."""
+    import os
+    import subprocess
+    platform = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+    if not platform.is_dir():
+        raise BolideError(f"ORFS platform not found: {platform} (set FLOW_HOME)")
+    env = {**os.environ, "PLATFORM_DIR": str(platform), "CELL_LEF": str(lef or ""), "MASTER": name}
+    p = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "bolide" / "block" / "pin_access.tcl")],
+                       env=env, capture_output=True, text=True)
+    if "DRT-0073" in p.stdout:
+        return "no access"
+    m = re.search(r"^PA \S+ instances \d+ seconds (\S+)", p.stdout, re.M)
+    if not m:
+        raise BolideError(f"pin access of {name} failed: {(p.stdout + p.stderr).strip().splitlines()[-1:]}")
+    return f"{float(m.group(1)):.1f}"
+
+
+def pin_access_table(lef_dir: Path, before: Path | None, jobs: int) -> list[str]:
+    from concurrent.futures import ThreadPoolExecutor
+    names = list(cells.NAMES) + list(KIT_REFS)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        now = dict(zip(names, pool.map(lambda n: pin_access_seconds(n, None if n in KIT_REFS else lef_dir / f"{n}.lef"), names)))
+        old = dict(zip(cells.NAMES, pool.map(lambda n: pin_access_seconds(n, before), cells.NAMES))) if before else {}
+    rows = ["| cell | pin access s, today | before |", "|---|---:|---:|"]
+    rows += [f"| {n} | {now[n]} | {old.get(n, '')} |" for n in names]
     return rows
 
 
@@ -71,7 +102,7 @@ HEAD = ["| cell | width um | Metal2 um2 | Metal3 um2 | Metal2 tracks blocked | M
 
 
 def write(out: Path, lef_dir: Path, before: Path | None = None, block_logs: Path | None = None,
-          before_logs: Path | None = None) -> str:
+          before_logs: Path | None = None, pin_access_jobs: int = 0) -> str:
     text = "".join((lef_dir / f"{n}.lef").read_text() for n in cells.NAMES)
     kit = kit_file(STDCELL_LEF).read_text()
     lines = ["# Porosity and pin access", "",
@@ -97,5 +128,10 @@ def write(out: Path, lef_dir: Path, before: Path | None = None, block_logs: Path
                 lines += [f"## Router on {title}", "",
                           "| step | unique instances | pin access CPU | pin access wall | violations at end |",
                           "|---|---:|---:|---:|---:|"] + rows + [""]
+    if pin_access_jobs:
+        lines += ["## Pin access per cell (`bolide porosity --pin-access N`)", "",
+                  "TritonRoute's `pin_access` on one thread, the cell placed at the 7 Metal2-track offsets in "
+                  "N and FS rows (14 instances, bolide/block/pin_access.tcl); seconds.", ""]
+        lines += pin_access_table(lef_dir, before, pin_access_jobs) + [""]
     out.write_text("\n".join(lines))
     return "\n".join(lines)
