@@ -96,3 +96,14 @@ def test_cell_metal_target_and_row():
             m3.append(n)
     measured = f"Metal2 near a rail: {', '.join(near) or 'none'}; Metal3 in {', '.join(m3) or 'none'}"
     assert problem("cell_metal", not near and not m3, measured) is None
+
+
+def test_pin_access_harness_tells_reachable_from_blocked():
+    """bolide/block/pin_access.tcl runs TritonRoute's pin_access: a free Metal1 pin is
+    reached, the same pin under an OBS Metal2 plate is not (the router's DRT-0073)."""
+    import shutil
+    from bolide.reports.porosity import pin_access_seconds
+    assert shutil.which("openroad"), "openroad not on PATH"
+    lef = ROOT / "tests" / "cases" / "pa_blocked.lef"
+    assert pin_access_seconds("pa_free", lef) != "no access"
+    assert pin_access_seconds("pa_blocked", lef) == "no access"

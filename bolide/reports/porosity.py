@@ -78,7 +78,7 @@ def pin_access_times(log_dir: Path) -> list[str]:
             continue
         text = f.read_text()
         uniq = re.search(r"DRT-0164\] Number of unique instances = (\d+)", text)
-        t = re.search(r"DRT-0166\] Complete pin access\.\n.*?cpu time = (\S+), elapsed time = (\S+)", text)
+        t = re.search(r"DRT-0166\] Complete pin access\.\n.*?cpu time = ([\d:]+), elapsed time = ([\d:]+)", text)
         viol = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", text)
         if uniq and t:
             out.append(f"| {step} | {uniq.group(1)} | {t.group(1)} | {t.group(2)} "
@@ -119,9 +119,10 @@ def write(out: Path, lef_dir: Path, before: Path | None = None, block_logs: Path
     lines += ["## Kit reference (sg13g2_stdcell LEF)", ""] + HEAD + table(kit, KIT_REFS) + [""]
     if before is not None:
         bt = before.read_text()
-        lines += [f"## Before (the block router's LEF of {before.name})", ""] + HEAD + \
+        lines += [f"## Before ({before.stem}: each pin one labelled Metal1 piece, the rest OBS)", ""] + HEAD + \
                  table(bt, [n for n in cells.NAMES if f"MACRO {n}\n" in bt]) + [""]
-    for title, logs in (("the dense block today", block_logs), ("the dense block before", before_logs)):
+    for title, logs in ((f"the dense block, {block_logs}", block_logs),
+                        (f"the dense block, {before_logs}", before_logs)):
         if logs is not None:
             rows = pin_access_times(logs)
             if rows:

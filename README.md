@@ -665,13 +665,14 @@ violations left). `python -m bolide.block.flow --design block|block_dense` print
   master-slave pairs of every latch, 32 clkspl_1, and the other cells among about 120 kit
   cells; 150 x 150 um die, 110 um core, placement density 0.72 (63 % utilization); the
   platform's TopMetal1 power stripes cross latches (`flow.stripes_over_latches`: 11 latches
-  under the VDD stripe, 21 under the VSS stripe in the run below). Measured with the same
-  cells and the private block LEF that lib/lef now equals (4 threads): flow 956 s, of which
-  pin access 13.6 CPU-min in global route and 13.7 CPU-min in detailed route (323 / 330
-  unique instances: the platform's Metal2 tracks, 0.42 um, meet the 0.48 um sites at 7
-  offsets and its Metal1 tracks the 3.78 um rows at 8); router 694 violations after the
-  first iteration, 0 at the end; kit DRC 0 errors; kit LVS match. Too long for CI's two
-  cores beside the rest: a row of reports/unmet.md.
+  under the VDD stripe, 21 under the VSS stripe). `make block-dense` on 2026-12-17 with the
+  committed views, 4 threads: flow 819 s, router 0 violations at the end (184 after the
+  first iterations), kit DRC 0 errors (46 s), kit LVS match (9 s). Of the flow, 26.7 CPU-min
+  are TritonRoute's pin access, done twice (13.6 in global route, 13.1 in detailed route,
+  330 unique instances: the platform's Metal2 tracks, 0.42 um, meet the 0.48 um sites at 7
+  offsets and its Metal1 tracks the 3.78 um rows at 8). Too long for CI's two cores beside
+  the rest: a row of reports/unmet.md. (The same run with the former private block LEF,
+  which lacked the supply bars: 956 s, 0 violations, DRC 0, LVS match.)
 - Views: both configs read the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
   the paths); no private LEF exists. Each pin's PORT holds all of the pin's own metal
   (Metal1, and the Metal2/Metal3 of its net where the cell routes it there, e.g. the latches'
@@ -700,12 +701,32 @@ Metal2 landing and cut keep the spacings to every other net) and access tracks (
 that reach such a landing, or the pin's own Metal2, at the worst offset); the kit's
 sg13g2_dlhq_1 and sg13g2_dfrbp_1 as reference; the router's pin-access time in a block run.
 The choice: a pin's access points are the larger of its landings and its access tracks, and
-the target is two on every pin (the kit's dlhq_1 GATE has one). Today 10 of 42 signal pins
+the target is two on every pin (the kit's dlhq_1 GATE has one). Landings count a Via1 on
+the pin's Metal1 and a Via2 (Via3) on its own Metal2 (Metal3). Today 6 of 42 signal pins
 have fewer than two, and cell Metal2 reaches 0.42 um from a rail; both are rows of
 reports/unmet.md (pin_landings, cell_metal), tested beside their rows
 (tests/test_porosity.py, which also checks the counter on hand-built macros: a pad under
 another net's Metal2 has no landing; a strip between two nets 0.57 um apart has one, 0.56
 none).
+
+`bolide porosity --pin-access JOBS` also times TritonRoute's `pin_access` per cell, one
+thread, the cell at the 7 Metal2-track offsets in N and FS rows (14 instances,
+bolide/block/pin_access.tcl, a test checks that it tells a free pin from one under an OBS
+plate). This is where the dense block's time goes (2026-12-17, 14 placements, one thread):
+tmr_latch_1 252 s, hpst_latch_1 156 s, dice_latch_1 85 s, ferst_latch_1 76 s, dmp23_1 52 s,
+the small cells 2-13 s, against 7.5 s for sg13g2_dlhq_1 and 15.7 s for sg13g2_dfrbp_1; with
+the former committed LEF every one of our cells had no access point at all.
+
+A redraw was tried and is not landed (branch-only work, described here so that it can be
+taken up): cell Metal2 confined to routing rows 1-9 (0.65 um from both edges), a Via1
+landing reserved on every signal pin while the cell is routed (cut and Metal2 kept free,
+not drawn) plus a second one where it fits, Metal1 pads widening the pins, Metal3 only for
+the latches' clock trunks (and HPST/DICE signals). All twelve cells were DRC/LVS clean with
+widths unchanged but dmp23_1 (+3 sites), 2 of 42 pins short of two access points, tmr_latch_1
+and dmp23_1 without signal Metal3. But in the dense block pin access took 24.8 + 22.6 CPU-min
+(against 13.6 + 13.1) and the router stopped at 4 violations after 35 iterations: more pin
+shape means more for TritonRoute to check. The lever is fewer, simpler pin shapes (the kit's
+cells: one to three rectangles per pin), not more.
 
 ## Structures: `bolide chain` and `bolide ring` (issue 6)
 
@@ -953,6 +974,18 @@ CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss
 LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
 `bolide lib`, `bolide chip` work; their open points are in their sections. Every target
 not met today is a row of reports/unmet.md (13 rows), which `make test` prints last.
+
+Session 7 (2026-12-17, issue 17, partly): the committed LEF (lib/lef) is the one view every
+flow uses: each pin's PORT holds all of its net's metal, supplies their rail and the Metal1
+on it, OBS the rest and the cell's cuts (bolide/block/pinlef.py, the private block LEF, is
+gone; the committed LEF had given the router no access point on any cell). CI's block
+(flow/block, one lane of every latch) and the dense block (flow/block_dense, eight pairs of
+each latch at placement density 0.72, `make block-dense`) share one Verilog and one SDC
+with the spec's values; the router's own final violation count is a verdict. The dense
+block routes with 0 violations, DRC 0 and LVS match, but in 819 s on 4 threads, mostly
+TritonRoute's pin access on our cells, so it is outside CI (a row). `bolide porosity`
+writes reports/porosity.md (metal, blocked tracks, landings, pin-access time per cell).
+A redraw for rail clearance and pin landings was measured and not landed (Porosity).
 
 Session 6 (2026-12-17, issue 16): the suite runs from a fresh machine. The kit decks run with
 the project's own venv Python (checked to import klayout.db; one line if not), `.ci/run`
