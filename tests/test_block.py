@@ -223,6 +223,18 @@ def test_block_routes_clean(routed):
 
 
 @pytest.mark.slow
+def test_block_ss_setup_and_clock_skew(routed):
+    """The spec's 200 MHz at the slow corner (kit slow + bolide ss Liberty, the flow's SPEF),
+    beside its row of reports/unmet.md; the CLK/CLKF skew of every two-phase cell is reported."""
+    from bolide.unmet import problem
+    r = routed.clock_report()
+    kinds = {cell for cell, _ in r["skew"].values()}
+    assert set(LATCHES) | {"celem2clk_1"} <= kinds, kinds
+    assert all(0 <= ns < 5.0 for _, ns in r["skew"].values())
+    assert problem("block_ss_setup", r["wns"] >= 0, f"WNS {r['wns']:.3f} ns at ss") is None
+
+
+@pytest.mark.slow
 def test_block_routed_drc_lvs(routed):
     final_v = (routed.results() / "6_final.v").read_text()
     used = {c for c, _, _ in cdlconv.parse_verilog(final_v)["instances"]}

@@ -114,6 +114,23 @@ def stripes_over_latches(latches, def_file: Path | None = None, which: str = "bl
     return out
 
 
+def clock_report(which: str = "block") -> dict:
+    """Slow-corner setup WNS/TNS (ns) of the routed block and the CLK/CLKF skew (ns) at each
+    two-phase cell (bolide/block/clock_report.tcl): {'wns', 'tns', 'skew': {inst: (cell, ns)}}."""
+    from bolide.kit import get_kit
+    env = {**os.environ, "RESULTS": str(results(which)),
+           "KIT_SLOW_LIB": str(get_kit().stdcell_liberty("slow_1p08V_125C")),
+           "BOLIDE_SS_LIB": str(ROOT / "lib" / "liberty" / "bolide_ss_1p08V_125C.lib")}
+    p = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "bolide" / "block" / "clock_report.tcl")],
+                       env=env, capture_output=True, text=True)
+    wns = re.search(r"^WNS (\S+)", p.stdout, re.M)
+    if not wns:
+        raise BolideError(f"clock report failed: {(p.stdout + p.stderr).strip().splitlines()[-1:]}")
+    skew = {m[0]: (m[1], float(m[2])) for m in re.findall(r"^SKEW (\S+) (\S+) (\S+)", p.stdout, re.M)}
+    return {"wns": float(wns.group(1)), "tns": float(re.search(r"^TNS (\S+)", p.stdout, re.M).group(1)),
+            "skew": skew}
+
+
 def write_cdl(out: Path | None = None, which: str = "block") -> Path:
     from bolide import cells
     from bolide.block.cdl import to_cdl
@@ -148,6 +165,7 @@ def main(argv=None):
         t_flow = 0.0 if a.skip_flow else run_flow(a.cores, a.design)
         r = check(a.cores, a.design)
         viol = router_violations(which=a.design)
+        clk = clock_report(a.design)
     except BolideError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -158,6 +176,16 @@ def main(argv=None):
     drc_txt = "0 errors" if drc.clean else f"{drc.total} errors: " + ", ".join(f"{k} {v}" for k, v in drc.errors.items())
     print(f"{'DRC':<8}{drc_txt[:40]:<40}{drc.seconds:>8.0f}")
     print(f"{'LVS':<8}{('match' if lvs.match else 'MISMATCH ' + lvs.reason)[:40]:<40}{lvs.seconds:>8.0f}")
+    ss = f"setup WNS {clk['wns']:.3f} ns, TNS {clk['tns']:.3f} ns"
+    print(f"{'ss':<8}{ss:<40}")
+    worst = max(clk["skew"].items(), key=lambda kv: kv[1][1], default=None)
+    if worst:
+        sk = f"CLK/CLKF at ss up to {worst[1][1]:.3f} ns ({worst[1][0]})"
+        print(f"{'skew':<8}{sk:<40}")
+    if a.design == "block_dense":
+        hits = stripes_over_latches(("hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tmr_latch_1"), which=a.design)
+        st = f"latches under VDD {len(hits['VDD'])}, VSS {len(hits['VSS'])}"
+        print(f"{'stripes':<8}{st:<40}")
     return 0 if drc.clean and lvs.match and viol == 0 else 1
 
 

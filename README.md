@@ -687,9 +687,14 @@ violations left). `python -m bolide.block.flow --design block|block_dense` print
   capacitance 0.3 pF. `tests/test_block.py::test_sdc_matches_spec` compares them, and an SDC
   moved off any of five of them is caught. The corner-RC pairs of the spec are not yet
   compared (issue 22).
-- CTS buffers each pair's CLK net and not its CLKF net (the clkspl_1 output CLK is a
-  non-inverted clock to the tool); with one clkspl_1 per pair each phase has two latch loads.
-  The skew this leaves between CLK and CLKF at a latch is not yet reported.
+- Slow corner and clock skew (`flow.clock_report`, bolide/block/clock_report.tcl, printed
+  by `make block` / `make block-dense`): the routed block's ODB and SPEF with the kit's slow
+  Liberty and bolide's ss Liberty, clocks propagated. CTS buffers each pair's CLK net and not
+  its CLKF net (the clkspl_1 output CLK is a non-inverted clock to the tool), so CLK and
+  CLKF of a latch switch apart; with one clkspl_1 per pair each phase has two latch loads.
+  CI's block on 2026-12-17: CLK/CLKF skew 0.20 ns (hpst_latch_1, celem2clk_1) to 0.36 ns
+  (tmr_latch_1) at ss; setup WNS -0.373 ns at ss (the flow's own typ timing closes). Both
+  are in a row of reports/unmet.md (block_ss_setup), tested beside it.
 
 ## Porosity and pin access (`bolide porosity`, reports/porosity.md)
 
