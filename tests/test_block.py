@@ -53,7 +53,15 @@ def _cell_counts(text: str, top: str) -> dict[str, int]:
 
 
 def _config(which: str = "block") -> str:
-    return (ROOT / "flow" / which / "config.mk").read_text()
+    """The config as make reads it: an `include`d config first, then the file's own lines."""
+    text = (ROOT / "flow" / which / "config.mk").read_text()
+    return re.sub(r"^include \$\(BOLIDE_ROOT\)/(\S+)$", lambda m: (ROOT / m.group(1)).read_text(), text,
+                  flags=re.M)
+
+
+def _setting(cfg: str, name: str) -> str:
+    """The last assignment of `name` (the one make keeps)."""
+    return re.findall(rf"^(?:export )?{name}\s*:?=\s*(.*)$", cfg, re.M)[-1].strip()
 
 
 def test_block_uses_every_cell():
@@ -64,13 +72,13 @@ def test_block_uses_every_cell():
 
 def test_dense_block_is_dense():
     cfg = _config("block_dense")
-    top = re.search(r"^export DESIGN_NAME\s*=\s*(\S+)", cfg, re.M).group(1)
+    top = _setting(cfg, "DESIGN_NAME")
     used = _cell_counts((BLOCK / "bolide_block.v").read_text(), top)
     assert set(cells.NAMES) <= set(used), sorted(set(cells.NAMES) - set(used))
     for latch in LATCHES:
         assert used[latch] >= 16, (latch, used[latch])      # 8 master-slave pairs
     assert sum(v for k, v in used.items() if k.startswith("sg13g2_")) >= 40
-    dens = float(re.search(r"^export PLACE_DENSITY\s*=\s*(\S+)", cfg, re.M).group(1))
+    dens = float(_setting(cfg, "PLACE_DENSITY"))
     assert dens >= 0.70
 
 
@@ -85,10 +93,10 @@ def test_cell_counter_expands_hierarchy():
 def test_block_uses_the_committed_views(which):
     """A user gets what the flow saw: lib/lef and lib/liberty, nothing private under build/."""
     cfg = _config(which)
-    lefs = re.search(r"^export ADDITIONAL_LEFS\s*=\s*(.*)$", cfg, re.M).group(1)
+    lefs = _setting(cfg, "ADDITIONAL_LEFS")
     assert "$(BOLIDE_ROOT)/lib/lef/$(c).lef" in lefs and "build" not in lefs
     for corner in ("TYP", "SLOW", "FAST"):
-        lib = re.search(rf"^export ADDITIONAL_{corner}_LIBS\s*=\s*(.*)$", cfg, re.M).group(1)
+        lib = _setting(cfg, f"ADDITIONAL_{corner}_LIBS")
         assert lib.startswith("$(BOLIDE_ROOT)/lib/liberty/"), lib
     names = re.search(r"^BOLIDE_NAMES\s*:=\s*((?:.*\\\n)*.*)$", cfg, re.M).group(1).replace("\\\n", " ").split()
     assert sorted(names) == sorted(cells.NAMES)

@@ -33,7 +33,8 @@ def trace(metal: dict[str, db.Region], via: dict[str, db.Region], seed: db.Regio
             return net
 
 
-def _rects_by_layer(text: str) -> dict[str, db.Region]:
+def rects_by_layer(text: str) -> dict[str, db.Region]:
+    """The RECTs of a LEF PIN/OBS body, per LAYER."""
     out: dict[str, db.Region] = {}
     lay = None
     for line in text.splitlines():
@@ -76,7 +77,7 @@ def problems(lef_text: str, gds: str, name: str) -> list[str]:
                 p = t.position()
                 seed.insert(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
         net = trace(metal, via, seed)
-        for lname, rects in _rects_by_layer(pm.group(2)).items():
+        for lname, rects in rects_by_layer(pm.group(2)).items():
             declared.setdefault(lname, db.Region()).insert(rects)
             for b in rects.each():
                 if not (db.Region(b) - net.get(lname, db.Region())).is_empty():
@@ -85,7 +86,7 @@ def problems(lef_text: str, gds: str, name: str) -> list[str]:
                                f"{bb.right * DBU:.3f} {bb.top * DBU:.3f} is not on the metal of net {pin}")
     obs = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", m.group(1), re.M | re.S)
     if obs:
-        for lname, rects in _rects_by_layer(obs.group(1)).items():
+        for lname, rects in rects_by_layer(obs.group(1)).items():
             declared.setdefault(lname, db.Region()).insert(rects)
     for lname in METALS + VIAS:
         gds_shapes = metal[lname] if lname in metal else via[lname]

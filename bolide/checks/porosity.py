@@ -25,6 +25,7 @@ import re
 import klayout.db as db
 
 from ..tech import DBU
+from .lefcheck import rects_by_layer
 
 M2_PITCH, M3_PITCH, SITE, ROW = 420, 480, 480, 3780      # nm: platform tracks, CoreSite
 M1_SPACE, M2_SPACE, M3_SPACE, V1_SPACE = 180, 210, 210, 220
@@ -41,17 +42,7 @@ def _offsets(pitch: int, step: int) -> list[int]:
 
 
 def _region(text: str) -> dict[str, db.Region]:
-    out: dict[str, db.Region] = {}
-    lay = None
-    for line in text.splitlines():
-        m = re.match(r"\s+LAYER (\S+)", line)
-        if m:
-            lay = m.group(1)
-            continue
-        m = re.match(r"\s+RECT (\S+) (\S+) (\S+) (\S+)", line)
-        if m and lay:
-            out.setdefault(lay, db.Region()).insert(db.Box(*[int(round(float(v) / DBU)) for v in m.groups()]))
-    return {k: v.merged() for k, v in out.items()}
+    return {k: v.merged() for k, v in rects_by_layer(text).items()}
 
 
 def read_macro(lef_text: str, name: str) -> dict:

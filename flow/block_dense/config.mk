@@ -1,31 +1,14 @@
 # ORFS design: the dense block, eight lanes of every latch among kit logic
-# (`make block-dense` from the repo root). BOLIDE_ROOT and WORK_HOME are given by
-# bolide/block/flow.py; all output goes to build/block_dense.
+# (`make block-dense` from the repo root): CI's block (flow/block/config.mk: the same
+# Verilog, SDC, committed views and fill cells) with its own top, die and density.
+# BOLIDE_ROOT and WORK_HOME are given by bolide/block/flow.py; output goes to build/block_dense.
+include $(BOLIDE_ROOT)/flow/block/config.mk
+
 export DESIGN_NAME     = bolide_dense
 export DESIGN_NICKNAME = bolide_dense
-export PLATFORM        = ihp-sg13g2
 
-BLOCK_DIR       := $(BOLIDE_ROOT)/flow/block
-export VERILOG_FILES = $(BLOCK_DIR)/bolide_block.v
-export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
-
-# Our cells as a library user gets them: the committed LEF and Liberty, GDS built from source.
-BOLIDE_CELLS   ?= $(BOLIDE_ROOT)/build/cells
-BOLIDE_NAMES   := celem2_1 celem2clk_1 maj3_1 clkspl_1 hpst_latch_1 ferst_latch_1 \
-                  dice_latch_1 tmr_latch_1 tspc_dff_1 tspc_div2_1 tspc_div2r_1 dmp23_1
-export ADDITIONAL_LEFS      = $(foreach c,$(BOLIDE_NAMES),$(BOLIDE_ROOT)/lib/lef/$(c).lef)
-export ADDITIONAL_GDS       = $(foreach c,$(BOLIDE_NAMES),$(BOLIDE_CELLS)/$(c).gds)
-export ADDITIONAL_TYP_LIBS  = $(BOLIDE_ROOT)/lib/liberty/bolide_tt_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(BOLIDE_ROOT)/lib/liberty/bolide_ss_1p08V_125C.lib
-export ADDITIONAL_FAST_LIBS = $(BOLIDE_ROOT)/lib/liberty/bolide_ff_1p32V_m40C.lib
-
-# never let synthesis or the resizer pick our cells on their own
-export DONT_USE_CELLS += $(BOLIDE_NAMES)
-# fill cells only: the kit's decaps break M1.b (kit-notes)
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
-# the platform's power ring and TopMetal straps want a core of 100 um, 20 um inside the die;
-# its TopMetal1 stripes (VDD at core x 13.6 and 89.2, VSS at 51.4) cross the rows of latches
+# the platform's TopMetal1 stripes (VDD at core x 13.6 and 89.2, VSS at 51.4) cross the
+# rows of latches; 63 % of the 110 um core is cells
 export DIE_AREA      = 0 0 150 150
 export CORE_AREA     = 20 20 130 130
 export PLACE_DENSITY = 0.72

@@ -670,8 +670,10 @@ violations left). `python -m bolide.block.flow --design block|block_dense` print
   first iterations), kit DRC 0 errors (46 s), kit LVS match (9 s). Of the flow, 26.7 CPU-min
   are TritonRoute's pin access, done twice (13.6 in global route, 13.1 in detailed route,
   330 unique instances: the platform's Metal2 tracks, 0.42 um, meet the 0.48 um sites at 7
-  offsets and its Metal1 tracks the 3.78 um rows at 8). Too long for CI's two cores beside
-  the rest: a row of reports/unmet.md. (The same run with the former private block LEF,
+  offsets and its Metal1 tracks the 3.78 um rows at 8). Again on 6 threads (same day, main
+  38da6ea): flow 582 s, 0 violations, DRC 0 errors, LVS match, 11 / 21 latches under the
+  VDD / VSS stripe; at ss setup WNS -0.859 ns (TNS -6.0 ns) and CLK/CLKF skew up to 0.45 ns
+  (tmr_latch_1). Too long for CI's two cores beside the rest: a row of reports/unmet.md. (The same run with the former private block LEF,
   which lacked the supply bars: 956 s, 0 violations, DRC 0, LVS match.)
 - Views: both configs read the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
   the paths); no private LEF exists. Each pin's PORT holds all of the pin's own metal
@@ -720,7 +722,16 @@ bolide/block/pin_access.tcl, a test checks that it tells a free pin from one und
 plate). This is where the dense block's time goes (2026-12-17, 14 placements, one thread):
 tmr_latch_1 252 s, hpst_latch_1 156 s, dice_latch_1 85 s, ferst_latch_1 76 s, dmp23_1 52 s,
 the small cells 2-13 s, against 7.5 s for sg13g2_dlhq_1 and 15.7 s for sg13g2_dfrbp_1; with
-the former committed LEF every one of our cells had no access point at all.
+the former committed LEF every one of our cells had no access point at all. What costs:
+hpst_latch_1's LEF with every Metal2/Metal3 shape and cut removed (pins and OBS; Metal1
+only, as the kit's cells) takes 30 s against about 150-290 s as committed on this loaded
+machine, while removing only the OBS, or moving the pins' Metal2 into OBS, or writing
+polygons instead of rectangles changes little. So the block's pin-access time follows the
+cells' Metal2/Metal3, and the way to a dense block in CI is the Metal1-only redraw that the
+issue asks for (cells routed in Metal1 and poly, wider where needed), not LEF tricks. The
+generator as it stands cannot do it: with Metal2 forbidden, cellgen's router connects only
+celem2clk_1 (at 7 sites instead of 5); celem2_1, maj3_1, clkspl_1 and the TSPC cells fail
+on one net each. Its maze has no poly layer to cross Metal1 on, which the kit's cells use.
 
 A redraw was tried and is not landed (branch-only work, described here so that it can be
 taken up): cell Metal2 confined to routing rows 1-9 (0.65 um from both edges), a Via1
