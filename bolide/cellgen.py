@@ -732,7 +732,6 @@ def _try_build(spec: CellPlan, plan: Plan, order, ly_in):
     # ---- pins and labels
     pin_l = ly.layer(*layer("Metal1.pin"))
     txt_l = ly.layer(*layer("Metal1.text"))
-    pins = {}
     for net in spec.inputs + spec.outputs + list(SUPPLIES):
         r = final1.get(net)
         if r is None or r.is_empty():
@@ -741,14 +740,12 @@ def _try_build(spec: CellPlan, plan: Plan, order, ly_in):
             yc = 0.0 if net == "VSS" else H
             pb = dv.box(0, yc - rw / 2, W, yc + rw / 2)
             cell.shapes(pin_l).insert(pb)
-            pins[net] = [pb]
             cell.shapes(txt_l).insert(db.Text(net, db.Trans(nm(W / 2), nm(yc))))
             continue
-        # the pin is the largest Metal1 piece of the net (others join it through Metal2/3
-        # inside the cell and are obstructions for the block router)
+        # the pin shape and its label: the net's largest Metal1 piece (the LEF's PORT holds
+        # all of the net's metal)
         main = db.Region(max(r.each(), key=lambda p: p.area()))
         cell.shapes(pin_l).insert(main)
-        pins[net] = list(main.each())
         cell.shapes(txt_l).insert(db.Text(net, _label_point(main)))
     for net in spec.labels:
         r = final1.get(net)
