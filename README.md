@@ -912,7 +912,16 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 build/stage_times.md) and the 30 slowest tests: one stage per test module, wall time from
 its first to its last test (stages overlap on the workers) and the summed test time.
 
-Last full run (session 6, 2026-12-17): a fresh `git clone` of main (2fd3d8e), then
+Last full run (session 7, 2026-12-17): a fresh `git clone` of main (b1efa12) beside
+../shared, then `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run` on this 8-core
+machine, with another CI run on two other cores for its first 12 minutes: **39 min 7 s in
+all** (pytest 38 min 55 s; 480 passed, 0 failed, nothing skipped; summed test time 4630 s).
+Stages: test_liberty 1857 s wall / 2358 s summed, test_chip 603, test_structures 562,
+test_block 393 (CI's block: flow about 195 s, DRC and LVS 112 s, the swapped-net LVS, the
+slow-corner report), test_kit_xor 219, test_compare 102. The run of 38da6ea before it took
+34 min 46 s (480 passed).
+
+Session 6's run (2026-12-17): a fresh `git clone` of main (2fd3d8e), then
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` with `$PYTHON_EXE` pointing at a
 Python whose `import klayout` fails (the fresh machine of issue 16), on this 8-core machine:
 **39 min 16 s in all** (apt, venv, every cell drawn, every cell characterized at three corners;
