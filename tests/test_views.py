@@ -46,3 +46,20 @@ def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
     damaged = text[:i] + f"RECT {x1 + 1:.3f} {y1:.3f} {x2 + 1:.3f} {y2:.3f} " + text[j:]
     assert problems(text, str(tmp_path / f"{name}.gds"), name) == []
     assert any("pin A" in p for p in problems(damaged, str(tmp_path / f"{name}.gds"), name))
+
+
+def test_lef_obs_lost_or_added_is_caught(tmp_path):
+    """Damage: one OBS rectangle of hpst_latch_1 dropped, or one added where the GDS has no
+    metal: PORTs plus OBS no longer equal the GDS's metal and cuts."""
+    name = "hpst_latch_1"
+    write_cell(name, tmp_path)
+    text = (tmp_path / f"{name}.lef").read_text()
+    gds = str(tmp_path / f"{name}.gds")
+    assert problems(text, gds, name) == []
+    obs = text.index("  OBS")
+    i = text.index("      RECT ", text.index("LAYER Metal2 ;", obs))
+    j = text.index("\n", i) + 1
+    dropped = text[:i] + text[j:]
+    added = text[:j] + "      RECT 0.100 1.800 0.300 2.000 ;\n" + text[j:]
+    assert any("Metal2: PORTs and OBS differ" in p for p in problems(dropped, gds, name))
+    assert any("Metal2: PORTs and OBS differ" in p for p in problems(added, gds, name))
