@@ -446,6 +446,10 @@ passes the same check in the same run.
 | the 4-stage HPST chain clocked at 2 ns at ss (too fast: 3 of 8 bits wrong with the chain bench's 100 ps step cap, 5 of 8 with the former 10 ps cap) | post-layout chain bench (tests/test_structures.py) |
 | one delay or leakage value of hpst_latch_1 moved 3 %, or a setup value 0.05 ns, in a copy of the committed tt library | the comparison the full Liberty regeneration uses (tests/test_liberty.py) |
 | CLK and CLKF swapped on one HPST latch in the block netlist | kit LVS of the routed block (tests/test_block.py) |
+| one OBS rectangle of hpst_latch_1's LEF dropped, or one added over empty space | PORT + OBS = GDS check (tests/test_views.py) |
+| the block SDC's uncertainty, late derate, fanout limit, driving cell or output delay moved off the spec | SDC-vs-spec comparison (tests/test_block.py) |
+| a router log whose last DRT-0199 count is 1 | the block's router verdict (tests/test_block.py) |
+| a pin between two other nets 0.56 um apart (0.57 needed); a pin under an OBS Metal2 plate | the landing counter, and TritonRoute's own pin access (tests/test_porosity.py) |
 
 ## Test die (`bolide chip`, `make chip`, `make chip-density`, `make chip-picture`)
 
