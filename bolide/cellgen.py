@@ -69,6 +69,10 @@ class ShapeSet:
     def __init__(self):
         self.items: dict[str, list] = {"M1": [], "M2": [], "M3": [], "V1": [], "V2": [], "PO": []}
         self.buckets: dict[str, dict] = {k: {} for k in self.items}
+        self.coords: dict[str, list] = {k: [] for k in self.items}   # (l, b, r, t, net) per item
+        # answers of clear() per layer, valid until that layer's shapes change (A* asks
+        # the same question about a node many times between two routed nets)
+        self.memo: dict[str, dict] = {k: {} for k in self.items}
         self.fixed = {k: 0 for k in self.items}
         self.soft = None
 
@@ -81,6 +85,8 @@ class ShapeSet:
     def add(self, layer: str, b: db.Box, net: str):
         idx = len(self.items[layer])
         self.items[layer].append((b, net))
+        self.coords[layer].append((b.left, b.bottom, b.right, b.top, net))
+        self.memo[layer].clear()
         bk = self.buckets[layer]
         for key in self._keys(b, 0):
             bk.setdefault(key, []).append(idx)
@@ -103,32 +109,61 @@ class ShapeSet:
 
     def freeze(self):
         self.fixed = {k: len(v) for k, v in self.items.items()}
+        for m in self.memo.values():
+            m.clear()
 
     def rip(self, net: str):
         for k, v in self.items.items():
             for i in range(self.fixed[k], len(v)):
                 if v[i] is not None and v[i][1] == net:
                     v[i] = None
+                    self.coords[k][i] = None
+                    self.memo[k].clear()
 
     def each(self, layer: str):
         return (x for x in self.items[layer] if x is not None)
 
     def clear(self, layer: str, b: db.Box, net: str, space: float, any_net: bool = False) -> bool:
+        # the hot spot of cell routing: integer distances (squared, dbu), no helper calls;
+        # a shape in several buckets is checked again, which changes nothing
+        soft = self.soft
+        key = (b.left, b.bottom, b.right, b.top, net, space, any_net, soft is not None)
+        memo = self.memo[layer]
+        hit = memo.get(key)
+        if hit is not None:
+            if soft is not None:
+                soft.update(hit[1])
+            return hit[0]
+        found = set() if soft is not None else None
+        ok = self._clear(layer, b, net, space, any_net, found)
+        memo[key] = (ok, frozenset(found or ()))
+        if soft is not None:
+            soft.update(found)
+        return ok
+
+    def _clear(self, layer, b, net, space, any_net, soft) -> bool:
         f = self.fixed[layer]
-        items, bk = self.items[layer], self.buckets[layer]
-        seen = set()
-        for key in self._keys(b, self.REACH):
-            for i in bk.get(key, ()):
-                if i in seen:
-                    continue
-                seen.add(i)
-                it = items[i]
-                if it is None:
-                    continue
-                ob, on = it
-                if (any_net or on != net) and _dist(b, ob) < space - 1e-9:
-                    if self.soft is not None and i >= f and on != net:
-                        self.soft.add(on)
+        items, bk, B, g = self.coords[layer], self.buckets[layer], self.B, self.REACH
+        lim = (space - 1e-9) * 1000.0
+        lim2 = lim * lim
+        left, bottom, right, top = b.left, b.bottom, b.right, b.top
+        for i in range((left - g) // B, (right + g) // B + 1):
+            for j in range((bottom - g) // B, (top + g) // B + 1):
+                for idx in bk.get((i, j), ()):
+                    it = items[idx]
+                    if it is None:
+                        continue
+                    ol, ob, orr, ot, on = it
+                    if on == net and not any_net:
+                        continue
+                    dx = ol - right if ol > right else (left - orr if left > orr else 0)
+                    if dx >= lim:
+                        continue
+                    dy = ob - top if ob > top else (bottom - ot if bottom > ot else 0)
+                    if dy >= lim or dx * dx + dy * dy >= lim2:
+                        continue
+                    if soft is not None and idx >= f and on != net:
+                        soft.add(on)
                         continue
                     return False
         return True
@@ -203,6 +238,7 @@ class Router:
         self.trunk_nets = set(plan.spec.trunks)
         self.trunk_nodes: dict = {}
         self.hist: dict = {}
+        self._boxes: dict = {}           # the plan is fixed: each node's shapes are computed once
         for net, ts in terminals.items():
             for t in ts:
                 if t["gate"]:
@@ -213,19 +249,34 @@ class Router:
     def y(k):
         return Row.Y0 + Row.SLOT * k      # rows keep the 0.26 um pitch
 
+    def _once(self, fn, *args):
+        key = (fn.__name__, *args)
+        if key not in self._boxes:
+            self._boxes[key] = fn(*args)
+        return self._boxes[key]
+
     def node_box(self, layer, s, k, pad=False):
+        return self._once(self._node_box, layer, s, k, pad)
+
+    def _node_box(self, layer, s, k, pad=False):
         x, y = self.plan.x(s), self.y(k)
         if layer == "M1":
             return dv.cbox(x, y, rule("M1_a"), rule("M1_a") + (2 * rule("M1_c1") if pad else 0))
         return dv.cbox(x, y, rule("Mn_a"), rule("Mn_a"))
 
     def edge_box(self, layer, a, b):
+        return self._once(self._edge_box, layer, a, b)
+
+    def _edge_box(self, layer, a, b):
         w = rule("M1_a") if layer == "M1" else rule("Mn_a")
         (s1, k1), (s2, k2) = a, b   # Metal2 and the Metal3 trunks share the Metaln rules
         x1, y1, x2, y2 = self.plan.x(s1), self.y(k1), self.plan.x(s2), self.y(k2)
         return dv.box(min(x1, x2) - w / 2, min(y1, y2) - w / 2, max(x1, x2) + w / 2, max(y1, y2) + w / 2)
 
     def via_boxes(self, s, k):
+        return self._once(self._via_boxes, s, k)
+
+    def _via_boxes(self, s, k):
         x, y = self.plan.x(s), self.y(k)
         v = rule("V1_a")
         # side enclosure V1_c / Vn_c across, end-of-line enclosure V1_c1 / Vn_c1 along y
@@ -247,6 +298,9 @@ class Router:
         return rule("M1_b") if layer == "M1" else rule("Mn_b")
 
     def via2_boxes(self, s, k):
+        return self._once(self._via2_boxes, s, k)
+
+    def _via2_boxes(self, s, k):
         x, y = self.plan.x(s), self.y(k)
         v = rule("Vn_a")
         pad = dv.cbox(x, y, max(v + 2 * rule("Vn_c"), rule("Mn_a")), v + 2 * rule("Vn_c1"))
