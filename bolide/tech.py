@@ -36,6 +36,7 @@ def kit_file(rel: str) -> Path:
 LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+TRACKS = "libs.tech/librelane/sg13g2_stdcell/tracks.info"   # also read by flow/block/kit_tracks.tcl
 
 
 @functools.lru_cache(None)
@@ -69,6 +70,20 @@ def rule(name: str) -> float:
         return float(rules()[name])
     except KeyError:
         raise BolideError(f"rule {name!r} not in the kit's {RULES_JSON}") from None
+
+
+@functools.lru_cache(None)
+def tracks() -> dict[tuple[str, str], tuple[float, float]]:
+    """The kit's routing tracks: (layer, 'X' or 'Y') -> (offset, pitch) in um. X gives the
+    vertical tracks, Y the horizontal ones."""
+    out = {}
+    for line in kit_file(TRACKS).read_text().splitlines():
+        f = line.split()
+        if len(f) == 4:
+            out[(f[0], f[1])] = (float(f[2]), float(f[3]))
+    if ("Metal2", "X") not in out or ("Metal3", "Y") not in out:
+        raise BolideError(f"no Metal2/Metal3 tracks in the kit's {TRACKS}")
+    return out
 
 
 @functools.lru_cache(None)

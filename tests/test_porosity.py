@@ -32,7 +32,9 @@ def _macro(pin_rects, obs_m1=(), obs_m2=(), width=4.8):
 def test_free_pad_has_landings():
     mac = P.read_macro(_macro(["1.0 1.0 2.0 1.3"]), "t")
     assert P.landings(mac, "A") == 3            # 1 um of pad: x 1.105..1.895, 0.41 apart
-    assert P.access_tracks(mac, "A") >= 2       # 0.79 um of centres: two 0.42 tracks at any offset
+    assert P.access_tracks(mac, "A") == 2       # via centres on x 1.0..2.0: the 1.44 and 1.92 tracks
+    short = P.read_macro(_macro(["1.0 1.0 1.9 1.3"]), "t")
+    assert P.access_tracks(short, "A") == 1     # to 1.9: the 1.44 track only
 
 
 def test_pad_under_other_metal2_has_none():

@@ -1,9 +1,10 @@
-# Pin access of one cell as the detailed router sees it in a block: the cell placed at the
-# 7 offsets at which the ihp-sg13g2 platform's Metal2 tracks (0.42 um) meet the 0.48 um
-# sites, in N and FS rows, each signal pin on a net of its own; TritonRoute's pin_access on
-# one thread. Prints "PA <cell> instances <n> seconds <s>" (or the router's DRT-0073 errors).
-#   PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 CELL_LEF=lib/lef/x.lef MASTER=x \
-#     openroad -no_init -exit pin_access.tcl          (CELL_LEF= for a kit cell)
+# Pin access of one cell as the detailed router sees it in the project's blocks: the cell
+# placed 7 times in an N row and 7 times in an FS row on the kit's routing tracks
+# (flow/block/kit_tracks.tcl, as the blocks lay them), each signal pin on a net of its own;
+# TritonRoute's pin_access on one thread. Prints "PA <cell> instances <n> seconds <s>"
+# (or the router's DRT-0073 errors); the router's log says how many placements were unique.
+#   PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 TRACKS_TCL=flow/block/kit_tracks.tcl \
+#     CELL_LEF=lib/lef/x.lef MASTER=x openroad -no_init -exit pin_access.tcl   (CELL_LEF= for a kit cell)
 set P $::env(PLATFORM_DIR)
 read_lef $P/lef/sg13g2_tech.lef
 read_lef $P/lef/sg13g2_stdcell.lef
@@ -14,7 +15,8 @@ set block [odb::dbBlock_create $chip top]
 $block setDieArea [odb::new_Rect 0 0 400000 60000]
 set master [$db findMaster $::env(MASTER)]
 set w [$master getWidth]
-# 3.36 um = lcm(0.48, 0.42): one more site per step walks the 7 track offsets
+# 3.36 um = lcm(0.48, 0.42) plus a site per step: on tracks of another pitch (the ORFS
+# platform's 0.42 um Metal2) the 7 placements meet them at 7 offsets
 set step [expr {(($w + 2000) / 3360 + 1) * 3360 + 480}]
 set i 0
 foreach orient {R0 MX} row {0 1} {
@@ -33,7 +35,7 @@ foreach orient {R0 MX} row {0 1} {
     incr i
   }
 }
-source $P/make_tracks.tcl
+source $::env(TRACKS_TCL)
 set_thread_count 1
 set t0 [clock milliseconds]
 pin_access

@@ -1,9 +1,10 @@
 """Porosity and pin access of a cell, read from its LEF as the block router reads it.
 
-The ihp-sg13g2 platform of ORFS lays Metal2 tracks (vertical) on a 0.42 um pitch and Metal3
-tracks (horizontal) on 0.48 um, both from the die origin, while cells sit on the 0.48 um
-site and 3.78 um rows. So a cell meets the Metal2 tracks at 7 offsets (multiples of
-0.06 um) and the Metal3 tracks at 8; every count here is the worst of those placements.
+The project's blocks lay the kit's own routing tracks (tech.tracks(), the kit's tracks.info,
+which agrees with its tech LEF): Metal2 vertical on the 0.48 um site pitch, Metal3
+horizontal on 0.42 um, a ninth of the 3.78 um row, both from the die origin. ORFS puts the
+core on the site grid, so every placement of a cell meets the tracks at the same place;
+the counts below take the worst over the offsets a cell can meet (one with these tracks).
 
 - landings of a pin: via positions on the pin at least one cut pitch apart (0.41 um, cut
   size plus spacing), each a place where a Via1 fits on its Metal1 as described below, or a
@@ -24,10 +25,13 @@ import re
 
 import klayout.db as db
 
+from .. import tech
 from ..tech import DBU
 from .lefcheck import rects_by_layer
 
-M2_PITCH, M3_PITCH, SITE, ROW = 420, 480, 480, 3780      # nm: platform tracks, CoreSite
+SITE, ROW = (int(round(v / DBU)) for v in tech.site())                          # nm
+M2_OFFSET, M2_PITCH = (int(round(v / DBU)) for v in tech.tracks()[("Metal2", "X")])
+M3_OFFSET, M3_PITCH = (int(round(v / DBU)) for v in tech.tracks()[("Metal3", "Y")])
 M1_SPACE, M2_SPACE, M3_SPACE, V1_SPACE = 180, 210, 210, 220
 M2_WIDTH, M3_WIDTH = 200, 200
 VIA1 = [((145, 105), (145, 100)), ((145, 105), (100, 145)),     # Via1_XX, Via1_XY
@@ -36,9 +40,9 @@ CUT_HALF = 95
 SUPPLIES = ("VDD", "VSS")
 
 
-def _offsets(pitch: int, step: int) -> list[int]:
+def _offsets(offset: int, pitch: int, step: int) -> list[int]:
     """Track offsets (nm, relative to the cell origin) a cell on a `step` grid can meet."""
-    return sorted({(-k * step) % pitch for k in range(pitch)})
+    return sorted({(offset - k * step) % pitch for k in range(pitch)})
 
 
 def _region(text: str) -> dict[str, db.Region]:
@@ -108,11 +112,11 @@ def landings(mac: dict, pin: str, cap: int = 9) -> int:
 
 
 def access_tracks(mac: dict, pin: str) -> int:
-    """Fewest Metal2 tracks that reach `pin`, over the cell's 7 placements on the tracks."""
+    """Fewest Metal2 tracks that reach `pin`, over the cell's placements on the tracks."""
     centres = via_centres(mac, pin)
     own2 = mac["pins"][pin].get("Metal2", db.Region())
     worst = None
-    for off in _offsets(M2_PITCH, SITE):
+    for off in _offsets(M2_OFFSET, M2_PITCH, SITE):
         n = 0
         for x in range(off, mac["width"] + 1, M2_PITCH):
             line = db.Region(db.Box(x - 1, -10 ** 6, x + 1, 10 ** 6))
@@ -130,10 +134,11 @@ def blocked_tracks(mac: dict, layer: str) -> tuple[int, int]:
     metal += mac["obs"].get(layer, db.Region())
     metal.merge()
     vertical = layer == "Metal2"
-    pitch, step, span, half = ((M2_PITCH, SITE, mac["width"], M2_WIDTH // 2 + M2_SPACE) if vertical
-                               else (M3_PITCH, ROW, mac["height"], M3_WIDTH // 2 + M3_SPACE))
+    offset, pitch, step, span, half = (
+        (M2_OFFSET, M2_PITCH, SITE, mac["width"], M2_WIDTH // 2 + M2_SPACE) if vertical
+        else (M3_OFFSET, M3_PITCH, ROW, mac["height"], M3_WIDTH // 2 + M3_SPACE))
     most, total = 0, 0
-    for off in _offsets(pitch, step):
+    for off in _offsets(offset, pitch, step):
         blocked = tracks = 0
         for t in range(off, span, pitch):
             tracks += 1

@@ -40,14 +40,15 @@ def table(lef_text: str, names) -> list[str]:
 
 
 def pin_access_seconds(name: str, lef: Path | None) -> str:
-    """TritonRoute's pin access of one cell at its 14 placements, one thread
+    """TritonRoute's pin access of one cell at 14 placements on the kit's tracks, one thread
     (bolide/block/pin_access.tcl): seconds, or 'no access' if the router finds none."""
     import os
     import subprocess
     platform = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
     if not platform.is_dir():
         raise BolideError(f"ORFS platform not found: {platform} (set FLOW_HOME)")
-    env = {**os.environ, "PLATFORM_DIR": str(platform), "CELL_LEF": str(lef or ""), "MASTER": name}
+    env = {**os.environ, "PLATFORM_DIR": str(platform), "CELL_LEF": str(lef or ""), "MASTER": name,
+           "TRACKS_TCL": str(ROOT / "flow" / "block" / "kit_tracks.tcl")}
     p = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "bolide" / "block" / "pin_access.tcl")],
                        env=env, capture_output=True, text=True)
     if "DRT-0073" in p.stdout:
@@ -108,8 +109,9 @@ def write(out: Path, lef_dir: Path, before: Path | None = None, block_logs: Path
     lines = ["# Porosity and pin access", "",
              "What each cell leaves the block router, read from the committed LEF (lib/lef) as the "
              "router reads it (`bolide porosity`; counting rules in bolide/checks/porosity.py). "
-             "Tracks are the ihp-sg13g2 platform's: Metal2 vertical on 0.42 um, Metal3 horizontal on "
-             "0.48 um; a cell meets them at 7 (8) offsets and each count is the worst of them. "
+             "Tracks are the kit's (tracks.info, as the project's blocks lay them): Metal2 vertical on "
+             "the 0.48 um site pitch, Metal3 horizontal on 0.42 um, a ninth of the row, so every "
+             "placement of a cell meets them at the same place. "
              "Landings: Via1 positions on the pin, one cut pitch (0.41 um) apart, clear of every other "
              "net; access tracks: Metal2 tracks that reach the pin by such a Via1 or by the pin's own "
              "Metal2, at the worst offset (the router jogs to a landing off its track). A pin's access "
@@ -131,8 +133,9 @@ def write(out: Path, lef_dir: Path, before: Path | None = None, block_logs: Path
                           "|---|---:|---:|---:|---:|"] + rows + [""]
     if pin_access_jobs:
         lines += ["## Pin access per cell (`bolide porosity --pin-access N`)", "",
-                  "TritonRoute's `pin_access` on one thread, the cell placed at the 7 Metal2-track offsets in "
-                  "N and FS rows (14 instances, bolide/block/pin_access.tcl); seconds.", ""]
+                  "TritonRoute's `pin_access` on one thread, the cell placed 7 times in an N and 7 times "
+                  "in an FS row on the kit's tracks (14 instances, 2 of them unique; "
+                  "bolide/block/pin_access.tcl); seconds.", ""]
         lines += pin_access_table(lef_dir, before, pin_access_jobs) + [""]
     out.write_text("\n".join(lines))
     return "\n".join(lines)

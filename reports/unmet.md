@@ -19,7 +19,6 @@ check cannot run within CI's budget name the make target that measures them.
 | header_die_drc_in_ci | the kit DRC of the die with hv headers runs in CI | outside CI: 551 s, 0 errors (session 4) | `make chip-hv` |
 | die_density_in_ci | the kit DRC with density of the filled die runs in CI | outside CI: 954 s, 0 errors (session 4) | `make chip-density` |
 | die_io_lvs | the die's LVS includes the kit IO cells | the kit's own IO layouts fail the kit LVS against the kit's IO CDL, so the die's LVS is the core's | `make io-lvs` |
-| block_ss_setup | CI's block closes setup at 200 MHz at the slow corner (spec: every corner) | WNS -0.373 ns at ss 1.08 V 125 C (kit slow + bolide ss Liberty, the flow's SPEF; the flow's own typ timing closes); CLK and CLKF of a latch switch up to 0.36 ns apart (tmr_latch_1): CTS buffers each pair's CLK net, not its CLKF net | `make block` (ss and skew lines); `pytest tests/test_block.py -k ss_setup` |
-| pin_landings | every signal pin offers the block router at least two Via1 landings (lib/lef, counted as in bolide/checks/porosity.py) | 6 of 42 signal pins have fewer than two (reports/porosity.md, fewest access points column); a redraw that reserves landings on every pin got 2 short, but made pin access slower and left 4 router violations in the dense block, so it is not landed (issue 17) | `bolide porosity` |
-| dense_block_in_ci | a dense block (>= 8 master-slave pairs per latch, placement density >= 0.70, power stripes over latches) routes in CI with 0 router violations, kit DRC 0 and LVS match | outside CI: `make block-dense` on 2026-12-17 (committed views, 4 threads): 0 router violations, kit DRC 0, LVS match, 11 latches under the VDD stripe and 21 under the VSS stripe; but the flow takes 819 s on 4 threads, 26.7 CPU-min of it TritonRoute's pin access (13.6 in global route, 13.1 in detailed route, 330 unique instances; hpst_latch_1 about 20 s per placement): too long for CI's 2 cores beside the rest | `make block-dense`; `bolide porosity --pin-access 4` |
+| block_ss_setup | the block closes setup at 200 MHz at the slow corner (spec: every corner) | WNS -0.830 ns, TNS -6.068 ns at ss 1.08 V 125 C (kit slow + bolide ss Liberty, the flow's SPEF; the flow's own typ timing closes); CLK and CLKF of a latch switch up to 0.41 ns apart (tmr_latch_1): CTS buffers each pair's CLK net, not its CLKF net | `make block` (ss and skew lines); `pytest tests/test_block.py -k ss_setup` |
+| pin_landings | every signal pin offers the block router at least two access points (lib/lef on the kit's tracks, counted as in bolide/checks/porosity.py) | 5 of 42 signal pins have fewer than two (celem2clk_1 CLK and CLKF, maj3_1 B and C, ferst_latch_1 D: one each; reports/porosity.md); the block still routes clean | `bolide porosity` |
 | liberty_independent | every Liberty entry type agrees with an independent bench | a leakage state 900x off, optimistic interpolated constraints, pin capacitances up to 2x (issue 20) | none in the repository yet: issue 20 adds the bench |
