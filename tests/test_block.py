@@ -74,9 +74,10 @@ def test_block_is_dense_and_uses_every_cell():
 def test_block_lays_the_kit_tracks():
     """MAKE_TRACKS names the script that reads the kit's tracks.info (the ORFS platform's
     own make_tracks.tcl lays Metal2 on 0.42 um, off the 0.48 um sites)."""
+    from bolide import tech
     assert _setting(_config(), "MAKE_TRACKS") == "$(BLOCK_DIR)/kit_tracks.tcl"
-    tcl = (BLOCK / "kit_tracks.tcl").read_text()
-    assert "libs.tech/librelane/sg13g2_stdcell/tracks.info" in tcl and "make_tracks" in tcl
+    assert "$::env(KIT_TRACKS)" in (BLOCK / "kit_tracks.tcl").read_text()
+    assert blockflow.flow_env()["KIT_TRACKS"] == str(tech.kit_file(tech.TRACKS))
 
 
 def test_cell_counter_expands_hierarchy():

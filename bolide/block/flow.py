@@ -44,6 +44,13 @@ def ensure_cells():
                    check=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
 
 
+def flow_env() -> dict:
+    """ORFS's environment: the kit's track file for flow/block/kit_tracks.tcl."""
+    from bolide import tech
+    # yosys-abc hangs with a long TMPDIR (kit-notes)
+    return {**os.environ, "TMPDIR": "/tmp", "KIT_TRACKS": str(tech.kit_file(tech.TRACKS))}
+
+
 def run_flow(cores: int) -> float:
     ensure_cells()
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
@@ -52,7 +59,7 @@ def run_flow(cores: int) -> float:
     work = OUT / "orfs"
     shutil.rmtree(work, ignore_errors=True)   # ORFS does not track LEF/GDS/Liberty changes: start clean
     work.mkdir(parents=True, exist_ok=True)
-    env = {**os.environ, "TMPDIR": "/tmp"}   # yosys-abc hangs with a long TMPDIR (kit-notes)
+    env = flow_env()
     cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
            f"WORK_HOME={work}", f"BOLIDE_ROOT={ROOT}", f"NUM_CORES={cores}"]
     log = OUT / "orfs.log"

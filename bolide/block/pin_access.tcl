@@ -4,6 +4,7 @@
 # TritonRoute's pin_access on one thread. Prints "PA <cell> instances <n> seconds <s>"
 # (or the router's DRT-0073 errors); the router's log says how many placements were unique.
 #   PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 TRACKS_TCL=flow/block/kit_tracks.tcl \
+#     KIT_TRACKS=$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/sg13g2_stdcell/tracks.info \
 #     CELL_LEF=lib/lef/x.lef MASTER=x openroad -no_init -exit pin_access.tcl   (CELL_LEF= for a kit cell)
 set P $::env(PLATFORM_DIR)
 read_lef $P/lef/sg13g2_tech.lef

@@ -13,7 +13,7 @@ from pathlib import Path
 from .. import cells
 from ..checks import porosity as P
 from ..errors import BolideError
-from ..tech import STDCELL_LEF, kit_file
+from ..tech import STDCELL_LEF, TRACKS, kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_REFS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1")
@@ -48,7 +48,7 @@ def pin_access_seconds(name: str, lef: Path | None) -> str:
     if not platform.is_dir():
         raise BolideError(f"ORFS platform not found: {platform} (set FLOW_HOME)")
     env = {**os.environ, "PLATFORM_DIR": str(platform), "CELL_LEF": str(lef or ""), "MASTER": name,
-           "TRACKS_TCL": str(ROOT / "flow" / "block" / "kit_tracks.tcl")}
+           "TRACKS_TCL": str(ROOT / "flow" / "block" / "kit_tracks.tcl"), "KIT_TRACKS": str(kit_file(TRACKS))}
     p = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "bolide" / "block" / "pin_access.tcl")],
                        env=env, capture_output=True, text=True)
     if "DRT-0073" in p.stdout:
