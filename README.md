@@ -65,8 +65,7 @@ Python imports `klayout.db`; if not, one line names the interpreter and the fix.
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide compare`, `bolide extract`, `bolide list`
     bolide/block/             the OpenROAD blocks: flow run and checks (flow.py), Verilog->CDL (cdl.py)
     bolide/checks/porosity.py metal, blocked tracks and pin landings read from a LEF (reports/porosity.md)
-    flow/block/, flow/block_dense/  ORFS designs: CI's block and the dense block (one Verilog, one SDC)
-    flow/block/               ORFS design of the block (config.mk, bolide_block.v, constraint.sdc)
+    flow/block/               ORFS design of the block (config.mk, bolide_block.v, constraint.sdc, kit_tracks.tcl)
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide list`
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
     bolide/views/lef.py       LEF macro of a generated cell (shape of the kit's stdcell LEF)
@@ -645,41 +644,45 @@ filled die; passed here in 974 s with the die build).
 **Not done yet.** Density of the `--header hv` die (not run). No post-layout simulation of the
 die (a 64-stage chain alone takes 40-55 min, see Structures).
 
-## The OpenROAD blocks (`make block`, `make block-dense`; flow/block, flow/block_dense)
+## The OpenROAD block (`make block`; flow/block)
 
-Both blocks take flow/block/bolide_block.v and flow/block/constraint.sdc through
-OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), then run the kit DRC
+The block takes flow/block/bolide_block.v and flow/block/constraint.sdc through
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), then runs the kit DRC
 (`--no_density`, deep) and the kit LVS (deep) on `6_final.gds` against the flow's netlist
 converted to CDL (`bolide/block/cdl.py`: our hand CDL + the kit's stdcell CDL; fill cells have
-no devices and are left out), and read the detailed router's own last violation count
+no devices and are left out), and reads the detailed router's own last violation count
 (`flow.router_violations`, the last DRT-0199 line of 5_2_route.log: ORFS exits 0 with
-violations left). `python -m bolide.block.flow --design block|block_dense` prints one table.
+violations left). `python -m bolide.block.flow` (`make block`) prints one table.
 
-- The circuit: a lane shifts its input through a master-slave pair of every latch (HPST ->
-  FERST -> DICE -> TMR), each pair clocked from its own clkspl_1 (so CTS sees two latch loads
-  per clock phase), combines the stages in maj3_1, celem2_1, celem2clk_1 and tspc_dff_1, and
-  captures them in kit flops on the falling edge (the slaves move after the rising edge, so
-  the capture has half a period of hold by construction: with rising-edge capture the flow's
-  CTS hold repair crashed, ODB-0445). Beside the lanes: tspc_div2r_1 -> tspc_div2_1 ->
-  tspc_div2_1 and two dmp23_1.
-- flow/block (CI, `bolide_block`): one lane and the dividers, 140 x 140 um die, 100 um core
-  (the platform's power ring), placement density 0.30. On 2026-12-17 here (NUM_CORES=2):
-  flow 176 s, router 0 violations, kit DRC 0 errors (80 s), kit LVS match (8 s).
-- flow/block_dense (`bolide_dense`, `make block-dense`, outside CI): eight lanes = 8
-  master-slave pairs of every latch, 32 clkspl_1, and the other cells among about 120 kit
-  cells; 150 x 150 um die, 110 um core, placement density 0.72 (63 % utilization); the
-  platform's TopMetal1 power stripes cross latches (`flow.stripes_over_latches`: 11 latches
-  under the VDD stripe, 21 under the VSS stripe). `make block-dense` on 2026-12-17 with the
-  committed views, 4 threads: flow 819 s, router 0 violations at the end (184 after the
-  first iterations), kit DRC 0 errors (46 s), kit LVS match (9 s). Of the flow, 26.7 CPU-min
-  are TritonRoute's pin access, done twice (13.6 in global route, 13.1 in detailed route,
-  330 unique instances: the platform's Metal2 tracks, 0.42 um, meet the 0.48 um sites at 7
-  offsets and its Metal1 tracks the 3.78 um rows at 8). Again on 6 threads (same day, main
-  38da6ea): flow 582 s, 0 violations, DRC 0 errors, LVS match, 11 / 21 latches under the
-  VDD / VSS stripe; at ss setup WNS -0.859 ns (TNS -6.0 ns) and CLK/CLKF skew up to 0.45 ns
-  (tmr_latch_1). Too long for CI's two cores beside the rest: a row of reports/unmet.md. (The same run with the former private block LEF,
-  which lacked the supply bars: 956 s, 0 violations, DRC 0, LVS match.)
-- Views: both configs read the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
+- The circuit: eight lanes. A lane shifts its input through a master-slave pair of every
+  latch (HPST -> FERST -> DICE -> TMR), each pair clocked from its own clkspl_1 (so CTS sees
+  two latch loads per clock phase), combines the stages in maj3_1, celem2_1, celem2clk_1 and
+  tspc_dff_1, and captures them in kit flops on the falling edge (the slaves move after the
+  rising edge, so the capture has half a period of hold by construction: with rising-edge
+  capture the flow's CTS hold repair crashed, ODB-0445). Beside the lanes: tspc_div2r_1 ->
+  tspc_div2_1 -> tspc_div2_1 and two dmp23_1. In all 16 of each latch, 32 clkspl_1 and the
+  other cells among about 120 kit cells (208 cells after synthesis).
+- Floorplan: 150 x 150 um die, 110 um core (the platform's power ring), placement density
+  0.72 (63 % of the core is cells); the platform's TopMetal1 power stripes cross latches
+  (`flow.stripes_over_latches`, a test asks for at least one latch under a VDD and one under
+  a VSS stripe).
+- Tracks: the block lays the kit's own routing tracks (flow/block/kit_tracks.tcl reads the
+  kit's libs.tech/librelane/sg13g2_stdcell/tracks.info, named by bolide/tech.py): vertical
+  layers on 0.48 um, the site pitch, horizontal layers on 0.42 um, a ninth of the 3.78 um
+  row, as the kit's tech LEF gives them. The ORFS platform's make_tracks.tcl lays Metal2 on
+  0.42 um and Metal1/Metal3 on 0.48 um instead, so each placement of a cell meets the tracks
+  at one of 7 x 8 offsets and TritonRoute computes pin access once per placement (330 unique
+  instances in this block, 26.7 CPU-min of pin access); on the kit's tracks every placement
+  of a cell in an N row is the same, and in an FS row too (41 unique instances, 11 CPU-min).
+  A user who places our cells with the platform's tracks still routes clean (0 violations,
+  DRC 0, LVS match on 2026-12-17), only slower. A test compares the routed DEF's tracks with
+  the kit's file.
+- Measured on 2026-12-17 here, NUM_CORES=2 (pinned to two cores): flow 937 s, of it pin
+  access 171 s in global route and 166 s in detailed route (41 unique instances), detailed
+  routing 11 min 26 s (950 CPU-s; 517 violations after the first pass, 0 after the 7th);
+  router 0 violations at the end, kit DRC 0 errors (112 s), kit LVS match (12 s); 13 latches
+  under the VDD stripes, 19 under the VSS stripe.
+- Views: the config reads the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
   the paths); no private LEF exists. Each pin's PORT holds all of the pin's own metal
   (Metal1, and the Metal2/Metal3 of its net where the cell routes it there, e.g. the latches'
   clock trunks), VDD/VSS hold their rail and the Metal1 joined to it (as the kit LEF writes
@@ -694,59 +697,58 @@ violations left). `python -m bolide.block.flow --design block|block_dense` print
   moved off any of five of them is caught. The corner-RC pairs of the spec are not yet
   compared (issue 22).
 - Slow corner and clock skew (`flow.clock_report`, bolide/block/clock_report.tcl, printed
-  by `make block` / `make block-dense`): the routed block's ODB and SPEF with the kit's slow
+  by `make block`): the routed block's ODB and SPEF with the kit's slow
   Liberty and bolide's ss Liberty, clocks propagated. CTS buffers each pair's CLK net and not
   its CLKF net (the clkspl_1 output CLK is a non-inverted clock to the tool), so CLK and
   CLKF of a latch switch apart; with one clkspl_1 per pair each phase has two latch loads.
-  CI's block on 2026-12-17: CLK/CLKF skew 0.20 ns (hpst_latch_1, celem2clk_1) to 0.36 ns
-  (tmr_latch_1) at ss; setup WNS -0.373 ns at ss (the flow's own typ timing closes). Both
-  are in a row of reports/unmet.md (block_ss_setup), tested beside it.
+  On 2026-12-17: CLK/CLKF skew up to 0.41 ns (tmr_latch_1) at ss; setup WNS -0.830 ns,
+  TNS -6.07 ns at ss (the flow's own typ timing closes). Both are in a row of
+  reports/unmet.md (block_ss_setup), tested beside it.
 
 ## Porosity and pin access (`bolide porosity`, reports/porosity.md)
 
-`bolide porosity [--before LEF] [--block-logs DIR] [--before-logs DIR]` reads lib/lef as the
-router reads it (bolide/checks/porosity.py) and writes per cell: Metal2/Metal3 area, Metal2
-and Metal3 tracks blocked (platform tracks, worst of the 7/8 offsets at which a cell meets
+`bolide porosity [--before LEF] [--block-logs DIR] [--before-logs DIR] [--pin-access JOBS]`
+reads lib/lef as the router reads it (bolide/checks/porosity.py) and writes per cell:
+Metal2/Metal3 area, Metal2 and Metal3 tracks blocked (on the kit's tracks, as the block lays
 them), and per pin its landings (Via1 positions one cut pitch apart whose Metal1 enclosure,
-Metal2 landing and cut keep the spacings to every other net) and access tracks (Metal2 tracks
-that reach such a landing, or the pin's own Metal2, at the worst offset); the kit's
-sg13g2_dlhq_1 and sg13g2_dfrbp_1 as reference; the router's pin-access time in a block run.
-The choice: a pin's access points are the larger of its landings and its access tracks, and
-the target is two on every pin (the kit's dlhq_1 GATE has one). Landings count a Via1 on
-the pin's Metal1 and a Via2 (Via3) on its own Metal2 (Metal3). Today 6 of 42 signal pins
-have fewer than two, and cell Metal2 reaches 0.42 um from a rail; both are rows of
-reports/unmet.md (pin_landings, cell_metal), tested beside their rows
-(tests/test_porosity.py, which also checks the counter on hand-built macros: a pad under
-another net's Metal2 has no landing; a strip between two nets 0.57 um apart has one, 0.56
-none).
+Metal2 landing and cut keep the spacings to every other net) and access tracks (Metal2
+tracks that reach such a landing, or the pin's own Metal2); the kit's sg13g2_dlhq_1 and
+sg13g2_dfrbp_1 as reference; the router's pin-access steps in a block run. The choice: a
+pin's access points are the larger of its landings and its access tracks, and the target is
+two on every pin (the kit's dlhq_1 GATE has one). Landings count a Via1 on the pin's Metal1
+and a Via2 (Via3) on its own Metal2 (Metal3). Today 5 of 42 signal pins have fewer than two
+(celem2clk_1 CLK and CLKF, maj3_1 B and C, ferst_latch_1 D), and cell Metal2 reaches 0.42 um
+from a rail; both are rows of reports/unmet.md (pin_landings, cell_metal), tested beside
+their rows (tests/test_porosity.py, which also checks the counter on hand-built macros: a
+pad under another net's Metal2 has no landing; a strip between two nets 0.57 um apart has
+one, 0.56 none; a pad reaches one or two 0.48 um tracks by its length).
 
 `bolide porosity --pin-access JOBS` also times TritonRoute's `pin_access` per cell, one
-thread, the cell at the 7 Metal2-track offsets in N and FS rows (14 instances,
-bolide/block/pin_access.tcl, a test checks that it tells a free pin from one under an OBS
-plate). This is where the dense block's time goes (2026-12-17, 14 placements, one thread):
-tmr_latch_1 252 s, hpst_latch_1 156 s, dice_latch_1 85 s, ferst_latch_1 76 s, dmp23_1 52 s,
-the small cells 2-13 s, against 7.5 s for sg13g2_dlhq_1 and 15.7 s for sg13g2_dfrbp_1; with
-the former committed LEF every one of our cells had no access point at all. What costs:
-hpst_latch_1's LEF with every Metal2/Metal3 shape and cut removed (pins and OBS; Metal1
-only, as the kit's cells) takes 30 s against about 150-290 s as committed on this loaded
-machine, while removing only the OBS, or moving the pins' Metal2 into OBS, or writing
-polygons instead of rectangles changes little. So the block's pin-access time follows the
-cells' Metal2/Metal3, and the way to a dense block in CI is the Metal1-only redraw that the
-issue asks for (cells routed in Metal1 and poly, wider where needed), not LEF tricks. The
-generator as it stands cannot do it: with Metal2 forbidden, cellgen's router connects only
-celem2clk_1 (at 7 sites instead of 5); celem2_1, maj3_1, clkspl_1 and the TSPC cells fail
-on one net each. Its maze has no poly layer to cross Metal1 on, which the kit's cells use.
+thread, the cell placed 7 times in an N and 7 times in an FS row on the kit's tracks
+(bolide/block/pin_access.tcl; a test checks that it tells a free pin from one under an OBS
+plate). On 2026-12-17 (seconds for the 2 unique placements): tmr_latch_1 89, hpst_latch_1
+58, dice_latch_1 27, ferst_latch_1 24, dmp23_1 16, the small cells 0.4-2.7, against 0.5 for
+sg13g2_dlhq_1 and 7.1 for sg13g2_dfrbp_1. On the platform's tracks the same cells took
+252, 156, 85, 76 and 52 s for 14 placements. What costs is the cells' Metal2/Metal3:
+hpst_latch_1's LEF with every Metal2/Metal3 shape and cut removed took 30 s against about
+150 s (platform tracks), while removing only the OBS, moving the pins' Metal2 into OBS or
+writing polygons changed little.
 
-A redraw was tried and is not landed (branch-only work, described here so that it can be
-taken up): cell Metal2 confined to routing rows 1-9 (0.65 um from both edges), a Via1
-landing reserved on every signal pin while the cell is routed (cut and Metal2 kept free,
-not drawn) plus a second one where it fits, Metal1 pads widening the pins, Metal3 only for
-the latches' clock trunks (and HPST/DICE signals). All twelve cells were DRC/LVS clean with
-widths unchanged but dmp23_1 (+3 sites), 2 of 42 pins short of two access points, tmr_latch_1
-and dmp23_1 without signal Metal3. But in the dense block pin access took 24.8 + 22.6 CPU-min
-(against 13.6 + 13.1) and the router stopped at 4 violations after 35 iterations: more pin
-shape means more for TritonRoute to check. The lever is fewer, simpler pin shapes (the kit's
-cells: one to three rectangles per pin), not more.
+Redraws tried and not landed:
+- Metal2 confined to routing rows 1-9, 0.65 um from both rails (Row.M2_EDGE_KEEPOUT, the
+  issue's Metal2 spacing plus a rail's width), Via1/Via2 Metal2 pads turned sideways in row
+  1, dice_latch_1's D given its Metal2 access (branch `railkeepout`): all twelve cells kit
+  DRC clean alone and abutted, LVS match, widths unchanged, cell_metal's rail clearance met,
+  Liberty regenerated (largest change: tspc_dff_1 CLK->Q rise 4 ps faster). But in the block
+  the detailed router, on 4 threads, still had 38 violations after 11 iterations (517 after
+  the first, where today's cells reach 0 after 7), so it is not landed.
+- The same with a Via1 landing reserved on every signal pin (session 7): 2 of 42 pins short,
+  but pin access 1.8x slower and 4 router violations after 35 iterations (platform tracks).
+- Metal1 only: cellgen's router connects only celem2clk_1; its maze has no poly layer to
+  cross Metal1 on, which the kit's cells use.
+- No signal Metal3 (`metal3=False`): tmr_latch_1 and dmp23_1 route, with 1.6x and 2.2x the
+  Metal2; hpst_latch_1 and dice_latch_1 do not route. Metal3 traded for Metal2 takes the
+  layer the router needs most, so it was not kept.
 
 ## Structures: `bolide chain` and `bolide ring` (issue 6)
 
