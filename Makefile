@@ -5,7 +5,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 NPROC   ?= 2
 
-.PHONY: all install build test release chain64 ring-ss clean chip chip-hv chip-density io-lvs chip-picture block lib-check pictures leak
+.PHONY: all install build test release chain64 ring-ss clean chip chip-hv chip-density io-lvs chip-picture block block-dense lib-check pictures leak
 
 all: build
 
@@ -71,11 +71,14 @@ io-lvs: install
 # PNG of the die (build/chip/bolide_die.png), rendered by KLayout; no DRC/LVS
 chip-picture: install
 	$(BIN)/bolide chip --out build/chip --no-checks --picture build/chip/bolide_die.png
-# the OpenROAD block (flow/block: 8 master-slave pairs of every latch and every other cell
-# among kit logic at placement density 0.72): ORFS, router violations, kit DRC and LVS, the
-# slow corner and the power stripes over latches, all under build/block
+# the OpenROAD block using every cell (flow/block): ORFS, kit DRC and LVS, all under build/block
 block: build
 	NUM_CORES=$(NPROC) $(BIN)/python -m bolide.block.flow --cores $(NPROC)
+# the dense block (flow/block_dense: 8 pairs of every latch at placement density 0.72), outside
+# CI (a row of reports/unmet.md): router violations, kit DRC and LVS, the slow corner and the
+# power stripes over latches, under build/block_dense
+block-dense: build
+	NUM_CORES=$(NPROC) $(BIN)/python -m bolide.block.flow --design block_dense --cores $(NPROC)
 # PNGs of one chain and the ring (issue 6), rendered by KLayout from the GDS
 LYP     ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 pictures: install

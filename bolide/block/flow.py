@@ -1,10 +1,10 @@
 """Run a block through OpenROAD-flow-scripts, then kit DRC and LVS on its GDS.
 
-    python -m bolide.block.flow [--cores N] [--skip-flow]
+    python -m bolide.block.flow [--design block|block_dense] [--cores N] [--skip-flow]
 
-flow/block: eight lanes of master-slave pairs of every latch and the dividers among kit
-logic at placement density 0.72, on the kit's routing tracks. Everything is written under
-build/block (ORFS WORK_HOME = build/block/orfs).
+flow/block is CI's block (one lane of every latch), flow/block_dense the dense one (eight
+lanes at placement density 0.72); both lay the kit's routing tracks. Everything is written under build/<design>
+(ORFS WORK_HOME = build/<design>/orfs).
 """
 from __future__ import annotations
 
@@ -21,18 +21,27 @@ from bolide.errors import BolideError
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "build" / "cells"
+DESIGNS = {"block": "bolide_block", "block_dense": "bolide_dense"}   # flow/<dir> -> top module
+# CI's block; the functions below take another one by its folder name
 BLOCK = ROOT / "flow" / "block"
 OUT = ROOT / "build" / "block"
-DESIGN = "bolide_block"
-LATCHES = ("hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tmr_latch_1")
+DESIGN = DESIGNS["block"]
 
 
-def results() -> Path:
-    return OUT / "orfs" / "results" / "ihp-sg13g2" / DESIGN / "base"
+def _design(which: str) -> tuple[Path, Path, str]:
+    if which not in DESIGNS:
+        raise BolideError(f"unknown block {which!r}; blocks: {', '.join(DESIGNS)}")
+    return ROOT / "flow" / which, ROOT / "build" / which, DESIGNS[which]
 
 
-def logs() -> Path:
-    return OUT / "orfs" / "logs" / "ihp-sg13g2" / DESIGN / "base"
+def results(which: str = "block") -> Path:
+    _, out, design = _design(which)
+    return out / "orfs" / "results" / "ihp-sg13g2" / design / "base"
+
+
+def logs(which: str = "block") -> Path:
+    _, out, design = _design(which)
+    return out / "orfs" / "logs" / "ihp-sg13g2" / design / "base"
 
 
 def ensure_cells():
@@ -51,18 +60,19 @@ def flow_env() -> dict:
     return {**os.environ, "TMPDIR": "/tmp", "KIT_TRACKS": str(tech.kit_file(tech.TRACKS))}
 
 
-def run_flow(cores: int) -> float:
+def run_flow(cores: int, which: str = "block") -> float:
+    block, out, _ = _design(which)
     ensure_cells()
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     if not Path(flow_home, "Makefile").is_file():
         raise BolideError(f"ORFS not found at FLOW_HOME={flow_home}")
-    work = OUT / "orfs"
+    work = out / "orfs"
     shutil.rmtree(work, ignore_errors=True)   # ORFS does not track LEF/GDS/Liberty changes: start clean
     work.mkdir(parents=True, exist_ok=True)
     env = flow_env()
-    cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
+    cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={block / 'config.mk'}",
            f"WORK_HOME={work}", f"BOLIDE_ROOT={ROOT}", f"NUM_CORES={cores}"]
-    log = OUT / "orfs.log"
+    log = out / "orfs.log"
     t0 = time.monotonic()
     with open(log, "w") as fh:
         p = subprocess.Popen(cmd, cwd=work, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -76,10 +86,10 @@ def run_flow(cores: int) -> float:
     return time.monotonic() - t0
 
 
-def router_violations(log: Path | None = None) -> int:
+def router_violations(log: Path | None = None, which: str = "block") -> int:
     """The detailed router's own final violation count (its last DRT-0199 line): ORFS exits
     0 with violations left."""
-    log = log or logs() / "5_2_route.log"
+    log = log or logs(which) / "5_2_route.log"
     if not log.is_file():
         raise BolideError(f"no router log at {log}: run the flow first")
     counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log.read_text())
@@ -88,10 +98,29 @@ def router_violations(log: Path | None = None) -> int:
     return int(counts[-1])
 
 
-def stripes_over_latches(latches=LATCHES, def_file: Path | None = None) -> dict[str, list[str]]:
+def track_mismatches(def_text: str) -> list[str]:
+    """Where a DEF's Metal1/Metal3 (horizontal) and Metal2 (vertical) tracks differ from the
+    kit's tracks.info in pitch or offset: [] when they are the kit's."""
+    from bolide import tech
+    scale = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text).group(1))
+    got = {(layer, axis): (int(start), int(step)) for axis, start, step, layer in
+           re.findall(r"^TRACKS (X|Y) (-?\d+) DO \d+ STEP (\d+) LAYER (\S+) ;", def_text, re.M)}
+    out = []
+    for layer, axis in (("Metal1", "Y"), ("Metal2", "X"), ("Metal3", "Y")):
+        off, pitch = tech.tracks()[(layer, axis)]
+        if (layer, axis) not in got:
+            out.append(f"{layer} {axis}: no tracks")
+            continue
+        start, step = got[(layer, axis)]
+        if step != round(pitch * scale) or (start - round(off * scale)) % step:
+            out.append(f"{layer} {axis}: start {start} step {step}, kit offset {off} pitch {pitch}")
+    return out
+
+
+def stripes_over_latches(latches, def_file: Path | None = None, which: str = "block") -> dict[str, list[str]]:
     """{'VDD': [instances], 'VSS': [...]}: latch instances that a vertical TopMetal1 power
     stripe of the final DEF crosses (their x-span overlaps the stripe's)."""
-    text = (def_file or results() / "6_final.def").read_text()
+    text = (def_file or results(which) / "6_final.def").read_text()
     scale = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
     width = {}
     for name in set(latches):
@@ -111,11 +140,11 @@ def stripes_over_latches(latches=LATCHES, def_file: Path | None = None) -> dict[
     return out
 
 
-def clock_report() -> dict:
+def clock_report(which: str = "block") -> dict:
     """Slow-corner setup WNS/TNS (ns) of the routed block and the CLK/CLKF skew (ns) at each
     two-phase cell (bolide/block/clock_report.tcl): {'wns', 'tns', 'skew': {inst: (cell, ns)}}."""
     from bolide.kit import get_kit
-    env = {**os.environ, "RESULTS": str(results()),
+    env = {**os.environ, "RESULTS": str(results(which)),
            "KIT_SLOW_LIB": str(get_kit().stdcell_liberty("slow_1p08V_125C")),
            "BOLIDE_SS_LIB": str(ROOT / "lib" / "liberty" / "bolide_ss_1p08V_125C.lib")}
     p = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "bolide" / "block" / "clock_report.tcl")],
@@ -128,39 +157,41 @@ def clock_report() -> dict:
             "skew": skew}
 
 
-def write_cdl(out: Path | None = None) -> Path:
+def write_cdl(out: Path | None = None, which: str = "block") -> Path:
     from bolide import cells
     from bolide.block.cdl import to_cdl
     from bolide.kit import get_kit
+    _, outdir, design = _design(which)
     cdls = [ROOT / "schematics" / f"{n}.cdl" for n in cells.NAMES] + [get_kit().stdcell_cdl]
-    return to_cdl(results() / "6_final.v", cdls, out or OUT / f"{DESIGN}.cdl")
+    return to_cdl(results(which) / "6_final.v", cdls, out or outdir / f"{design}.cdl")
 
 
-def check(cores: int) -> dict:
+def check(cores: int, which: str = "block") -> dict:
     from bolide.checks.drc import run_drc
     from bolide.checks.lvs import run_lvs
-    gds = results() / "6_final.gds"
+    _, outdir, design = _design(which)
+    gds = results(which) / "6_final.gds"
     if not gds.is_file():
         raise BolideError(f"no routed GDS at {gds}: run the flow first")
-    cdl = write_cdl()
+    cdl = write_cdl(which=which)
     print("block: kit DRC (--no_density)", flush=True)
-    drc = run_drc(gds, DESIGN, OUT / "drc", [f"--mp={cores}"], run_mode="deep")
+    drc = run_drc(gds, design, outdir / "drc", [f"--mp={cores}"], run_mode="deep")
     print("block: kit LVS (deep)", flush=True)
-    lvs = run_lvs(gds, cdl, DESIGN, OUT / "lvs", deep=True)
+    lvs = run_lvs(gds, cdl, design, outdir / "lvs", deep=True)
     return {"drc": drc, "lvs": lvs, "cdl": cdl}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m bolide.block.flow")
+    ap.add_argument("--design", default="block", help=f"one of {', '.join(DESIGNS)}")
     ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", 2)))
     ap.add_argument("--skip-flow", action="store_true", help="only DRC/LVS on the last routed result")
     a = ap.parse_args(argv)
     try:
-        t_flow = 0.0 if a.skip_flow else run_flow(a.cores)
-        r = check(a.cores)
-        viol = router_violations()
-        clk = clock_report()
-        hits = stripes_over_latches()
+        t_flow = 0.0 if a.skip_flow else run_flow(a.cores, a.design)
+        r = check(a.cores, a.design)
+        viol = router_violations(which=a.design)
+        clk = clock_report(a.design)
     except BolideError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -177,8 +208,10 @@ def main(argv=None):
     if worst:
         sk = f"CLK/CLKF at ss up to {worst[1][1]:.3f} ns ({worst[1][0]})"
         print(f"{'skew':<8}{sk:<40}")
-    st = f"latches under VDD {len(hits['VDD'])}, VSS {len(hits['VSS'])}"
-    print(f"{'stripes':<8}{st:<40}")
+    if a.design == "block_dense":
+        hits = stripes_over_latches(("hpst_latch_1", "ferst_latch_1", "dice_latch_1", "tmr_latch_1"), which=a.design)
+        st = f"latches under VDD {len(hits['VDD'])}, VSS {len(hits['VSS'])}"
+        print(f"{'stripes':<8}{st:<40}")
     return 0 if drc.clean and lvs.match and viol == 0 else 1
 
 

@@ -1,5 +1,6 @@
-// The block of bolide cells among sg13g2_stdcell logic (flow/block): eight lanes and the
-// dividers. Each lane shifts its input through a master-slave pair of every latch
+// Blocks of bolide cells among sg13g2_stdcell logic: bolide_block (one lane and the
+// dividers: CI's block, flow/block) and bolide_dense (eight lanes and the dividers: the
+// dense block, flow/block_dense, `make block-dense`). Each lane shifts its input through a master-slave pair of every latch
 // (HPST -> FERST -> DICE -> TMR), each pair clocked from its own clkspl_1, combines the
 // stages in maj3_1, celem2_1, celem2clk_1 and tspc_dff_1, captures them in kit flops and
 // folds them with kit XORs. Beside the lanes, tspc_div2r_1 -> tspc_div2_1 -> tspc_div2_1
@@ -74,7 +75,25 @@ module bolide_lane (clk, rst_n, din, dout);
   sg13g2_xor2_1 u_x2 (.A(x0),  .B(x1),  .X(dout));
 endmodule
 
-module bolide_block (clk, rst_n, mc,
+module bolide_block (clk, rst_n, mc, din, dout, div8, pre_a, pre_b);
+  input  clk, rst_n, mc, din;
+  output dout, div8, pre_a, pre_b;
+  wire r1, r2, r3, p1, p2;
+
+  bolide_lane l0 (.clk(clk), .rst_n(rst_n), .din(din), .dout(dout));
+
+  tspc_div2r_1 u_div1 (.CLK(clk), .RESET_B(rst_n), .Q(r1));
+  tspc_div2_1  u_div2 (.CLK(r1), .Q(r2));
+  tspc_div2_1  u_div3 (.CLK(r2), .Q(r3));
+  dmp23_1      u_pre1 (.CLK(clk), .MC(mc), .Q(p1));
+  dmp23_1      u_pre2 (.CLK(clk), .MC(rst_n), .Q(p2));
+
+  sg13g2_buf_1 u_bdiv  (.A(r3), .X(div8));
+  sg13g2_buf_1 u_bpre1 (.A(p1), .X(pre_a));
+  sg13g2_buf_1 u_bpre2 (.A(p2), .X(pre_b));
+endmodule
+
+module bolide_dense (clk, rst_n, mc,
                      din0, din1, din2, din3, din4, din5, din6, din7,
                      dout0, dout1, dout2, dout3, dout4, dout5, dout6, dout7,
                      div8, pre_a, pre_b);

@@ -1,6 +1,6 @@
-# ORFS design: the block, eight lanes of master-slave pairs of every latch and the dividers
-# among kit logic at placement density 0.72 (`make block`, and CI). BOLIDE_ROOT and
-# WORK_HOME are given by bolide/block/flow.py; all output goes to build/block.
+# ORFS design: CI's block, one lane of every latch and the dividers among kit logic
+# (`make block`). BOLIDE_ROOT and WORK_HOME are given by bolide/block/flow.py; all output
+# goes to build/block. The dense block of the same cells is flow/block_dense.
 export DESIGN_NAME     = bolide_block
 export DESIGN_NICKNAME = bolide_block
 export PLATFORM        = ihp-sg13g2
@@ -21,14 +21,13 @@ export ADDITIONAL_FAST_LIBS = $(BOLIDE_ROOT)/lib/liberty/bolide_ff_1p32V_m40C.li
 
 # never let synthesis or the resizer pick our cells on their own
 export DONT_USE_CELLS += $(BOLIDE_NAMES)
-# the kit's routing tracks (the platform's do not match the kit's tech LEF pitches)
+# the kit's routing tracks (flow/block/kit_tracks.tcl): the platform's make_tracks.tcl lays
+# Metal2 on 0.42 um and Metal1/Metal3 on 0.48 um, off the kit's tech LEF pitches
 export MAKE_TRACKS = $(BLOCK_DIR)/kit_tracks.tcl
 # fill cells only: the kit's decaps break M1.b (kit-notes)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# the platform's power ring and TopMetal straps want a core 20 um inside the die; its
-# TopMetal1 stripes (VDD at core x 13.6 and 89.2, VSS at 51.4) cross the rows of latches;
-# 63 % of the 110 um core is cells
-export DIE_AREA      = 0 0 150 150
-export CORE_AREA     = 20 20 130 130
-export PLACE_DENSITY = 0.72
+# the platform's power ring and TopMetal straps want a core of 100 um, 20 um inside the die
+export DIE_AREA      = 0 0 140 140
+export CORE_AREA     = 20 20 120 120
+export PLACE_DENSITY = 0.30

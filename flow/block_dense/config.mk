@@ -1,0 +1,14 @@
+# ORFS design: the dense block, eight lanes of every latch among kit logic
+# (`make block-dense` from the repo root): CI's block (flow/block/config.mk: the same
+# Verilog, SDC, committed views and fill cells) with its own top, die and density.
+# BOLIDE_ROOT and WORK_HOME are given by bolide/block/flow.py; output goes to build/block_dense.
+include $(BOLIDE_ROOT)/flow/block/config.mk
+
+export DESIGN_NAME     = bolide_dense
+export DESIGN_NICKNAME = bolide_dense
+
+# the platform's TopMetal1 stripes (VDD at core x 13.6 and 89.2, VSS at 51.4) cross the
+# rows of latches; 63 % of the 110 um core is cells
+export DIE_AREA      = 0 0 150 150
+export CORE_AREA     = 20 20 130 130
+export PLACE_DENSITY = 0.72

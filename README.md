@@ -65,7 +65,7 @@ Python imports `klayout.db`; if not, one line names the interpreter and the fix.
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide compare`, `bolide extract`, `bolide list`
     bolide/block/             the OpenROAD blocks: flow run and checks (flow.py), Verilog->CDL (cdl.py)
     bolide/checks/porosity.py metal, blocked tracks and pin landings read from a LEF (reports/porosity.md)
-    flow/block/               ORFS design of the block (config.mk, bolide_block.v, constraint.sdc, kit_tracks.tcl)
+    flow/block/, flow/block_dense/  ORFS designs: CI's block and the dense block (one Verilog, one SDC, the kit's tracks)
     bolide/cli.py             `bolide cell NAME --out DIR`, `bolide build --out DIR [--lib lib/lef]`, `bolide area`, `bolide list`
     lib/lef/NAME.lef          committed LEF of each cell (CI regenerates and compares)
     bolide/views/lef.py       LEF macro of a generated cell (shape of the kit's stdcell LEF)
@@ -644,45 +644,55 @@ filled die; passed here in 974 s with the die build).
 **Not done yet.** Density of the `--header hv` die (not run). No post-layout simulation of the
 die (a 64-stage chain alone takes 40-55 min, see Structures).
 
-## The OpenROAD block (`make block`; flow/block)
+## The OpenROAD blocks (`make block`, `make block-dense`; flow/block, flow/block_dense)
 
-The block takes flow/block/bolide_block.v and flow/block/constraint.sdc through
-OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), then runs the kit DRC
+Both blocks take flow/block/bolide_block.v and flow/block/constraint.sdc through
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), then run the kit DRC
 (`--no_density`, deep) and the kit LVS (deep) on `6_final.gds` against the flow's netlist
 converted to CDL (`bolide/block/cdl.py`: our hand CDL + the kit's stdcell CDL; fill cells have
-no devices and are left out), and reads the detailed router's own last violation count
+no devices and are left out), and read the detailed router's own last violation count
 (`flow.router_violations`, the last DRT-0199 line of 5_2_route.log: ORFS exits 0 with
-violations left). `python -m bolide.block.flow` (`make block`) prints one table.
+violations left). `python -m bolide.block.flow --design block|block_dense` prints one table.
 
-- The circuit: eight lanes. A lane shifts its input through a master-slave pair of every
-  latch (HPST -> FERST -> DICE -> TMR), each pair clocked from its own clkspl_1 (so CTS sees
-  two latch loads per clock phase), combines the stages in maj3_1, celem2_1, celem2clk_1 and
-  tspc_dff_1, and captures them in kit flops on the falling edge (the slaves move after the
-  rising edge, so the capture has half a period of hold by construction: with rising-edge
-  capture the flow's CTS hold repair crashed, ODB-0445). Beside the lanes: tspc_div2r_1 ->
-  tspc_div2_1 -> tspc_div2_1 and two dmp23_1. In all 16 of each latch, 32 clkspl_1 and the
-  other cells among about 120 kit cells (208 cells after synthesis).
-- Floorplan: 150 x 150 um die, 110 um core (the platform's power ring), placement density
-  0.72 (63 % of the core is cells); the platform's TopMetal1 power stripes cross latches
-  (`flow.stripes_over_latches`, a test asks for at least one latch under a VDD and one under
-  a VSS stripe).
-- Tracks: the block lays the kit's own routing tracks (flow/block/kit_tracks.tcl reads the
+- The circuit: a lane shifts its input through a master-slave pair of every latch (HPST ->
+  FERST -> DICE -> TMR), each pair clocked from its own clkspl_1 (so CTS sees two latch loads
+  per clock phase), combines the stages in maj3_1, celem2_1, celem2clk_1 and tspc_dff_1, and
+  captures them in kit flops on the falling edge (the slaves move after the rising edge, so
+  the capture has half a period of hold by construction: with rising-edge capture the flow's
+  CTS hold repair crashed, ODB-0445). Beside the lanes: tspc_div2r_1 -> tspc_div2_1 ->
+  tspc_div2_1 and two dmp23_1.
+- Tracks: both blocks lay the kit's own routing tracks (flow/block/kit_tracks.tcl reads the
   kit's libs.tech/librelane/sg13g2_stdcell/tracks.info, named by bolide/tech.py): vertical
   layers on 0.48 um, the site pitch, horizontal layers on 0.42 um, a ninth of the 3.78 um
   row, as the kit's tech LEF gives them. The ORFS platform's make_tracks.tcl lays Metal2 on
   0.42 um and Metal1/Metal3 on 0.48 um instead, so each placement of a cell meets the tracks
   at one of 7 x 8 offsets and TritonRoute computes pin access once per placement (330 unique
-  instances in this block, 26.7 CPU-min of pin access); on the kit's tracks every placement
-  of a cell in an N row is the same, and in an FS row too (41 unique instances, 11 CPU-min).
-  A user who places our cells with the platform's tracks still routes clean (0 violations,
-  DRC 0, LVS match on 2026-12-17), only slower. A test compares the routed DEF's tracks with
-  the kit's file.
-- Measured on 2026-12-17 here, NUM_CORES=2 (pinned to two cores): flow 937 s, of it pin
-  access 171 s in global route and 166 s in detailed route (41 unique instances), detailed
-  routing 11 min 26 s (950 CPU-s; 517 violations after the first pass, 0 after the 7th);
-  router 0 violations at the end, kit DRC 0 errors (112 s), kit LVS match (12 s); 13 latches
-  under the VDD stripes, 19 under the VSS stripe.
-- Views: the config reads the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
+  instances in the dense block, 26.7 CPU-min of pin access); on the kit's tracks every
+  placement of a cell in an N row is the same, and in an FS row too (41 unique instances,
+  11 CPU-min). A user who keeps the platform's tracks still routes clean (0 violations, DRC
+  0, LVS match on 2026-12-17), only slower. A test compares the routed DEF's tracks with the
+  kit's file.
+- flow/block (CI, `bolide_block`): one lane and the dividers, 140 x 140 um die, 100 um core
+  (the platform's power ring), placement density 0.30. On 2026-12-17 here (2 threads, beside
+  a CI run): flow 295 s, router 0 violations (32 unique instances; pin access costs more per
+  instance on the kit's tracks: 176 s for the whole flow on the platform's), kit DRC 0
+  errors (200 s), kit LVS match (23 s).
+- flow/block_dense (`bolide_dense`, `make block-dense`, outside CI): eight lanes = 8
+  master-slave pairs of every latch, 32 clkspl_1, and the other cells among about 120 kit
+  cells (208 cells); 150 x 150 um die, 110 um core, placement density 0.72 (63 % of the core
+  is cells); the platform's TopMetal1 power stripes cross latches
+  (`flow.stripes_over_latches`). On 2026-12-17, 2 threads pinned to 2 cores: flow 937 s, of
+  it pin access 171 s in global route and 166 s in detailed route (41 unique instances),
+  detailed routing 11 min 26 s (950 CPU-s; 585 violations after the first pass, 0 after the
+  7th); router 0 violations at the end, kit DRC 0 errors (112 s), kit LVS match (12 s); 13
+  latches under the VDD stripes, 19 under the VSS stripe; at ss setup WNS -0.830 ns, CLK/CLKF
+  skew up to 0.41 ns (tmr_latch_1). It ran in a cold 2-core `.ci/run` in place of CI's block
+  and passed, but the run took CI_DENSE_TIME beside the library's regeneration, over the
+  60-minute budget, so it stays a row of reports/unmet.md until characterization gets
+  cheaper (issue 19). The same flow with the platform's global-routing layer adjustment at
+  0.25 or 0.5 instead of 0.05 also routes clean, in 684 and 979 CPU-s of detailed routing
+  against 900: no lever.
+- Views: both configs read the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
   the paths); no private LEF exists. Each pin's PORT holds all of the pin's own metal
   (Metal1, and the Metal2/Metal3 of its net where the cell routes it there, e.g. the latches'
   clock trunks), VDD/VSS hold their rail and the Metal1 joined to it (as the kit LEF writes
@@ -697,12 +707,12 @@ violations left). `python -m bolide.block.flow` (`make block`) prints one table.
   moved off any of five of them is caught. The corner-RC pairs of the spec are not yet
   compared (issue 22).
 - Slow corner and clock skew (`flow.clock_report`, bolide/block/clock_report.tcl, printed
-  by `make block`): the routed block's ODB and SPEF with the kit's slow
+  by `make block` / `make block-dense`): the routed block's ODB and SPEF with the kit's slow
   Liberty and bolide's ss Liberty, clocks propagated. CTS buffers each pair's CLK net and not
   its CLKF net (the clkspl_1 output CLK is a non-inverted clock to the tool), so CLK and
   CLKF of a latch switch apart; with one clkspl_1 per pair each phase has two latch loads.
-  On 2026-12-17: CLK/CLKF skew up to 0.41 ns (tmr_latch_1) at ss; setup WNS -0.830 ns,
-  TNS -6.07 ns at ss (the flow's own typ timing closes). Both are in a row of
+  CI's block on 2026-12-17 (kit tracks): CLK/CLKF skew up to 0.37 ns (tmr_latch_1) at ss;
+  setup WNS -0.365 ns at ss (the flow's own typ timing closes). Both are in a row of
   reports/unmet.md (block_ss_setup), tested beside it.
 
 ## Porosity and pin access (`bolide porosity`, reports/porosity.md)
@@ -1004,19 +1014,23 @@ CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss
 (lib/liberty; known problems in "Liberty"), placed and routed in the OpenROAD block (DRC 0,
 LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
 `bolide lib`, `bolide chip` work; their open points are in their sections. Every target
-not met today is a row of reports/unmet.md (13 rows), which `make test` prints last.
+not met today is a row of reports/unmet.md (14 rows), which `make test` prints last.
+
+Session 8 (2026-12-17, issue 17, partly): both blocks lay the kit's own routing tracks
+(tracks.info: Metal2 on the 0.48 um site pitch, Metal3 on 0.42 um, a ninth of the row), so
+TritonRoute computes pin access for 41 unique instances of the dense block instead of 330
+(its flow: 937 s on 2 cores, 0 violations, DRC 0, LVS match), and cellgen draws the twelve
+cells 6x faster (same GDS and LEF: its spacing query on integers, answers kept per layer).
+In a cold 2-core `.ci/run` the dense block in place of CI's block passed but took the run
+over 60 minutes, so it stays outside CI. The redraw that keeps cell Metal2 0.65 um from the
+rails is clean but stalls the dense block's router; it is kept on branch `railkeepout`
+(Porosity), and cell_metal and pin_landings stay rows.
 
 Session 7 (2026-12-17, issue 17, partly): the committed LEF (lib/lef) is the one view every
 flow uses: each pin's PORT holds all of its net's metal, supplies their rail and the Metal1
-on it, OBS the rest and the cell's cuts (bolide/block/pinlef.py, the private block LEF, is
-gone; the committed LEF had given the router no access point on any cell). CI's block
-(flow/block, one lane of every latch) and the dense block (flow/block_dense, eight pairs of
-each latch at placement density 0.72, `make block-dense`) share one Verilog and one SDC
-with the spec's values; the router's own final violation count is a verdict. The dense
-block routes with 0 violations, DRC 0 and LVS match, but in 819 s on 4 threads, mostly
-TritonRoute's pin access on our cells, so it is outside CI (a row). `bolide porosity`
-writes reports/porosity.md (metal, blocked tracks, landings, pin-access time per cell).
-A redraw for rail clearance and pin landings was measured and not landed (Porosity).
+on it, OBS the rest and the cell's cuts (the private block LEF is gone; the committed LEF
+had given the router no access point on any cell). `bolide porosity` writes
+reports/porosity.md (metal, blocked tracks, landings, pin-access time per cell).
 
 Session 6 (2026-12-17, issue 16): the suite runs from a fresh machine. The kit decks run with
 the project's own venv Python (checked to import klayout.db; one line if not), `.ci/run`
