@@ -687,9 +687,11 @@ violations left). `python -m bolide.block.flow --design block|block_dense` print
   7th); router 0 violations at the end, kit DRC 0 errors (112 s), kit LVS match (12 s); 13
   latches under the VDD stripes, 19 under the VSS stripe; at ss setup WNS -0.830 ns, CLK/CLKF
   skew up to 0.41 ns (tmr_latch_1). It ran in a cold 2-core `.ci/run` in place of CI's block
-  and passed, but the run took CI_DENSE_TIME beside the library's regeneration, over the
-  60-minute budget, so it stays a row of reports/unmet.md until characterization gets
-  cheaper (issue 19). The same flow with the platform's global-routing layer adjustment at
+  (commit 3f66bfc): it routed clean and every test passed, but after 68 min 46 s, with about
+  470 of 481 tests done and the library's regeneration still running, the run was stopped:
+  over the 60-minute budget, so it stays a row of reports/unmet.md until characterization
+  gets cheaper (issue 19). (That run shared the machine with other flows; a quiet-machine
+  estimate from the summed test times is about 45 min here, 55-60 min on CI.) The same flow with the platform's global-routing layer adjustment at
   0.25 or 0.5 instead of 0.05 also routes clean, in 684 and 979 CPU-s of detailed routing
   against 900: no lever.
 - Views: both configs read the committed lib/lef/*.lef and lib/liberty/*.lib (a test checks
@@ -736,9 +738,12 @@ one, 0.56 none; a pad reaches one or two 0.48 um tracks by its length).
 `bolide porosity --pin-access JOBS` also times TritonRoute's `pin_access` per cell, one
 thread, the cell placed 7 times in an N and 7 times in an FS row on the kit's tracks
 (bolide/block/pin_access.tcl; a test checks that it tells a free pin from one under an OBS
-plate). On 2026-12-17 (seconds for the 2 unique placements): tmr_latch_1 89, hpst_latch_1
-58, dice_latch_1 27, ferst_latch_1 24, dmp23_1 16, the small cells 0.4-2.7, against 0.5 for
-sg13g2_dlhq_1 and 7.1 for sg13g2_dfrbp_1. On the platform's tracks the same cells took
+plate). On 2026-12-17 (seconds for the 2 unique placements): tmr_latch_1 80, hpst_latch_1
+55, dice_latch_1 28, ferst_latch_1 28, dmp23_1 16, the small cells 0.7-2.7, against 0.5 for
+sg13g2_dlhq_1 and 5.0 for sg13g2_dfrbp_1. The report also gives the dense block's pin-access
+steps on the kit's and on the platform's tracks (41 against 323 unique instances; CPU times
+there grow when the machine is shared: 5:34 + 5:24 min on the kit's tracks and 13:33 + 13:04
+on the platform's when measured alone). On the platform's tracks the same cells took
 252, 156, 85, 76 and 52 s for 14 placements. What costs is the cells' Metal2/Metal3:
 hpst_latch_1's LEF with every Metal2/Metal3 shape and cut removed took 30 s against about
 150 s (platform tracks), while removing only the OBS, moving the pins' Metal2 into OBS or

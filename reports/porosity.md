@@ -26,12 +26,18 @@ What each cell leaves the block router, read from the committed LEF (lib/lef) as
 | sg13g2_dlhq_1 | 8.16 | 0.00 | 0.00 | 0/17 | 0/9 | 1 | D 2/1, GATE 1/1, Q 6/1 |
 | sg13g2_dfrbp_1 | 13.92 | 0.00 | 0.00 | 0/29 | 0/9 | 2 | RESET_B 2/1, D 2/1, Q 6/1, Q_N 6/1, CLK 2/1 |
 
-## Router on the dense block, build/block_dense/orfs/logs/ihp-sg13g2/bolide_dense/base
+## Router on the dense block, build/porosity_logs/kit_tracks
 
 | step | unique instances | pin access CPU | pin access wall | violations at end |
 |---|---:|---:|---:|---:|
-| global route | 41 | 00:05:34 | 00:02:51 |  |
-| detailed route | 41 | 00:05:24 | 00:02:46 | 0 |
+| global route | 41 | 00:06:18 | 00:03:20 |  |
+| detailed route | 41 | 00:05:28 | 00:02:48 | 0 |
+
+## Router on the dense block, build/porosity_logs/platform_tracks
+
+| step | unique instances | pin access CPU | pin access wall | violations at end |
+|---|---:|---:|---:|---:|
+| global route | 323 | 00:27:15 | 00:07:14 |  |
 
 ## Pin access per cell (`bolide porosity --pin-access N`)
 
@@ -39,17 +45,17 @@ TritonRoute's `pin_access` on one thread, the cell placed 7 times in an N and 7 
 
 | cell | pin access s, today | before |
 |---|---:|---:|
-| celem2_1 | 0.9 |  |
-| celem2clk_1 | 1.3 |  |
+| celem2_1 | 1.1 |  |
+| celem2clk_1 | 1.6 |  |
 | maj3_1 | 2.7 |  |
-| clkspl_1 | 0.7 |  |
-| hpst_latch_1 | 58.2 |  |
-| ferst_latch_1 | 23.7 |  |
-| dice_latch_1 | 27.1 |  |
-| tmr_latch_1 | 89.0 |  |
-| tspc_dff_1 | 1.4 |  |
-| tspc_div2_1 | 0.4 |  |
-| tspc_div2r_1 | 1.7 |  |
-| dmp23_1 | 15.6 |  |
+| clkspl_1 | 0.9 |  |
+| hpst_latch_1 | 55.2 |  |
+| ferst_latch_1 | 27.7 |  |
+| dice_latch_1 | 28.1 |  |
+| tmr_latch_1 | 79.8 |  |
+| tspc_dff_1 | 1.5 |  |
+| tspc_div2_1 | 0.7 |  |
+| tspc_div2r_1 | 2.6 |  |
+| dmp23_1 | 16.3 |  |
 | sg13g2_dlhq_1 | 0.5 |  |
-| sg13g2_dfrbp_1 | 7.1 |  |
+| sg13g2_dfrbp_1 | 5.0 |  |
