@@ -933,7 +933,41 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 build/stage_times.md) and the 30 slowest tests: one stage per test module, wall time from
 its first to its last test (stages overlap on the workers) and the summed test time.
 
-Last full run (session 7, 2026-12-17): a fresh `git clone` of main (b1efa12) beside
+Last full run (session 8, 2026-12-17): a fresh `git clone` of main (0d6eb63) beside
+../shared, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on this 8-core
+machine, otherwise idle: **50 min 21 s in all** (11:51:20 to 12:41:41; pytest 49 min 21 s;
+485 passed, 0 failed, nothing skipped; summed test time 5908 s). Every stage that this
+session did not touch ran 25-40 % slower than in session 7's run (die DRC 781 s against
+560, ring 31/6 at tt 534 s against 408, test_liberty 2730 s summed against 2141 with the
+same decks), so the machine was slower today; what changed: cell drawing (test_kit_xor 59 s
+against 219) and CI's block on the kit's tracks (flow 341 s against about 195).
+
+| stage (test module) | tests | wall s | summed s |
+|---|---:|---:|---:|
+| tests/test_liberty.py | 51 | 2484 | 2730 |
+| tests/test_chip.py | 22 | 947 | 947 |
+| tests/test_structures.py | 40 | 893 | 874 |
+| tests/test_block.py | 23 | 984 | 526 |
+| tests/test_compare.py | 13 | 164 | 146 |
+| tests/test_cells.py | 73 | 111 | 111 |
+| tests/test_damage.py | 6 | 88 | 88 |
+| tests/test_models.py | 64 | 85 | 85 |
+| tests/test_postlayout.py | 24 | 81 | 81 |
+| tests/test_checks_infra.py | 20 | 80 | 80 |
+| tests/test_kit_xor.py | 13 | 59 | 59 |
+| tests/test_leak.py | 10 | 57 | 57 |
+| tests/test_pcells.py | 54 | 56 | 55 |
+| tests/test_seu.py | 15 | 50 | 50 |
+| tests/test_dividers_gate.py | 4 | 15 | 15 |
+| tests/test_porosity.py | 8 | 4 | 4 |
+| tests/test_unmet.py | 19 | 1 | 1 |
+| tests/test_views.py | 26 | 0 | 0 |
+| whole run | 485 | 2981 | 5908 |
+
+The same run with the dense block in place of CI's block (3f66bfc, the machine shared with
+other flows) was stopped at 68 min 46 s with about 470 of 481 tests passed.
+
+Session 7's run (2026-12-17): a fresh `git clone` of main (b1efa12) beside
 ../shared, then `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run` on this 8-core
 machine, with another CI run on two other cores for its first 12 minutes: **39 min 7 s in
 all** (pytest 38 min 55 s; 480 passed, 0 failed, nothing skipped; summed test time 4630 s).
