@@ -1053,7 +1053,7 @@ CDL, passing their vectors after Magic extraction at tt and ss, Liberty at tt/ss
 (lib/liberty; known problems in "Liberty"), placed and routed in the OpenROAD block (DRC 0,
 LVS match). `bolide chain`, `bolide ring`, `bolide seu`, `bolide compare`, `bolide leak`,
 `bolide lib`, `bolide chip` work; their open points are in their sections. Every target
-not met today is a row of reports/unmet.md (14 rows), which `make test` prints last.
+not met today is a row of reports/unmet.md (15 rows), which `make test` prints last.
 
 Session 8 (2026-12-17, issue 17, partly): both blocks lay the kit's own routing tracks
 (tracks.info: Metal2 on the 0.48 um site pitch, Metal3 on 0.42 um, a ninth of the row), so
