@@ -250,7 +250,7 @@ def test_block_tracks_are_the_kits(routed):
 
 def test_track_check_tells_kit_from_platform_tracks():
     """A DEF with the kit's pitches passes; the ORFS platform's (Metal2 0.42, Metal1/Metal3
-    0.48) fails, and so does a kit pitch moved by one grid step."""
+    0.48) fails, and so does a kit pitch or offset moved by one 5 nm step either way."""
     def _def(m1, m2, m3, m2_start=480):
         return ("UNITS DISTANCE MICRONS 1000 ;\n"
                 f"TRACKS Y {m1} DO 300 STEP {m1} LAYER Metal1 ;\n"
@@ -258,8 +258,11 @@ def test_track_check_tells_kit_from_platform_tracks():
                 f"TRACKS Y {m3} DO 300 STEP {m3} LAYER Metal3 ;\n")
     assert blockflow.track_mismatches(_def(420, 480, 420)) == []
     assert len(blockflow.track_mismatches(_def(480, 420, 480))) == 3
-    assert len(blockflow.track_mismatches(_def(420, 485, 420))) == 1
-    assert len(blockflow.track_mismatches(_def(420, 480, 420, m2_start=485))) == 1
+    for m2 in (475, 485):                              # a pitch one 5 nm step off, each side
+        assert len(blockflow.track_mismatches(_def(420, m2, 420))) == 1
+    for start in (475, 485):                           # an offset one step off, each side
+        assert len(blockflow.track_mismatches(_def(420, 480, 420, m2_start=start))) == 1
+    assert blockflow.track_mismatches(_def(420, 480, 420, m2_start=960)) == []   # one pitch on
 
 
 @pytest.mark.slow
