@@ -392,6 +392,51 @@ def cmd_unmet(a):
         raise BolideError(f"release refused: {n} unmet figure{'s' * (n > 1)} in {path}")
 
 
+def cmd_libdiff(a):
+    from .liberty import diff
+    from .liberty.parse import parse
+    libs = []
+    for f in (a.old, a.new):
+        if not Path(f).is_file():
+            raise BolideError(f"no Liberty file {f}")
+        libs.append(parse(Path(f).read_text()))
+    cells_ = a.cell or None
+    stats = diff.largest(*libs, cells_)
+    print(f"{'kind':<12}{'numbers':>9}{'changed':>9}{'largest':>12}{'largest rel':>13}  {'tolerance':<18}{'beyond':>7}")
+    for k, s in stats.items():
+        unit = " ps" if k in ("setup/hold", "pulse width") else ""
+        big = f"{s.largest_abs * (1000 if unit else 1):.4g}{unit}"
+        print(f"{k:<12}{s.numbers:>9}{s.changed:>9}{big:>12}{s.largest_rel * 100:>12.4g}%  "
+              f"{diff.tolerance_text(k):<18}{s.beyond:>7}")
+    bad = diff.differences(*libs, cells_)
+    for d in bad[:a.show]:
+        print(f"  {d}")
+    if bad:
+        raise BolideError(f"{len(bad)} difference{'s' * (len(bad) > 1)} beyond tolerance "
+                          f"({len(bad) - min(len(bad), a.show)} not shown)")
+    print("no differences beyond tolerance")
+
+
+def cmd_resolution(a):
+    from .liberty import diff
+    from .liberty.char import LIB_CORNERS
+    from .liberty.parse import parse
+    from .liberty.writer import lib_filename
+    libs = {}
+    for c in LIB_CORNERS:
+        f = Path(a.libdir) / lib_filename(c)
+        if not f.is_file():
+            raise BolideError(f"no Liberty file {f}")
+        libs[c] = parse(f.read_text())
+    text = diff.resolution_report(libs)
+    Path(a.out).write_text(text)
+    n = {c: len(diff.unresolved(lib)) for c, lib in libs.items()}
+    print(f"{'corner':<8}{'entries below resolution':>26}")
+    for c, k in n.items():
+        print(f"{c:<8}{k:>26}")
+    print(f"wrote {a.out}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="bolide", description="hardened latches and dividers for IHP SG13G2")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -489,11 +534,22 @@ def main(argv=None):
     um.add_argument("--list", default=None, help="another list file (default reports/unmet.md)")
     um.add_argument("--release", action="store_true", help="exit 2 while the list holds a row")
     um.set_defaults(fn=cmd_unmet)
+    ld = sub.add_parser("libdiff", help="compare two Liberty files entry by entry (largest change per kind)")
+    ld.add_argument("old")
+    ld.add_argument("new")
+    ld.add_argument("--cell", action="append", help="only this cell (repeat for more); default all")
+    ld.add_argument("--show", type=int, default=10, help="differences listed (default 10)")
+    ld.set_defaults(fn=cmd_libdiff)
+    rs = sub.add_parser("resolution", help="reports/liberty_resolution.md: Liberty entries whose x1.05 "
+                        "the regeneration check cannot see")
+    rs.add_argument("--libdir", default=str(ROOT / "lib" / "liberty"))
+    rs.add_argument("--out", default=str(ROOT / "reports" / "liberty_resolution.md"))
+    rs.set_defaults(fn=cmd_resolution)
     l = sub.add_parser("list", help="list the cells")
     l.set_defaults(fn=lambda a: print("\n".join(cells.NAMES)))
     a = p.parse_args(argv)
     try:
-        if a.cmd not in ("list", "unmet"):
+        if a.cmd not in ("list", "unmet", "libdiff", "resolution"):
             from .kit import get_kit
             get_kit()              # a missing kit is one line before any work, cached or not
         a.fn(a)

@@ -1,14 +1,13 @@
-"""Liberty views (lib/liberty/*.lib): regenerated = committed; one delay arc per cell (the
-fixed list tests/cases/spot_arcs.csv, the same table point at every corner) re-simulated
-on its own bench within 10 % of its table, and a copy of the table with that entry halved
-or moved 11 % caught; OpenSTA reads them and times a path through each cell, pin lists
-agree across Liberty, CDL, Verilog and LEF.
+"""Liberty views (lib/liberty/*.lib): regenerated = committed, entry by entry; one delay
+arc per cell (the fixed list tests/cases/spot_arcs.csv, the same table point at every
+corner) re-simulated on its own bench within 10 % of its table, and a copy of the table
+with that entry halved or moved 11 % caught; OpenSTA reads them and times a path through
+each cell, pin lists agree across Liberty, CDL, Verilog and LEF.
 
-Tolerance for "regenerated = committed" (numbers, not text): ngspice is deterministic,
-so a rerun on this machine gives the same numbers; the tolerance covers another
-machine's floating point: delay, slew, energy, capacitance, leakage within 1 % or
-0.001 (ns / pJ / pF / pW); setup, hold and min pulse width within 0.04 ns (one step of
-the final sweep bracket, 1.25 ns / 2^5).
+"Regenerated = committed" is bolide.liberty.diff.differences: every group and attribute,
+numbers within the tolerance of their kind (the characterizer's resolution, measured in
+reports/liberty_reproduction.md); tests/test_liberty_diff.py checks that comparison on
+damaged copies.
 """
 from __future__ import annotations
 
@@ -22,8 +21,10 @@ from pathlib import Path
 import pytest
 
 from bolide.cells import NAMES
+from bolide.errors import BolideError
 from bolide.liberty.check import lib_arc, simulate_arc
-from bolide.liberty.parse import parse, scalars, timing_tables
+from bolide.liberty.diff import differences
+from bolide.liberty.parse import parse
 from bolide.liberty.run import cell_area, characterize_one, extracted, heaviest_first
 from bolide.liberty.specs import spec
 from bolide.liberty.writer import lib_filename, library
@@ -33,16 +34,11 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBDIR = ROOT / "lib" / "liberty"
 SPOT_ARCS = ROOT / "tests" / "cases" / "spot_arcs.csv"
 CORNERS = ["tt", "ss", "ff"]
-REL, ABS, CONSTR_ABS = 0.01, 1e-3, 0.04
 ARC_TOL = 0.10
 
 
 def _lib(c: str):
     return parse((LIBDIR / lib_filename(c)).read_text())
-
-
-def _close(a: float, b: float, abs_tol: float) -> bool:
-    return abs(a - b) <= max(abs_tol, REL * max(abs(a), abs(b)))
 
 
 @pytest.mark.slow
@@ -55,57 +51,9 @@ def test_regenerated_equals_committed(cell, corner, tmp_path):
     d = characterize_one(cell, corner, tmp_path)
     print(f"{cell} {corner}: {time.time() - t0:.1f} s{' (cached)' if d['cached'] else ''}")
     new = parse(library(corner, [d], {cell: cell_area(cell)}))
-    bad = _differences(new, _lib(corner), cell)
-    assert not bad, f"{cell} {corner}: {len(bad)} numbers differ from lib/liberty, first: {bad[:5]}"
-
-
-def _differences(new, old, cell: str) -> list:
-    """Numbers of `cell` that differ between two parsed libraries beyond the tolerances;
-    a different set of arcs, pins or leakage states is one difference."""
-    tn, to = _only(timing_tables(new), [cell]), _only(timing_tables(old), [cell])
-    if set(tn) != set(to):
-        return [("arcs", set(tn) ^ set(to))]
-    bad = []
-    for k in to:
-        tol = CONSTR_ABS if ("setup" in k[3] or "hold" in k[3] or "pulse" in k[3]) else ABS
-        for ra, rb in zip(tn[k], to[k]):
-            for a, b in zip(ra, rb):
-                if not _close(a, b, tol):
-                    bad.append((k, a, b))
-    sn, so = _only(scalars(new), [cell]), _only(scalars(old), [cell])
-    if set(sn) != set(so):
-        return bad + [("pins/states", set(sn) ^ set(so))]
-    for k in so:
-        if not _close(sn[k], so[k], ABS):
-            bad.append((k, sn[k], so[k]))
-    return bad
-
-
-@pytest.mark.parametrize("what", ["delay", "setup", "leakage"])
-def test_regeneration_compare_catches_a_changed_number(what):
-    """The comparison of the regeneration test finds one number moved by 3 % (delay,
-    leakage) or 0.05 ns (setup) in a copy of the committed tt library, and nothing in the
-    untouched copy."""
-    old = _lib("tt")
-    cell = "hpst_latch_1"
-    assert _differences(_lib("tt"), old, cell) == []
-    new = _lib("tt")
-    c = new.sub("cell", cell)[0]
-    if what == "leakage":
-        lp = c.sub("leakage_power")[0]
-        lp.attrs["value"] = str(float(lp.one("value")) * 1.03)
-    else:
-        want = "cell_rise" if what == "delay" else "rise_constraint"
-        tab = next(g for p in c.sub("pin") for t in p.sub("timing") for g in t.groups
-                   if g.type == want and (what == "delay" or "setup" in t.one("timing_type")))
-        rows = tab.numbers("values")
-        rows[1][1] = rows[1][1] * 1.03 if what == "delay" else rows[1][1] + 0.05
-        tab.attrs["values"] = [[", ".join(str(v) for v in r) for r in rows]]
-    assert _differences(new, old, cell), f"a changed {what} was not found"
-
-
-def _only(tables: dict, cells: list[str]) -> dict:
-    return {k: v for k, v in tables.items() if k[0] in cells}
+    bad = differences(_lib(corner), new, [cell])
+    assert not bad, f"{cell} {corner}: {len(bad)} entries differ from lib/liberty, first: " + \
+        "; ".join(str(b) for b in bad[:3])
 
 
 def _spot_rows() -> dict[str, dict]:
@@ -271,9 +219,30 @@ def test_cache_key_ignores_magic_reordering():
     """Magic names, orders and turns coupling capacitors differently from run to run; the
     characterization cache must not see that as a new cell (it did: a miss re-simulated
     hpst_latch_1), but must see a changed value."""
-    from bolide.liberty.char import canonical_netlist
+    from bolide.liberty.bench import canonical_netlist
     a = "* x\nC1 CLKF CLK 0.20787f\nC2 D VSS 0.1f\nX0 Q D VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
     b = "* y\nX7 Q D VDD VDD sg13_lv_pmos w=1u l=0.13u\nC9 VSS D 0.1f\nC3 CLK CLKF 0.20787f\n"
     c = b.replace("0.20787f", "0.20788f")
     assert canonical_netlist(a) == canonical_netlist(b)
     assert canonical_netlist(a) != canonical_netlist(c)
+
+
+def test_simulated_netlist_is_the_same_for_two_magic_orders():
+    """The netlist ngspice reads (bench.canonical_order) is one text for two extractions that
+    differ only in element order, names and a capacitor's node order, and keeps every
+    element and value; a changed value is a changed text; a stray line is a one-line error."""
+    from bolide.liberty.bench import canonical_order
+    head, ends = ".subckt c A Q VDD VSS\n", ".ends\n"
+    a = head + "X0 Q A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC1 A Q 0.2f\nC2 Q VSS 0.1f\nX1 Q A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n" + ends
+    b = head + "C7 VSS Q 0.1f\nX9 Q A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nC3 Q A 0.2f\nX4 Q A VDD VDD sg13_lv_pmos w=1u l=0.13u\n" + ends
+    ca = canonical_order(a)
+    assert ca == canonical_order(b)
+    names = [ln.split()[0] for ln in ca.splitlines()[1:-1]]
+    assert sorted(names) == ["C1", "C2", "XM1", "XM2"]
+    assert sorted(" ".join(ln.split()[1:]) for ln in ca.splitlines()[1:-1]) == sorted(
+        ["A Q 0.2f", "Q VSS 0.1f", "Q A VDD VDD sg13_lv_pmos w=1u l=0.13u", "Q A VSS VSS sg13_lv_nmos w=0.5u l=0.13u"])
+    assert canonical_order(a.replace("0.1f", "0.11f")) != ca
+    with pytest.raises(BolideError, match="not a C, R or X"):
+        canonical_order(a.replace("C2 Q", "V2 Q"))
+    with pytest.raises(BolideError, match="no .ends"):
+        canonical_order(head + "C1 A Q 1f\n")

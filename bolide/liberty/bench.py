@@ -16,7 +16,7 @@ from string import Template
 
 from bolide.corners import Corner
 from bolide.errors import BolideError
-from bolide.sim.spice import BENCH_DIR, run_ngspice, subckt_ports, to_simulation_netlist
+from bolide.sim.spice import BENCH_DIR, _logical_lines, run_ngspice, subckt_ports, to_simulation_netlist
 
 SLEW_LO, SLEW_HI = 0.2, 0.8  # slew thresholds (fraction of VDD), as the kit Liberty
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)  # a linear 0-100 % ramp is slew/0.6 long
@@ -59,10 +59,70 @@ def node(pin: str, k: int) -> str:
     return f"{pin.lower()}_{k}"
 
 
+def canonical_netlist(text: str) -> str:
+    """Magic writes the same parasitics in a different order (and numbering) each run, and
+    a coupling capacitor's two nodes either way round (seen: "C1 CLKF CLK 0.20787f", next
+    run "C7 CLK CLKF 0.20787f"): the sorted element lines without their names, the two
+    nodes of a C or R sorted (the characterization cache's key)."""
+    lines = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0][0] in "CcRr" and len(t) >= 4:
+            t = [t[0], *sorted(t[1:3]), *t[3:]]
+        lines.append(" ".join(t[1:]) if t[0][0] in "CcRrXxMm" else " ".join(t))
+    return "\n".join(sorted(lines))
+
+
+def _element_key(tok: list[str]) -> tuple[str, str]:
+    """(letter, the line without its name, a C's or R's two nodes sorted)."""
+    if tok[0][0] in "CcRr" and len(tok) >= 4:
+        tok = [tok[0], *sorted(tok[1:3]), *tok[3:]]
+    return tok[0][0].upper(), " ".join(tok[1:])
+
+
+def canonical_order(text: str) -> str:
+    """The netlist with every subcircuit's C, R and X lines sorted by their content and
+    renamed in that order (C1.., R1.., XM1..), comments dropped: two Magic extractions of
+    one layout differ only in order, names and a coupling capacitor's node order, and
+    ngspice's sums follow the element order (tables regenerated from two extractions
+    differed by up to 0.34 %), so the simulated deck is the same for both."""
+    out: list[str] = []
+    body: list[tuple[tuple[str, str], list[str]]] = []
+    inside = False
+    for ln in _logical_lines(text):
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside, body = True, []
+            out.append(" ".join(tok))
+        elif head == ".ends":
+            count: dict[str, int] = {}
+            for (letter, rest), _ in sorted(body, key=lambda e: e[0]):
+                count[letter] = count.get(letter, 0) + 1
+                name = f"XM{count[letter]}" if letter == "X" else f"{letter}{count[letter]}"
+                out.append(f"{name} {rest}")
+            out.append(" ".join(tok))
+            inside = False
+        elif inside and tok[0][0] in "CcRrXx":
+            body.append((_element_key(tok), tok))
+        elif inside:
+            raise BolideError(f"netlist line not a C, R or X element inside a .subckt: {ln.strip()[:60]}")
+        else:
+            out.append(" ".join(tok))
+    if inside:
+        raise BolideError("netlist ends inside a .subckt (no .ends)")
+    return "\n".join(out) + "\n"
+
+
 def prepared_netlist(netlist: Path, workdir: Path) -> Path:
-    """Simulation copy of the extracted netlist (M lines of kit devices as X calls)."""
+    """Simulation copy of the extracted netlist: M lines of kit devices as X calls, the
+    elements in canonical order (canonical_order)."""
     out = workdir / f"{netlist.stem}_sim.spice"
-    out.write_text(to_simulation_netlist(netlist.read_text()))
+    out.write_text(canonical_order(to_simulation_netlist(netlist.read_text())))
     return out.resolve()
 
 

@@ -22,7 +22,7 @@ from pathlib import Path
 from string import Template
 
 from bolide.corners import Corner, get_corner
-from bolide.liberty.bench import (Copy, deck_text, digest, node, prepared_netlist, run_deck,
+from bolide.liberty.bench import (Copy, canonical_netlist, deck_text, digest, node, prepared_netlist, run_deck,
                                   SLEW_HI, SLEW_LO, RAMP_PER_SLEW)
 from bolide.liberty.specs import CellSpec, spec
 from bolide.errors import BolideError
@@ -45,19 +45,27 @@ DEF_SLEW = 0.05e-9  # slew of non-related inputs
 DELAY_RELTOL, DELAY_TRTOL, DELAY_TSTEP = "1e-4", "0.5", 1e-9
 LEAK_STEP, LEAK_HOLD = 5e-9, 30e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
-# setup/hold sweep: a 5-point grid (1.25 ns) halved 5 times: 39 ps brackets; a seeded item
-# (see _waves) starts from a window of 16 brackets, halved 4 times
+# Constraint sweeps (setup/hold, min pulse width) halve a bracket until it is at most
+# CONSTR_REL of the entry it gives (its midpoint) or the sweep's floor resolution: a sweep
+# point classified the other way moves an entry by one final bracket, and 4 % stays below
+# the 5 % change (x1.05) that the regeneration check must see; an entry below 20 floors
+# (12 ps setup/hold, 7 ps pulse width) is resolved to the floor only; entries that small
+# are few, so the fine floor costs little.
+CONSTR_REL = 0.04
+# setup/hold: a 5-point grid (1.25 ns) halved down to at most 4 % or 0.61 ps (1.25 ns / 2^11);
+# a seeded item (see _waves) starts from the two points 312.5 ps either side of its prediction
 POINTS1 = 5
-SH_RES = 5e-9 / 4 / 2 ** 5
-SH_WIN = 8 * SH_RES
+SH_RES = 5e-9 / 4 / 2 ** 11
+SH_WIN = 5e-9 / 4 / 4
 SH_IDX = (0, 2, 3)  # constraint-axis points simulated; index 1 is interpolated (run time)
 SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
 # a pulse narrower than its ramps peaks short of the rail (bench.Copy.pwl), so with slow
 # clock edges the minimum width can exceed the ramp: sweep to 6 ns, 9-point first grid
-# halved 5 times (23 ps); seeded slews start from a window of 32 brackets
+# (0.75 ns) halved down to at most 4 % or 0.37 ps (0.75 ns / 2^11); seeded slews start from
+# the two points 375 ps either side of the prediction
 MPW_LO, MPW_HI, MPW_POINTS1 = 0.0, 6.0e-9, 9
-MPW_RES = (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1) / 2 ** 5
-MPW_WIN = 16 * MPW_RES
+MPW_RES = (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1) / 2 ** 11
+MPW_WIN = (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1) / 2
 
 
 def lib_corner(name: str) -> Corner:
@@ -445,9 +453,10 @@ def _brackets(seen: dict, it: int, lo: float, hi: float):
     return (a_s, b_s), (a_h, b_h)
 
 
-def _refine(classify, n_items, lo, hi, res, first=POINTS1, seeds=None, win=0.0):
+def _refine(classify, n_items, lo, hi, res, first=POINTS1, seeds=None, win=0.0, rel=CONSTR_REL):
     """Bracket two boundaries per item along x in [lo, hi] by rounds of many-copy decks,
-    halving every bracket until it is at most `res` wide.
+    halving every bracket until it is at most `res` wide or at most `rel` of the absolute
+    value of its midpoint (the entry it gives).
 
     classify(list of (item, x)) -> {(item, x): 'new' | 'old' | 'mid'}: 'new' for early x,
     'old' for late x. An item starts from a `first`-point grid over [lo, hi], or, given a
@@ -468,7 +477,7 @@ def _refine(classify, n_items, lo, hi, res, first=POINTS1, seeds=None, win=0.0):
     for _ in range(40):
         brs = [_brackets(seen, it, lo, hi) for it in range(n_items)]
         pts = sorted({(it, (a + b) / 2) for it, br in enumerate(brs) for a, b in br
-                      if b - a > res * (1 + 1e-9)})
+                      if b - a > max(res, rel * abs(a + b) / 2) * (1 + 1e-9)})
         if not pts:
             return [((s[0] + s[1]) / 2, (h[0] + h[1]) / 2) for s, h in brs]
         seen.update(classify(pts))
@@ -684,7 +693,7 @@ def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
 
 
 # ----------------------------------------------------------------- one cell, one corner
-CHAR_VERSION = "1"
+CHAR_VERSION = "2"
 
 
 def cache_key(net: Path, corner: Corner, ax: dict) -> str:
@@ -692,22 +701,6 @@ def cache_key(net: Path, corner: Corner, ax: dict) -> str:
     srcs = [(here / f).read_bytes() for f in ("char.py", "bench.py", "specs.py")]
     tpls = [(here.parent / "sim" / "benches" / f).read_bytes() for f in ("char_tran.spice", "char_leak_op.spice")]
     return digest(canonical_netlist(net.read_text()), *tpls, *srcs, repr(corner), json.dumps(ax), CHAR_VERSION)
-
-
-def canonical_netlist(text: str) -> str:
-    """Magic writes the same parasitics in a different order (and numbering) each run, and
-    a coupling capacitor's two nodes either way round (seen: "C1 CLKF CLK 0.20787f", next
-    run "C7 CLK CLKF 0.20787f"): key on the sorted element lines without their names, the
-    two nodes of a C or R sorted."""
-    lines = []
-    for ln in text.splitlines():
-        t = ln.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0][0] in "CcRr" and len(t) >= 4:
-            t = [t[0], *sorted(t[1:3]), *t[3:]]
-        lines.append(" ".join(t[1:]) if t[0][0] in "CcRrXxMm" else " ".join(t))
-    return "\n".join(sorted(lines))
 
 
 def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cache_dir: Path | None = None) -> dict:

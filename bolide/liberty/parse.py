@@ -1,12 +1,14 @@
 """Small Liberty reader (groups, simple and complex attributes) for tests and checks.
 
 Group(type, args, attrs: {name: [values]}, groups: [Group]). Numbers in tables come
-back as lists of floats via Group.table(name).
+back as lists of floats via Group.numbers(name).
 """
 from __future__ import annotations
 
 import re
 from dataclasses import dataclass, field
+
+from bolide.errors import BolideError
 
 _TOK = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
 
@@ -38,74 +40,71 @@ def _unq(t: str) -> str:
 
 
 def parse(text: str) -> Group:
+    """The library group of a Liberty text. A simple attribute is `name : value ;` with one
+    value (a quoted string counts as one); anything else (a missing `;`, `:` or `}`, an
+    unbalanced brace, text after the library group) is a BolideError naming the token."""
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
     toks = _TOK.findall(text)
     pos = 0
 
-    def parse_body(g: Group):
+    def fail(what: str):
+        near = " ".join(toks[max(0, pos - 2):pos + 3])
+        raise BolideError(f"Liberty parse error: {what} at token {pos} (near: {near[:80]})")
+
+    def tok(k: int = 0) -> str:
+        if pos + k >= len(toks):
+            fail("unexpected end of text")
+        return toks[pos + k]
+
+    def parse_body(g: Group, top: bool):
         nonlocal pos
         while pos < len(toks):
             t = toks[pos]
             if t == "}":
+                if top:
+                    fail("'}' without an open group")
                 pos += 1
                 return
+            if t in "{}();:,":
+                fail(f"unexpected {t!r}")
             name = t
             pos += 1
-            if toks[pos] == ":":
+            if tok() == ":":
                 pos += 1
-                val = []
-                while toks[pos] != ";":
-                    val.append(_unq(toks[pos]))
-                    pos += 1
+                val = tok()
+                if val in "{}();:,":
+                    fail(f"attribute {name} has no value")
                 pos += 1
-                g.attrs.setdefault(name, []).append(" ".join(val))
-            elif toks[pos] == "(":
+                if tok() != ";":
+                    fail(f"attribute {name}: expected ';' after one value")
+                pos += 1
+                g.attrs.setdefault(name, []).append(_unq(val))
+            elif tok() == "(":
                 pos += 1
                 args = []
-                while toks[pos] != ")":
-                    if toks[pos] != ",":
-                        args.append(_unq(toks[pos]))
+                while tok() != ")":
+                    if tok() in "{}(;:":
+                        fail(f"{name}(...): unexpected {tok()!r}")
+                    if tok() != ",":
+                        args.append(_unq(tok()))
                     pos += 1
                 pos += 1
                 if pos < len(toks) and toks[pos] == "{":
                     pos += 1
                     child = Group(name, args)
-                    parse_body(child)
+                    parse_body(child, False)
                     g.groups.append(child)
                 else:
                     if pos < len(toks) and toks[pos] == ";":
                         pos += 1
                     g.attrs.setdefault(name, []).append(args)
             else:
-                raise ValueError(f"Liberty parse error near token {pos}: {toks[pos - 1:pos + 3]}")
+                fail(f"{name}: expected ':' or '('")
+        if not top:
+            fail(f"group {g.type}({', '.join(g.args)}) not closed")
 
     root = Group("root", [])
-    parse_body(root)
+    parse_body(root, True)
+    if len(root.groups) != 1 or root.attrs:
+        raise BolideError("Liberty parse error: the text must hold exactly one library group")
     return root.groups[0]
-
-
-def timing_tables(lib: Group) -> dict[tuple, list[list[float]]]:
-    """{(cell, pin, related_pin, timing_type, table): values} for every timing table."""
-    out = {}
-    for cell in lib.sub("cell"):
-        for pin in cell.sub("pin"):
-            for t in pin.sub("timing"):
-                for tab in t.groups:
-                    key = (cell.args[0], pin.args[0], t.one("related_pin"), t.one("timing_type"), tab.type)
-                    out[key] = tab.numbers("values")
-    return out
-
-
-def scalars(lib: Group) -> dict[tuple, float]:
-    """Pin capacitances and leakage values, keyed by cell and pin/when."""
-    out = {}
-    for cell in lib.sub("cell"):
-        c = cell.args[0]
-        out[(c, "cell_leakage_power")] = float(cell.one("cell_leakage_power"))
-        for lp in cell.sub("leakage_power"):
-            out[(c, "leak", lp.one("when"))] = float(lp.one("value"))
-        for pin in cell.sub("pin"):
-            for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if pin.one(a) is not None:
-                    out[(c, pin.args[0], a)] = float(pin.one(a))
-    return out
