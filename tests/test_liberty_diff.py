@@ -83,9 +83,9 @@ def _set_number(lib: Group, path: tuple, value: float) -> None:
 def _limit(kind: str, v: float, away: bool) -> float:
     """The largest change of `v` that the kind's tolerance accepts, moving away from zero
     (`away`) or towards it."""
-    rel, floor = KINDS[kind]
+    rel, floor, cap = KINDS[kind]
     a = abs(v)
-    return max(floor, rel * a / (1 - rel) if away else rel * a)
+    return min(cap, max(floor, rel * a / (1 - rel) if away else rel * a))
 
 
 def _first(lib: Group, kind: str, positive: bool = True) -> tuple[tuple, float]:
@@ -103,12 +103,14 @@ def test_within_uses_the_larger_magnitude_in_both_orders(kind):
     """within() takes the tolerance of the larger of the two magnitudes, whichever side it
     is on: a pair that the larger magnitude accepts and the smaller would reject passes in
     both orders, and a pair beyond it fails in both orders."""
-    rel, floor = KINDS[kind]
+    rel, floor, cap = KINDS[kind]
     if rel == 0:
         assert within(kind, 2.0, 2.0) and not within(kind, 2.0, 2.0 * (1 + 1e-7))
         assert not within(kind, 2.0 * (1 + 1e-7), 2.0)
         return
     a = max(1.0, 40 * floor)            # far above the floor: the relative term decides
+    if a * rel > cap:
+        a = cap / rel * 0.9                 # below the cap too
     f = (1 + 1 / (1 - rel)) / 2         # between rel*min (f = 1) and rel*max (f = 1/(1-rel))
     b = a * (1 + rel * f)
     assert abs(b - a) > rel * a and abs(b - a) <= rel * b
@@ -119,12 +121,16 @@ def test_within_uses_the_larger_magnitude_in_both_orders(kind):
 
 
 @pytest.mark.parametrize("kind", ["setup/hold", "pulse width"])
-def test_within_floor_for_small_entries(kind):
-    """Below 20 floors a constraint entry is judged to one floor bracket, both signs."""
-    floor = KINDS[kind][1]
+def test_within_floor_and_cap_of_constraints(kind):
+    """Below 20 floors a constraint entry is judged to one floor bracket, above cap/rel to
+    one coarsest bracket, both signs and both orders."""
+    rel, floor, cap = KINDS[kind]
     for v in (0.0, floor, -3 * floor):
         assert within(kind, v, v + 0.99 * floor) and within(kind, v + 0.99 * floor, v)
         assert not within(kind, v, v + 1.01 * floor) and not within(kind, v - 1.01 * floor, v)
+    for v in (2 * cap / rel, -3 * cap / rel):
+        assert within(kind, v, v + 0.99 * cap) and within(kind, v + 0.99 * cap, v)
+        assert not within(kind, v, v + 1.01 * cap) and not within(kind, v + 1.01 * cap, v)
 
 
 # --------------------------------------------------------------- damaged copies per kind

@@ -46,16 +46,18 @@ DELAY_RELTOL, DELAY_TRTOL, DELAY_TSTEP = "1e-4", "0.5", 1e-9
 LEAK_STEP, LEAK_HOLD = 5e-9, 30e-9
 CONSTR_LOAD = 5e-15  # output load in setup/hold/mpw benches
 # Constraint sweeps (setup/hold, min pulse width) halve a bracket until it is at most
-# CONSTR_REL of the entry it gives (its midpoint) or the sweep's floor resolution: a sweep
-# point classified the other way moves an entry by one final bracket, and 4 % stays below
-# the 5 % change (x1.05) that the regeneration check must see; an entry below 20 floors
-# (12 ps setup/hold, 7 ps pulse width) is resolved to the floor only; entries that small
-# are few, so the fine floor costs little.
+# CONSTR_REL of the entry it gives (its midpoint) or the sweep's floor resolution, and at
+# most its coarsest bracket: a sweep point classified the other way moves an entry by one
+# final bracket, and 4 % stays below the 5 % change (x1.05) that the regeneration check
+# must see; an entry below 20 floors (12 ps setup/hold, 7 ps pulse width) is resolved to
+# the floor only. The coarsest bracket (39 ps setup/hold, 23 ps pulse width) keeps large
+# entries as fine as a fixed-width sweep resolved them before.
 CONSTR_REL = 0.04
 # setup/hold: a 5-point grid (1.25 ns) halved down to at most 4 % or 0.61 ps (1.25 ns / 2^11);
 # a seeded item (see _waves) starts from the two points 312.5 ps either side of its prediction
 POINTS1 = 5
 SH_RES = 5e-9 / 4 / 2 ** 11
+SH_COARSEST = 5e-9 / 4 / 2 ** 5
 SH_WIN = 5e-9 / 4 / 4
 SH_IDX = (0, 2, 3)  # constraint-axis points simulated; index 1 is interpolated (run time)
 SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
@@ -65,6 +67,7 @@ SH_LO, SH_HI = -3.0e-9, 2.0e-9  # data edge sweep around the clock edge (s)
 # the two points 375 ps either side of the prediction
 MPW_LO, MPW_HI, MPW_POINTS1 = 0.0, 6.0e-9, 9
 MPW_RES = (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1) / 2 ** 11
+MPW_COARSEST = (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1) / 2 ** 5
 MPW_WIN = (MPW_HI - MPW_LO) / (MPW_POINTS1 - 1) / 2
 
 
@@ -453,10 +456,10 @@ def _brackets(seen: dict, it: int, lo: float, hi: float):
     return (a_s, b_s), (a_h, b_h)
 
 
-def _refine(classify, n_items, lo, hi, res, first=POINTS1, seeds=None, win=0.0, rel=CONSTR_REL):
+def _refine(classify, n_items, lo, hi, res, coarsest, first=POINTS1, seeds=None, win=0.0, rel=CONSTR_REL):
     """Bracket two boundaries per item along x in [lo, hi] by rounds of many-copy decks,
-    halving every bracket until it is at most `res` wide or at most `rel` of the absolute
-    value of its midpoint (the entry it gives).
+    halving every bracket until it is at most `coarsest` wide and at most `res` wide or
+    `rel` of the absolute value of its midpoint (the entry it gives).
 
     classify(list of (item, x)) -> {(item, x): 'new' | 'old' | 'mid'}: 'new' for early x,
     'old' for late x. An item starts from a `first`-point grid over [lo, hi], or, given a
@@ -477,7 +480,7 @@ def _refine(classify, n_items, lo, hi, res, first=POINTS1, seeds=None, win=0.0, 
     for _ in range(40):
         brs = [_brackets(seen, it, lo, hi) for it in range(n_items)]
         pts = sorted({(it, (a + b) / 2) for it, br in enumerate(brs) for a, b in br
-                      if b - a > max(res, rel * abs(a + b) / 2) * (1 + 1e-9)})
+                      if b - a > min(coarsest, max(res, rel * abs(a + b) / 2)) * (1 + 1e-9)})
         if not pts:
             return [((s[0] + s[1]) / 2, (h[0] + h[1]) / 2) for s, h in brs]
         seen.update(classify(pts))
@@ -570,7 +573,7 @@ def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
                 out[(it, x)] = "new" if lv == new else "old" if lv == 1 - new else "mid"
             return out
         seeds_i = {keys.index(k): g for k, g in seeds.items()}
-        return dict(zip(keys, _refine(classify, len(keys), SH_LO, SH_HI, SH_RES, seeds=seeds_i, win=SH_WIN)))
+        return dict(zip(keys, _refine(classify, len(keys), SH_LO, SH_HI, SH_RES, SH_COARSEST, seeds=seeds_i, win=SH_WIN)))
 
     # the fastest-clock column along the data slew (only its fastest-data point is swept
     # over the whole range), then every row along the clock slew from that column
@@ -673,7 +676,7 @@ def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
                 out[p] = "old" if good else "new"  # pass for long pulses
             return out
         seeds_i = {keys.index(k): g for k, g in seeds.items()}
-        return dict(zip(keys, _refine(classify, len(keys), MPW_LO, MPW_HI, MPW_RES, first=MPW_POINTS1,
+        return dict(zip(keys, _refine(classify, len(keys), MPW_LO, MPW_HI, MPW_RES, MPW_COARSEST, first=MPW_POINTS1,
                                       seeds=seeds_i, win=MPW_WIN)))
 
     res = _waves(items, lambda k: k[0], lambda k: ax["constraint_1"][k[1]], solve)

@@ -16,8 +16,8 @@ Tolerances are the characterizer's resolution, measured by regenerating the libr
   on clean clones, one of them with the x86-64 baseline maths of another machine, agree
   far closer (the report gives the largest difference per kind);
 - setup/hold and min pulse width: one final sweep bracket, which is CONSTR_REL of the
-  entry or the sweep's floor (char.py): a sweep point classified the other way moves the
-  entry by at most one bracket;
+  entry or the sweep's floor, and at most its coarsest bracket (char.py): a sweep point
+  classified the other way moves the entry by at most one bracket;
 - index values, area, limits and text: exact (the kit's axes, the LEF, the spec).
 """
 from __future__ import annotations
@@ -25,23 +25,25 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from bolide.errors import BolideError
-from bolide.liberty.char import CONSTR_REL, MPW_RES, SH_RES
+from bolide.liberty.char import CONSTR_REL, MPW_COARSEST, MPW_RES, SH_COARSEST, SH_RES
 from bolide.liberty.parse import Group
 
 REL_NUMBER = 1e-3
 
-# kind -> (relative, absolute floor in the file's units); None = exact text
-KINDS: dict[str, tuple[float, float] | None] = {
-    "delay": (REL_NUMBER, 0.0),
-    "transition": (REL_NUMBER, 0.0),
-    "energy": (REL_NUMBER, 0.0),
-    "capacitance": (REL_NUMBER, 0.0),
-    "leakage": (REL_NUMBER, 0.0),
-    "setup/hold": (CONSTR_REL, SH_RES * 1e9),
-    "pulse width": (CONSTR_REL, MPW_RES * 1e9),
-    "index": (0.0, 0.0),
-    "area": (0.0, 0.0),
-    "limit": (0.0, 0.0),
+INF = float("inf")
+# kind -> (relative, absolute floor, absolute cap; in the file's units): a difference is
+# accepted up to min(cap, max(floor, relative x the larger magnitude)); None = exact text
+KINDS: dict[str, tuple[float, float, float] | None] = {
+    "delay": (REL_NUMBER, 0.0, INF),
+    "transition": (REL_NUMBER, 0.0, INF),
+    "energy": (REL_NUMBER, 0.0, INF),
+    "capacitance": (REL_NUMBER, 0.0, INF),
+    "leakage": (REL_NUMBER, 0.0, INF),
+    "setup/hold": (CONSTR_REL, SH_RES * 1e9, SH_COARSEST * 1e9),
+    "pulse width": (CONSTR_REL, MPW_RES * 1e9, MPW_COARSEST * 1e9),
+    "index": (0.0, 0.0, INF),
+    "area": (0.0, 0.0, INF),
+    "limit": (0.0, 0.0, INF),
     "text": None,
 }
 
@@ -77,8 +79,8 @@ def _show(v) -> str:
 
 def within(kind: str, a: float, b: float) -> bool:
     """The verdict on one number of `kind`: old `a` and new `b` agree."""
-    rel, floor = KINDS[kind]
-    return abs(a - b) <= max(floor, rel * max(abs(a), abs(b))) * (1 + 1e-9)
+    rel, floor, cap = KINDS[kind]
+    return abs(a - b) <= min(cap, max(floor, rel * max(abs(a), abs(b)))) * (1 + 1e-9)
 
 
 def _group_id(g: Group) -> str:
@@ -224,12 +226,12 @@ def largest(old: Group, new: Group, cells: list[str] | None = None) -> dict[str,
 
 
 def tolerance_text(kind: str) -> str:
-    rel, floor = KINDS[kind]
+    rel, floor, cap = KINDS[kind]
     if rel == 0 and floor == 0:
         return "exact"
     if floor == 0:
         return f"{rel * 100:g} %"
-    return f"{rel * 100:g} % or {floor * 1000:.3g} ps"
+    return f"{rel * 100:g} % or {floor * 1000:.3g} ps, at most {cap * 1000:.3g} ps"
 
 
 def resolution_report(libs: dict[str, Group]) -> str:

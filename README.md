@@ -120,7 +120,8 @@ Python imports `klayout.db`; if not, one line names the interpreter and the fix.
     bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty)
     lib/liberty/*.lib         committed Liberty, one per corner
     tests/test_synth.py       ORFS synthesis (abc, abc_new) with each committed Liberty keeps every cell; every output has a function
-    tests/test_liberty.py     Liberty: regenerated = committed, one arc per cell and corner re-simulated (tests/cases/spot_arcs.csv; halved, +-11 % caught, +-9 % passes), sta, pin lists
+    tests/test_liberty.py     Liberty: regenerated = committed (entry by entry), one arc per cell and corner re-simulated (tests/cases/spot_arcs.csv; halved, +-11 % caught, +-9 % passes), sta, pin lists
+    tests/test_liberty_diff.py  the regeneration comparison on damaged copies: each kind just past / inside its tolerance, groups, garbled lines, x1.05 everywhere, the faults of tests/cases/liberty_faults.csv
     tests/test_lvs_gate.py    the cell LVS gate at its limits: W/L 1.2e-6 off fails, 0.8e-6 passes; two ports swapped fails; views hold the one pin order
     tests/test_faults.py      every planted fault under tests/faults/ says so in its first lines and is used; the package holds no fault-maker
     tests/faults/             planted faults: unified diffs of committed files (*.patch) and layout/netlist edits (*.py), applied to copies by tests/faultkit.py
@@ -512,7 +513,7 @@ does; tests/test_lvs_gate.py holds all three).
 | header_hv CDL with W 36 um instead of 40 um | kit LVS (tests/test_chip.py) |
 | the spot-checked table entry of each cell at each corner halved, or set 11 % above or below the simulation (9 % passes) | arc re-simulated on its own bench (tests/test_liberty.py, 36 cases) |
 | the 4-stage HPST chain clocked at 2 ns at ss (too fast: 3 of 8 bits wrong with the chain bench's 100 ps step cap, 5 of 8 with the former 10 ps cap) | post-layout chain bench (tests/test_structures.py) |
-| one delay or leakage value of hpst_latch_1 moved 3 %, or a setup value 0.05 ns, in a copy of the committed tt library | the comparison the full Liberty regeneration uses (tests/test_liberty.py) |
+| in copies of the committed Liberty: each kind of number just past its tolerance, up and down (just inside passes); x1.05 on every entry of a kind; a text attribute changed (timing_sense, function, direction, clock, timing_type, related_pin, when, template); a group removed or added; a table row or column deleted, an index axis x2; five garbled lines; one corner's single entry of each cell; the faults of tests/cases/liberty_faults.csv (an internal_power entry halved, a timing_sense flipped, a hold entry x1.05, a setup entry +39 ps, cell area x2, ...) | the comparison the full Liberty regeneration uses (bolide/liberty/diff.py; tests/test_liberty_diff.py) |
 | CLK and CLKF swapped on one HPST latch in the block netlist | kit LVS of the routed block (tests/test_block.py) |
 | one OBS rectangle of hpst_latch_1's LEF dropped, or one added over empty space | PORT + OBS = GDS check (tests/test_views.py) |
 | the block SDC's uncertainty, late derate, fanout limit, driving cell or output delay moved off the spec | SDC-vs-spec comparison (tests/test_block.py) |
