@@ -402,12 +402,12 @@ def cmd_libdiff(a):
         libs.append(parse(Path(f).read_text()))
     cells_ = a.cell or None
     stats = diff.largest(*libs, cells_)
-    print(f"{'kind':<12}{'numbers':>9}{'changed':>9}{'largest':>12}{'largest rel':>13}  {'tolerance':<18}{'beyond':>7}")
+    print(f"{'kind':<12}{'numbers':>9}{'changed':>9}{'largest':>12}{'largest rel':>13}  {'tolerance':<34}{'beyond':>7}")
     for k, s in stats.items():
         unit = " ps" if k in ("setup/hold", "pulse width") else ""
         big = f"{s.largest_abs * (1000 if unit else 1):.4g}{unit}"
         print(f"{k:<12}{s.numbers:>9}{s.changed:>9}{big:>12}{s.largest_rel * 100:>12.4g}%  "
-              f"{diff.tolerance_text(k):<18}{s.beyond:>7}")
+              f"{diff.tolerance_text(k):<34}{s.beyond:>7}")
     bad = diff.differences(*libs, cells_)
     for d in bad[:a.show]:
         print(f"  {d}")

@@ -395,3 +395,47 @@ def test_review_fault_is_caught(row):
     new = _lib(row["corner"])
     _apply_fault(new, row)
     assert differences(old, new), f"{row['fault']} not caught"
+
+
+def _text_attributes() -> dict[str, tuple]:
+    """Every text attribute name of the committed tt library, with its first path."""
+    out: dict[str, tuple] = {}
+    for p, (k, _) in diff.entries(_parsed("tt")).items():
+        name = p[-1].split("#")[0]
+        if k == "text" and name != "rows":
+            out.setdefault(name, p)
+    return out
+
+
+@pytest.mark.parametrize("attr", sorted(_text_attributes()))
+def test_each_text_attribute_changed_fails(attr):
+    """Each text attribute of the library (units, thresholds, operating conditions,
+    template variables, when, direction, function, clock, timing_sense, timing_type,
+    related_pin, the latch/ff/statetable attributes ...), changed at its first
+    occurrence, is a difference; the unchanged copy is none."""
+    p = _text_attributes()[attr]
+    new = _lib("tt")
+    g, name = _walk(new, p)
+    v = g.attrs[name][0]
+    g.attrs[name][0] = (v + ["x"]) if isinstance(v, list) else v + "x"
+    bad = differences(_parsed("tt"), new)
+    assert bad, f"{' / '.join(p)} changed, not seen"
+    gp = _group_path(p)[:-1] if attr in ("when", "related_pin", "timing_type") else _group_path(p)
+    assert all(d.path[1:len(gp) + 1] == gp for d in bad), bad[:2]   # seen where it was changed
+
+
+def test_tolerances_cover_the_measured_reproduction():
+    """reports/liberty_reproduction.md: one row per numeric kind, stating the tolerance the
+    comparison uses (diff.tolerance_text) and how many numbers two regenerations on clean
+    clones put beyond it (0 for every kind)."""
+    if not REPRO_REPORT.is_file():
+        raise BolideError(f"missing {REPRO_REPORT.name}")
+    rows = {}
+    for ln in REPRO_REPORT.read_text().splitlines():
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if ln.startswith("| ") and c[0] in KINDS:
+            rows[c[0]] = c
+    assert sorted(rows) == sorted(NUMERIC), f"kinds in {REPRO_REPORT.name}: {sorted(rows)}"
+    for k, c in rows.items():
+        assert c[-1] == diff.tolerance_text(k), f"{k}: report says {c[-1]!r}, diff.py {diff.tolerance_text(k)!r}"
+        assert c[-2] == "0", f"{k}: {c[-2]} numbers beyond the tolerance in the reproduction"

@@ -12,13 +12,19 @@ an entry whose text or numbers differ beyond the tolerance of its kind (KINDS).
 
 Tolerances are the characterizer's resolution, measured by regenerating the library
 (reports/liberty_reproduction.md):
-- delay, transition, energy, capacitance, leakage: relative REL_NUMBER; two regenerations
-  on clean clones, one of them with the x86-64 baseline maths of another machine, agree
-  far closer (the report gives the largest difference per kind);
+- delay, transition, energy, capacitance, leakage: relative, per kind, about twice the
+  largest change that a last-bit perturbation of the simulation produced (a regeneration
+  on a clean clone with glibc's baseline x86-64 maths, as on another machine of this kind,
+  and a regeneration from another element order of the extracted netlist): the delay
+  decks' adaptive time step turns such a perturbation into up to 1.02 % on a transition;
+  a regeneration on this machine is bit-identical;
 - setup/hold and min pulse width: one final sweep bracket, which is CONSTR_REL of the
   entry or the sweep's floor, and at most its coarsest bracket (char.py): a sweep point
   classified the other way moves the entry by at most one bracket;
 - index values, area, limits and text: exact (the kit's axes, the LEF, the spec).
+Every relative tolerance is below 1 - 1/1.05 (4.76 %), so x1.05 on any entry but a 0 is
+a difference; setup/hold and pulse-width entries within 20 floors of 0 are the exception
+(unresolved(), reports/liberty_resolution.md).
 """
 from __future__ import annotations
 
@@ -28,17 +34,18 @@ from bolide.errors import BolideError
 from bolide.liberty.char import CONSTR_REL, MPW_COARSEST, MPW_RES, SH_COARSEST, SH_RES
 from bolide.liberty.parse import Group
 
-REL_NUMBER = 1e-3
-
 INF = float("inf")
 # kind -> (relative, absolute floor, absolute cap; in the file's units): a difference is
-# accepted up to min(cap, max(floor, relative x the larger magnitude)); None = exact text
+# accepted up to min(cap, max(floor, relative x the larger magnitude)); None = exact text.
+# Largest relative change measured (reports/liberty_reproduction.md): delay 0.22 %,
+# transition 1.02 %, energy 0.91 %, capacitance 0.50 %, leakage 0.0005 % (the 6-digit
+# printing alone moves a number by up to 0.001 %).
 KINDS: dict[str, tuple[float, float, float] | None] = {
-    "delay": (REL_NUMBER, 0.0, INF),
-    "transition": (REL_NUMBER, 0.0, INF),
-    "energy": (REL_NUMBER, 0.0, INF),
-    "capacitance": (REL_NUMBER, 0.0, INF),
-    "leakage": (REL_NUMBER, 0.0, INF),
+    "delay": (0.005, 0.0, INF),
+    "transition": (0.025, 0.0, INF),
+    "energy": (0.02, 0.0, INF),
+    "capacitance": (0.01, 0.0, INF),
+    "leakage": (0.00002, 0.0, INF),
     "setup/hold": (CONSTR_REL, SH_RES * 1e9, SH_COARSEST * 1e9),
     "pulse width": (CONSTR_REL, MPW_RES * 1e9, MPW_COARSEST * 1e9),
     "index": (0.0, 0.0, INF),

@@ -117,7 +117,7 @@ Python imports `klayout.db`; if not, one line names the interpreter and the fix.
     bolide/sim/benches/seu.spice  the SEU bench template
     tests/test_seu.py         SEU pass marks at tt, HPST faults (N3 cut, N1/N2 merged, planted from tests/faults), CLI errors, JSON
     tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), full die: ring closes, supplies, M2 short caught, pads.md, core CDL holds the structures, core LVS (D/CLK swap caught), die DRC (plain die; header die: `make chip-hv`), kit IO CDL converted copy is read
-    bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty)
+    bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty); diff.py the entry-by-entry comparison (`bolide libdiff`, `bolide resolution`)
     lib/liberty/*.lib         committed Liberty, one per corner
     tests/test_synth.py       ORFS synthesis (abc, abc_new) with each committed Liberty keeps every cell; every output has a function
     tests/test_liberty.py     Liberty: regenerated = committed (entry by entry), one arc per cell and corner re-simulated (tests/cases/spot_arcs.csv; halved, +-11 % caught, +-9 % passes), sta, pin lists
@@ -242,19 +242,22 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   hardly loading a driven one; the current a floating node leaks away is its own
   discharge, not the supply's. Only legal clock phases (CLK != CLKF) are listed.
 - Setup/hold (D of the latches and tspc_dff_1; MC of dmp23_1): the D edge is swept around the clock
-  edge, a 5-point grid over -3..2 ns then bisection to 39 ps brackets (value = bracket
-  midpoint), copies in decks of 6. Only the fastest data and clock slew point is swept
-  over the whole range; the other points start from a 0.625 ns window around the value
-  predicted from their neighbours (previous slew, or a straight line through the previous
-  two) and are halved to the same 39 ps; a boundary outside the window is still found
-  (the bracket then reaches the range end and is halved from there). hpst_latch_1 tt:
+  edge, a 5-point grid over -3..2 ns then bisection (value = bracket midpoint), copies in
+  decks of 6. A bracket is halved until it is at most 4 % of the entry it gives and at
+  most 39 ps, or down to 0.61 ps (1.25 ns / 2^11) for an entry below 15 ps: one bracket is
+  what a sweep point classified the other way moves an entry by, so the regeneration
+  check (below) sees a change of 5 % on every entry above 12 ps. Only the fastest data and
+  clock slew point is swept over the whole range; the other points start from a 0.625 ns
+  window around the value predicted from their neighbours (previous slew, or a straight
+  line through the previous two) and are halved the same way; a boundary outside the
+  window is still found (the bracket then reaches the range end and is halved from there). hpst_latch_1 tt:
   133 copies instead of 180; min pulse width 35 instead of 56. These pass/fail decks run
   at reltol 1e-5, trtol 0.5: a latch near its decision point follows the integration
   error (hpst_latch_1 tt, 2.5 ns D edge: setup 0.75 ns at reltol 1e-3, 0.85-0.90 ns at
   1e-4, 0.90-0.95 ns at 1e-5 and with 20 ps steps / trtol 0.1). The pass mark is the output
   firmly (80 % / 20 % of VDD) at the new value (setup) or still at the old value (hold)
   12.7 ns later. With this pass/fail mark the two boundaries fall in the same bracket,
-  so hold = -setup to within 39 ps. Run time: the 4x4 tables are simulated at slews
+  so hold = -setup to within one bracket. Run time: the 4x4 tables are simulated at slews
   0.0186, 1.263 and 2.5074 ns (3x3) and the 0.51636 ns row/column is interpolated
   linearly (on hpst_latch_1 at tt the interpolated row differs from a simulated one by
   at most 60 ps). dmp23_1 has no reset: a phase-finding run (MC held at its old value,
@@ -270,13 +273,20 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   extrapolation used before gave negative delays.
 - Decks run with gear integration; a deck that stops with "timestep too small" (seen
   once, dice_latch_1 with both clocks switching) is rerun with trapezoidal integration.
+- The netlist ngspice reads is the Magic netlist with its elements sorted by content
+  and renamed in that order (bench.canonical_order): Magic writes the same parasitics in a
+  different order and numbering on every extraction, and ngspice's results follow the
+  element order (tables regenerated from two extractions differed by up to 0.34 %, and
+  the change to the canonical order itself moved transitions and energies by up to 0.97 %),
+  so two extractions of one layout now give one deck and one table.
 - Min pulse width: the shortest clock pulse (50 %-50 %) after which Q is right: a latch's
   transparent pulse must carry D=1 to Q; a flip-flop's or divider's tested edge (the
   rising edge that starts a high pulse, or ends a low pulse) must change Q (Q just before
   that edge against Q one phase after it; for tspc_dff_1 D is set so that the tested edge
   loads the opposite value). A pulse narrower than its ramps is a triangle that peaks
   short of the rail (both ramps keep the table slew), so its 50 % width is still w. Sweep
-  0-6 ns (9-point grid, then bisection to 23 ps); a slew at which no width up to 6 ns works
+  0-6 ns (9-point grid, then bisection to 4 % of the entry and at most 23 ps, or down to
+  0.37 ps = 0.75 ns / 2^11 for an entry below 9 ps); a slew at which no width up to 6 ns works
   is an error, except beyond the clock's max_transition, where the value repeats the last
   working slew. A value of 0 means a pulse that only just reaches 50 % already works.
 - Parallel: a process pool over (cell, corner), `--jobs` (default 2, capped at the CPU
@@ -363,11 +373,26 @@ abc_new and requires every cell to come out as its own instance; it also checks 
 every output has its function (a copy with one removed fails).
 
 Tests (tests/test_liberty.py): every cell at every corner is extracted and characterized
-afresh and its Liberty cell group equals the committed one (36 tests, one per cell and
-corner, heaviest first, so CI's two workers share them without oversubscribing; numbers
-parsed, within 1 % or 0.001 ns/pJ/pF/pW; setup/hold/mpw within 0.04 ns, one sweep
-bracket; the cache in build/char/cache is empty on CI's fresh checkout, so CI simulates
-everything; `make lib-check` runs only these); the spot check: one delay arc per cell, from
+afresh and compared with the committed library entry by entry (42 tests, one per cell and
+corner, heaviest first, so CI's two workers share them without oversubscribing; the cache
+in build/char/cache is empty on CI's fresh checkout, so CI simulates everything; `make
+lib-check` runs only these). The comparison (bolide/liberty/diff.py, also `bolide libdiff
+OLD NEW [--cell C]`, which prints the largest change per kind) covers every group and
+attribute: the library header and templates, each cell's area and leakage per `when`, each
+pin's direction, function, clock, capacitances and limits, each timing group (keyed by
+related_pin, timing_type and when; timing_sense and every other attribute compared), each
+internal_power group, every table's template, index values and values row by row, and the
+latch / ff / statetable groups; a group or entry on one side only is a difference, and so
+is a garbled line (a one-line parse error). Tolerances per kind are the characterizer's
+resolution, checked against two regenerations on clean clones (reports/liberty_reproduction.md):
+
+TOLERANCE_TABLE
+
+Every entry of every kind therefore changes visibly when multiplied by 1.05, except the
+setup/hold and pulse-width entries within 20 floor brackets of zero (and zeros), which
+`bolide resolution` lists in reports/liberty_resolution.md (row liberty_resolution).
+tests/test_liberty_diff.py plants damaged copies of the committed libraries (see "Faults
+that CI plants"). The spot check: one delay arc per cell, from
 the fixed list tests/cases/spot_arcs.csv (clock -> Q for clocked cells, first input -> main
 output otherwise, at the table point slew 0.3294 ns, load 0.0648 pF), re-simulated at every
 corner on a single-DUT deck of its own (arc_check.spice, reltol 1e-4, 10 ps steps) must be
