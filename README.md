@@ -386,7 +386,21 @@ latch / ff / statetable groups; a group or entry on one side only is a differenc
 is a garbled line (a one-line parse error). Tolerances per kind are the characterizer's
 resolution, checked against two regenerations on clean clones (reports/liberty_reproduction.md):
 
-TOLERANCE_TABLE
+| kind | tolerance | largest change in the reproduction |
+|---|---|---|
+| delay (cell_rise/fall) | 0.5 % | 0.22 % |
+| transition | 2.5 % | 1.02 % (a 47 ps transition at the slowest slew) |
+| energy (internal_power) | 2 % | 0.91 % |
+| pin capacitance | 1 % | 0.50 % |
+| leakage | 0.002 % | 0.0005 % |
+| setup/hold | one final sweep bracket: 4 % of the entry or 0.61 ps, at most 39 ps | 0 |
+| min pulse width | one final sweep bracket: 4 % of the entry or 0.37 ps, at most 23 ps | one bracket (0.73 ps) |
+| index values, area, max_transition, max/min_capacitance, all text | exact | 0 |
+
+A regeneration on this machine is bit-identical to the committed files; the changes come
+from a clean-clone regeneration with glibc's baseline x86-64 maths (another machine of
+this kind) and from another element order of the netlist (reports/liberty_reproduction.md,
+commit 86da6fc, `bolide lib --corner all` and `bolide libdiff`).
 
 Every entry of every kind therefore changes visibly when multiplied by 1.05, except the
 setup/hold and pulse-width entries within 20 floor brackets of zero (and zeros), which

@@ -20,6 +20,7 @@ check cannot run within CI's budget name the make target that measures them.
 | die_density_in_ci | the kit DRC with density of the filled die runs in CI | outside CI: 954 s, 0 errors | `make chip-density` |
 | die_io_lvs | the die's LVS includes the kit IO cells | the kit's own IO layouts fail the kit LVS against the kit's IO CDL, so the die's LVS is the core's | `make io-lvs` |
 | block_ss_setup | CI's block closes setup at 200 MHz at the slow corner (spec: every corner) | WNS -0.914 ns, TNS -5.694 ns at ss 1.08 V 125 C on the dense block with the Quatro pair (kit slow + bolide ss Liberty, the flow's SPEF; the flow's own typ timing closes), `make block-dense` at commit 02ebfb4; CLK and CLKF of a latch switch up to 0.431 ns apart (tmr_latch_1): CTS buffers each pair's CLK net, not its CLKF net | `make block-dense` (ss and skew lines); `pytest tests/test_block.py -k ss_setup` |
+| liberty_resolution | the regeneration check sees x1.05 on every Liberty entry | 35 entries at the three corners are below the characterizer's resolution: 12 setup/hold entries of 1.6-11.3 ps (one 0.61 ps floor bracket is more than 5 % of them) and 23 min pulse widths of 0 (x1.05 of 0 is 0); each is listed in reports/liberty_resolution.md | `bolide resolution`; `pytest tests/test_liberty_diff.py -k unresolved` |
 | liberty_independent | every Liberty entry type agrees with an independent bench | a leakage state 900x off, optimistic interpolated constraints, pin capacitances up to 2x, found by a bench outside the repository | none in the repository yet: an independent bench is still to be written |
 | ce1_cut_flips_q | with CE1's output cut from its feedback (HPST: N3 cut from INV1), the SEU sweep on N1 flips Q (the request, faults that must be caught) | Q holds for D=0 and D=1 up to 1000 fC at tt: CE2 and CE3 mask the strike; the cut is caught instead by kit LVS and by N1 ending the latching phase off D | `pytest tests/test_seu.py -k n3_cut` |
 | dmp45_1 | the 4/5 dual-modulus prescaler of the request's third release, measured beside sg13g2_dfrbp_1 | not built: `bolide cell dmp45_1` answers "unknown cell" | `bolide cell dmp45_1 --out build/cells` |
