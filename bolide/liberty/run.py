@@ -22,11 +22,10 @@ BUILD = ROOT / "build"
 CHAR_DIR = BUILD / "char"          # the characterization cache (CHAR_DIR/cache), shared by the workers
 CHAR_RUNS = run_dir("char")        # extractions and ngspice runs: one folder per pytest-xdist worker
 LEF_DIR = ROOT / "lib" / "lef"
-# measured cost order, costliest first (session 5, one core per (cell, corner): dmp23_1
-# 210-283 s, tmr 140-173, hpst 104-127, ferst 110-117, dice 91-109, tspc_dff 53-68,
-# tspc_div2r 57-63, tspc_div2 33-40; quatro_cc 100-132 and quatro 92-133 measured later,
-# `bolide lib --jobs 4` on a shared machine, where tmr took 115-138 and dice 77-114):
-# the pool and CI's two workers finish together
+# measured cost order, costliest first (one core per (cell, corner), `bolide lib --corner
+# all --jobs 3` on 3 cores, characterizer of commit a1aafb3): dmp23_1 243-348 s, tmr
+# 117-149, quatro_cc 95-120, quatro 91-121, hpst 95-111, ferst 95-97, dice 87, tspc_dff
+# 71-97, tspc_div2r 56-77, tspc_div2 34-41; the pool and CI's two workers finish together
 _HEAVY = ["dmp23_1", "tmr_latch_1", "quatro_cc_latch_1", "quatro_latch_1", "hpst_latch_1", "ferst_latch_1",
           "dice_latch_1", "tspc_dff_1", "tspc_div2r_1", "tspc_div2_1"]
 
