@@ -295,12 +295,16 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   build/char/cache keyed by a hash of the extracted netlist, the bench template, the
   characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
 
-Cost: the whole library at three corners, fresh cache, `taskset -c 0-3 bolide lib --corner all
---jobs 4` (the tree of commit 9502bf6): **636 s wall on 4 cores**; in the CI run of commit
-ea36bf1 (CI stage times) the 36 regenerations took 2629 s summed, about 22 min of the 2
-cores: **2.2x the 10-minute target** (row char_time). Per cell and corner in that run:
-dmp23_1 188-278 s, tmr_latch_1 126-139, hpst_latch_1 87-102, dice_latch_1 86-100,
-ferst_latch_1 83-92, tspc_dff_1 46-61, tspc_div2r_1 51-68, tspc_div2_1 41-49. Profile of one
+Cost: the whole library at three corners, fresh cache, `taskset -c 0-2 bolide lib --corner all
+--jobs 3` (commit 86da6fc, constraint brackets of 4 %): **1194 s wall on 3 cores, 3551 s
+summed**; in the CI run of commit 1d270df (CI stage times) tests/test_liberty.py took 3601 s
+summed, about 30 min of the 2 cores: **3x the 10-minute target** (row char_time). Per cell and
+corner in the 3-core run: dmp23_1 243-348 s, tmr_latch_1 117-149, quatro_cc_latch_1 95-120,
+quatro_latch_1 91-121, hpst_latch_1 95-111, ferst_latch_1 95-97, dice_latch_1 87,
+tspc_dff_1 71-97, tspc_div2r_1 56-77, tspc_div2_1 34-41. Before the constraint brackets were
+refined (fixed 39 ps / 23 ps), the same cells cost, one corner at tt on one core each, three
+at a time: hpst_latch_1 82 s, tspc_dff_1 59 s, dmp23_1 199 s; with brackets of 4 % or 2.44 ps
+(no 39 ps cap) 87, 92 and 320 s. Profile of one
 corner (tt, one core, quiet, before the redraw of four cells): hpst_latch_1 108 s = delay 39 +
 setup/hold 52 (133 copies) + mpw 15 + leakage 2; dmp23_1 327 s = delay 55 + setup/hold 152 (116
 copies of a bench that first clocks the prescaler into the state where MC decides) + mpw 117
@@ -410,8 +414,8 @@ that CI plants"). The spot check: one delay arc per cell, from
 the fixed list tests/cases/spot_arcs.csv (clock -> Q for clocked cells, first input -> main
 output otherwise, at the table point slew 0.3294 ns, load 0.0648 pF), re-simulated at every
 corner on a single-DUT deck of its own (arc_check.spice, reltol 1e-4, 10 ps steps) must be
-within 10 % of the table entry (36 cases; the largest difference is 0.38 %, tspc_dff_1 at
-ff, in `pytest tests/test_liberty.py -k spot` on the tree of commit f1986db); in the same case, copies of the library with that one entry halved or
+within 10 % of the table entry (42 cases; the largest difference is 0.87 %, quatro_cc_latch_1
+at ff, in `pytest -s -p no:xdist tests/test_liberty.py -k spot` on the tree of commit 1d270df); in the same case, copies of the library with that one entry halved or
 set 11 % above or below the simulation must fail, 9 % above or below must pass; `sta` reads
 every library without a warning and reports a path through every cell of
 tests/cases/sta_top.v (kit dfrbp_1 flops and ports around each cell); the pin lists of
@@ -1067,45 +1071,47 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 build/stage_times.md) and the 30 slowest tests: one stage per test module, wall time from
 its first to its last test (stages overlap on the workers) and the summed test time.
 
-Run: a fresh `git clone` of commit be26ff2 (fourteen cells, the Quatro pair in the dense block)
-beside ../shared, then `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on this 8-core
-machine, the other six cores idle: **pytest 41 min 16 s, the whole run 41 min 35 s** (apt, venv,
-every cell drawn, every cell characterized at three corners, the dense block routed; 639
-passed, 0 failed, nothing skipped; summed test time 4939 s).
+Run: a fresh `git clone` of commit 1d270df (fourteen cells; the Liberty regenerated with
+constraint brackets of 4 % of the entry and compared entry by entry) beside ../shared, then
+`HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on this 8-core machine, the other
+six cores idle: **pytest 57 min 16 s, the whole run about 58 min 45 s** (apt, venv, every
+cell drawn, every cell characterized at three corners, the dense block routed; 797 passed,
+0 failed, nothing skipped; summed test time 6799 s). This is too close to the 60-minute
+budget: the characterization (tests/test_liberty.py, 3601 s summed) is the row char_time.
 
 | stage (test module) | tests | wall s | summed s |
 |---|---:|---:|---:|
-| tests/test_liberty.py | 97 | 2058 | 2658 |
-| tests/test_block.py | 26 | 561 | 561 |
-| tests/test_structures.py | 51 | 547 | 547 |
-| tests/test_chip.py | 22 | 508 | 508 |
-| tests/test_seu.py | 28 | 107 | 107 |
-| tests/test_compare.py | 15 | 96 | 96 |
-| tests/test_cells.py | 85 | 72 | 72 |
-| tests/test_kit_xor.py | 15 | 68 | 68 |
-| tests/test_postlayout.py | 28 | 60 | 60 |
-| tests/test_checks_infra.py | 20 | 57 | 57 |
-| tests/test_models.py | 64 | 50 | 50 |
-| tests/test_damage.py | 6 | 761 | 43 |
-| tests/test_leak.py | 10 | 35 | 35 |
-| tests/test_lvs_gate.py | 23 | 30 | 30 |
-| tests/test_pcells.py | 54 | 19 | 19 |
-| tests/test_synth.py | 13 | 17 | 17 |
-| tests/test_dividers_gate.py | 4 | 9 | 9 |
+| tests/test_liberty.py | 95 | 2548 | 3601 |
+| tests/test_block.py | 26 | 869 | 869 |
+| tests/test_structures.py | 51 | 742 | 742 |
+| tests/test_chip.py | 22 | 700 | 700 |
+| tests/test_seu.py | 28 | 147 | 147 |
+| tests/test_postlayout.py | 28 | 147 | 147 |
+| tests/test_compare.py | 15 | 121 | 121 |
+| tests/test_cells.py | 85 | 719 | 103 |
+| tests/test_checks_infra.py | 20 | 65 | 65 |
+| tests/test_leak.py | 10 | 59 | 59 |
+| tests/test_models.py | 64 | 54 | 54 |
+| tests/test_lvs_gate.py | 24 | 54 | 54 |
+| tests/test_damage.py | 6 | 54 | 54 |
+| tests/test_pcells.py | 54 | 26 | 26 |
+| tests/test_synth.py | 13 | 22 | 22 |
+| tests/test_liberty_diff.py | 159 | 887 | 17 |
+| tests/test_dividers_gate.py | 4 | 13 | 13 |
 | tests/test_porosity.py | 9 | 2 | 2 |
-| tests/test_unmet.py | 21 | 1 | 1 |
+| tests/test_unmet.py | 21 | 2 | 2 |
 | tests/test_faults.py | 18 | 0 | 0 |
+| tests/test_kit_xor.py | 15 | 0 | 0 |
 | tests/test_views.py | 30 | 0 | 0 |
-| whole run | 639 | 2476 | 4939 |
+| whole run | 797 | 3437 | 6799 |
 
-Slowest: die DRC 444 s, the dense block's flow 428 s (the fixture of test_block_routes_clean)
-and its DRC + LVS 125 s, ring 31/6 at tt 298 s, dmp23_1 characterization 141-186 s per corner,
-the Quatro cells 85 s or less per corner. The run before the Quatro pair (commit 4ad2ca7, 578
-tests, the same command, the machine idle) took 39 min 13 s of pytest (summed 4665 s). The
-machine's speed varies a lot between runs: commit 4ad2ca7 run the same way while the other six
-cores ran characterization and SEU sweeps took 60 min 4 s of pytest (summed 7123 s; die DRC
-699 s, dmp23_1 ff 447 s), and earlier idle runs of 467cfde and 90c0815 (501 tests) took 46 min
-5 s and 50 min 56 s.
+Slowest: die DRC 615 s, ring 31/6 at tt 388 s, dmp23_1 characterization 190-314 s per
+corner, tmr_latch_1 and quatro_cc_latch_1 up to 195 s, the dense block's DRC + LVS 166 s.
+The machine's speed varies a lot between runs: stages whose code did not change took
+1.3-1.6x their time in the run of commit be26ff2 (41 min 16 s of pytest, summed 4939 s;
+die DRC 444 s, block 561 s, structures 547 s), so part of the longer run is the machine;
+the Liberty stage grew 1.35x, from 2658 s. Earlier: commit 4ad2ca7 took 39 min 13 s idle
+and 60 min 4 s while the other six cores ran characterization and SEU sweeps.
 
 ## Status
 
