@@ -444,6 +444,13 @@ def _constraint_copy(sp, kind, rise, x, s_d, s_c, vdd, k_edge: int = 0):
     return cp, tc + T
 
 
+def _sh_split(sp, k_edge: int, slew_max: float) -> float:
+    """Split time of a setup/hold copy (_q_at): before the earliest start of the tested
+    clock edge or data edge (x >= SH_LO, slews up to slew_max s), 0.5 ns margin."""
+    tc = _dmp_clock(k_edge)[1] if sp.constraint == "dmp_mc" else 2 * _T_CONSTR
+    return tc + SH_LO - slew_max * RAMP_PER_SLEW / 2 - 0.5e-9
+
+
 def _brackets(seen: dict, it: int, lo: float, hi: float):
     """Setup-side and hold-side brackets of one item from its classified points."""
     xs = sorted((x, c) for (i, x), c in seen.items() if i == it)
@@ -527,18 +534,111 @@ CHUNK = 6  # copies per constraint deck: every copy has its own edge times, and 
 # steps all copies at every copy's breakpoints, so big decks cost ~N^2; small decks ~N
 
 
-def _q_at(sp, net, corner, wd, name, copies, times):
-    """Run copies in CHUNK-sized decks; return per copy [v(Q) at each of its times]."""
+def _q_at(sp, net, corner, wd, name, copies, times, t_split=None, saved=None):
+    """Run copies in CHUNK-sized decks; return per copy [v(Q) at each of its times].
+
+    With `t_split` (s; one for all copies or a list, one per copy), every copy starts from
+    a saved state: the events before t_split
+    (each ramp finished by then) are the copy's prefix, the rest start after it. Copies
+    with the same initial levels, prefix and loads share one prefix run (cached in
+    `saved`), which simulates one copy up to t_split and measures every node of the cell
+    there (and v(Q) at any asked time before it); each copy then runs from t_split on,
+    its nodes set to those voltages with .ic and its later events shifted by -t_split.
+    A flip-flop's or prescaler's bench spends most of its time points clocking the cell
+    into the tested state; that is now simulated once per prefix instead of once per copy."""
+    if t_split is None:
+        return _run_chunks(sp, net, corner, wd, name, copies, times, {})
+    saved = {} if saved is None else saved
+    splits = t_split if isinstance(t_split, list) else [t_split] * len(copies)
+    posts, ics, out_idx = [], [], []
+    early: dict[int, dict[int, float]] = {}
+    for c, (cp, ts, t_split) in enumerate(zip(copies, times, splits)):
+        pre = sorted(e for e in cp.events if e[0] < t_split)
+        for t50, pin, _, slew in cp.events:
+            half = slew * RAMP_PER_SLEW / 2
+            if (t50 < t_split and t50 + half > t_split) or (t50 >= t_split and t50 - half < t_split):
+                raise BolideError(f"{name}: the {pin} edge at {t50 * 1e9:.3f} ns crosses the split at "
+                                  f"{t_split * 1e9:.3f} ns")
+        key = (t_split, tuple(sorted(cp.init.items())), tuple(pre), tuple(sorted(cp.loads.items())))
+        want = sorted({t for t in ts if t < t_split})
+        st = saved.get(key)
+        if st is None or any(t not in st["early"] for t in want):
+            st = _prefix_state(sp, net, corner, wd, f"{name}_prefix{len(saved)}", cp.init, pre, cp.loads,
+                               t_split, sorted(set(want) | set(st["early"] if st else ())))
+            saved[key] = st
+        levels = dict(cp.init)
+        for _, pin, val, _ in pre:
+            levels[pin] = val
+        k = len(posts)
+        posts.append(Copy(levels, [(t - t_split, p, v, s) for t, p, v, s in cp.events if t >= t_split],
+                          dict(cp.loads)))
+        ics.append(st["nodes"])
+        early[c] = {i: st["early"][t] for i, t in enumerate(ts) if t < t_split}
+        out_idx.append([t - t_split for t in ts if t >= t_split])
+    late = _run_chunks(sp, net, corner, wd, name, posts, out_idx, dict(enumerate(ics)))
+    out = []
+    for c, (ts, t_split) in enumerate(zip(times, splits)):
+        it = iter(late[c])
+        out.append([early[c][i] if i in early[c] else next(it) for i in range(len(ts))])
+    return out
+
+
+def _run_chunks(sp, net, corner, wd, name, copies, times, ics):
+    """The copies in CHUNK-sized decks; `ics` {copy index: {node: V}} gives a copy's
+    starting node voltages (node: a cell-internal node name, or an output pin)."""
     out = []
     for j in range(0, len(copies), CHUNK):
         cps, tms = copies[j:j + CHUNK], times[j:j + CHUNK]
         meas = [f".meas tran m_v_{k}_{i} FIND v({node('Q', k)}) AT={t:.6e}"
                 for k, ts in enumerate(tms) for i, t in enumerate(ts)]
-        tstop = max(max(ts) for ts in tms) + 1e-9
+        for k in range(len(cps)):
+            if j + k in ics:
+                meas.append(".ic " + " ".join(
+                    f"v({node(n, k) if n in sp.outputs else f'x{k}.{n}'})={v:.9g}"
+                    for n, v in sorted(ics[j + k].items())))
+        tstop = max(max(ts) for ts in tms if ts) + 1e-9
         r = run_deck(deck_text(sp.name, net, corner, cps, meas, tstop, tstep=1e-9, reltol=CONSTR_RELTOL,
                                trtol=CONSTR_TRTOL), wd, f"{name}_{j // CHUNK}")
         out += [[r[f"m_v_{k}_{i}"] for i in range(len(ts))] for k, ts in enumerate(tms)]
     return out
+
+
+def _cell_nodes(net: Path, cell: str) -> list[str]:
+    """The nodes inside the cell's subcircuit that are not its ports (C, R and MOS X lines)."""
+    ports = set(subckt_ports(net.read_text(), cell)[1])
+    nodes: set[str] = set()
+    inside = False
+    for ln in net.read_text().splitlines():
+        tok = ln.split()
+        if not tok:
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = tok[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "cr":
+            nodes.update(tok[1:3])
+        elif inside and head[0] == "x":
+            n = next(i for i, x in enumerate(tok) if "=" in x) if any("=" in x for x in tok) else len(tok)
+            nodes.update(tok[1:n - 1])
+    return sorted(nodes - ports - {"0"})
+
+
+def _prefix_state(sp, net, corner, wd, name, init, events, loads, t_split, early_times):
+    """One copy run to t_split: {'nodes': {cell-internal node or output pin: V at t_split},
+    'early': {t: v(Q) at t}} for the asked times before t_split."""
+    inner = _cell_nodes(net, sp.name)
+    probes = [(n, f"v(x0.{n})") for n in inner] + [(o, f"v({node(o, 0)})") for o in sp.outputs]
+    meas = [f".meas tran m_n{i} FIND {expr} AT={t_split:.9e}" for i, (_, expr) in enumerate(probes)]
+    meas += [f".meas tran m_e{i} FIND v({node('Q', 0)}) AT={t:.6e}" for i, t in enumerate(early_times)]
+    r = run_deck(deck_text(sp.name, net, corner, [Copy(dict(init), list(events), dict(loads))], meas,
+                           t_split + 1e-12, tstep=1e-9, reltol=CONSTR_RELTOL, trtol=CONSTR_TRTOL), wd, name)
+    missing = [expr for i, (_, expr) in enumerate(probes) if f"m_n{i}" not in r]
+    if missing:
+        raise BolideError(f"{name}: no voltage for {', '.join(missing[:3])} at the split; see {wd / name}.log")
+    return {"nodes": {n: r[f"m_n{i}"] for i, (n, _) in enumerate(probes)},
+            "early": {t: r[f"m_e{i}"] for i, t in enumerate(early_times)}}
 
 
 def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
@@ -552,6 +652,7 @@ def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
     clk_idx = sorted({i for i in SH_IDX if i in ok} | {ok[-1]})
     items = [(rise, i1, i2) for rise in (True, False) for i1 in SH_IDX for i2 in clk_idx]
     rnd = [0]
+    saved: dict = {}   # prefix states (_q_at), shared by every round of this cell-corner
     k_edge = {}
     if sp.constraint == "dmp_mc":
         k_edge = {True: _dmp_edge(sp, net, corner, wd, 0), False: _dmp_edge(sp, net, corner, wd, 1)}
@@ -565,7 +666,9 @@ def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
                 copies.append(cp)
                 tck.append([tc])
             rnd[0] += 1
-            v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}", copies, tck)
+            splits = [_sh_split(sp, k_edge.get(keys[it][0], 0), max(sl)) for it, _ in pts]
+            v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}", copies, tck,
+                      splits, saved)
             out = {}
             for k, (it, x) in enumerate(pts):
                 lv = _level(v[k][0], vdd)
@@ -643,6 +746,14 @@ def _mpw_copy(sp, kind, w, s, vdd):
     return cp, t0 + T + w + T, t0 + T / 2, None
 
 
+def _mpw_split(sp, kind: str, slew_max: float) -> float:
+    """Split time of a min-pulse-width copy (_q_at): before the earliest start of the
+    tested clock edge (slews up to slew_max s), 0.5 ns margin."""
+    T = _T_CONSTR
+    t_edge = 2 * T if sp.mpw == "latch" else (4 * T if kind == "high" else 5 * T)
+    return t_edge - slew_max * RAMP_PER_SLEW / 2 - 0.5e-9
+
+
 def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
     """Minimum pulse width (ns) per clock slew: 'low' (and 'high' for flip-flops).
     Clock slews beyond the clock's max_transition (`clk_limit`, ns) are not simulated and
@@ -653,6 +764,7 @@ def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
     kinds = ["low"] if sp.mpw == "latch" else ["high", "low"]
     items = [(kind, i) for kind in kinds for i in ok]
     rnd = [0]
+    saved: dict = {}   # prefix states (_q_at), shared by every round of this cell-corner
 
     def solve(keys, seeds):
         def classify(pts):
@@ -664,7 +776,9 @@ def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
                 tck.append([tc] if tref is None else [tc, tref])
                 exp.append(e)
             rnd[0] += 1
-            v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}", copies, tck)
+            splits = [_mpw_split(sp, keys[it][0], max(sl)) for it, _ in pts]
+            v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}", copies, tck,
+                      splits, saved)
             out = {}
             for k, p in enumerate(pts):
                 lv = _level(v[k][0], vdd)
