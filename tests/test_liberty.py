@@ -246,3 +246,32 @@ def test_simulated_netlist_is_the_same_for_two_magic_orders():
         canonical_order(a.replace("C2 Q", "V2 Q"))
     with pytest.raises(BolideError, match="no .ends"):
         canonical_order(head + "C1 A Q 1f\n")
+
+
+@pytest.mark.parametrize("kind", ["high", "low"])
+def test_saved_prefix_state_gives_the_full_run(kind, tmp_path):
+    """A min-pulse-width copy of tspc_div2_1 (tt) started from the saved state at its split
+    time (.ic of every cell node, char._q_at) shows the same Q, at the check time and at the
+    reference time, as the same copy simulated from t = 0 (within 1 mV), for a pulse that
+    works and one too narrow to; a split that cuts through an edge is an error."""
+    import bolide.liberty.char as ch
+    from bolide.liberty.bench import prepared_netlist
+    sp, corner = spec("tspc_div2_1"), ch.lib_corner("tt")
+    net = prepared_netlist(extracted("tspc_div2_1"), tmp_path)
+    slew = 0.51636e-9
+    split = ch._mpw_split(sp, kind, 2.5074e-9)
+    copies, times = [], []
+    for w in (0.01e-9, 1.0e-9):
+        cp, tc, tref, _ = ch._mpw_copy(sp, kind, w, slew, corner.vdd)
+        copies.append(cp)
+        times.append([tc, tref])
+    full = ch._q_at(sp, net, corner, tmp_path, "full", copies, times)
+    saved: dict = {}
+    part = ch._q_at(sp, net, corner, tmp_path, "part", copies, times, split, saved)
+    assert len(saved) == 1, "both copies share one prefix"
+    for f, p in zip(full, part):
+        assert all(abs(a - b) < 1e-3 for a, b in zip(f, p)), (full, part)
+    narrow, wide = full
+    assert abs(narrow[0] - narrow[1]) < 0.5 * corner.vdd < abs(wide[0] - wide[1]), full  # fails, works
+    with pytest.raises(BolideError, match="crosses the split"):   # into the tested edge's ramp
+        ch._q_at(sp, net, corner, tmp_path, "bad", copies[:1], times[:1], split + 2.3e-9, {})

@@ -538,14 +538,14 @@ def _q_at(sp, net, corner, wd, name, copies, times, t_split=None, saved=None):
     """Run copies in CHUNK-sized decks; return per copy [v(Q) at each of its times].
 
     With `t_split` (s; one for all copies or a list, one per copy), every copy starts from
-    a saved state: the events before t_split
-    (each ramp finished by then) are the copy's prefix, the rest start after it. Copies
-    with the same initial levels, prefix and loads share one prefix run (cached in
-    `saved`), which simulates one copy up to t_split and measures every node of the cell
-    there (and v(Q) at any asked time before it); each copy then runs from t_split on,
-    its nodes set to those voltages with .ic and its later events shifted by -t_split.
-    A flip-flop's or prescaler's bench spends most of its time points clocking the cell
-    into the tested state; that is now simulated once per prefix instead of once per copy."""
+    a saved state: the events before t_split (each ramp finished by then) are the copy's
+    prefix, the rest start after it. Copies with the same split, initial levels, prefix
+    and loads share one prefix run (cached in `saved`), which simulates one copy up to
+    t_split and measures every node of the cell there (and v(Q) at any asked time before
+    it); each copy then runs from t_split on, its nodes set to those voltages with .ic
+    and its later events shifted by -t_split. A flip-flop's or prescaler's bench spends
+    most of its time points clocking the cell into the tested state; that is simulated
+    once per prefix instead of once per copy."""
     if t_split is None:
         return _run_chunks(sp, net, corner, wd, name, copies, times, {})
     saved = {} if saved is None else saved
@@ -577,7 +577,7 @@ def _q_at(sp, net, corner, wd, name, copies, times, t_split=None, saved=None):
         out_idx.append([t - t_split for t in ts if t >= t_split])
     late = _run_chunks(sp, net, corner, wd, name, posts, out_idx, dict(enumerate(ics)))
     out = []
-    for c, (ts, t_split) in enumerate(zip(times, splits)):
+    for c, ts in enumerate(times):
         it = iter(late[c])
         out.append([early[c][i] if i in early[c] else next(it) for i in range(len(ts))])
     return out
@@ -641,7 +641,7 @@ def _prefix_state(sp, net, corner, wd, name, init, events, loads, t_split, early
             "early": {t: r[f"m_e{i}"] for i, t in enumerate(early_times)}}
 
 
-def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
+def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None, saved_state: bool = True):
     """Setup and hold tables (ns) for both data edges, rows data slew, columns clock slew.
     Clock slews beyond the clock pin's max_transition (`clk_limit`, ns: the cell does not
     count there) are not simulated: their columns repeat the last working one, as the
@@ -666,7 +666,7 @@ def run_setup_hold(sp, net, corner, ax, wd, clk_limit: float | None = None):
                 copies.append(cp)
                 tck.append([tc])
             rnd[0] += 1
-            splits = [_sh_split(sp, k_edge.get(keys[it][0], 0), max(sl)) for it, _ in pts]
+            splits = [_sh_split(sp, k_edge.get(keys[it][0], 0), max(sl)) for it, _ in pts] if saved_state else None
             v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_setuphold{rnd[0]}", copies, tck,
                       splits, saved)
             out = {}
@@ -754,7 +754,7 @@ def _mpw_split(sp, kind: str, slew_max: float) -> float:
     return t_edge - slew_max * RAMP_PER_SLEW / 2 - 0.5e-9
 
 
-def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
+def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None, saved_state: bool = True):
     """Minimum pulse width (ns) per clock slew: 'low' (and 'high' for flip-flops).
     Clock slews beyond the clock's max_transition (`clk_limit`, ns) are not simulated and
     repeat the last working slew's value, as the delay and setup/hold tables do."""
@@ -776,7 +776,7 @@ def run_mpw(sp, net, corner, ax, wd, clk_limit: float | None = None):
                 tck.append([tc] if tref is None else [tc, tref])
                 exp.append(e)
             rnd[0] += 1
-            splits = [_mpw_split(sp, keys[it][0], max(sl)) for it, _ in pts]
+            splits = [_mpw_split(sp, keys[it][0], max(sl)) for it, _ in pts] if saved_state else None
             v = _q_at(sp, net, corner, wd, f"{sp.name}_{corner.name}_mpw{rnd[0]}", copies, tck,
                       splits, saved)
             out = {}
@@ -820,12 +820,13 @@ def cache_key(net: Path, corner: Corner, ax: dict) -> str:
     return digest(canonical_netlist(net.read_text()), *tpls, *srcs, repr(corner), json.dumps(ax), CHAR_VERSION)
 
 
-def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cache_dir: Path | None = None) -> dict:
+def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cache_dir: Path | None = None,
+                 saved_state: bool = True) -> dict:
     corner = lib_corner(corner_name)
     ax = kit_axes(corner_name)
     sp = spec(cell)
     netlist = Path(netlist)
-    key = cache_key(netlist, corner, ax)
+    key = cache_key(netlist, corner, ax) + ("" if saved_state else "_fullprefix")
     if cache_dir is not None:
         cf = Path(cache_dir) / f"{cell}_{corner_name}_{key}.json"
         if cf.exists():
@@ -848,10 +849,10 @@ def characterize(cell: str, netlist: Path, corner_name: str, workdir: Path, cach
          "leakage": run_leakage(sp, net, corner, wd), "max_transition": max_tr}
     if sp.constraint:
         clk_lim = [v for p, v in max_tr.items() if p in sp.clocks]
-        d["setup_hold"] = run_setup_hold(sp, net, corner, ax, wd, min(clk_lim) if clk_lim else None)
+        d["setup_hold"] = run_setup_hold(sp, net, corner, ax, wd, min(clk_lim) if clk_lim else None, saved_state)
     if sp.mpw:
         clk_lim = [v for p, v in max_tr.items() if p in sp.clocks]
-        d["mpw"] = run_mpw(sp, net, corner, ax, wd, min(clk_lim) if clk_lim else None)
+        d["mpw"] = run_mpw(sp, net, corner, ax, wd, min(clk_lim) if clk_lim else None, saved_state)
     if cache_dir is not None:
         Path(cache_dir).mkdir(parents=True, exist_ok=True)
         tmp = cf.with_suffix(".tmp")

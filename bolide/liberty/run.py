@@ -23,9 +23,10 @@ CHAR_DIR = BUILD / "char"          # the characterization cache (CHAR_DIR/cache)
 CHAR_RUNS = run_dir("char")        # extractions and ngspice runs: one folder per pytest-xdist worker
 LEF_DIR = ROOT / "lib" / "lef"
 # measured cost order, costliest first (one core per (cell, corner), `bolide lib --corner
-# all --jobs 3` on 3 cores, characterizer of commit a1aafb3): dmp23_1 243-348 s, tmr
-# 117-149, quatro_cc 95-120, quatro 91-121, hpst 95-111, ferst 95-97, dice 87, tspc_dff
-# 71-97, tspc_div2r 56-77, tspc_div2 34-41; the pool and CI's two workers finish together
+# all --jobs 4` on 4 cores, characterizer of commit cdaf406, saved prefix states): dmp23_1
+# 134-156 s, tmr 114-121, quatro_cc 90-95, hpst 75-106, quatro 86-90, ferst 79-83, dice
+# 73-77, tspc_dff 44-53, tspc_div2r 37-40, tspc_div2 23-26; the pool and CI's two workers
+# finish together
 _HEAVY = ["dmp23_1", "tmr_latch_1", "quatro_cc_latch_1", "quatro_latch_1", "hpst_latch_1", "ferst_latch_1",
           "dice_latch_1", "tspc_dff_1", "tspc_div2r_1", "tspc_div2_1"]
 

@@ -119,6 +119,7 @@ Python imports `klayout.db`; if not, one line names the interpreter and the fix.
     tests/test_chip.py        header DRC/LVS (wrong-W CDL caught), full die: ring closes, supplies, M2 short caught, pads.md, core CDL holds the structures, core LVS (D/CLK swap caught), die DRC (plain die; header die: `make chip-hv`), kit IO CDL converted copy is read
     bolide/liberty/           characterization after extraction and Liberty writer (`bolide lib`, section Liberty); diff.py the entry-by-entry comparison (`bolide libdiff`, `bolide resolution`)
     lib/liberty/*.lib         committed Liberty, one per corner
+    studies/char_cost.py      benchmark: characterization cost with and without the saved prefix state, same run
     tests/test_synth.py       ORFS synthesis (abc, abc_new) with each committed Liberty keeps every cell; every output has a function
     tests/test_liberty.py     Liberty: regenerated = committed (entry by entry), one arc per cell and corner re-simulated (tests/cases/spot_arcs.csv; halved, +-11 % caught, +-9 % passes), sta, pin lists
     tests/test_liberty_diff.py  the regeneration comparison on damaged copies: each kind just past / inside its tolerance, groups, garbled lines, x1.05 everywhere, the faults of tests/cases/liberty_faults.csv
@@ -263,6 +264,17 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   at most 60 ps). dmp23_1 has no reset: a phase-finding run (MC held at its old value,
   8 clock edges) finds the first edge whose state is Q1=0, Q2=1, the edge where MC decides
   the next Q1 (MC=1 keeps Q1=0, MC=0 sets it); MC switches around that edge.
+- Saved prefix state (setup/hold and min pulse width): every copy of these benches first
+  waits or clocks the cell into the tested state (a flip-flop's or divider's bench: up to
+  four clock periods; dmp23_1: until the edge where MC decides), and that part is the same
+  for all copies of a bench. It is simulated once, one copy up to a split time before the
+  earliest start of any tested edge (0.5 ns margin), and every cell node's voltage there
+  (and Q at any reference time before it) is kept; each copy then runs from the split on,
+  its nodes set with `.ic`, its later edges shifted (char._q_at). A split through an edge
+  is an error. One copy of tspc_div2_1 run both ways shows the same Q within 1 mV
+  (tests/test_liberty.py -k saved_prefix). Cost at tt, one core each, against the full
+  runs: tspc_div2_1 0.54x, tspc_dff_1 0.51x, dmp23_1 0.44x, hpst_latch_1 0.68x
+  (`studies/char_cost.py` compares both methods in one run).
 - A cell that does not work with the slowest table slews gets `max_transition` on that
   pin = the last slew that works. "Works" is checked per slew row: every copy must switch
   its outputs at the same steps of the bench as the fastest-slew, smallest-load copy
