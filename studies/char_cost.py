@@ -22,6 +22,7 @@ from bolide.errors import BolideError
 from bolide.liberty import diff
 from bolide.liberty.char import characterize
 from bolide.liberty.parse import parse
+from bolide.liberty.pincap import missing_caps
 from bolide.liberty.run import cell_area, extracted
 from bolide.liberty.writer import library
 
@@ -44,7 +45,9 @@ def one(cell: str, saved: bool) -> tuple[float, int, int, dict]:
     wd = OUT / f"{cell}_{'saved' if saved else 'full'}"
     shutil.rmtree(wd, ignore_errors=True)
     c0 = _cpu()
-    d = characterize(cell, extracted(cell), "tt", wd, None, saved_state=saved)
+    net = extracted(cell)
+    d = characterize(cell, net, "tt", wd, None, saved_state=saved)
+    d["caps"].update(missing_caps(d, net, wd))   # as `bolide lib` does (dmp23_1's MC)
     decks, rows = _counts(wd)
     return _cpu() - c0, decks, rows, d
 

@@ -307,13 +307,14 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   build/char/cache keyed by a hash of the extracted netlist, the bench template, the
   characterizer sources, the corner and the axes (an unchanged cell is not re-simulated).
 
-Cost: the whole library at three corners, fresh cache, `taskset -c 0-2 bolide lib --corner all
---jobs 3` (commit 86da6fc, constraint brackets of 4 %): **1194 s wall on 3 cores, 3551 s
-summed**; in the CI run of commit 1d270df (CI stage times) tests/test_liberty.py took 3601 s
-summed, about 30 min of the 2 cores: **3x the 10-minute target** (row char_time). Per cell and
-corner in the 3-core run: dmp23_1 243-348 s, tmr_latch_1 117-149, quatro_cc_latch_1 95-120,
-quatro_latch_1 91-121, hpst_latch_1 95-111, ferst_latch_1 95-97, dice_latch_1 87,
-tspc_dff_1 71-97, tspc_div2r_1 56-77, tspc_div2_1 34-41. Before the constraint brackets were
+Cost: the whole library at three corners, fresh cache, `taskset -c 0-3 bolide lib --corner all
+--jobs 4` (commit 2a94375, saved prefix states): **598 s wall on 4 cores, 2567 s summed**
+(commit 86da6fc, without saved states, `--jobs 3` on 3 cores: 1194 s wall, 3551 s summed); in
+the CI run of commit 1d270df (CI stage times, without saved states) tests/test_liberty.py
+took 3601 s summed, about 30 min of the 2 cores, 3x the 10-minute target (row char_time).
+Per cell and corner in the 4-core run: dmp23_1 134-156 s, tmr_latch_1 114-121,
+quatro_cc_latch_1 90-95, hpst_latch_1 75-106, quatro_latch_1 86-90, ferst_latch_1 79-83,
+dice_latch_1 73-77, tspc_dff_1 44-53, tspc_div2r_1 37-40, tspc_div2_1 23-26. Before the constraint brackets were
 refined (fixed 39 ps / 23 ps), the same cells cost, one corner at tt on one core each, three
 at a time: hpst_latch_1 82 s, tspc_dff_1 59 s, dmp23_1 199 s; with brackets of 4 % or 2.44 ps
 (no 39 ps cap) 87, 92 and 320 s. Profile of one

@@ -42,3 +42,16 @@ brackets when a sweep point is classified the other way: B moved one pulse-width
 one bracket (tspc_div2r_1 ff, 0.73 ps on 26.7 ps); the tolerance is one final bracket.
 Index values, area and limits come from the kit's axes, the LEF and the cell's working
 slews and are compared exactly.
+
+## With saved prefix states
+
+The characterizer of commit cdaf406 starts every setup/hold and min-pulse-width copy from
+a saved prefix state (`.ic` at a split time). The library it made (commit 2a94375, `taskset
+-c 0-3 bolide lib --corner all --jobs 4`) differs from the one above only in constraint
+entries: 48 setup/hold entries at tt (up to 10.1 ps, 2.0 %) and 62 at ff (up to 27.8 ps,
+2.9 %), each within one bracket, and one pulse width by 0.83 ps (tspc_dff_1 tt, 12.84 ps to
+13.67 ps, one bracket there being at most 0.51 ps). B was run again on a clean clone of
+cdaf406 (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX taskset -c 4-7 bolide lib
+--corner all --jobs 4`): against that library it changed no setup/hold or pulse-width
+entry, and the other kinds exactly as in the table above (their benches did not change).
+A was not run again for this characterizer.
