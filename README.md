@@ -272,9 +272,19 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   (and Q at any reference time before it) is kept; each copy then runs from the split on,
   its nodes set with `.ic`, its later edges shifted (char._q_at). A split through an edge
   is an error. One copy of tspc_div2_1 run both ways shows the same Q within 1 mV
-  (tests/test_liberty.py -k saved_prefix). Cost at tt, one core each, against the full
-  runs: tspc_div2_1 0.54x, tspc_dff_1 0.51x, dmp23_1 0.44x, hpst_latch_1 0.68x
-  (`studies/char_cost.py` compares both methods in one run).
+  (tests/test_liberty.py -k saved_prefix). Cost at tt, both methods in one run of
+  `taskset -c K .venv/bin/python studies/char_cost.py CELL` (one core per cell, four cells
+  at a time, then dmp23_1 alone; commit 2a94375; CPU seconds of ngspice, time points summed
+  over the decks):
+
+  | cell | CPU s, full prefix | saved state | ratio | time points ratio | tables |
+  |---|---:|---:|---:|---:|---|
+  | celem2_1 | 16.0 | 17.5 | 1.09 | 1.00 | agree (no constraint bench: the ratio is noise) |
+  | hpst_latch_1 | 90.3 | 81.3 | 0.90 | 0.89 | agree |
+  | tspc_dff_1 | 91.8 | 55.2 | 0.60 | 0.43 | one pulse width 12.84 -> 13.67 ps |
+  | tspc_div2_1 | 38.2 | 23.9 | 0.63 | 0.41 | agree |
+  | dmp23_1 | 251.9 | 138.5 | 0.55 | 0.44 | agree |
+
 - A cell that does not work with the slowest table slews gets `max_transition` on that
   pin = the last slew that works. "Works" is checked per slew row: every copy must switch
   its outputs at the same steps of the bench as the fastest-slew, smallest-load copy
