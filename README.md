@@ -251,8 +251,9 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
   clock slew point is swept over the whole range; the other points start from a 0.625 ns
   window around the value predicted from their neighbours (previous slew, or a straight
   line through the previous two) and are halved the same way; a boundary outside the
-  window is still found (the bracket then reaches the range end and is halved from there). hpst_latch_1 tt:
-  133 copies instead of 180; min pulse width 35 instead of 56. These pass/fail decks run
+  window is still found (the bracket then reaches the range end and is halved from there);
+  with the former fixed 39 ps brackets this seeding took hpst_latch_1 tt from 180 copies to
+  133, its min pulse width from 56 to 35. These pass/fail decks run
   at reltol 1e-5, trtol 0.5: a latch near its decision point follows the integration
   error (hpst_latch_1 tt, 2.5 ns D edge: setup 0.75 ns at reltol 1e-3, 0.85-0.90 ns at
   1e-4, 0.90-0.95 ns at 1e-5 and with 20 ps steps / trtol 0.1). The pass mark is the output
@@ -320,8 +321,8 @@ bolide/sim/benches/char_tran.spice and arc_check.spice):
 Cost: the whole library at three corners, fresh cache, `taskset -c 0-3 bolide lib --corner all
 --jobs 4` (commit 2a94375, saved prefix states): **598 s wall on 4 cores, 2567 s summed**
 (commit 86da6fc, without saved states, `--jobs 3` on 3 cores: 1194 s wall, 3551 s summed); in
-the CI run of commit 1d270df (CI stage times, without saved states) tests/test_liberty.py
-took 3601 s summed, about 30 min of the 2 cores, 3x the 10-minute target (row char_time).
+the CI run of commit d531ce9 (CI stage times) tests/test_liberty.py took 3004 s summed, about
+25 min of the 2 cores, 2.5x the 10-minute target (row char_time).
 Per cell and corner in the 4-core run: dmp23_1 134-156 s, tmr_latch_1 114-121,
 quatro_cc_latch_1 90-95, hpst_latch_1 75-106, quatro_latch_1 86-90, ferst_latch_1 79-83,
 dice_latch_1 73-77, tspc_dff_1 44-53, tspc_div2r_1 37-40, tspc_div2_1 23-26. Before the constraint brackets were
@@ -338,7 +339,7 @@ split where that is cheapest (one deck per slew row: merging the 7 rows into one
 per-deck start-up), the delay decks were made cheaper (1 ns step cap, trtol 0.5: 538
 instead of 984 points) and the constraint sweeps need 26-43 % fewer copies (seeded from
 neighbouring slews), but the pass/fail decks had to become tighter (reltol 1e-5, see
-setup/hold above), which took most of that back. Files: 180-181 kB each.
+setup/hold above), which took most of that back. Files: 221-222 kB each.
 
 Known problems (found by the checks, not fixed yet):
 - Delay-bench time step (fixed): the decks ran with a 0.2 ns step cap, which
@@ -1094,47 +1095,48 @@ on cached cells. Full `bolide leak`: 14 min 17 s here (section 4 about 4.5 min o
 build/stage_times.md) and the 30 slowest tests: one stage per test module, wall time from
 its first to its last test (stages overlap on the workers) and the summed test time.
 
-Run: a fresh `git clone` of commit 1d270df (fourteen cells; the Liberty regenerated with
-constraint brackets of 4 % of the entry and compared entry by entry) beside ../shared, then
+Run: a fresh `git clone` of commit d531ce9 (fourteen cells; constraint copies started from
+saved prefix states; the Liberty compared entry by entry) beside ../shared, then
 `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on this 8-core machine, the other
-six cores idle: **pytest 57 min 16 s, the whole run about 58 min 45 s** (apt, venv, every
-cell drawn, every cell characterized at three corners, the dense block routed; 797 passed,
-0 failed, nothing skipped; summed test time 6799 s). This is too close to the 60-minute
-budget: the characterization (tests/test_liberty.py, 3601 s summed) is the row char_time.
+six cores idle: **pytest 46 min 55 s, the whole run about 48 min 50 s** (apt, venv, every
+cell drawn, every cell characterized at three corners, the dense block routed; 799 passed,
+0 failed, nothing skipped; summed test time 5615 s). The characterization
+(tests/test_liberty.py, 3004 s summed) is the row char_time.
 
 | stage (test module) | tests | wall s | summed s |
 |---|---:|---:|---:|
-| tests/test_liberty.py | 95 | 2548 | 3601 |
-| tests/test_block.py | 26 | 869 | 869 |
-| tests/test_structures.py | 51 | 742 | 742 |
-| tests/test_chip.py | 22 | 700 | 700 |
-| tests/test_seu.py | 28 | 147 | 147 |
-| tests/test_postlayout.py | 28 | 147 | 147 |
-| tests/test_compare.py | 15 | 121 | 121 |
-| tests/test_cells.py | 85 | 719 | 103 |
-| tests/test_checks_infra.py | 20 | 65 | 65 |
-| tests/test_leak.py | 10 | 59 | 59 |
-| tests/test_models.py | 64 | 54 | 54 |
-| tests/test_lvs_gate.py | 24 | 54 | 54 |
-| tests/test_damage.py | 6 | 54 | 54 |
-| tests/test_pcells.py | 54 | 26 | 26 |
-| tests/test_synth.py | 13 | 22 | 22 |
-| tests/test_liberty_diff.py | 159 | 887 | 17 |
-| tests/test_dividers_gate.py | 4 | 13 | 13 |
+| tests/test_liberty.py | 97 | 2068 | 3004 |
+| tests/test_block.py | 26 | 638 | 638 |
+| tests/test_chip.py | 22 | 624 | 624 |
+| tests/test_structures.py | 51 | 604 | 604 |
+| tests/test_postlayout.py | 28 | 121 | 121 |
+| tests/test_seu.py | 28 | 116 | 116 |
+| tests/test_compare.py | 15 | 95 | 95 |
+| tests/test_cells.py | 85 | 588 | 81 |
+| tests/test_models.py | 64 | 57 | 57 |
+| tests/test_leak.py | 10 | 57 | 57 |
+| tests/test_checks_infra.py | 20 | 53 | 53 |
+| tests/test_damage.py | 6 | 53 | 53 |
+| tests/test_lvs_gate.py | 24 | 45 | 45 |
+| tests/test_pcells.py | 54 | 20 | 20 |
+| tests/test_synth.py | 13 | 20 | 20 |
+| tests/test_liberty_diff.py | 159 | 746 | 14 |
+| tests/test_dividers_gate.py | 4 | 10 | 10 |
 | tests/test_porosity.py | 9 | 2 | 2 |
 | tests/test_unmet.py | 21 | 2 | 2 |
 | tests/test_faults.py | 18 | 0 | 0 |
 | tests/test_kit_xor.py | 15 | 0 | 0 |
 | tests/test_views.py | 30 | 0 | 0 |
-| whole run | 797 | 3437 | 6799 |
+| whole run | 799 | 2815 | 5615 |
 
-Slowest: die DRC 615 s, ring 31/6 at tt 388 s, dmp23_1 characterization 190-314 s per
-corner, tmr_latch_1 and quatro_cc_latch_1 up to 195 s, the dense block's DRC + LVS 166 s.
-The machine's speed varies a lot between runs: stages whose code did not change took
-1.3-1.6x their time in the run of commit be26ff2 (41 min 16 s of pytest, summed 4939 s;
-die DRC 444 s, block 561 s, structures 547 s), so part of the longer run is the machine;
-the Liberty stage grew 1.35x, from 2658 s. Earlier: commit 4ad2ca7 took 39 min 13 s idle
-and 60 min 4 s while the other six cores ran characterization and SEU sweeps.
+Slowest: die DRC 544 s, ring 31/6 at tt 316 s, dmp23_1 characterization 122-176 s per
+corner, tmr_latch_1 and quatro_cc_latch_1 up to 164 s, the dense block's DRC + LVS 139 s.
+The machine's speed varies a lot between runs: the run of commit 1d270df (constraint
+brackets of 4 %, copies simulated from t = 0) took 57 min 16 s of pytest (summed 6799 s,
+tests/test_liberty.py 3601 s), with stages whose code did not change at 1.3-1.6x their time
+in the run of commit be26ff2 (41 min 16 s, summed 4939 s, tests/test_liberty.py 2658 s with
+fixed 39 ps brackets); commit 4ad2ca7 took 39 min 13 s idle and 60 min 4 s while the other
+six cores ran characterization and SEU sweeps.
 
 ## Status
 

@@ -8,7 +8,7 @@ check cannot run within CI's budget name the make target that measures them.
 
 | id | target | measured | command |
 |---|---|---|---|
-| char_time | characterizing the library (14 cells x tt/ss/ff, Magic extraction) takes <= 10 min on 2 cores | 3601 s summed in tests/test_liberty.py (42 cell-corner regenerations, 42 spot checks, STA and pin checks) of a cold 2-core `.ci/run` of commit 1d270df, about 30 min of the 2 cores; `taskset -c 0-2 bolide lib --corner all --jobs 3`: 1194 s wall, 3551 s summed (commit 86da6fc) | `make lib-check` (stage table at the end) |
+| char_time | characterizing the library (14 cells x tt/ss/ff, Magic extraction) takes <= 10 min on 2 cores | 3004 s summed in tests/test_liberty.py (42 cell-corner regenerations, 42 spot checks, STA and pin checks) of a cold 2-core `.ci/run` of commit d531ce9, about 25 min of the 2 cores; `taskset -c 0-3 bolide lib --corner all --jobs 4`: 598 s wall, 2567 s summed (commit 2a94375) | `make lib-check` (stage table at the end) |
 | tspc_div2_fmax | tspc_div2_1 fmax >= 2x the sg13g2_dfrbp_1 divide-by-2 at tt | 1.66x (4.41 GHz against 2.65 GHz, bisection to 2 %) | `bolide compare --corner tt`; `pytest tests/test_compare.py -k fmax` |
 | dice_width | dice_latch_1 width <= 1.2x sg13g2_dlhq_1 | 1.29x (10.56 um, 22 sites, against 8.16 um) | `bolide area`; `pytest tests/test_compare.py -k width` |
 | dice_qcrit | dice_latch_1 shows a finite Qcrit on a single storage node (the request's DICE mark) | no upset up to 1000 fC on any of X1-X4 at tt (upsets only for a node pair, X1+X3) | `bolide seu --cell dice_latch_1 --node all --corner tt`; `pytest tests/test_seu.py -k dice` |
