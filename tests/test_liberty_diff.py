@@ -439,3 +439,42 @@ def test_tolerances_cover_the_measured_reproduction():
     for k, c in rows.items():
         assert c[-1] == diff.tolerance_text(k), f"{k}: report says {c[-1]!r}, diff.py {diff.tolerance_text(k)!r}"
         assert c[-2] == "0", f"{k}: {c[-2]} numbers beyond the tolerance in the reproduction"
+
+
+@pytest.mark.parametrize("order", ["small-first", "large-first"])
+@pytest.mark.parametrize("swap", [False, True], ids=["old-new", "new-old"])
+def test_largest_reports_the_greater_change_in_both_orders(order, swap):
+    """diff.largest (the largest change per kind that `bolide libdiff` and the reproduction
+    report give) on two delay entries moved 0.1 % and 0.3 %, in either file order and with
+    old and new exchanged: 0.3 %, and two numbers changed."""
+    old = _parsed("tt")
+    new = _lib("tt")
+    nums = [(p, v) for p, k, v in number_entries(old) if k == "delay"][:2]
+    facs = (1.001, 1.003) if order == "small-first" else (1.003, 1.001)
+    for (p, v), f in zip(nums, facs):
+        _set_number(new, p, v * f)
+    a, b = (new, old) if swap else (old, new)
+    s = diff.largest(a, b)["delay"]
+    assert s.changed == 2 and s.beyond == 0
+    assert s.largest_rel == pytest.approx(0.003 / 1.003, rel=1e-3), s
+
+
+def test_a_missing_or_garbled_report_fails(tmp_path, monkeypatch):
+    """The report checks fail on their input removed or with a row cut short."""
+    mod = __import__(__name__)
+    res_text, rep_text = RESOLUTION_REPORT.read_text(), REPRO_REPORT.read_text()
+    for attr, test in (("RESOLUTION_REPORT", _resolution_rows),
+                       ("REPRO_REPORT", test_tolerances_cover_the_measured_reproduction)):
+        monkeypatch.setattr(mod, attr, tmp_path / "absent.md")
+        with pytest.raises(BolideError, match="missing"):
+            test()
+    bad = tmp_path / "garbled.md"
+    bad.write_text(res_text.replace(" | setup/hold | ", " | ", 1))
+    monkeypatch.setattr(mod, "RESOLUTION_REPORT", bad)
+    with pytest.raises(BolideError, match="bad row"):
+        _resolution_rows()
+    rep = tmp_path / "repro.md"
+    rep.write_text("\n".join(ln for ln in rep_text.splitlines() if not ln.startswith("| energy |")))
+    monkeypatch.setattr(mod, "REPRO_REPORT", rep)
+    with pytest.raises(AssertionError, match="kinds in"):
+        test_tolerances_cover_the_measured_reproduction()

@@ -121,7 +121,7 @@ def entries(g: Group, path: tuple[str, ...] = (), parent: Group | None = None) -
         for n, v in enumerate(vals):
             p = path + ((attr if len(vals) == 1 else f"{attr}#{n + 1}"),)
             kind = _kind(attr, g, parent)
-            if kind == "text" or isinstance(v, list) and kind == "text":
+            if kind == "text":
                 out[p] = ("text", ", ".join(v) if isinstance(v, list) else v)
                 continue
             try:
